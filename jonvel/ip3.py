@@ -1,0 +1,124 @@
+"""Input third-order intercept (IIP3).
+
+From a cubic y = a1 x + a3 x^3, x an input voltage amplitude: with two
+equal tones of amplitude A the fundamental grows as a1 A and the IM3
+product as (3/4) |a3| A^3, which meet at
+
+    A_IIP3 = sqrt( (4/3) |a1 / a3| )            (V, amplitude)
+    P_IIP3 = A_IIP3^2 / (2 R)                   (W into R, default 50 ohm)
+
+From tone levels: the fundamental and IM3 output powers (dBm) against the
+input power per tone (dBm) are fitted by straight lines; the fit is
+accepted only on the small-signal slopes (fundamental 1 +- 0.1 dB/dB,
+IM3 3 +- 0.3 dB/dB) and IIP3 is the input power where the lines meet.
+
+Cascade of cubic stages, all amplitudes voltages in one domain, g_i the
+small-signal voltage gain a1 of stage i, IM3 adding in phase (worst case):
+
+    1 / A^2 = 1 / A_1^2 + g_1^2 / A_2^2 + (g_1 g_2)^2 / A_3^2 + ...
+"""
+
+from __future__ import annotations
+
+from typing import Sequence
+
+import numpy as np
+
+from jonvel.rawio import ResultError
+
+SLOPE_FUND = (1.0, 0.1)   # dB/dB nominal, tolerance
+SLOPE_IM3 = (3.0, 0.3)
+
+
+def _real(name: str, v) -> float:
+    try:
+        v = float(v)
+    except (TypeError, ValueError):
+        raise ResultError(f"{name} = {v!r} is not a number") from None
+    if not np.isfinite(v):
+        raise ResultError(f"{name} = {v} is not finite")
+    return v
+
+
+def amplitude_to_dbm(a: float, r: float = 50.0) -> float:
+    """Power in dBm of a sine of amplitude a (V) across r (ohm): a^2 / (2 r)."""
+    a, r = _real("amplitude", a), _real("resistance", r)
+    if a <= 0 or r <= 0:
+        raise ResultError("amplitude and resistance must be positive")
+    return 10 * np.log10(a * a / (2 * r) / 1e-3)
+
+
+def dbm_to_amplitude(p_dbm: float, r: float = 50.0) -> float:
+    """Amplitude (V) of a sine of p_dbm across r (ohm)."""
+    p, r = _real("power", p_dbm), _real("resistance", r)
+    if r <= 0:
+        raise ResultError("resistance must be positive")
+    return float(np.sqrt(2 * r * 1e-3 * 10 ** (p / 10)))
+
+
+def iip3_amplitude(a1: float, a3: float) -> float:
+    """Input intercept amplitude (V) of y = a1 x + a3 x^3."""
+    a1, a3 = _real("a1", a1), _real("a3", a3)
+    if a1 == 0 or a3 == 0:
+        raise ResultError("a1 and a3 must be non-zero for an intercept")
+    return float(np.sqrt(4 / 3 * abs(a1 / a3)))
+
+
+def iip3_dbm_from_cubic(a1: float, a3: float, r: float = 50.0) -> float:
+    """Input intercept in dBm into r (ohm) of y = a1 x + a3 x^3."""
+    return amplitude_to_dbm(iip3_amplitude(a1, a3), r)
+
+
+def _fit(pin: np.ndarray, pout: np.ndarray, name: str,
+         slope: tuple[float, float]) -> tuple[float, float]:
+    m, b = np.polyfit(pin, pout, 1)
+    if not abs(m - slope[0]) <= slope[1]:
+        raise ResultError(
+            f"{name} slope {m:.3f} dB/dB outside {slope[0]:g} +- {slope[1]:g}: "
+            "levels not in the small-signal region")
+    return float(m), float(b)
+
+
+def iip3_dbm_from_tones(pin_dbm: Sequence[float], pfund_dbm: Sequence[float],
+                        pim3_dbm: Sequence[float]) -> float:
+    """IIP3 (dBm) where the fitted fundamental and IM3 lines meet.
+
+    pin_dbm: input power per tone at three or more distinct levels;
+    pfund_dbm, pim3_dbm: fundamental and IM3 output power at those levels.
+    """
+    try:
+        arrs = [np.asarray(v, dtype=float) for v in (pin_dbm, pfund_dbm, pim3_dbm)]
+    except (TypeError, ValueError):
+        raise ResultError("tone levels must be numbers") from None
+    pin, pf, pi = arrs
+    if not (pin.ndim == pf.ndim == pi.ndim == 1 and pin.size == pf.size == pi.size):
+        raise ResultError("input, fundamental and IM3 levels must be 1-D and equal in length")
+    if pin.size < 3:
+        raise ResultError(f"{pin.size} tone levels, need three or more")
+    if not all(np.all(np.isfinite(a)) for a in arrs):
+        raise ResultError("tone levels must be finite")
+    if np.unique(pin).size != pin.size:
+        raise ResultError("input levels must be distinct")
+    m1, b1 = _fit(pin, pf, "fundamental", SLOPE_FUND)
+    m3, b3 = _fit(pin, pi, "IM3", SLOPE_IM3)
+    return (b1 - b3) / (m3 - m1)
+
+
+def cascade_iip3_amplitude(gains: Sequence[float], amplitudes: Sequence[float]) -> float:
+    """Input intercept amplitude (V) of cascaded cubic stages.
+
+    gains: small-signal voltage gain a1 of each stage, input to input of the
+    next (the last one is not used); amplitudes: each stage's own input
+    intercept amplitude (V). Same length, one stage or more.
+    """
+    g = [_real("gain", v) for v in gains]
+    a = [_real("amplitude", v) for v in amplitudes]
+    if not a or len(g) != len(a):
+        raise ResultError("one gain and one intercept amplitude per stage")
+    if any(v <= 0 for v in a):
+        raise ResultError("intercept amplitudes must be positive")
+    inv2, ahead = 0.0, 1.0   # ahead: voltage gain from the input to stage i
+    for gi, ai in zip(g, a):
+        inv2 += ahead ** 2 / ai ** 2
+        ahead *= gi
+    return float(1 / np.sqrt(inv2))

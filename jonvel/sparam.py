@@ -1,0 +1,115 @@
+"""Band and stability figures of the amplifier from its 2-port network.
+
+    band          26.5-29.5 GHz, both edges grid points
+    s21_min_db    min 20 log10 |S21| over the band
+    s11_max_db    max 20 log10 |S11| over the band
+    s22_max_db    max 20 log10 |S22| over the band
+    s21_28g_db    20 log10 |S21| at 28 GHz, a grid point
+    k_min         min Rollet K over 1-60 GHz
+    delta_max     max |Delta| over 1-60 GHz
+                  Delta = S11 S22 - S12 S21
+                  K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|)
+    s21_ac_err_db | 20 log10 |S21_sp| - 20 log10 |S21_ac| | at 28 GHz,
+                  S21_ac = 2 v(rfout) from an .ac bench driving 1 V EMF
+                  behind 50 ohm into a 50 ohm load (v(rfout) = S21 / 2).
+
+All figures are finite or raise ResultError.
+"""
+
+from __future__ import annotations
+
+import numpy as np
+import skrf
+
+from jonvel.rawio import ResultError, band_slice, grid_index
+
+BAND = (26.5e9, 29.5e9)
+F_CENTER = 28e9
+STAB_BAND = (1e9, 60e9)
+
+
+def db20(x) -> np.ndarray:
+    """20 log10 |x|; zero magnitude raises (no -inf figures)."""
+    mag = np.abs(np.asarray(x))
+    if np.any(mag == 0) or not np.all(np.isfinite(mag)):
+        raise ResultError("magnitude is zero or not finite, no dB value")
+    return 20 * np.log10(mag)
+
+
+def _finite(name: str, val: float) -> float:
+    val = float(val)
+    if not np.isfinite(val):
+        raise ResultError(f"{name} is not finite ({val})")
+    return val
+
+
+def _sij(ntw: skrf.Network, i: int, j: int, band) -> np.ndarray:
+    if ntw.nports != 2:
+        raise ResultError(f"{ntw.name}: {ntw.nports}-port network, need 2")
+    return ntw.s[band_slice(ntw.f, *band, where=f"{ntw.name}"), i, j]
+
+
+def s21_min_db(ntw: skrf.Network, band=BAND) -> float:
+    return _finite("s21_min_db", db20(_sij(ntw, 1, 0, band)).min())
+
+
+def s11_max_db(ntw: skrf.Network, band=BAND) -> float:
+    return _finite("s11_max_db", db20(_sij(ntw, 0, 0, band)).max())
+
+
+def s22_max_db(ntw: skrf.Network, band=BAND) -> float:
+    return _finite("s22_max_db", db20(_sij(ntw, 1, 1, band)).max())
+
+
+def s21_db_at(ntw: skrf.Network, f0: float = F_CENTER) -> float:
+    """|S21| in dB at f0, which must be a point of the file's grid."""
+    i = grid_index(ntw.f, f0, where=f"{ntw.name}")
+    return _finite("s21_db", db20(ntw.s[i, 1, 0]))
+
+
+def rollet(s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Rollet K and |Delta| of S matrices shaped (n, 2, 2)."""
+    s = np.asarray(s)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    loop = np.abs(s12 * s21)
+    if np.any(loop == 0):
+        raise ResultError("S12 S21 = 0: Rollet K undefined (unilateral)")
+    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+    return k, np.abs(delta)
+
+
+def k_min(ntw: skrf.Network, band=STAB_BAND) -> float:
+    k, _ = rollet(ntw.s[band_slice(ntw.f, *band, where=f"{ntw.name}")])
+    return _finite("k_min", k.min())
+
+
+def delta_max(ntw: skrf.Network, band=STAB_BAND) -> float:
+    _, d = rollet(ntw.s[band_slice(ntw.f, *band, where=f"{ntw.name}")])
+    return _finite("delta_max", d.max())
+
+
+def s21_ac_err_db(ntw: skrf.Network, f_ac, v_rfout, f0: float = F_CENTER) -> float:
+    """|S21 from .sp - S21 from .ac| in dB at f0, S21_ac = 2 v(rfout).
+
+    f_ac, v_rfout: the .ac frequency grid and complex node voltage for a
+    1 V EMF behind 50 ohm and a 50 ohm load. f0 must be a point of both grids.
+    """
+    v = np.asarray(v_rfout)
+    if not np.iscomplexobj(v):
+        raise ResultError("v(rfout) from .ac must be complex (re, im)")
+    s21_ac = 2 * v[grid_index(f_ac, f0, where=".ac result")]
+    ac_db = db20(s21_ac)
+    return _finite("s21_ac_err_db", abs(s21_db_at(ntw, f0) - ac_db))
+
+
+def band_figures(ntw: skrf.Network) -> dict[str, float]:
+    """All figures that need only the .sp network, by their signoff names."""
+    return {
+        "s21_min_db": s21_min_db(ntw),
+        "s11_max_db": s11_max_db(ntw),
+        "s22_max_db": s22_max_db(ntw),
+        "s21_28g_db": s21_db_at(ntw, F_CENTER),
+        "k_min": k_min(ntw),
+        "delta_max": delta_max(ntw),
+    }
