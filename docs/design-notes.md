@@ -23,7 +23,8 @@ not reproducible from the repository and are quoted only for the decision they d
    units at 0.5 mA an emitter; each stage's current is set by matching its base-current drop
    across Rf + Rb to the reference's drop across Rbr (58 mV), less Vt ln of the density ratio.
    The same 58 mV degenerates every mirror device against area mismatch by
-   Vt / (Vt + 58 mV); mm_icc reads 3.1 % (signoff sim tran --corner tt, 20 samples), under 5 %.
+   Vt / (Vt + 58 mV); mm_icc reads 3.1 % (signoff run, 20 samples) and 3.2 % over 300 samples
+   (make mismatch300, runs/mismatch300.txt), under 5 %.
 
 3. **The shared supply closed a loop around stage 2.** Search candidate with a few pF of
    decoupling, sp bench at tt: K 0.65 at 13 GHz; the same netlist with an ideal vcc: K 2.68.

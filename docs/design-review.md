@@ -17,7 +17,7 @@ table.md), "sim" is `signoff sim signoff/jonvel.toml BENCH --corner tt`.
 | B2 | IIP3 margin at ff_cold | the model's iip3 row at every corner, and make ip3-sweep; meanwhile a two-tone estimate: -7.6 dBm at ff_cold (design notes, note 4) | open: comes with the model (pending) |
 | L5/O4 | a3 from a block alone, at one level | jonvel/ip3.py: intercept from tone levels rejects a slope outside 3 +- 0.3 (tests/test_ip3.py: a cubic's known intercept, a slope-2 set rejected); in-place whole-cycle two-tone runs come with the model | tests closed; runs: with the model |
 | O5 | model S21 as a product of available gains | the model's S21 from the cascade of block S-parameters, and its s21_err_db row | open: comes with the model (pending) |
-| L1/B4 | emitter-count mirrors average no mismatch | separate unit instances everywhere (ten a stage, two in the reference) and 58 mV of base-current degeneration on both sides of the mirror (ip/lna_bias.sp; design notes, note 2); mm_icc 0.031 and mm_s21 worst 16.62 dB (signoff run, 20 samples); 300 samples: runs/mismatch300.txt | closed |
+| L1/B4 | emitter-count mirrors average no mismatch | separate unit instances everywhere (ten a stage, two in the reference) and 58 mV of base-current degeneration on both sides of the mirror (ip/lna_bias.sp; design notes, note 2); mm_icc 0.031 and mm_s21 worst 16.62 dB (signoff run, 20 samples); 300 samples (make mismatch300, runs/mismatch300.txt): mm_icc 0.032, S21 over the band 16.57 to 17.60 dB | closed |
 | B3 | reference branches budgeted too low | one reference at 1.0 mA for both stages; pdc 11.59 mW at tt (signoff run) | closed |
 | L2 | stability judged with flat coil loss and an ideal supply | coils are pi models with Rdc and a skin branch (ip/coil.sp); benches feed vcc through 1 nH and 0.5 ohm; k_min worst 1.24 at ff_cold (signoff run); idle_rms row at every corner, worst 0.055 uV (signoff run) | closed |
 | L3 | corners pair R and HBT in the same direction | stage 2 is held by a series base resistor, not a shunt-R load; crossings of passives against transistors: runs/crossings.txt (make crossings), all eight meet every row, least K 1.40 | closed |
