@@ -7,7 +7,7 @@
 * makes is matched: the reference's base current across Rbr (about 58 mV)
 * equals each stage's base current across its Rf + Rb, less Vt ln of the
 * ratio of current densities (0.5 mA an emitter in the reference, 0.33 mA in
-* Q1, 0.56 mA in Q2), so each stage's current follows iref over beta,
+* Q1, 0.53 mA in Q2), so each stage's current follows iref over beta,
 * corners and temperature. The same 58 mV degenerates every device of the
 * mirror against area mismatch: a unit's area error moves its current by
 * Vt / (Vt + 58 mV), less than a third of what it would be undegenerated

@@ -13,7 +13,8 @@
 * input: pad for Lb, 40 um of line to Cin, Cin's bottom plate (b1 side is inside stage 1)
 c_in   in   gnd 6f
 r_in   in   inp 0.2
-* emitter buses of the Q1 and Q2 arrays (R is in the straps)
+* emitter buses of the Q1 and Q2 arrays; the buses are short and wide, 10 mohm
+* each, and the strap's own R and L are in straps.sp
 c_e1   e1   gnd 4f
 r_e1   e1   e1p 0.01
 c_e2   e2   gnd 5f

@@ -40,7 +40,7 @@ not reproducible from the repository and are quoted only for the decision they d
    more and an IIP3 estimate of -6 dBm or more, the search found no feasible point (seed 1,
    64 x 40; every front point missed by up to 0.03 dB). Fix: the search holds S21 over the band
    at 17 dB or more (the locked row is 12 dB at every corner after extraction), Q2 runs at
-   5.6 mA, and Le2 is a lossy 44 pH coil. Chosen point at ff_cold: IIP3 estimate -7.6 dBm
+   5.3 mA (ic2_ma at tt, sp bench), and Le2 is a lossy 44 pH coil. Chosen point at ff_cold: IIP3 estimate -7.6 dBm
    (one -30 dBm two-tone, 1 GHz apart; jonvel.search.two_tone, run by hand). The row itself
    belongs to the cascade model, not built yet.
 
@@ -59,60 +59,60 @@ not reproducible from the repository and are quoted only for the decision they d
    coupling's impedance, which differ at 200 MHz and 1 GHz. The search's estimate uses the 1 GHz
    spacing, the lower reading; the model's two-tone runs must state their spacing.
 
-16. **Most of the search's front loses K at the fast, cold corner.** make front-corners
-    (runs/front_corners.txt): of the 64 front points at slow, typical and fast process, 1.15 and
-    1.25 V, 0 and 70 C, 55 drop below K = 1 at the fast process and 0 C (both supplies); 9 meet
-    every row at all twelve. Cause: the search runs at tt only, where K 1.2 was its bound, and the
-    fast HBT at 0 C has the most gain and the least damping. Fix: the chosen point is the front's
-    row with the largest K at tt (1.79), one of the nine; signoff run: K 1.24 at ff_cold.
+7. **Most of the search's front loses K at the fast, cold corner.** make front-corners
+   (runs/front_corners.txt): of the 64 front points at slow, typical and fast process, 1.15 and
+   1.25 V, 0 and 70 C, 55 drop below K = 1 at the fast process and 0 C (both supplies); 9 meet
+   every row at all twelve. Cause: the search runs at tt only, where K 1.2 was its bound, and the
+   fast HBT at 0 C has the most gain and the least damping. Fix: the chosen point is the front's
+   row with the largest K at tt (1.79), one of the nine; signoff run: K 1.24 at ff_cold.
 
-17. **The gain peaks below the band.** sp at tt (make tt, docs/s21_nf_tt.png): S21 peaks at
-    20.8 dB at 20.1 GHz and falls from 18.6 to 17.0 dB across 26.5-29.5 GHz. Cause: the search
-    maximises S21 at 28 GHz under the K and IIP3 constraints, and lower-Q coils (Q 4-8 at Lc1,
-    Lc2, Le2) with the series base resistor buy K at the cost of a centred response. Not fixed in
-    this first cut: every row holds; a band-flatness objective for the search is open.
+8. **The gain peaks below the band.** sp at tt (make tt, docs/s21_nf_tt.png): S21 peaks at
+   20.8 dB at 20.1 GHz and falls from 18.6 to 17.0 dB across 26.5-29.5 GHz. Cause: the search
+   maximises S21 at 28 GHz under the K and IIP3 constraints, and lower-Q coils (Q 4-8 at Lc1,
+   Lc2, Le2) with the series base resistor buy K at the cost of a centred response. Not fixed in
+   this first cut: every row holds; a band-flatness objective for the search is open.
 
 ## Search and tooling
 
-7. **The search's |Delta| margin was out of reach.** With |Delta| at most 0.95 as a constraint
+9. **The search's |Delta| margin was out of reach.** With |Delta| at most 0.95 as a constraint
    no candidate was feasible (seed 1, 64 x 40: least violation 0.026). Cause: below 2 GHz the
    series capacitors make both ports nearly total reflectors, so |Delta| is about |S11 S22|,
    near 0.98, whatever the sizing. Fix: |Delta| at most 0.99 in the search; the locked row is
    below 1.
 
-8. **Zero-size capacitors.** The first candidate netlists had cap_cmim of w = l = 0.000 um: the
+10. **Zero-size capacitors.** The first candidate netlists had cap_cmim of w = l = 0.000 um: the
    side formula mixed F/um^2 with F/m^2. Fix: jonvel/candidate.py solves in um;
    tests/test_candidate.py checks the capacitance of the side it gives against the kit's
    area-and-edge terms.
 
-9. **A feasible point without its IIP3.** A front row met every constraint but K by rounding
+11. **A feasible point without its IIP3.** A front row met every constraint but K by rounding
    (K 1.2000), so its IIP3 estimate never ran, yet it was listed with violation 0.0000. Fix:
    jonvel.search.feasible() needs the IIP3 estimate as well.
 
 ## Measurement (jonvel/)
 
-10. **Resistor noise temperature in ngspice 45.** An instance `temp=X` gives X + 273.15 + TNOM
-    kelvin whatever `.temp` is (measured with a lone 50 ohm source resistor into a noiseless
-    load), so `temp=-10.15` holds 290.00 K at 0, 27 and 70 C only while TNOM is 27 C; with
-    `.options tnom=0` it gives 263 K. `dtemp` follows `.temp`; `noisy=0` silences a resistor.
-    The pad test (tests/test_noise.py and the ngspice case decks) holds the noise bench's
-    convention to 290 K at all three temperatures.
+12. **Resistor noise temperature in ngspice 45.** An instance `temp=X` gives X + 273.15 + TNOM
+   kelvin whatever `.temp` is (measured with a lone 50 ohm source resistor into a noiseless
+   load), so `temp=-10.15` holds 290.00 K at 0, 27 and 70 C only while TNOM is 27 C; with
+   `.options tnom=0` it gives 263 K. `dtemp` follows `.temp`; `noisy=0` silences a resistor.
+   The pad test (tests/test_noise.py and the ngspice case decks) holds the noise bench's
+   convention to 290 K at all three temperatures.
 
-11. **wrs2p wrote nothing.** ngspice 45's `.sp` makes no Rbase vector, so `wrs2p` stops with "No
-    Rbase vector given". Fix: `let Rbase = 50` before `wrs2p` (benches/sp.sp).
+13. **wrs2p wrote nothing.** ngspice 45's `.sp` makes no Rbase vector, so `wrs2p` stops with "No
+   Rbase vector given". Fix: `let Rbase = 50` before `wrs2p` (benches/sp.sp).
 
 ## Coils (jonvel/spiral.py)
 
-12. **No coil near 44 pH.** The first geometry grid left no coil within 2.5 % of the 43.7 pH
-    group. Fix: inner diameters in 1 um steps below 30 um, and finer widths.
+14. **No coil near 44 pH.** The first geometry grid left no coil within 2.5 % of the 43.7 pH
+   group. Fix: inner diameters in 1 um steps below 30 um, and finer widths.
 
-13. **The Q cap bent Q(f).** Capping Q at 15 by raising the skin branch alone made Q fall between
-    5 and 15 GHz on 32 front coils. Fix: the whole resistance curve (Rdc, Rsk, Lsk together) is
-    scaled until Q(28 GHz) is 15; Rdc rises by at most 1.12 times.
+15. **The Q cap bent Q(f).** Capping Q at 15 by raising the skin branch alone made Q fall between
+   5 and 15 GHz on 32 front coils. Fix: the whole resistance curve (Rdc, Rsk, Lsk together) is
+   scaled until Q(28 GHz) is 15; Rdc rises by at most 1.12 times.
 
-14. **Ties on the Q/area front.** Capped coils that round to the same Q tied. Fix: capped coils
-    count as exactly 15, so only the smallest of them stays in its group.
+16. **Ties on the Q/area front.** Capped coils that round to the same Q tied. Fix: capped coils
+   count as exactly 15, so only the smallest of them stays in its group.
 
-15. **Large coils peak below the band.** Above 0.8 nH, 119 of 134 front coils reach their peak Q
-    below 28 GHz (self-resonance 44-65 GHz). Not a fault of the model; the chosen coils are all
-    below 0.41 nH, where Q still rises through the band.
+17. **Large coils peak below the band.** Above 0.8 nH, 119 of 134 front coils reach their peak Q
+   below 28 GHz (self-resonance 44-65 GHz). Not a fault of the model; the chosen coils are all
+   below 0.41 nH, where Q still rises through the band.
