@@ -32,5 +32,5 @@ that would show it.
 | case | what held for the plan | done | status |
 |---|---|---|---|
 | 1. An amplifier that oscillates on its own can pass every row | Held: no locked row limits the idle output, and gear with long steps damps a 28 GHz signal (a 20 ps step read the tone's gain 0.5 dB low; design notes, note 5) | project row idle_rms at every corner: output rms after a 1 mV, 10 ps kick, step held at 1 ps or less by breakpoints from 69 ns on (benches/tran.sp); worst 0.055 uV against 1 uV (signoff run) | fixed |
-| 2. Emitter strap inductance is in no netlist | Held: wire loads were C and R only, and RC extraction gives no inductance. The built IP at tt (sp bench through jonvel.search.evaluate_netlist, straps edited in a copy of ip/): with no strap inductance S21 over the band reads 18.03 dB and K 1.10; with 15 pH 17.02 dB and K 1.79; with 30 pH 16.05 dB and K 2.36 | ip/straps.sp puts 15 pH and 0.1 ohm in series with each emitter, between the core and Le or Le2, and stays after extraction; the search sized Le and Le2 with the straps in place (Le 104 pH + 15 pH, Le2 44 pH + 15 pH) | fixed; the strap length is an estimate until the core is drawn |
+| 2. Emitter strap inductance is in no netlist | Held: wire loads were C and R only, and RC extraction gives no inductance. The built IP at tt (sp bench through jonvel.search.evaluate_netlist, straps edited in a copy of ip/): with no strap inductance S21 over the band reads 18.03 dB and K 1.10; with 15 pH 17.02 dB and K 1.79; with 30 pH 16.05 dB and K 2.36 | ip/straps.sp puts 15 pH and 0.1 ohm in series with each emitter, between the core and Le or Le2, and stays after extraction; the search sized Le and Le2 with the straps in place (Le 104 pH + 15 pH, Le2 44 pH + 15 pH); kept as the planted fault straps_dropped (tests/faults/straps_dropped.patch: the straps removed, as if they went with the wire loads), which the K row catches (sp at ff_cold in a patched copy: k_min 0.70) | fixed; the strap length is an estimate until the core is drawn |
 | 3. After layout the model is fed by bare schematic blocks | Held: with only the whole core extracted, the model would see schematic blocks and lose the extraction's share of S21 | the rule is written into the model's pending row: block S-parameters from separately extracted block cells, or from block runs that keep the extracted parasitics | not built yet (pending: model_s21, model) |
