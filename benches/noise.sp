@@ -2,10 +2,10 @@ Jonvel: noise figure over 26.5-29.5 GHz from .noise, source at 290 K
 * Source: 50 ohm held at 290 K at every corner temperature (instance
 * temp=-10.15 gives 290.00 K in ngspice 45 with the default TNOM; the pad
 * test in tests/ guards this); load: 50 ohm, noiseless, and the supply's
-* 0.5 ohm noiseless too, so the figure is the IP's own (with that resistor
-* noisy, nf_max_db at tt moved by less than 1e-6 dB). Writes noise.txt, which `python3 -m jonvel.post noise`
-* turns into nf_max_db and nf_28g_db. Prints ic1_ma and ic2_ma from this
-* deck's own operating point.
+* 0.5 ohm noiseless too, so the figure is the IP's own (this deck at tt with
+* that resistor noisy: nf_max_db moved by less than 1e-6 dB). Writes
+* noise.txt, which `python3 -m jonvel.post noise` turns into nf_max_db and
+* nf_28g_db. Prints ic1_ma and ic2_ma from this deck's own operating point.
 
 .include ../ip/jonvel.sp
 .param vdd=1.2

@@ -40,8 +40,8 @@ What it must do: the specification (Jonvel: specification); how it is planned: t
 Schematic with estimated wire loads and emitter straps; no layout yet, so no figure is
 extracted and none comes from the model (which is not built yet). tt is 1.20 V, 27 C; the worst
 corner is over tt, ss_hot, ss_cold and ff_cold. Run: `signoff run signoff/jonvel.toml`
-(2026-12-22, its table in build/signoff/jonvel/spec/table.md); the tt column is the same as
-`make tt` prints.
+as `.ci/run` ran it on a clean clone (2026-12-22; its table in
+build/signoff/jonvel/spec/table.md); the tt column is the same as `make tt` prints.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|

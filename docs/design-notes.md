@@ -89,30 +89,48 @@ not reproducible from the repository and are quoted only for the decision they d
    (K 1.2000), so its IIP3 estimate never ran, yet it was listed with violation 0.0000. Fix:
    jonvel.search.feasible() needs the IIP3 estimate as well.
 
+12. **The block comments gave stage 2's current as the search aimed it.** lna_stage2.sp said
+   5.6 mA; the sp bench at tt (signoff sim, its own operating point) reads ic2_ma 5.29 mA and
+   ic1_ma 3.36 mA against the 3.29 mA aimed. Cause: jonvel.candidate.rb_for sets each base
+   resistor from a first-order drop (the reference's Rbr drop less Vt ln of the density ratio,
+   beta from a fit), which leaves out the emitter's DC resistance (Le2's coil, strap and bus,
+   about 0.45 ohm) and the fit's error; which of them moves stage 2 by 6 % was not traced. Fix:
+   the comments in ip/lna_stage2.sp and ip/lna_bias.sp give the simulated currents. No figure
+   moved: every row is judged on the simulated circuit, and the search took each candidate's
+   power from the currents of its own sp run (ic1_ma_sp, ic2_ma_sp in runs/search_front.csv).
+
 ## Measurement (jonvel/)
 
-12. **Resistor noise temperature in ngspice 45.** An instance `temp=X` gives X + 273.15 + TNOM
+13. **Resistor noise temperature in ngspice 45.** An instance `temp=X` gives X + 273.15 + TNOM
    kelvin whatever `.temp` is (measured with a lone 50 ohm source resistor into a noiseless
    load), so `temp=-10.15` holds 290.00 K at 0, 27 and 70 C only while TNOM is 27 C; with
    `.options tnom=0` it gives 263 K. `dtemp` follows `.temp`; `noisy=0` silences a resistor.
    The pad test (tests/test_noise.py and the ngspice case decks) holds the noise bench's
    convention to 290 K at all three temperatures.
 
-13. **wrs2p wrote nothing.** ngspice 45's `.sp` makes no Rbase vector, so `wrs2p` stops with "No
+14. **wrs2p wrote nothing.** ngspice 45's `.sp` makes no Rbase vector, so `wrs2p` stops with "No
    Rbase vector given". Fix: `let Rbase = 50` before `wrs2p` (benches/sp.sp).
+
+15. **Reordering the core's instances moved the mismatch rows.** Putting lna_outmatch before
+   lna_bias in ip/jonvel_core.sp, a change of comments and order only, moved mm_icc from 0.031
+   to 0.029 and mm_s21 from 16.62 to 16.64 dB (signoff sim tran and sp at tt, and a signoff run
+   in .ci/run on a clean clone). Cause: the fixed-seed mismatch samples are drawn in instance
+   order, so the same seed gives other devices other draws. Fix: the first circuit's order is
+   back (mm_icc 0.031 again, signoff sim tran at tt) and a comment beside the instances says
+   why; a change of order is a new sample set, to be stated with the figures it gives.
 
 ## Coils (jonvel/spiral.py)
 
-14. **No coil near 44 pH.** The first geometry grid left no coil within 2.5 % of the 43.7 pH
+16. **No coil near 44 pH.** The first geometry grid left no coil within 2.5 % of the 43.7 pH
    group. Fix: inner diameters in 1 um steps below 30 um, and finer widths.
 
-15. **The Q cap bent Q(f).** Capping Q at 15 by raising the skin branch alone made Q fall between
+17. **The Q cap bent Q(f).** Capping Q at 15 by raising the skin branch alone made Q fall between
    5 and 15 GHz on 32 front coils. Fix: the whole resistance curve (Rdc, Rsk, Lsk together) is
    scaled until Q(28 GHz) is 15; Rdc rises by at most 1.12 times.
 
-16. **Ties on the Q/area front.** Capped coils that round to the same Q tied. Fix: capped coils
+18. **Ties on the Q/area front.** Capped coils that round to the same Q tied. Fix: capped coils
    count as exactly 15, so only the smallest of them stays in its group.
 
-17. **Large coils peak below the band.** Above 0.8 nH, 119 of 134 front coils reach their peak Q
+19. **Large coils peak below the band.** Above 0.8 nH, 119 of 134 front coils reach their peak Q
    below 28 GHz (self-resonance 44-65 GHz). Not a fault of the model; the chosen coils are all
    below 0.41 nH, where Q still rises through the band.
