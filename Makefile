@@ -1,7 +1,7 @@
 # Jonvel: 26.5-29.5 GHz low-noise amplifier IP on IHP SG13G2.
 #
 #   make tt        the amplifier's benches at typical: S21, NF, S11, S22, K,
-#                  power, the tone's gain; writes docs/s21_nf_tt.png
+#                  power, the tone's gain; writes doc/s21_nf_tt.png
 #   make check     the tests of the measurement, coil and search code
 #   make coils     step one of the sizing: the coil front, and ip/coils.sp
 #   make signoff   signoff run, whole, on each configuration in signoff/

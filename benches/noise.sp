@@ -9,15 +9,17 @@ Jonvel: noise figure over 26.5-29.5 GHz from .noise, source at 290 K
 
 .include ../ip/jonvel.sp
 .param vdd=1.2
+.param lgnd=20p
 
 vsup vsup 0 dc {vdd}
 lsup vsup vsl 1n
 rsup vsl vcc 0.5 noisy=0
 iref vsup iref dc 1m
-vsrc emf 0 dc 0 ac 1
+lgnd gin 0 {lgnd}
+vsrc emf gin dc 0 ac 1
 rs emf rfin 50 temp=-10.15
 rl rfout 0 50 noisy=0
-xdut rfin rfout vcc iref 0 jonvel
+xdut rfin rfout vcc iref gin 0 jonvel
 
 .control
 set num_threads=1

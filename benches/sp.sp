@@ -8,15 +8,17 @@ Jonvel: S-parameters 1-60 GHz between 50 ohm ports, and an AC run of the same de
 
 .include ../ip/jonvel.sp
 .param vdd=1.2
+.param lgnd=20p
 .csparam Rbase=50
 
 vsup vsup 0 dc {vdd}
 lsup vsup vsl 1n
 rsup vsl vcc 0.5
 iref vsup iref dc 1m
-vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+lgnd gin 0 {lgnd}
+vp1 rfin gin dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-xdut rfin rfout vcc iref 0 jonvel
+xdut rfin rfout vcc iref gin 0 jonvel
 
 .control
 set num_threads=1

@@ -22,6 +22,7 @@ Jonvel: power-up, idle supply current and a -30 dBm 28 GHz tone in a transient r
 
 .include ../ip/jonvel.sp
 .param vdd=1.2
+.param lgnd=20p
 .options method=gear reltol=1e-4
 
 vsup vsup 0 dc 0 pwl(0 0 1n {vdd})
@@ -30,10 +31,11 @@ rsup vsl vcc 0.5
 iref vsup iref dc 0 pwl(0 0 1n 1m)
 * source: the tone (from 76 ns) plus the kick (at 70 ns), behind 50 ohm
 vtone emf kick dc 0 sin(0 20m 28e9 76n 0 0)
-vkick kick 0 dc 0 pulse(0 1m 70n 2p 2p 10p 1)
+lgnd gin 0 {lgnd}
+vkick kick gin dc 0 pulse(0 1m 70n 2p 2p 10p 1)
 rs emf rfin 50
 rl rfout 0 50
-xdut rfin rfout vcc iref 0 jonvel
+xdut rfin rfout vcc iref gin 0 jonvel
 * a timing source apart from the circuit: its corners, every 1 ps from 69 ns
 * to the end, are breakpoints that hold the time step at 1 ps or less there
 * (with steps of up to 20 ps gear read the tone's gain 0.5 dB low; with these

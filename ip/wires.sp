@@ -9,22 +9,22 @@
 * the kit's model leaves to extraction, at about 4.6 aF/um^2 to substrate.
 * Series resistance only where a net is long and carries DC or RF current.
 
-.subckt wires_core in inp e1 e1p c1 c1p e2 e2p c2 c2p out outp gnd
+.subckt wires_core in inp e1 e1p c1 c1p e2 e2p c2 c2p out outp vss
 * input: pad for Lb, 40 um of line to Cin, Cin's bottom plate (b1 side is inside stage 1)
-c_in   in   gnd 6f
+c_in   in   vss 6f
 r_in   in   inp 0.2
 * emitter buses of the Q1 and Q2 arrays; the buses are short and wide, 10 mohm
 * each, and the strap's own R and L are in straps.sp
-c_e1   e1   gnd 4f
+c_e1   e1   vss 4f
 r_e1   e1   e1p 0.01
-c_e2   e2   gnd 5f
+c_e2   e2   vss 5f
 r_e2   e2   e2p 0.01
 * collector buses to the Lc1 and Lc2 pads, each with Cc's or Cout's plate
-c_c1   c1   gnd 8f
+c_c1   c1   vss 8f
 r_c1   c1   c1p 0.3
-c_c2   c2   gnd 9f
+c_c2   c2   vss 9f
 r_c2   c2   c2p 0.3
 * output: Cout's plate, 40 um of line, the port pad
-c_out  out  gnd 8f
+c_out  out  vss 8f
 r_out  out  outp 0.2
 .ends wires_core

@@ -7,7 +7,7 @@ Reads the sp and noise runs of `signoff sim signoff/jonvel.toml sp|noise
 build/signoff/jonvel.sim.noise/spec/noise/tt/noise.txt) through the same
 strict readers as sign-off's post step, prints the figures it plots, and
 writes S21, S11, S22 (10-45 GHz) and NF (26.5-29.5 GHz) to one PNG
-(default docs/s21_nf_tt.png). A missing or garbled run stops it.
+(default doc/s21_nf_tt.png). A missing or garbled run stops it.
 """
 
 from __future__ import annotations
@@ -67,7 +67,7 @@ def main(argv):
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
     try:
-        tt(Path(argv[1]) if len(argv) == 2 else ROOT / "docs/s21_nf_tt.png")
+        tt(Path(argv[1]) if len(argv) == 2 else ROOT / "doc/s21_nf_tt.png")
     except (ResultError, OSError) as error:
         print(f"jonvel.plots: {error}", file=sys.stderr)
         return 1

@@ -64,7 +64,7 @@ build/signoff/jonvel/spec/table.md); the tt column is the same as `make tt` prin
 
 Everything not yet met or built is in `signoff/pending`: the model and its two rows, the
 layout (so every "extracted core" row holds on the schematic only), the model and layout faults,
-the IIP3 sweep, the datasheet. The curves at tt: docs/s21_nf_tt.png (made by `make tt`).
+the IIP3 sweep, the datasheet. The curves at tt: doc/s21_nf_tt.png (made by `make tt`).
 
 ## Setting up and running
 
@@ -83,6 +83,6 @@ runs/. CI is `.ci/run`.
 
 ## Documents
 
-docs/design-notes.md (each design failure, its cause and fix), docs/design-review.md (each
+doc/design-notes.md (each design failure, its cause and fix), docs/design-review.md (each
 review finding and what closes it), runs/ (the coil front, the search's front, the corner,
 crossing and mismatch records).

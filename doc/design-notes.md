@@ -66,7 +66,7 @@ not reproducible from the repository and are quoted only for the decision they d
    fast HBT at 0 C has the most gain and the least damping. Fix: the chosen point is the front's
    row with the largest K at tt (1.79), one of the nine; signoff run: K 1.24 at ff_cold.
 
-8. **The gain peaks below the band.** sp at tt (make tt, docs/s21_nf_tt.png): S21 peaks at
+8. **The gain peaks below the band.** sp at tt (make tt, doc/s21_nf_tt.png): S21 peaks at
    20.8 dB at 20.1 GHz and falls from 18.6 to 17.0 dB across 26.5-29.5 GHz. Cause: the search
    maximises S21 at 28 GHz under the K and IIP3 constraints, and lower-Q coils (Q 4-8 at Lc1,
    Lc2, Le2) with the series base resistor buy K at the cost of a centred response. Not fixed in
