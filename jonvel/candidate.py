@@ -1,29 +1,25 @@
-"""One point of the sizing search, written out as the amplifier's netlist.
+# ---------------------------------------------------------------------
+# candidate.py    one point of the search as the IP's netlist
+# ---------------------------------------------------------------------
+"""A point fixes what the search varies: the unit counts of Q1 and Q2, the
+two stage currents, the three series capacitors, the stabilising base
+resistor of stage 2 and each coil's front indices (i, j). The rest is read
+from ip/ as it is (INCLUDES). The netlist keeps the subcircuits, ports and
+device kinds of ip/, so a chosen point goes into the block files by hand.
 
-A point fixes what the search varies (the plan, "Sizing: many-objective
-search"): the unit counts of Q1 and Q2, the two stage currents, the three
-series capacitors, the stabilising base resistor of stage 2 and each coil's
-front indices (i, j). Everything else is fixed as in the hand-written block
-files of ip/: the unit transistor (npn13G2, Nx = 1), the shared reference
-array, the RC filters on vb1 and vb2, the supply decoupling, the wire loads
-and the emitter straps.
+Stage currents are set as the block files set them: both stages mirror one
+reference array (REF_UNITS units at IREF) through base resistors whose
+base-current drop equals the reference's drop across its compensation
+resistor,
 
-The netlist has the same subcircuits, ports and device kinds as ip/, so the
-point that the search chooses can be written into the block files by hand.
-
-Stage currents are set the way the block files set them: both stages mirror
-one reference array (REF_UNITS units at IREF) through base resistors whose
-base-current drop equals the reference's own drop across its compensation
-resistor. With equal drops, the current density of a stage follows from
-
-    Vbe(J_k) + Ib_k (Rf_k + Rb_k) = Vbe(J_r) + Ib_r Rbr
     Ib_k (Rf_k + Rb_k) = Ib_r Rbr - Vt ln(J_k / J_r)
 
 so Rb_k = (DV_ref - Vt ln(J_k / J_r)) beta(J_k) / I_k - Rf_k, with beta(J)
-from the kit's npn13G2 at 27 C (table below, read off ngspice .op runs).
+of the kit's npn13G2 at 27 C (table below, from ngspice .op runs).
 """
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -43,13 +39,14 @@ VT = 0.025852           # V, kT/q at 27 C
 BETA_J = np.array([0.082e-3, 0.122e-3, 0.162e-3, 0.237e-3, 0.377e-3, 0.680e-3, 1.16e-3])
 BETA_B = np.array([821.0, 816.0, 808.0, 790.0, 755.0, 680.0, 580.0])
 
-# Emitter straps: estimated from their drawn length (about 30 um of stacked
-# Metal5/TopMetal1 from each emitter bus to the coil's pad at about 0.5 pH/um).
-STRAP_L = 15e-12        # H
-STRAP_R = 0.1           # ohm
+# fixed blocks, included from ip/ as they are
+INCLUDES = ("ip/coil.sp", "ip/lna_bias.sp", "ip/lna_decap.sp", "ip/straps.sp")
 
-# The fixed parts of ip/ that a candidate deck includes as they are.
-INCLUDES = ("ip/coil.sp", "ip/lna_bias.sp", "ip/wires.sp", "ip/straps.sp")
+# extracted core's nets inside the sized blocks, and each block's ports
+INNER = {"x1_b1": ("lna_stage1", "b1"), "x2_b2a": ("lna_stage2", "b2a"), "x2_b2": ("lna_stage2", "b2")}
+PORTS = {"jonvel_core": {"in", "e1", "c1", "e2", "c2", "out", "vcc", "iref", "vss", "vb1", "vb2"},
+         "lna_stage1": {"in", "e1", "c1", "vb1", "vss"},
+         "lna_stage2": {"c1", "e2", "c2", "vb2", "vss"}}
 
 # Coils the search sizes, in the order of ip/jonvel.sp.
 COILS = ("lb", "le", "lc1", "le2", "lc2")
@@ -105,51 +102,101 @@ def _um(x):
     return f"{x * 1e6:.3f}u"
 
 
-def coil_line(name, a, b, ij):
+def read_wiring(path):
+    """Wiring capacitors of the extracted core (its C lines) placed in the
+    candidate's blocks: ({block: [(a, b, farad)]}, farad left out). A
+    capacitor goes where both its nets are, in the core or inside a stage;
+    those on nets of the fixed blocks or between stages are left out."""
+    text = Path(path).read_text()
+    if not re.search(r"(?m)^\.subckt jonvel_core ", text):
+        raise ValueError(f"{path}: no extracted jonvel_core")
+    missing = [n for n in INNER if not re.search(rf"\b{n}\b", text)]
+    if missing:
+        raise ValueError(f"{path}: nets {missing} not found; the extraction's names changed")
+    placed, dropped = {block: [] for block in PORTS}, 0.0
+    for a, b, value in re.findall(r"(?mi)^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text):
+        farad = float(value)
+        ends = [INNER.get(n, (None, n)) for n in (a, b)]
+        blocks = {block for block, _ in ends if block}
+        if len(blocks) > 1:
+            dropped += farad
+            continue
+        block = blocks.pop() if blocks else "jonvel_core"
+        nodes = [node for _, node in ends]
+        inner = {INNER[n][1] for n in (a, b) if n in INNER}
+        if all(node in PORTS[block] or node in inner for node in nodes):
+            placed[block].append((nodes[0], nodes[1], farad))
+        else:
+            dropped += farad
+    return placed, dropped
+
+
+def _wiring_lines(wiring, block):
+    return [f"cw{n} {a} {b} {c:.6g}" for n, (a, b, c) in enumerate(wiring.get(block, ()) if wiring else ())]
+
+
+def coil_line(name, a, b, sub, ij):
     p = coil_params(*ij, front=FRONT)
     keys = ("ls", "rdc", "rsk", "lsk", "cox", "rsub", "csub", "cs")
-    return f"x{name} {a} {b} gnd coil " + " ".join(f"{k}={p[k]:.6g}" for k in keys)
+    return f"x{name} {a} {b} {sub} coil " + " ".join(f"{k}={p[k]:.6g}" for k in keys)
 
 
-def netlist(point):
-    """The sized blocks, the core and the IP for one point. The fixed blocks
-    come from ip/ (INCLUDES), read by the deck before this text."""
+def netlist(point, cbc=0.0, wiring=None):
+    """The sized blocks, the core and the IP (`jonvel rfin rfout vcc iref
+    vssi vss`) for one point; the deck reads INCLUDES ahead of it. cbc (F),
+    when not zero, adds that base-collector capacitance across each array,
+    a drawn-overlap case for this netlist only. wiring: read_wiring's
+    capacitors, if any."""
     k1, k2 = int(point["k1"]), int(point["k2"])
     rb1 = rb_for(point["i1"], k1)
     rb2 = rb_for(point["i2"], k2)
     w_rb = 0.5e-6
     w_rst = 2e-6
+    side = {name: _um(cmim_side(point[name])) for name in ("cin", "cc", "cout")}
     lines = ["* generated by jonvel/candidate.py for one point of the search"]
-    lines += [".subckt lna_stage1 in e1 c1 vb1 gnd",
-              f"xcin in b1 cap_cmim w={_um(cmim_side(point['cin']))} l={_um(cmim_side(point['cin']))}"]
-    lines += [f"xq1_{n} c1 b1 e1 gnd npn13G2 Nx=1" for n in range(1, k1 + 1)]
-    lines += [f"xrb1 vb1 b1 gnd rppd w={_um(w_rb)} l={_um(rppd_length(rb1, w_rb))}", ".ends lna_stage1"]
-    lines += [".subckt lna_stage2 c1 e2 c2 vb2 gnd",
-              f"xcc c1 b2a cap_cmim w={_um(cmim_side(point['cc']))} l={_um(cmim_side(point['cc']))}",
-              f"xrst b2a b2 gnd rsil w={_um(w_rst)} l={_um(rsil_length(point['rst'], w_rst))}",
-              f"xrb2 vb2 b2a gnd rppd w={_um(w_rb)} l={_um(rppd_length(rb2, w_rb))}"]
-    lines += [f"xq2_{n} c2 b2 e2 gnd npn13G2 Nx=1" for n in range(1, k2 + 1)]
+
+    # stage 1
+    lines += [".subckt lna_stage1 in e1 c1 vb1 vss",
+              f"xcin b1 in cap_cmim w={side['cin']} l={side['cin']}"]
+    lines += [f"xq1_{n} c1 b1 e1 vss npn13G2 Nx=1" for n in range(1, k1 + 1)]
+    lines += [f"xrb1 vb1 b1 vss rppd w={_um(w_rb)} l={_um(rppd_length(rb1, w_rb))}"]
+    lines += [f"cbc1 c1 b1 {cbc:.6g}"] if cbc else []
+    lines += _wiring_lines(wiring, "lna_stage1")
+    lines += [".ends lna_stage1"]
+
+    # stage 2
+    lines += [".subckt lna_stage2 c1 e2 c2 vb2 vss",
+              f"xcc c1 b2a cap_cmim w={side['cc']} l={side['cc']}",
+              f"xrst b2a b2 vss rsil w={_um(w_rst)} l={_um(rsil_length(point['rst'], w_rst))}",
+              f"xrb2 vb2 b2a vss rppd w={_um(w_rb)} l={_um(rppd_length(rb2, w_rb))}"]
+    lines += [f"xq2_{n} c2 b2 e2 vss npn13G2 Nx=1" for n in range(1, k2 + 1)]
+    lines += [f"cbc2 c2 b2 {cbc:.6g}"] if cbc else []
+    lines += _wiring_lines(wiring, "lna_stage2")
     lines += [".ends lna_stage2"]
-    lines += [".subckt lna_outmatch c2 out gnd",
-              f"xcout c2 out cap_cmim w={_um(cmim_side(point['cout']))} l={_um(cmim_side(point['cout']))}",
+
+    # output match
+    lines += [".subckt lna_outmatch c2 out vss",
+              f"xcout c2 out cap_cmim w={side['cout']} l={side['cout']}",
               ".ends lna_outmatch"]
-    lines += [".subckt jonvel_core in e1 c1 e2 c2 out vcc iref gnd",
-              "x1 in e1 c1 vb1 gnd lna_stage1",
-              "x2 c1 e2 c2 vb2 gnd lna_stage2",
-              "x3 iref vb1 vb2 gnd lna_bias",
-              "x4 c2 out gnd lna_outmatch",
-              *[f"xcd{n} vcc gnd cap_cmim w=50u l=50u" for n in range(1, 7)],
-              *[f"xcb{n} vcc dmp cap_cmim w=50u l=50u" for n in range(1, 5)],
-              "xrd dmp gnd gnd rsil w=20u l=8u",
+
+    # core, in ip/jonvel_core.sp's instance order
+    lines += [".subckt jonvel_core in e1 c1 e2 c2 out vcc iref vss",
+              "x1 in e1 c1 vb1 vss lna_stage1",
+              "x2 c1 e2 c2 vb2 vss lna_stage2",
+              "x3 iref vb1 vb2 vss lna_bias",
+              "x4 c2 out vss lna_outmatch",
+              "x5 vcc vss lna_decap",
+              *_wiring_lines(wiring, "jonvel_core"),
               ".ends jonvel_core"]
-    lines += [".subckt jonvel rfin rfout vcc iref gnd",
-              "xcore in e1 c1 e2 c2 out vcc iref gnd jonvel_core",
-              "xw in inp e1 e1p c1 c1p e2 e2p c2 c2p out rfout gnd wires_core",
-              "xs e1p le1 e2p le2 emitter_straps",
-              coil_line("lb", "rfin", "inp", point["lb"]),
-              coil_line("le", "le1", "gnd", point["le"]),
-              coil_line("lc1", "vcc", "c1p", point["lc1"]),
-              coil_line("le2", "le2", "gnd", point["le2"]),
-              coil_line("lc2", "vcc", "c2p", point["lc2"]),
+
+    # IP: Lb and Le return to vssi, the rest to vss
+    lines += [".subckt jonvel rfin rfout vcc iref vssi vss",
+              "xcore in e1 c1 e2 c2 rfout vcc iref vss jonvel_core",
+              "xs e1 le1 e2 le2 emitter_straps",
+              coil_line("lb", "rfin", "in", "vssi", point["lb"]),
+              coil_line("le", "le1", "vssi", "vssi", point["le"]),
+              coil_line("lc1", "vcc", "c1", "vss", point["lc1"]),
+              coil_line("le2", "le2", "vss", "vss", point["le2"]),
+              coil_line("lc2", "vcc", "c2", "vss", point["lc2"]),
               ".ends jonvel"]
     return "\n".join(lines) + "\n"

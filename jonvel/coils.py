@@ -1,18 +1,12 @@
-"""Chosen coils: front indices (i, j) to the parameter sets of ip/coils.sp.
+# ---------------------------------------------------------------------
+# coils.py    chosen coils from the front, as ip/coils.sp
+# ---------------------------------------------------------------------
+"""python3 -m jonvel.coils CHOICE_FILE OUT_SP [--front runs/coil_front.csv]
 
-    python3 -m jonvel.coils CHOICE_FILE OUT_SP [--front runs/coil_front.csv]
-
-CHOICE_FILE holds one coil a line, `NAME i j`, NAME among NAMES; blank lines
-and `#` comments are skipped. For each coil OUT_SP gets
-
-    .param NAME_ls=... NAME_rdc=... (every parameter of ip/coil.sp)
-    .param NAME_area=... NAME_q28=... NAME_l28=...
-
-so that a bench instantiates `X.. a b sub coil ls={NAME_ls} ...`. An (i, j)
-not on the front, an unknown name, a repeated name or a malformed line stops
-it with a message and exit status 1; nothing is written then.
-
-`coil_params(i, j)` gives the same figures as a dict, for a search.
+CHOICE_FILE holds `NAME i j` a line (NAME among NAMES, `#` comments). A bench
+uses a chosen coil as `X.. a b vss coil ls={NAME_ls} ...`; NAME_l28, NAME_q28
+and NAME_area come with it. Any bad line stops it with exit status 1 and
+nothing written.
 """
 
 import csv

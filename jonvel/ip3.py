@@ -1,21 +1,12 @@
-"""Input third-order intercept (IIP3).
+# ---------------------------------------------------------------------
+# ip3.py    input third-order intercept, single and cascaded
+# ---------------------------------------------------------------------
+"""Amplitudes are input voltage amplitudes, all in one domain.
 
-From a cubic y = a1 x + a3 x^3, x an input voltage amplitude: with two
-equal tones of amplitude A the fundamental grows as a1 A and the IM3
-product as (3/4) |a3| A^3, which meet at
-
-    A_IIP3 = sqrt( (4/3) |a1 / a3| )            (V, amplitude)
-    P_IIP3 = A_IIP3^2 / (2 R)                   (W into R, default 50 ohm)
-
-From tone levels: the fundamental and IM3 output powers (dBm) against the
-input power per tone (dBm) are fitted by straight lines; the fit is
-accepted only on the small-signal slopes (fundamental 1 +- 0.1 dB/dB,
-IM3 3 +- 0.3 dB/dB) and IIP3 is the input power where the lines meet.
-
-Cascade of cubic stages, all amplitudes voltages in one domain, g_i the
-small-signal voltage gain a1 of stage i, IM3 adding in phase (worst case):
-
-    1 / A^2 = 1 / A_1^2 + g_1^2 / A_2^2 + (g_1 g_2)^2 / A_3^2 + ...
+    cubic y = a1 x + a3 x^3:  A_IIP3 = sqrt((4/3) |a1 / a3|),  P = A^2 / (2 R)
+    cascade, IM3 in phase:    1 / A^2 = 1 / A_1^2 + g_1^2 / A_2^2 + (g_1 g_2)^2 / A_3^2 + ...
+    tone levels:              straight-line fits, accepted only on the small-signal
+                              slopes (1 +- 0.1 and 3 +- 0.3 dB/dB)
 """
 
 from __future__ import annotations

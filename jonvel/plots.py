@@ -1,13 +1,11 @@
-"""The datasheet's main curves, from the runs that `make tt` leaves.
+# ---------------------------------------------------------------------
+# plots.py    the datasheet's main curves at tt
+# ---------------------------------------------------------------------
+"""python3 -m jonvel.plots tt [OUT.png]
 
-    python3 -m jonvel.plots tt [OUT.png]
-
-Reads the sp and noise runs of `signoff sim signoff/jonvel.toml sp|noise
---corner tt` (build/signoff/jonvel.sim.sp/spec/sp/tt/jonvel.s2p and
-build/signoff/jonvel.sim.noise/spec/noise/tt/noise.txt) through the same
-strict readers as sign-off's post step, prints the figures it plots, and
-writes S21, S11, S22 (10-45 GHz) and NF (26.5-29.5 GHz) to one PNG
-(default doc/s21_nf_tt.png). A missing or garbled run stops it.
+Reads the sp and noise runs that `make tt` leaves under build/signoff and
+writes doc/s21_nf_tt.png unless OUT.png is given. A missing or garbled run
+stops it with exit status 1.
 """
 
 from __future__ import annotations
@@ -25,6 +23,7 @@ from jonvel import noise, sparam  # noqa: E402
 from jonvel.rawio import ResultError, read_s2p  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+USAGE = "    python3 -m jonvel.plots tt [OUT.png]"
 SP_RUN = ROOT / "build/signoff/jonvel.sim.sp/spec/sp/tt"
 NOISE_RUN = ROOT / "build/signoff/jonvel.sim.noise/spec/noise/tt"
 
@@ -64,7 +63,7 @@ def tt(out):
 
 def main(argv):
     if not argv or argv[0] != "tt" or len(argv) > 2:
-        print(__doc__.split("\n\n")[1], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         tt(Path(argv[1]) if len(argv) == 2 else ROOT / "doc/s21_nf_tt.png")

@@ -1,26 +1,14 @@
-"""Signoff `post` step: raw bench results to figures.
+# ---------------------------------------------------------------------
+# post.py    signoff post step, bench files to figures
+# ---------------------------------------------------------------------
+"""python3 -m jonvel.post sp             reads $SIGNOFF_DIR/jonvel.s2p and ac.txt
+python3 -m jonvel.post noise [--rs R]  reads $SIGNOFF_DIR/noise.txt
 
-    python3 -m jonvel.post sp            reads $SIGNOFF_DIR/jonvel.s2p, ac.txt
-    python3 -m jonvel.post noise [--rs R] reads $SIGNOFF_DIR/noise.txt
-
-Run from the repository root with SIGNOFF_DIR set to the folder the deck
-wrote into. Each figure is printed as one stdout line `name = value`. All
-figures are computed before the first is printed, so an error leaves
-stdout empty; it is reported on stderr with a non-zero exit.
-
-sp bench files:
-    jonvel.s2p  ngspice `wrs2p` after `sp lin ...` over 1-60 GHz whose grid
-                holds 1, 26.5, 28, 29.5 and 60 GHz (e.g. `sp lin 591 1e9
-                60e9`, 0.1 GHz steps), port 1 = rfin, port 2 = rfout, z0 50,
-                `let Rbase = 50` before wrs2p
-    ac.txt      `set wr_vecnames` then `wrdata ac.txt v(rfout)` after an `ac`
-                sweep whose grid holds 28 GHz: 1 V EMF (ac 1) behind 50 ohm
-                into rfin, 50 ohm load on rfout; header
-                `frequency v(rfout) v(rfout)`, rows `f re im`
-noise bench file:
-    noise.txt   see jonvel.noise: `set wr_vecnames`, `wrdata noise.txt
-                inoise_spectrum` from plot noise1, grid holding 26.5, 28 and
-                29.5 GHz, source resistor Rs (--rs, default 50 ohm) at 290 K
+Prints one `name = value` line a figure, all or none: an error goes to
+stderr with exit status 1. The sp bench writes jonvel.s2p by wrs2p over a
+grid holding 1, 26.5, 28, 29.5 and 60 GHz, and ac.txt by `wrdata ac.txt
+v(rfout)` over a grid holding 28 GHz; the noise bench is read as in
+jonvel.noise.
 """
 
 from __future__ import annotations

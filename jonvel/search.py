@@ -1,36 +1,32 @@
-"""Step two of the sizing: a many-objective search at typical.
+# ---------------------------------------------------------------------
+# search.py    step two of the sizing, many-objective search
+# ---------------------------------------------------------------------
+"""python3 -m jonvel.search [--seed 1] [--population 48] [--generations 30]
+                          [--workers 4] [--out runs/search_front.csv]
 
-    python3 -m jonvel.search [--seed 1] [--population 48] [--generations 30]
-                             [--workers 8] [--out runs/search_front.csv]
+Each candidate (jonvel/candidate.py) runs the project's sp and noise benches
+with its netlist in place of ip/jonvel.sp, at tt (1.20 V, 27 C), in a folder
+of its own, ngspice on one thread. Figures are read by jonvel.post, as in
+sign-off.
 
-Each candidate (jonvel/candidate.py) is simulated by the project's own sp
-and noise benches (benches/sp.sp, benches/noise.sp), with the candidate's
-netlist in place of ip/jonvel.sp, at the typical corner (tt, 1.20 V, 27 C),
-in a folder of its own, ngspice on one thread, WORKERS candidates at once.
-The figures are read by the product code (jonvel.post), as in sign-off.
+Objectives: S21 at 28 GHz up, NF at 28 GHz down, DC power down, coil area
+down. Constraints at tt: S21 at least 17 dB over the band (the locked row
+is 12 dB at every corner after extraction); S21's peak over 20-36 GHz inside
+26.5-29.5 GHz and its max - min over the band under 1 dB; S11 and S22 at
+most -10 dB over 25.0-31.4 GHz; K at least 1.2 and |Delta| at most 0.99
+over 1-60 GHz; NF at most 3.5 dB; DC power at most 13.5 mW. A candidate
+that meets these gets a second sp run at ff_cold with 1 fF added between
+each array's collector and base (drawn overlap), where K must reach 1.2,
+then the IIP3 estimate at tt, which must reach -6 dBm: one two-tone
+transient at -30 dBm a tone, 27.5 and 28.5 GHz, IIP3 = Pin + (P_fund -
+P_IM3) / 2 with the larger IM3 tone (1 GHz spacing reads 2-3 dB lower
+than 200 MHz, so the estimate errs low).
 
-Objectives (the plan, "Sizing"): S21 at 28 GHz up, NF at 28 GHz down, DC
-power down, coil area down. Constraints, from the locked rows at tt with
-margins: S21 over the band at least 17 dB (the plan's budget asked 18; with
-18 the search found no candidate that also met the IIP3 estimate below, see
-the design notes; the locked row asks 12 dB at every corner after
-extraction); S11 and S22 at most
--10 dB over 25.0-31.4 GHz (B5's guard band); K at least 1.2 and |Delta|
-at most 0.99 over 1-60 GHz; NF over the band at most 3.5 dB; DC power at
-most 13.5 mW; and an input IP3 estimate of at least -6 dBm, so that the
-worst corner (ff_cold, 2-3 dB more gain) keeps the -10 dBm row. The IIP3
-estimate is one two-tone transient at -30 dBm a tone, 27.5 and 28.5 GHz
-(whole cycles: 1 ns windows), IIP3 = Pin + (P_fund - P_IM3) / 2 with the
-larger of the two IM3 tones; it runs only for candidates that meet every
-other constraint. (Tones 1 GHz apart read 2-3 dB lower here than tones
-200 MHz apart, so the estimate errs low.)
-
-The search is NSGA-II (Deb et al., "A fast and elitist multiobjective
-genetic algorithm: NSGA-II", IEEE TEC 2002) with constraint domination,
-simulated binary crossover and polynomial mutation on a unit cube that
-maps to the variables below; integers (unit counts, coil indices) are
-rounded. The seed, population and generation counts are fixed by the
-command line and written to the result.
+NSGA-II (Deb et al., "A fast and elitist multiobjective genetic algorithm:
+NSGA-II", IEEE TEC 2002) with constraint domination, simulated binary
+crossover and polynomial mutation on a unit cube mapped to VARIABLES;
+integers are rounded. Seed, population and generation counts come from the
+command line and are written to the result.
 """
 
 from __future__ import annotations
@@ -45,6 +41,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 import numpy as np
@@ -54,23 +51,43 @@ from jonvel.coils import load_front
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = "ihp-sg13g2"
-TT = {"process": "tt", "hbt": "typ", "res": "typ", "cap": "typ", "vdd": 1.20, "temp": 27}
+
+# locked corners
+CORNERS = {
+    "tt": {"process": "tt", "hbt": "typ", "res": "typ", "cap": "typ", "vdd": 1.20, "temp": 27},
+    "ss_hot": {"process": "ss", "hbt": "wcs", "res": "wcs", "cap": "wcs", "vdd": 1.15, "temp": 70},
+    "ss_cold": {"process": "ss", "hbt": "wcs", "res": "wcs", "cap": "wcs", "vdd": 1.15, "temp": 0},
+    "ff_cold": {"process": "ff", "hbt": "bcs", "res": "bcs", "cap": "bcs", "vdd": 1.25, "temp": 0},
+}
+TT = CORNERS["tt"]
+
+# constraints
+S21_MIN = 17.0             # dB over the band, tt
+PEAK_BAND = (26.5e9, 29.5e9)
+PEAK_SPAN = (20e9, 36e9)   # where S21's peak is looked for
+SLOPE_MAX = 1.0            # dB, max - min of S21 over the band
+K_MIN = 1.2
+CBC_ADDED = 1e-15          # F, base-collector overlap case at ff_cold
+LGND = 20e-12              # H, between the source's and the load's ground
 
 # name, low, high, kind ("int", "log" or a coil)
+# Arrays keep at least six units, so each averages the kit's area
+# mismatch. The capacitors, the coils and Rst open below the first
+# circuit's ranges, which peaked S21 near 20 GHz.
 VARIABLES = [
     ("k1", 6, 12, "int"),
-    ("k2", 7, 14, "int"),
-    ("i1", 3.0e-3, 5.0e-3, "lin"),
-    ("i2", 4.0e-3, 7.0e-3, "lin"),
-    ("cin", 0.2e-12, 2.0e-12, "log"),
-    ("cc", 0.15e-12, 1.5e-12, "log"),
-    ("cout", 0.08e-12, 1.0e-12, "log"),
-    ("rst", 3.0, 60.0, "log"),
-    ("lb", 0.20e-9, 0.70e-9, "coil"),
-    ("le", 0.025e-9, 0.11e-9, "coil"),
-    ("lc1", 0.12e-9, 0.60e-9, "coil"),
-    ("le2", 0.020e-9, 0.15e-9, "coil"),
-    ("lc2", 0.12e-9, 0.60e-9, "coil"),
+    ("k2", 6, 14, "int"),
+    ("i1", 2.5e-3, 5.0e-3, "lin"),
+    ("i2", 3.5e-3, 7.0e-3, "lin"),
+    ("cin", 0.1e-12, 2.0e-12, "log"),
+    ("cc", 0.04e-12, 1.5e-12, "log"),
+    ("cout", 0.03e-12, 1.0e-12, "log"),
+    ("rst", 1.0, 100.0, "log"),
+    ("lb", 0.10e-9, 1.20e-9, "coil"),
+    ("le", 0.02e-9, 0.11e-9, "coil"),
+    ("lc1", 0.06e-9, 0.60e-9, "coil"),
+    ("le2", 0.02e-9, 0.15e-9, "coil"),
+    ("lc2", 0.06e-9, 0.60e-9, "coil"),
 ]
 
 OBJECTIVES = ("s21_28g_db", "nf_28g_db", "pdc_mw", "coil_area_um2")
@@ -129,40 +146,75 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def bench_deck(bench, netlist_file, corner=TT):
+def bench_deck(bench, netlist_file, corner=TT, lgnd=None):
     """The project's bench deck with the candidate in place of ip/jonvel.sp,
-    and the corner's models and parameters ahead of it."""
+    the corner's models ahead of it, and lgnd (H) if given."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, rest = text.split("\n", 1)
     if ".include ../ip/jonvel.sp" not in rest:
         raise RuntimeError(f"benches/{bench}.sp does not include ../ip/jonvel.sp")
     rest = rest.replace(".include ../ip/jonvel.sp", f".include {netlist_file}")
     rest = re.sub(r"(?m)^\.param vdd=.*$", "", rest)
+    if lgnd is not None:
+        rest, count = re.subn(r"(?m)^\.param lgnd=.*$", f".param lgnd={lgnd:.6g}", rest)
+        if count != 1:
+            raise RuntimeError(f"benches/{bench}.sp has no single .param lgnd line")
     return title + "\n" + header(corner) + rest
 
 
-def candidate_netlist(point):
+# wiring capacitors of the extracted core, from use_wiring
+WIRING = {"path": None, "placed": None, "dropped": 0.0}
+
+
+def use_wiring(path):
+    """Every candidate carries the drawn core's wiring capacitance (the
+    extracted netlist at path), so the search sees what extraction adds."""
+    if not Path(path).is_file():
+        raise SystemExit(f"{path}: no extracted core; extract it first (signoff sim with the core's layout)")
+    WIRING["placed"], WIRING["dropped"] = candidate.read_wiring(path)
+    WIRING["path"] = str(path)
+
+
+def wiring_note():
+    if not WIRING["path"]:
+        return "no wiring capacitance"
+    placed = sum(c for caps in WIRING["placed"].values() for *_, c in caps)
+    return (f"wiring capacitance of {WIRING['path']} ({placed * 1e15:.0f} fF placed, "
+            f"{WIRING['dropped'] * 1e15:.0f} fF on fixed blocks' nets left out)")
+
+
+def candidate_netlist(point, cbc=0.0):
     inc = "".join(f".include {ROOT / p}\n" for p in candidate.INCLUDES)
-    return inc + candidate.netlist(point)
+    return inc + candidate.netlist(point, cbc, WIRING["placed"])
 
 
 def evaluate(point, folder, corner=TT, timeout=120, with_ip3=False):
-    """Figures of one point: runs the sp and noise benches in `folder`."""
-    figs = evaluate_netlist(candidate_netlist(point), folder, corner, timeout, with_ip3)
+    """Figures of one point at tt; the ff_cold margin run and the IIP3
+    estimate follow only while every earlier constraint holds."""
+    folder = Path(folder)
+    figs = evaluate_netlist(candidate_netlist(point), folder / "tt", corner, timeout)
     figs["coil_area_um2"] = sum(_coil_area(point[name]) for name in candidate.COILS)
+    if not with_ip3 or violation(figs):
+        return figs
+    margin = evaluate_netlist(candidate_netlist(point, CBC_ADDED), folder / "ff_cold_cbc",
+                              CORNERS["ff_cold"], timeout, benches=("sp",))
+    figs["k_min_ff_cbc"] = margin["k_min"]
+    if violation(figs):
+        return figs
+    figs["iip3_est_dbm"] = two_tone(folder / "tt", corner, timeout=timeout)
     return figs
 
 
-def evaluate_netlist(netlist, folder, corner=TT, timeout=120, with_ip3=False):
-    """Figures of an IP netlist (text defining subcircuit jonvel): the sp and
-    noise benches, and the two-tone estimate if asked, in `folder`."""
+def evaluate_netlist(netlist, folder, corner=TT, timeout=120, benches=("sp", "noise"), lgnd=None):
+    """Figures of an IP netlist (text defining subcircuit jonvel) from the
+    given benches, run in `folder`."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / "cand.sp").write_text(netlist)
     figs = {}
-    for bench in ("sp", "noise"):
-        (folder / f"{bench}.sp").write_text(bench_deck(bench, "cand.sp", corner))
+    for bench in benches:
+        (folder / f"{bench}.sp").write_text(bench_deck(bench, "cand.sp", corner, lgnd))
         env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=PDK)
         run = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, env=env,
                              capture_output=True, text=True, timeout=timeout)
@@ -175,11 +227,10 @@ def evaluate_netlist(netlist, folder, corner=TT, timeout=120, with_ip3=False):
                 raise RuntimeError(f"{bench}: {name} not printed")
             figs[f"{name}_{bench}"] = float(found[-1])
         figs.update(post.sp_figures(folder) if bench == "sp" else post.noise_figures(folder))
-    current = figs["ic1_ma_sp"] + figs["ic2_ma_sp"] + candidate.IREF * 1e3
-    figs["pdc_mw"] = corner["vdd"] * current
-    figs["s11_guard_db"], figs["s22_guard_db"] = _guard(folder)
-    if with_ip3 and violation(figs) == 0:        # the last constraint, and the slowest
-        figs["iip3_est_dbm"] = two_tone(folder, corner, timeout=timeout)
+    if "sp" in benches:
+        current = figs["ic1_ma_sp"] + figs["ic2_ma_sp"] + candidate.IREF * 1e3
+        figs["pdc_mw"] = corner["vdd"] * current
+        figs.update(_shape(folder))
     return figs
 
 
@@ -190,11 +241,12 @@ vsup vsup 0 dc {vdd}
 lsup vsup vsl 1n
 rsup vsl vcc 0.5
 iref vsup iref dc 1m
+lgnd gin 0 {lgnd:.6g}
 v1 emf mid dc 0 sin(0 {emf:.6g} 27.5e9)
-v2 mid 0 dc 0 sin(0 {emf:.6g} 28.5e9)
+v2 mid gin dc 0 sin(0 {emf:.6g} 28.5e9)
 rs emf rfin 50
 rl rfout 0 50
-xdut rfin rfout vcc iref 0 jonvel
+xdut rfin rfout vcc iref gin 0 jonvel
 .control
 set num_threads=1
 tran 0.5p 4n 2n 0.5p
@@ -211,7 +263,8 @@ def two_tone(folder, corner=TT, pin=-30.0, timeout=120):
     from jonvel.ip3 import amplitude_to_dbm, dbm_to_amplitude
     from jonvel.rawio import read_wrdata
     emf = 2 * dbm_to_amplitude(pin, 50.0)        # available power pin: EMF twice the matched amplitude
-    (folder / "tones.sp").write_text(TWO_TONE.format(pin=pin, header=header(corner), vdd=corner["vdd"], emf=emf))
+    (folder / "tones.sp").write_text(TWO_TONE.format(pin=pin, header=header(corner), vdd=corner["vdd"],
+                                                     emf=emf, lgnd=LGND))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=PDK)
     run = subprocess.run(["ngspice", "-b", "tones.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
     if run.returncode != 0 or re.search(r"(?im)^error", run.stdout + run.stderr):
@@ -236,35 +289,58 @@ def _coil_area(ij):
     return coil_params(*ij, front=candidate.FRONT)["area"]
 
 
-def _guard(folder):
-    """S11 and S22 at most over the guard band 25.0-31.4 GHz (plan, B5)."""
+def _shape(folder):
+    """S11 and S22 at most over 25.0-31.4 GHz, S21's peak frequency over
+    PEAK_SPAN, S21's max - min over the band, and where K is least."""
     from jonvel.rawio import read_s2p
-    from jonvel.sparam import db20
+    from jonvel.sparam import BAND, db20, rollet
     ntw = read_s2p(folder / post.S2P_FILE, amplifier=True)
     f = ntw.f
-    band = (f >= 25.0e9 - 1) & (f <= 31.4e9 + 1)
-    return float(db20(ntw.s[band, 0, 0]).max()), float(db20(ntw.s[band, 1, 1]).max())
+
+    def inside(lo, hi):
+        return (f >= lo - 1) & (f <= hi + 1)
+
+    guard, span, band = inside(25.0e9, 31.4e9), inside(*PEAK_SPAN), inside(*BAND)
+    s21 = db20(ntw.s[:, 1, 0])
+    k, _ = rollet(ntw.s)
+    return {"s11_guard_db": float(db20(ntw.s[guard, 0, 0]).max()),
+            "s22_guard_db": float(db20(ntw.s[guard, 1, 1]).max()),
+            "f_peak_ghz": float(f[span][np.argmax(s21[span])] / 1e9),
+            "s21_slope_db": float(s21[band].max() - s21[band].min()),
+            "f_kmin_ghz": float(f[np.argmin(k)] / 1e9)}
+
+
+def misses(figs):
+    """Each constraint's miss by name (positive when missed); the ff_cold
+    margin and the IIP3 estimate only once they have run."""
+    lo, hi = (x / 1e9 for x in PEAK_BAND)
+    out = {
+        "s21_min": S21_MIN - figs["s21_min_db"],
+        "f_peak": max(lo - figs["f_peak_ghz"], figs["f_peak_ghz"] - hi),
+        "slope": figs["s21_slope_db"] - SLOPE_MAX,
+        "s11": figs["s11_guard_db"] + 10.0,
+        "s22": figs["s22_guard_db"] + 10.0,
+        "k": K_MIN - figs["k_min"],
+        "delta": figs["delta_max"] - 0.99,
+        "nf": figs["nf_max_db"] - 3.5,
+        "pdc": figs["pdc_mw"] - 13.5,
+    }
+    if "k_min_ff_cbc" in figs:
+        out["k_ff_cbc"] = K_MIN - figs["k_min_ff_cbc"]
+    if "iip3_est_dbm" in figs:
+        out["iip3"] = -6.0 - figs["iip3_est_dbm"]
+    return out
 
 
 def violation(figs):
-    """Sum of the constraint misses (0 when every constraint holds)."""
-    misses = [
-        17.0 - figs["s21_min_db"],
-        figs["s11_guard_db"] + 10.0,
-        figs["s22_guard_db"] + 10.0,
-        1.2 - figs["k_min"],
-        figs["delta_max"] - 0.99,
-        figs["nf_max_db"] - 3.5,
-        figs["pdc_mw"] - 13.5,
-    ]
-    if "iip3_est_dbm" in figs:
-        misses.append(-6.0 - figs["iip3_est_dbm"])
-    return float(sum(max(0.0, m) for m in misses))
+    """Sum of the constraint misses (0 when every constraint holds); the
+    peak's miss counts in GHz, the others in dB, mW or plain numbers."""
+    return float(sum(max(0.0, m) for m in misses(figs).values()))
 
 
 def feasible(figs):
-    """Every constraint met, the IIP3 estimate among them (it runs last)."""
-    return "iip3_est_dbm" in figs and violation(figs) == 0
+    """Every constraint met, the ff_cold margin and IIP3 among them (they run last)."""
+    return "k_min_ff_cbc" in figs and "iip3_est_dbm" in figs and violation(figs) == 0
 
 
 def _job(args):
@@ -385,6 +461,7 @@ def search(seed, population, generations, workers, base, start=None):
     if start is not None:
         xs[0] = start
     records, counter = [], 0
+    began = time.monotonic()
     with multiprocessing.Pool(workers) as pool:
         def run(batch):
             nonlocal counter
@@ -395,6 +472,8 @@ def search(seed, population, generations, workers, base, start=None):
 
         pop = run(xs)
         records += pop
+        print(f"generation 0: {sum(feasible(f) for _, _, f, ok in pop if ok)} feasible, "
+              f"{time.monotonic() - began:.0f} s", flush=True)
         for generation in range(generations):
             scores = [_objectives(f, ok) for _, _, f, ok in pop]
             fronts = _sort(scores)
@@ -408,27 +487,48 @@ def search(seed, population, generations, workers, base, start=None):
             records += kids
             both = pop + kids
             pop = [both[p] for p in _select([_objectives(f, ok) for _, _, f, ok in both], population)]
-            best = min(violation(f) if ok else math.inf for _, _, f, ok in pop)
-            print(f"generation {generation + 1}/{generations}: least violation {best:.3f}", flush=True)
+            live = [f for _, _, f, ok in pop if ok]
+            least = min(live, key=violation) if live else None
+            missed = " ".join(n for n, m in misses(least).items() if m > 0) if least else "-"
+            print(f"generation {generation + 1}/{generations}: {sum(map(feasible, live))} feasible, "
+                  f"least violation {violation(least) if least else math.inf:.3f} ({missed or 'none'}), "
+                  f"{time.monotonic() - began:.0f} s", flush=True)
     scores = [_objectives(f, ok) for _, _, f, ok in pop]
     front = [pop[p] for p in _sort(scores)[0]]
     return front, records
 
 
-FIGURES = ("s21_min_db", "s21_28g_db", "nf_max_db", "nf_28g_db", "s11_max_db", "s22_max_db",
-           "s11_guard_db", "s22_guard_db", "k_min", "delta_max", "pdc_mw", "coil_area_um2",
-           "ic1_ma_sp", "ic2_ma_sp", "iip3_est_dbm")
+FIGURES = ("s21_min_db", "s21_28g_db", "f_peak_ghz", "s21_slope_db", "nf_max_db", "nf_28g_db",
+           "s11_max_db", "s22_max_db", "s11_guard_db", "s22_guard_db", "k_min", "f_kmin_ghz",
+           "delta_max", "k_min_ff_cbc", "pdc_mw", "coil_area_um2", "ic1_ma_sp", "ic2_ma_sp",
+           "iip3_est_dbm")
 
 
-def write_front(path, front, seed, population, generations, evaluated):
+def least_violating(records, count=12):
+    """The `count` simulated candidates with the least violation, distinct."""
+    out, seen = [], set()
+    for record in sorted((r for r in records if r[3]), key=lambda r: violation(r[2])):
+        key = repr(sorted(record[1].items()))
+        if key not in seen:
+            seen.add(key)
+            out.append(record)
+        if len(out) == count:
+            break
+    return out
+
+
+def write_front(path, front, seed, population, generations, evaluated, failed,
+                rows_are="the final non-dominated front, feasible ones first"):
     names = [v[0] for v in VARIABLES]
     with open(path, "w", newline="") as out:
         out.write(f"# generated by `python3 -m jonvel.search` (jonvel/search.py): seed {seed}, "
                   f"population {population}, generations {generations}, {evaluated} candidates simulated "
-                  f"at tt (1.20 V, 27 C); rows are the final non-dominated front, feasible ones first; "
+                  f"at tt (1.20 V, 27 C), {failed} of them failed to simulate; {wiring_note()}; k_min_ff_cbc from ff_cold with "
+                  f"{CBC_ADDED * 1e15:g} fF added base-collector on each array; lgnd {LGND * 1e12:g} pH; rows are "
+                  f"{rows_are}; missed names the constraints missed; "
                   f"coils as group:index of runs/coil_front.csv\n")
         w = csv.writer(out)
-        w.writerow(["feasible", "violation", *names, *FIGURES])
+        w.writerow(["feasible", "violation", "missed", *names, *FIGURES])
         rows, seen = [], set()
         for _, point, figs, ok in front:
             key = tuple(str(point[n]) for n in names)
@@ -439,9 +539,10 @@ def write_front(path, front, seed, population, generations, evaluated):
             bad = not feasible(figs)
             vals = [f"{point[n][0]}:{point[n][1]}" if isinstance(point[n], tuple) else
                     (point[n] if isinstance(point[n], int) else f"{point[n]:.4g}") for n in names]
-            rows.append((bad, v, vals, [f"{figs[k]:.4f}" if k in figs else "" for k in FIGURES]))
-        for bad, v, vals, fig in sorted(rows, key=lambda r: (r[0], -float(r[3][1]))):
-            w.writerow([int(not bad), f"{v:.4f}", *vals, *fig])
+            missed = " ".join(name for name, m in misses(figs).items() if m > 0)
+            rows.append((bad, v, missed, vals, [f"{figs[k]:.4f}" if k in figs else "" for k in FIGURES]))
+        for bad, v, missed, vals, fig in sorted(rows, key=lambda r: (r[0], r[1] if r[0] else -float(r[4][1]))):
+            w.writerow([int(not bad), f"{v:.4f}", missed, *vals, *fig])
 
 
 def main(argv=None):
@@ -449,17 +550,27 @@ def main(argv=None):
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--population", type=int, default=48)
     ap.add_argument("--generations", type=int, default=30)
-    ap.add_argument("--workers", type=int, default=8)
+    ap.add_argument("--workers", type=int, default=4)
     ap.add_argument("--out", default="runs/search_front.csv")
+    ap.add_argument("--wiring", help="extracted core netlist whose wiring capacitance every candidate carries")
     args = ap.parse_args(argv)
+    if args.wiring:
+        use_wiring(args.wiring)
     base = Path(tempfile.mkdtemp(prefix="jonvel-search-"))
     try:
         front, records = search(args.seed, args.population, args.generations, args.workers, base)
     finally:
         shutil.rmtree(base, ignore_errors=True)
-    write_front(args.out, front, args.seed, args.population, args.generations, len(records))
     failed = sum(not ok for *_, ok in records)
-    print(f"{len(records)} candidates, {failed} failed to simulate; front of {len(front)} in {args.out}")
+    if any(ok and feasible(figs) for _, _, figs, ok in front):
+        write_front(args.out, front, args.seed, args.population, args.generations, len(records), failed)
+        print(f"{len(records)} candidates, {failed} failed to simulate; front of {len(front)} in {args.out}")
+    else:
+        least = least_violating(records)
+        write_front(args.out, least, args.seed, args.population, args.generations, len(records), failed,
+                    rows_are=f"the {len(least)} least violating of all simulated, none being feasible")
+        print(f"{len(records)} candidates, {failed} failed to simulate; none feasible, "
+              f"the {len(least)} least violating in {args.out}")
     return 0
 
 

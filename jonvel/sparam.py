@@ -1,19 +1,11 @@
-"""Band and stability figures of the amplifier from its 2-port network.
+# ---------------------------------------------------------------------
+# sparam.py    band and stability figures of a 2-port
+# ---------------------------------------------------------------------
+"""In-band figures over 26.5-29.5 GHz (both edges grid points), stability
+over 1-60 GHz; every figure is finite or raises ResultError.
 
-    band          26.5-29.5 GHz, both edges grid points
-    s21_min_db    min 20 log10 |S21| over the band
-    s11_max_db    max 20 log10 |S11| over the band
-    s22_max_db    max 20 log10 |S22| over the band
-    s21_28g_db    20 log10 |S21| at 28 GHz, a grid point
-    k_min         min Rollet K over 1-60 GHz
-    delta_max     max |Delta| over 1-60 GHz
-                  Delta = S11 S22 - S12 S21
-                  K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|)
-    s21_ac_err_db | 20 log10 |S21_sp| - 20 log10 |S21_ac| | at 28 GHz,
-                  S21_ac = 2 v(rfout) from an .ac bench driving 1 V EMF
-                  behind 50 ohm into a 50 ohm load (v(rfout) = S21 / 2).
-
-All figures are finite or raise ResultError.
+    K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|),  Delta = S11 S22 - S12 S21
+    s21_ac_err_db: S21 from .sp against 2 v(rfout) of an .ac run (1 V EMF, 50 ohm)
 """
 
 from __future__ import annotations

@@ -1,6 +1,7 @@
-"""Scalable square spiral inductor on TopMetal2 and its Pareto front.
-
-A coil is (n, w, s, d): turns, trace width, turn spacing, inner diameter.
+# ---------------------------------------------------------------------
+# spiral.py    TopMetal2 spiral coil model and its front
+# ---------------------------------------------------------------------
+"""A coil is (n, w, s, d): turns, trace width, turn spacing, inner diameter.
 Its lumped pi model (ip/coil.sp) is
 
     a --Ls--Rdc--(Rsk || Lsk)-- b        series branch
@@ -54,9 +55,8 @@ by about x L / Q (4-9 % for 10-20-um traces, up to ~45 % for 2-um ones).
 Coils whose self-resonance is below ~65 GHz reach their Q peak below
 28 GHz (their own capacitance): on the front, those above ~0.35 nH.
 
-`python3 -m jonvel.spiral front` sweeps the grid, keeps the coils whose
-self-resonance is above F_SR_MIN, groups them by L28 on log-spaced targets
-and writes the Q/area Pareto front of each group to runs/coil_front.csv.
+`python3 -m jonvel.spiral front [OUT.csv]` writes the Q/area front of each
+inductance group, coils resonating above F_SR_MIN only.
 """
 
 import math
@@ -287,11 +287,9 @@ def pi_model(n, w, s, d):
     def q_at(k):
         return l_q(_params(lm, rdc, rsk, lsk, cox, rsub, csub, cs, k))[1]
 
-    # Q cap: where Q28 > Q_MAX, scale the whole trace resistance R(f) (Rdc
-    # and the skin branch alike, as a lower effective conductivity would) by
-    # k > 1 until Q28 = Q_MAX. Scaling R(f) as a whole keeps the shape of
-    # Q(f); raising the branch alone would make R rise as f^2 from 5 to
-    # 15 GHz and Q fall there. Bisection on ln k, keeping the end below the cap.
+    # Q cap: scale the whole R(f) by k > 1 until Q28 = Q_MAX, so that Q(f)
+    # keeps its shape (the branch alone bent Q down at 5-15 GHz).
+    # Bisection on ln k, keeping the end below the cap.
     target = Q_MAX * (1 - 1e-4)
     capped = q_at(np.ones_like(lm)) > target
     lo = np.zeros_like(lm)

@@ -1,11 +1,8 @@
-"""Worst-corner pick over a corner table.
-
-A row with a min limit (the figure must stay above it, e.g. gain) is worst
-at its lowest value; a row with a max limit (e.g. noise figure) at its
-highest. Equal worst values are a tie, broken by the corner name in sorted
-order, so the pick does not depend on the order the corners were run in.
-An empty table or a value that is not a finite number raises.
-"""
+# ---------------------------------------------------------------------
+# worst.py    worst-corner pick over a corner table
+# ---------------------------------------------------------------------
+"""A min-limit row is worst at its lowest value, a max-limit row at its
+highest; ties go to the first corner name in sorted order."""
 
 from __future__ import annotations
 

@@ -1,5 +1,6 @@
-"""Shared helpers: paths, an ngspice runner and writers of ngspice-format files."""
-
+# ---------------------------------------------------------------------
+# conftest.py    paths, an ngspice runner and file writers
+# ---------------------------------------------------------------------
 import os
 import sys
 from pathlib import Path

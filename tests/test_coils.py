@@ -1,5 +1,6 @@
-"""Coil model: Mohan's expression, the front, ip/coil.sp in ngspice, jonvel.coils."""
-
+# ---------------------------------------------------------------------
+# test_coils.py    coil model, front and chosen coils
+# ---------------------------------------------------------------------
 import math
 import shutil
 import subprocess

@@ -1,5 +1,6 @@
-"""IIP3 from a cubic, from tone levels, and of a cascade."""
-
+# ---------------------------------------------------------------------
+# test_ip3.py    IIP3 from a cubic, tone levels, a cascade
+# ---------------------------------------------------------------------
 import numpy as np
 import pytest
 

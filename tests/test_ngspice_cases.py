@@ -1,5 +1,6 @@
-"""The committed ngspice outputs in tests/cases/ are what their decks give."""
-
+# ---------------------------------------------------------------------
+# test_ngspice_cases.py    committed case outputs match their decks
+# ---------------------------------------------------------------------
 import pytest
 
 from conftest import CASES

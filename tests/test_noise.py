@@ -1,5 +1,6 @@
-"""Noise figure: matched pads run through ngspice .noise read their loss,
-at every corner temperature; the resistor temperature convention holds."""
+# ---------------------------------------------------------------------
+# test_noise.py    noise figure from matched pads, .noise and .sp
+# ---------------------------------------------------------------------
 
 import re
 
@@ -9,9 +10,10 @@ from scipy.constants import k as K_BOLTZMANN
 
 from conftest import CASES, write_wrdata
 from jonvel import noise
-from jonvel.rawio import ResultError
+from jonvel.rawio import ResultError, read_wrdata
 
 PAD = (CASES / "pad_noise.sp").read_text()
+PAD_SP = (CASES / "pad_sp.sp").read_text()
 RS = (CASES / "rs_noise.sp").read_text()
 
 
@@ -32,7 +34,7 @@ def test_3db_pad_reads_3db_at_every_temperature(ngspice, temp_c):
     figs = noise.noise_figures(f, vn, rs=50)
     assert figs["nf_max_db"] == pytest.approx(3.0, abs=0.05)
     assert figs["nf_28g_db"] == pytest.approx(3.0, abs=0.05)
-    # and much tighter: the pad is exact, ngspice's k and print set the floor
+    # the pad is exact; ngspice's k and print set the floor
     assert figs["nf_max_db"] == pytest.approx(3.0, abs=1e-3)
 
 
@@ -100,3 +102,96 @@ def test_noise_file_must_hold_inoise(tmp_path):
     p = write_wrdata(tmp_path / "noise.txt", f[1:], np.full(f.size - 1, 1e-9), "inoise_spectrum")
     with pytest.raises(ResultError, match="does not cover"):
         noise.read_noise(p)
+
+
+# ---------------------------------------------------------------------
+# .sp donoise, referred to 290 K
+# ---------------------------------------------------------------------
+def pad_sp_deck(temp_c):
+    return _sub(PAD_SP, r"^\.temp 70$", f".temp {temp_c:g}")
+
+
+# a 3 dB pad at the circuit temperature, referred to a 290 K source
+PAD_290 = {27: 3.075, 70: 3.380}
+
+
+@pytest.mark.parametrize("temp_c", [27, 70])
+def test_sp_pad_reads_3db_at_circuit_temperature(ngspice, temp_c):
+    out = ngspice("pad_sp.sp", "spnoise.txt", pad_sp_deck(temp_c))
+    raw = read_wrdata(out, [("nf", "complex"), ("nfmin", "complex"), ("rn", "complex")])
+    np.testing.assert_allclose(raw["nf"].real, 3.0, atol=1e-6)
+    np.testing.assert_allclose(raw["nfmin"].real, 3.0, atol=1e-6)
+
+
+@pytest.mark.parametrize("temp_c", [27, 70])
+def test_sp_pad_converts_to_290k(ngspice, temp_c):
+    out = ngspice("pad_sp.sp", "spnoise.txt", pad_sp_deck(temp_c))
+    d = noise.read_sp_noise(out, temp_c)
+    assert d["f"].size == 31
+    np.testing.assert_allclose(d["nf_db"], PAD_290[temp_c], atol=5e-4)
+    np.testing.assert_allclose(d["nfmin_db"], PAD_290[temp_c], atol=5e-4)
+
+
+def test_sp_pad_rn_scales_with_temperature(ngspice):
+    rn = {}
+    for temp_c in (27, 70):
+        out = ngspice("pad_sp.sp", "spnoise.txt", pad_sp_deck(temp_c))
+        raw = read_wrdata(out, [("nf", "complex"), ("nfmin", "complex"), ("rn", "complex")])
+        rn[temp_c] = (raw["rn"].real, noise.read_sp_noise(out, temp_c)["rn_ohm"])
+    # ngspice's Rn is the same at both temperatures; at 290 K it grows as T
+    np.testing.assert_allclose(rn[27][0], rn[70][0], rtol=1e-6)
+    np.testing.assert_allclose(rn[70][1] / rn[27][1], 343.15 / 300.15, rtol=1e-9)
+    np.testing.assert_allclose(rn[27][1], rn[27][0] * 300.15 / 290, rtol=1e-9)
+
+
+def test_committed_sp_pad_at_70c():
+    d = noise.read_sp_noise(CASES / "pad_sp.txt", 70)
+    np.testing.assert_allclose(d["nf_db"], 3.380, atol=5e-4)
+    np.testing.assert_allclose(d["nfmin_db"], 3.380, atol=5e-4)
+
+
+def test_conversion_figures():
+    # typed in: 3.000 dB at 27 and 70 C is 3.075 and 3.380 dB for 290 K
+    assert noise.nf_to_290_db(3.0, 27) == pytest.approx(3.075, abs=5e-4)
+    assert noise.nf_to_290_db(3.0, 70) == pytest.approx(3.380, abs=5e-4)
+    # at 290 K (16.85 C) nothing moves; 0 dB stays 0 dB
+    assert noise.nf_to_290_db(3.0, 16.85) == pytest.approx(3.0, abs=1e-12)
+    assert noise.nf_to_290_db(0.0, 70) == pytest.approx(0.0, abs=1e-12)
+    assert noise.factor_to_290(2.0, 16.85) == pytest.approx(2.0, abs=1e-12)
+    assert noise.factor_to_290(2.0, 70) == pytest.approx(1 + 343.15 / 290, abs=1e-12)
+    assert noise.rn_to_290(29.0, 70) == pytest.approx(29.0 * 343.15 / 290, rel=1e-12)
+    np.testing.assert_allclose(noise.nf_to_290_db(np.array([3.0, 3.0]), 27), 3.075, atol=5e-4)
+
+
+def test_conversion_refuses_garbled_input():
+    for bad in ("3 dB", None, np.nan, np.inf, -0.1, [3.0, np.nan], []):
+        with pytest.raises(ResultError):
+            noise.nf_to_290_db(bad, 27)
+    # kelvin in place of C, or no number
+    for bad_t in (300.15, -273.15, np.nan, "hot", None):
+        with pytest.raises(ResultError):
+            noise.nf_to_290_db(3.0, bad_t)
+    with pytest.raises(ResultError):
+        noise.factor_to_290(0.5, 27)
+    with pytest.raises(ResultError):
+        noise.rn_to_290(-1.0, 27)
+
+
+def test_sp_noise_file_must_hold_its_vectors(tmp_path):
+    text = (CASES / "pad_sp.txt").read_text()
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(text.replace("3.00000000e+00", "3.0000x000e+00", 1))
+    with pytest.raises(ResultError, match="not a number"):
+        noise.read_sp_noise(garbled, 27)
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(text.splitlines()[:-1]) + "\n")
+    with pytest.raises(ResultError, match="does not cover"):
+        noise.read_sp_noise(cut, 27)
+    imag = tmp_path / "imag.txt"
+    lines = text.splitlines()
+    cols = lines[2].split()
+    cols[2] = "1.0e-03"
+    lines[2] = " " + "  ".join(cols)
+    imag.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ResultError, match="imaginary"):
+        noise.read_sp_noise(imag, 27)

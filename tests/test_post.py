@@ -1,6 +1,6 @@
-"""The signoff entry point: `name = value` lines on success, nothing on
-stdout and a non-zero exit on any error."""
-
+# ---------------------------------------------------------------------
+# test_post.py    the signoff post step, figures or nothing
+# ---------------------------------------------------------------------
 import re
 import shutil
 import subprocess

@@ -1,6 +1,6 @@
-"""Strict readers: what ngspice writes reads back; anything cut, swapped or
-malformed raises ResultError."""
-
+# ---------------------------------------------------------------------
+# test_rawio.py    strict readers of wrs2p and wrdata files
+# ---------------------------------------------------------------------
 import numpy as np
 import pytest
 

@@ -1,5 +1,6 @@
-"""Band and stability figures on networks whose answers are known."""
-
+# ---------------------------------------------------------------------
+# test_sparam.py    band and stability figures of known networks
+# ---------------------------------------------------------------------
 import numpy as np
 import pytest
 import skrf

@@ -1,6 +1,6 @@
-"""Worst-corner pick: lowest value for a min limit, highest for a max limit,
-whatever order the corners come in."""
-
+# ---------------------------------------------------------------------
+# test_worst.py    worst-corner pick over corner tables
+# ---------------------------------------------------------------------
 import math
 
 import numpy as np

@@ -1,12 +1,8 @@
-"""Regenerate the committed ngspice outputs in tests/cases/.
-
-    /tmp/venv/bin/python tests/cases/make_cases.py
-
-Runs each deck in its own temporary folder with ngspice in batch mode, one
-at a time, and writes the result here behind a first line that says it is
-generated. tests/test_cases.py reruns the decks and checks that the
-committed files still match.
-"""
+# ---------------------------------------------------------------------
+# make_cases.py    regenerates the committed ngspice case outputs
+# ---------------------------------------------------------------------
+"""Run `python tests/cases/make_cases.py [FILE ...]` after changing a case deck;
+tests/test_ngspice_cases.py checks that the committed files still match."""
 
 import shutil
 import subprocess
@@ -21,6 +17,7 @@ GENERATED = {
     "gain2p.s2p": ("gain2p_sp.sp", "jonvel.s2p", "!"),
     "gain2p_swapped.s2p": ("gain2p_swapped_sp.sp", "jonvel.s2p", "!"),
     "gain2p_ac.txt": ("gain2p_ac.sp", "ac.txt", "#"),
+    "pad_sp.txt": ("pad_sp.sp", "spnoise.txt", "#"),
 }
 INCLUDES = ("gain2p.cir",)
 
@@ -46,8 +43,15 @@ def run_deck(deck: str, out: str, workdir: Path, text: str | None = None) -> Pat
     return result
 
 
-def main() -> int:
-    for name, (deck, out, leader) in GENERATED.items():
+def main(argv=None) -> int:
+    """Regenerate the files named on the command line, or all."""
+    names = (sys.argv[1:] if argv is None else argv) or list(GENERATED)
+    unknown = [n for n in names if n not in GENERATED]
+    if unknown:
+        print(f"not a generated case: {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    for name in names:
+        deck, out, leader = GENERATED[name]
         with tempfile.TemporaryDirectory() as tmp:
             result = run_deck(deck, out, Path(tmp))
             (CASES / name).write_text(banner(deck, leader) + result.read_text())

@@ -1,0 +1,288 @@
+===========================
+Jonvel: design review table
+===========================
+
+.. sectnum::
+   :suffix: .
+
+The amplifier was reviewed three times: the architecture plan by reading, before any circuit
+existed (ids O, B and L), the plan's test cases by the shortest run that would show each
+(cases 1-3), and the first circuit with the changed plan (ids R and D). Every finding is listed
+below with the case that fails, its severity, the fix or the reason for none, and the test or run
+that covers it. Where two ids name one finding they share a row.
+
+Severity is graded as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - severity
+     - meaning
+   * - high
+     - a locked row or a device limit fails, or a failure can pass every row unseen
+   * - medium
+     - a figure is wrong or a margin is gone at some corner or condition, with the rows still met
+   * - low
+     - a record, log or document matter; no figure moves
+
+Runs named as ``make TARGET`` write their record to ``runs/``. "signoff" means the locked rows
+of ``signoff/jonvel.toml`` at the corners they name, as ``signoff run`` judges them; every row
+holds on the schematic with estimated wire loads until the core is drawn. Rows that name the
+cascade model stay open until the model is built (``signoff/pending``: model, iip3, model_s21,
+ip3_sweep).
+
+
+Review of the architecture plan
+===============================
+
+The first table holds the findings of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - The stage subcircuits had no emitter pin, so Le and Le2 had nothing to drive: an emitter
+       tied to ground gives S11 of -3.5 to -7 dB, an open one leaves Q1 without a DC path.
+     - high
+     - Emitter pins on both stages (``lna_stage1 in e1 c1 vb1 vss``,
+       ``lna_stage2 c1 e2 c2 vb2 vss``), Le and Le2 between them and the return pins.
+     - signoff sp at every corner: s11_max_db; ic1_ma printed by the sp and noise benches.
+       Closed.
+   * - O2
+     - The series coil Lb had one node and grounded Q1's base at DC, so the mirror collapsed.
+     - high
+     - Lb in series at the IP input, ahead of Cin (ip/jonvel.sp).
+     - signoff tran: ic1_ma at its design value. Closed.
+   * - O3
+     - A shunt coil from rfout to vcc put 1.2 V on a port called DC-blocked and about 24 mA into
+       the load.
+     - high
+     - No such coil; Cout (ip/lna_outmatch.sp) blocks DC and Lc2 with Cout is the L-match.
+     - signoff tran: rfout_dc_mv and pdc_mw. Closed.
+   * - B1
+     - The S21 chain summed below its budget, and the corner, extraction and mismatch allowances
+       put the extracted band minimum near 10.5-11 dB at ss_hot.
+     - high
+     - Allowances listed apart. The search holds S21 over the band at 17 dB or more at tt,
+       because 18 dB left no point with the IP3 margin (design notes, note 4).
+     - signoff sp at every corner: s21_min_db. Closed on the schematic; extraction's share
+       comes with the layout.
+   * - B2
+     - The IIP3 margin was taken at tt, and ff_cold has 1.5-2 dB more gain ahead of stage 2,
+       so IIP3 falls to -10.1 to -11 dBm.
+     - high
+     - Stage 2 sized for its own IIP3 (5.3 mA, lossy Le2); an estimate of -7.6 dBm at ff_cold
+       from one two-tone transient (design notes, note 4).
+     - The model's iip3 row at every corner and ``make ip3-sweep``. Open: comes with the
+       cascade model.
+   * - L5, O4
+     - a3 was taken from a block alone at one amplitude: stage 1 into 50 ohm has 2-6 times
+       less a1, so IIP3 reads 4-7 dB optimistic, and IM3 sits on numerical noise.
+     - high
+     - a1 and a3 in place (real source, next stage as load), whole-cycle two-tone runs at three
+       or more levels, slope 3 +- 0.3 dB/dB or rejected, node voltages only (jonvel/ip3.py).
+     - tests/test_ip3.py: a cubic's known intercept, a cascade by hand, a slope-2 set rejected.
+       The in-place runs are open: they come with the cascade model.
+   * - O5
+     - The model's S21 as a product of available gains reads 0.46 dB high at S22 = -10 dB, and
+       two ``.noise`` runs cannot give NFmin, Rn and Y_opt.
+     - medium
+     - S21 from the cascade of block S-parameters (scikit-rf); noise parameters from ``.sp``
+       with donoise, referred to 290 K (jonvel/noise.py, see R7).
+     - The model's s21_err_db at every corner. Open: comes with the cascade model.
+   * - L1, B4
+     - Emitter-count mirrors average no mismatch: the kit draws a 10 % area sigma on each
+       instance, so the current spread reads 9-11 % against the 5 % row.
+     - high
+     - Separate unit instances everywhere (ten a stage, two in the reference) and 58 mV of
+       base-current degeneration on both sides of the mirror (design notes, note 2).
+     - signoff tran and sp with 20 mismatch samples at tt: mm_icc and mm_s21;
+       ``make mismatch300`` (runs/mismatch300.txt). Closed.
+   * - B3
+     - The reference branches were budgeted at 0.5 mA, but an emitter ratio of at most ten
+       needs 1.0-2.3 mA, which takes the power to 12-15 mW.
+     - medium
+     - One shared reference of 1.0 mA for both stages.
+     - signoff tran at tt: pdc_mw. Closed.
+   * - L2
+     - Stability judged with flat coil loss and an ideal supply: K at 1-10 GHz optimistic, and
+       the Lc2-vcc-Lc1 loop hidden.
+     - high
+     - Coils as pi models with Rdc and a skin branch (ip/coil.sp); every bench feeds vcc
+       through 1 nH and 0.5 ohm; the tran bench prints the idle output rms.
+     - signoff sp at every corner: k_min; signoff tran: idle_rms. Closed.
+   * - L3
+     - The locked corners pair R and HBT in the same direction, so a shunt-R stabiliser is
+       never seen at its least damped (high R, fast HBT).
+     - medium
+     - A series base resistor in stage 2, least damped at low R with the fast HBT (ff_cold);
+       the crossings of passives against transistors are run.
+     - ``make crossings`` (runs/crossings.txt). Closed.
+   * - L4
+     - Power-up and operating-point failures: a ramp from 0 V stalls the HBT self-heating, a
+       failed ``.op`` silently becomes a transient one, and idle current read before the
+       decoupling charges reads low.
+     - medium
+     - Gear with reltol 1e-4; icc as a window mean after 60 ns, with its drift; sp and noise
+       print ic1_ma and ic2_ma from their own operating point; iref's compliance in the
+       datasheet.
+     - signoff tran at every corner, ss_cold and ff_cold among them: icc_drift_pct. Closed;
+       the datasheet entry is to come.
+   * - B5
+     - A guard band of +-1 GHz is 3.6 %, while ss_hot moves every capacitance up by about 6 %.
+     - medium
+     - S11 and S22 at -10 dB over 25.0-31.4 GHz in the search; each match's loaded Q at most
+       1.5.
+     - signoff sp at ss_hot and ff_cold: s11_max_db, s22_max_db. Closed.
+
+
+Test cases of the plan
+======================
+
+The second table holds the cases found by reading the plan's tests, each checked by the
+shortest run that would show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - case 1
+     - An amplifier that oscillates on its own could pass every row: no locked row limits the
+       idle output, and gear at 20 ps steps read the tone's gain 0.5 dB low (design notes,
+       note 5), so it could damp a growing oscillation.
+     - high
+     - The project's idle_rms row: output rms after a 1 mV, 10 ps kick, with the step held at
+       1 ps from 69 ns on by breakpoints (benches/tran.sp).
+     - signoff tran at every corner: idle_rms. Closed.
+   * - case 2
+     - Emitter strap inductance was in no netlist. On the first circuit at tt, S21 over the band
+       read 18.03 dB and K 1.10 without it, 17.02 dB and K 1.79 with 15 pH a strap.
+     - high
+     - ip/straps.sp puts 15 pH and 0.1 ohm in series with each emitter and stays after
+       extraction; the search sized Le and Le2 with the straps in place.
+     - The planted fault tests/faults/straps_dropped.patch, which the K row must catch
+       (signoff). Closed; the strap length is an estimate until the core is drawn.
+   * - case 3
+     - After layout the model would be fed by bare schematic blocks and lose the extraction's
+       share of S21.
+     - medium
+     - The model's block data keep the extracted parasitics of the whole core (see D2).
+     - The model's model_s21 row. Open: comes with the cascade model.
+
+
+Review of the first circuit
+===========================
+
+The third table holds the findings of the review of the first circuit and of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - No bench could model ground impedance: ngspice ties a node named ``gnd`` to node 0
+       inside every subcircuit, so 20 pH added in a bench changed no figure.
+     - high
+     - Every subcircuit's ground port is ``vss``; the benches join the source's ground
+       (``gin``) and the load's (``0``) by ``lgnd`` (20 pH).
+     - The benches' lgnd; ``make ground-sweep`` (runs/ground_sweep.txt), whose K moves with
+       the inductance. Closed.
+   * - R2, D1
+     - Stability rested on an ideal ground. With one ground pin the load current returned
+       through the common inductance, which sits in stage 1's emitter loop: at ff_cold K was
+       0.33 at 10 pH and -0.27 at 20 pH.
+     - high
+     - Two return pins (``jonvel rfin rfout vcc iref vssi vss``): Le returns to vssi beside
+       rfin, the rest to vss beside rfout; every bench states lgnd = 20 pH.
+     - signoff sp at every corner with lgnd: k_min; ``make ground-sweep``
+       (runs/ground_sweep.txt), the largest inductance with K above 1 at each corner. Closed.
+   * - R3, D3
+     - The K margin was smaller than the drawn base-collector coupling: 1 fF across each of Q1
+       and Q2 took K at ff_cold from 1.24 to 1.04 (2 fF: 0.87); the kit's npn13G2 cell adds
+       about 0.25 fF per ten-unit row.
+     - high
+     - K of 1.2 or more at every corner with 1 fF added on each array, as a schematic case;
+       base and collector buses apart with the emitter bus between them.
+     - ``make k-margin`` (runs/k_margin.txt). K on the extracted core is open: it comes with
+       the layout.
+   * - R4
+     - Gain peaked 8 GHz below the band (20.8 dB at 20.1 GHz at tt), so the band minimum sat
+       on the skirt at 29.5 GHz and extraction would move it further down.
+     - medium
+     - Re-centred: the search holds S21's peak inside the band with under 1 dB of slope at tt.
+     - The sp bench's peak frequency and slope (f_peak_ghz, s21_slope_db) in the search and in
+       ``make front-corners`` (runs/front_corners.txt) and ``make crossings``
+       (runs/crossings.txt). Closed on the schematic; again on the extracted core.
+   * - R5
+     - Q2 passed the kit's vce_max of 1.6 V with a strong input: a -20 dBm tone at ff_cold gave
+       1.647 V in steady state and 1.731 V on the first cycle.
+     - high
+     - The datasheet states the largest safe input level, found at every corner with the
+       tone's first cycles included.
+     - ``make overdrive`` (benches/overdrive.sp, runs/overdrive.txt). Closed by the rating.
+   * - R6
+     - A fast supply ramp kicks Q2's base: with a 1 ns ramp it rises to about 1.0-1.05 V for
+       about 1 ns and each Q2 unit carries about twice ikf, at every corner and with iref late.
+       Cause: c1 follows vcc through Lc1, and Cc lifts Q2's base with it, because b2a reaches a
+       stiff potential only through Rb2 (5 kohm, about 5 ns with Cc) and vb2 is still held low
+       by cv2, charged through Rf2 from iref.
+     - high
+     - The datasheet states the fastest supply ramp allowed.
+     - ``make supply-ramp`` (benches/supply_ramp.sp, runs/supply_ramp.txt): each unit's
+       current against ikf and Q2's Vbe against vbe_max. Closed by the rating.
+   * - R7
+     - ``.sp`` noise parameters are referred to the circuit temperature: a 3 dB pad reads
+       3.000 dB at 27 and 70 C, where 3.075 and 3.380 dB are right for a 290 K source.
+     - medium
+     - F290 = 1 + (F - 1) T / 290 for NF and NFmin, Rn scaled by T / 290 (jonvel/noise.py,
+       read_sp_noise); design notes, note 21.
+     - tests/test_noise.py: the pad through ``.sp`` at 27 and 70 C (tests/cases/pad_sp.sp), the
+       typed-in figures, garbled inputs refused. Closed.
+   * - R8
+     - The ss_hot operating point needs dynamic gmin stepping, with "temperature limiting
+       function received NaN" and vmax warnings from the rppd and rsil models.
+     - low
+     - None in the IP. The kit's npn13G2 self-heating gives the NaN at 70 C even alone between
+       ideal sources, and the vmax warnings flag only iterates above 9.9e9 V of that failed
+       first solve; the operating point found agrees with the transient's.
+     - design notes, note 20. Closed by the note.
+   * - R9
+     - The review table was not where the specification names it and had no severity; files
+       lacked the ruled banner, opened with summaries and carried paragraph comments.
+     - low
+     - This table; a style pass over the Python and the decks.
+     - This document. Closed.
+   * - R10
+     - The input IP3 depends on the tone spacing and the solver's tolerance: at ff_cold 2.7 to
+       3.6 dB lower with tones 1 GHz apart than 100 MHz apart, and up to 0.8 dB from the step
+       at tt.
+     - medium
+     - The model and ``make ip3-sweep`` state their spacing, use 1 GHz, take the worse IM3
+       side and show the figure settled against step and tolerance.
+     - The model's iip3 at every corner and the sweep's record. Open: comes with the cascade
+       model.
+   * - D2
+     - A model fed by separately extracted cells hides the children's layouts and leaves out
+       the joins, pads and common ground of the top cell.
+     - medium
+     - The core stays one drawn cell; the model's block runs keep the extracted parasitics of
+       the whole core and are compared with the whole IP in the same bench conditions.
+     - The model's source of data, stated in its bench; model_s21. Open: comes with the
+       cascade model.

@@ -1,0 +1,594 @@
+#---------------------------------------------------------------------
+# jonvel_core.py    layout of the core, and its emitter straps
+#---------------------------------------------------------------------
+"""Run in KLayout with the kit's PCells, from the project's root:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/jonvel_core.py
+
+Writes build/layout/jonvel_core.gds and ip/straps.sp. Every device's size and
+every array's unit count comes from the block files in ip/, so a re-tuned
+schematic draws again without edits here.
+"""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(os.environ.get("JONVEL_ROOT", Path(__file__).resolve().parent.parent))
+GDS = ROOT / "build/layout/jonvel_core.gds"
+STRAPS = ROOT / "ip/straps.sp"
+KIT_GDS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+
+#---------------------------------------------------------------------
+# layers and rules
+#---------------------------------------------------------------------
+LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0),
+          "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
+          "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0),
+          "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}
+LABEL = (134, 25)
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
+CUTS = ["V1", "V2", "V3", "V4", "TV1", "TV2"]
+# via: size, space, margin to the metal edge (space as in arrays, margin over the enclosure)
+VIA = {"V1": (0.19, 0.29, 0.06), "V2": (0.19, 0.29, 0.06), "V3": (0.19, 0.29, 0.06),
+       "V4": (0.19, 0.29, 0.06), "TV1": (0.42, 0.42, 0.45), "TV2": (0.9, 1.06, 0.55)}
+GRID = 0.005
+
+# emitter strap metals: sheet resistance (ohm/sq, typical), and the stack from
+# the bottom of TopMetal1 to the top of TopMetal2 (2.0, 2.8 and 3.0 um)
+TM1_SHEET = 0.018
+TM2_SHEET = 0.011
+TOP_STACK = 7.8
+
+#---------------------------------------------------------------------
+# floorplan
+#---------------------------------------------------------------------
+PITCH = 6.7       # unit npn13G2 cells abut, their pSD rings merge
+REACH = 4.2       # unit centre to the inner edge of its base or collector bus
+BUS = 1.6         # base and collector bus of an RF row, Metal3 away from the substrate
+FINGER = 0.5      # half width of a base finger, Metal1: little current, capacitance on the base
+BIAS_BUS = 3.0    # the reference row's buses, Metal1 and Metal2
+END = 2.4         # TopMetal1 landing on a collector bus end
+EMITTER = 2.4     # half width of the TopMetal1 emitter bus
+EMITTER_TOP = 3.5 # half width of the TopMetal2 over it
+STRAP = 6.0       # emitter bus end to the edge of its pad
+PAD = 10.0        # coil and port pads, TopMetal2 over TopMetal1
+BAND = 6.0        # ground band width
+
+
+#---------------------------------------------------------------------
+# block files
+#---------------------------------------------------------------------
+DEVICE = re.compile(r"^(x\w+)\s+(.*?)\s+(npn13G2|cap_cmim|rppd|rsil)\b([^;]*)", re.I)
+
+
+def microns(text):
+    """'18.13u' -> 18.13"""
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "": 1e6}
+    number, unit = re.fullmatch(r"([0-9.eE+-]+?)([unm]?)", text.strip()).groups()
+    return float(number) * scale[unit]
+
+
+def read_block(name):
+    """{instance: (model, nodes, params)} of ip/NAME.sp, in file order."""
+    devices = {}
+    for line in (ROOT / f"ip/{name}.sp").read_text().splitlines():
+        found = DEVICE.match(line.strip())
+        if found:
+            instance, nodes, model, params = found.groups()
+            values = dict(re.findall(r"(\w+)=(\S+)", params))
+            devices[instance.lower()] = (model, nodes.split(), values)
+    return devices
+
+
+def size(device):
+    """(w, l) in um, on the 5 nm grid"""
+    return snap(microns(device[2]["w"])), snap(microns(device[2]["l"]))
+
+
+def units(devices, prefix):
+    return sorted((name for name in devices if re.fullmatch(prefix + r"_\d+", name)),
+                  key=lambda name: int(name.rsplit("_", 1)[1]))
+
+
+#---------------------------------------------------------------------
+# drawing
+#---------------------------------------------------------------------
+LY = db.Layout()
+LY.dbu = 0.001
+LY.technology_name = "sg13g2"
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def nm(value):
+    return int(round(value / GRID)) * 5
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    cell.shapes(LY.layer(*LAYERS[layer])).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+
+
+# Via areas are gathered for each cell and filled at the end on one grid, so
+# that overlapping stacks in a cell share their vias.
+AREAS = {}
+
+
+def cuts(cell, via, x1, y1, x2, y2, margin=None):
+    edge = VIA[via][2] if margin is None else margin
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    AREAS.setdefault((cell.cell_index(), via), []).append(
+        db.Box(nm(x1 + edge), nm(y1 + edge), nm(x2 - edge), nm(y2 - edge)))
+
+
+def fill_cuts():
+    for (index, via), requests in AREAS.items():
+        side, space, _ = VIA[via]
+        side, pitch = nm(side), nm(side + space)
+        area = db.Region(requests).merged()
+        box = area.bbox()
+        grid = db.Region()
+        for x in range(box.left // pitch * pitch, box.right, pitch):
+            for y in range(box.bottom // pitch * pitch, box.top, pitch):
+                grid.insert(db.Box(x, y, x + side, y + side))
+        found = grid.inside(area)
+        for request in requests:
+            if found.interacting(db.Region(request)).is_empty():
+                raise ValueError(f"no {via} fits in {request} of {LY.cell(index).name}")
+        LY.cell(index).shapes(LY.layer(*LAYERS[via])).insert(found)
+
+
+def metal(cell, x1, y1, x2, y2, low, high):
+    """metals low..high on one box, no vias (an extension of a stack)"""
+    for name in METALS[METALS.index(low):METALS.index(high) + 1]:
+        rect(cell, name, x1, y1, x2, y2)
+
+
+def stack(cell, x1, y1, x2, y2, low, high, tv1_margin=None):
+    """metals low..high on one box, with their vias"""
+    names = METALS[METALS.index(low):METALS.index(high) + 1]
+    for name in names:
+        rect(cell, name, x1, y1, x2, y2)
+    for lower in names[:-1]:
+        via = CUTS[METALS.index(lower)]
+        cuts(cell, via, x1, y1, x2, y2, tv1_margin if via == "TV1" else None)
+
+
+def pad(cell, cx, cy, low, name):
+    """coil or port pad, labelled with its net"""
+    half = PAD / 2
+    stack(cell, cx - half, cy - half, cx + half, cy + half, low, "TM2")
+    cell.shapes(LY.layer(*LABEL)).insert(db.DText(name, db.DTrans(snap(cx), snap(cy)), 4.0, -1))
+    return (cx - half, cy - half, cx + half, cy + half)
+
+
+def place(parent, child, x, y, rotation=0):
+    trans = db.DCplxTrans(1, rotation, False, snap(x), snap(y))
+    parent.insert(db.DCellInstArray(child.cell_index(), trans))
+    return trans
+
+
+def boxes(cell, layer, trans):
+    found = [trans * shape.dbbox() for shape in cell.shapes(LY.layer(*LAYERS[layer])).each()]
+    return sorted(((b.left, b.bottom, b.right, b.top) for b in found), key=lambda b: (b[1], b[0]))
+
+
+def moved(box, x, y):
+    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+
+
+#---------------------------------------------------------------------
+# kit devices
+#---------------------------------------------------------------------
+KIT = db.Layout()
+KIT.read(str(KIT_GDS))
+NPN = LY.create_cell("npn13G2")
+NPN.copy_tree(KIT.cell("npn13G2"))
+PTAP = LY.create_cell("ptap1")
+PTAP.copy_tree(KIT.cell("ptap1"))
+
+
+def mim(device):
+    w, l = size(device)
+    return LY.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
+
+
+def resistor(device):
+    model = device[0].lower()
+    w, l = size(device)
+    params = {"w": f"{w:g}u", "l": f"{l:g}u"}
+    if model == "rppd":
+        params["b"] = "0"
+    return LY.create_cell(model, "SG13_dev", params)
+
+
+def plate(cap, trans):
+    """top plate (TopMetal1) and bottom plate (Metal5) boxes"""
+    return boxes(cap, "TM1", trans)[0], boxes(cap, "M5", trans)[0]
+
+
+def ends(res, trans):
+    """contact Metal1 of a resistor: first end, second end of its PCell"""
+    found = [trans * shape.dbbox() for shape in res.shapes(LY.layer(*LAYERS["M1"])).each()]
+    origin = trans * db.DPoint(0, 0)
+    found.sort(key=lambda b: b.center().distance(origin))
+    return [(b.left, b.bottom, b.right, b.top) for b in found]
+
+
+#---------------------------------------------------------------------
+# unit arrays
+#---------------------------------------------------------------------
+def row(cell, count, x0, y0, emitter_top, bus, width):
+    """one row of unit npn13G2: collector bus above, base bus below, emitters between"""
+    xs = [x0 + k * PITCH for k in range(count)]
+    for x in xs:
+        place(cell, NPN, x, y0)
+        rect(cell, "M1", x - 0.975, y0 + 1.02, x + 0.975, y0 + REACH + width)
+        rect(cell, "M1", x - FINGER, y0 - REACH - width, x + FINGER, y0 - 1.01)
+        if bus[0] != "M1":
+            stack(cell, x - 0.975, y0 + REACH, x + 0.975, y0 + REACH + width, "M1", bus[-1])
+            stack(cell, x - FINGER, y0 - REACH - width, x + FINGER, y0 - REACH, "M1", bus[-1])
+        stack(cell, x - 1.1, y0 - 0.8, x + 1.1, y0 + 0.8, "M2", emitter_top, tv1_margin=0.1)
+    left, right = xs[0] - 1.5, xs[-1] + 1.5
+    stack(cell, left, y0 + REACH, right, y0 + REACH + width, bus[0], bus[-1])
+    stack(cell, left, y0 - REACH - width, right, y0 - REACH, bus[0], bus[-1])
+    rect(cell, "M2", xs[0] - 1.1, y0 - 0.8, xs[-1] + 1.1, y0 + 0.8)
+    return xs
+
+
+def emitter_bus(cell, x1, x2):
+    """TopMetal1 and a wider TopMetal2 along y = 0"""
+    rect(cell, "TM1", x1, -EMITTER, x2, EMITTER)
+    rect(cell, "TM2", x1, -EMITTER_TOP, x2, EMITTER_TOP)
+    cuts(cell, "TV2", x1, -EMITTER, x2, EMITTER)
+
+
+def feed(cell, device, x, top, bus=None):
+    """rppd across, under a bus at height top: its left end at x joined up to the bus"""
+    res = resistor(device)
+    w, l = size(device)
+    trans = place(cell, res, x + l, top - 1.5 - w, 90)
+    outer, inner = ends(res, trans)
+    rect(cell, "M1", inner[0], inner[1], inner[2], top)
+    if bus:
+        middle = (inner[0] + inner[2]) / 2
+        stack(cell, middle - 0.8, top, middle + 0.8, top + BUS, "M1", bus)
+    return outer
+
+
+#---------------------------------------------------------------------
+# blocks
+#---------------------------------------------------------------------
+def lna_stage1(devices):
+    cell = LY.create_cell("lna_stage1")
+    xs = row(cell, len(units(devices, "xq1")), 0.0, 0.0, "TM1", ("M3",), BUS)
+    last = xs[-1]
+    emitter_bus(cell, -3.0, last + 3.0)
+
+    # input capacitor, top plate on the base bus, bottom plate (over the substrate) on in
+    base = -REACH - BUS
+    cin = mim(devices["xcin"])
+    w, l = size(devices["xcin"])
+    top, bottom = plate(cin, place(cell, cin, -9.5 - 0.6 - w, -REACH - 0.6 - l))
+    # joined below the bus, clear of the emitter's TopMetal1
+    drop = base - 1.4
+    rect(cell, "M3", -7.5, base, -1.5, -REACH)
+    stack(cell, -7.5, drop, -4.5, base + 0.4, "M3", "TM1")
+    rect(cell, "TM1", top[2] - 2.0, drop, -7.5, base + 0.4)
+
+    # base feed from vb1, from the middle of the bus
+    vb1 = feed(cell, devices["xrb1"], last / 2, base, "M3")
+    ports = {"in": bottom, "vb1": vb1,
+             "c1_left": (-1.5, REACH, 1.5, REACH + END), "c1_right": (last - 1.5, REACH, last + 1.5, REACH + END),
+             "row": (xs[0], last)}
+    return cell, ports
+
+
+def lna_stage2(devices):
+    cell = LY.create_cell("lna_stage2")
+    xs = row(cell, len(units(devices, "xq2")), 0.0, 0.0, "TM1", ("M3",), BUS)
+    last = xs[-1]
+    emitter_bus(cell, -3.0, last + 3.0)
+
+    # series base resistor, across, its base end on the bus
+    base = -REACH - BUS
+    rst = resistor(devices["xrst"])
+    w, l = size(devices["xrst"])
+    trans = place(cell, rst, -4.0, -REACH - w, 90)
+    near, far = ends(rst, trans)
+    rect(cell, "M3", near[0], base, -1.5, -REACH)
+    stack(cell, near[0], min(base, near[1]), -1.5, max(-REACH, near[3]), "M1", "M3")
+    left = far[0] - 3.6
+    low, high = min(base, far[1]), max(-REACH, far[3])
+    rect(cell, "M1", left, low, far[2], high)
+    stack(cell, left, low, left + 3.0, high, "M1", "M5")
+
+    # interstage capacitor, bottom plate on b2a
+    cc = mim(devices["xcc"])
+    w, l = size(devices["xcc"])
+    top, _ = plate(cc, place(cell, cc, left - 0.6 - w, base + 0.6))
+
+    # base feed from vb2, at b2a
+    vb2 = feed(cell, devices["xrb2"], left + 1.5, low)
+    ports = {"c1": top, "vb2": vb2,
+             "c2_right": (last - 1.5, REACH, last + 1.5, REACH + END), "row": (xs[0], last),
+             "left": left - 1.2 - w}
+    return cell, ports
+
+
+def lna_outmatch(devices):
+    cell = LY.create_cell("lna_outmatch")
+    cout = mim(devices["xcout"])
+    top, bottom = plate(cout, place(cell, cout, 0.6, 0.6))
+    return cell, {"c2": top, "out": bottom}
+
+
+def lna_bias(devices):
+    cell = LY.create_cell("lna_bias")
+    ground = -13.0
+
+    # reference units central, emitters down to the ground band
+    count = len(units(devices, "xqr"))
+    xs = row(cell, count, -(count - 1) * PITCH / 2, 0.0, "M3", ("M1", "M2"), BIAS_BUS)
+    for x in xs:
+        rect(cell, "M3", x - 1.1, ground - BAND + 1.0, x + 1.1, 0.8)
+        stack(cell, x - 1.1, ground - BAND + 1.0, x + 1.1, ground - 1.0, "M2", "M3")
+
+    # Rbr across, under the row: near end on the base bus, far end up to the collector bus
+    rbr = resistor(devices["xrbr"])
+    length = size(devices["xrbr"])[1]
+    trans = place(cell, rbr, length / 2, -10.25, 90)
+    near, far = ends(rbr, trans)
+    rect(cell, "M2", xs[-1] - 0.5, -9.2, xs[-1] + 1.5, -REACH - BIAS_BUS)
+    rect(cell, "M2", xs[-1] - 0.5, -9.2, near[0] + 1.2, -7.7)
+    stack(cell, near[0], -9.2, near[0] + 1.2, -7.7, "M1", "M2")
+    rect(cell, "M1", near[0], near[1], near[2], -9.2)
+    iref_x = far[0] - 0.37 - 3.0
+    stack(cell, iref_x, far[1] - 1.25, far[2], far[3] + 1.25, "M1", "M1")
+    stack(cell, iref_x, far[1] - 1.25, iref_x + 3.0, far[3] + 1.25, "M1", "M3")
+    rect(cell, "M3", iref_x, ground - BAND - 2.0, iref_x + 3.0, REACH + BIAS_BUS)
+    stack(cell, iref_x - 4.5, REACH, xs[0] - 1.5, REACH + BIAS_BUS, "M1", "M2")
+    stack(cell, iref_x, REACH, iref_x + 3.0, REACH + BIAS_BUS, "M2", "M3")
+
+    # isolation resistors and bias decoupling, vb1 left, vb2 right, mirrored about the row
+    tops = {}
+    for name, rf, cv, x in (("vb1", "xrf1", "xcv1", iref_x - 3.0), ("vb2", "xrf2", "xcv2", 3.0 - iref_x)):
+        res = resistor(devices[rf])
+        l = size(devices[rf])[1]
+        trans = place(cell, res, x - 0.25, REACH - 0.5 - l - 0.43)
+        low, high = ends(res, trans)
+        rect(cell, "M1", high[0], high[1], high[2], REACH)
+        if x > 0:
+            stack(cell, xs[-1] + 1.5, REACH, x + 1.5, REACH + BIAS_BUS, "M1", "M2")
+        rect(cell, "M1", low[0], low[1] - 0.5, low[2], low[3])
+        stack(cell, x - 1.5, low[1] - 3.5, x + 1.5, low[1] - 0.5, "M1", "TM1")
+        cap = mim(devices[cv])
+        w, l = size(devices[cv])
+        at = x - 2.5 - 0.6 - w if x < 0 else x + 2.5 + 0.6
+        top, bottom = plate(cap, place(cell, cap, at, ground + 0.6))
+        joined = (min(top[2] - 2.0, x), low[1] - 3.5, max(top[0] + 2.0, x), low[1] - 0.5)
+        rect(cell, "TM1", *joined)
+        rect(cell, "M5", bottom[0], ground - BAND + 1.0, bottom[2], bottom[1] + 0.1)
+        stack(cell, bottom[0], ground - BAND + 1.0, bottom[2], ground - 1.0, "M2", "M5")
+        tops[name] = top
+
+    # the ground band itself is drawn by the core, under this cell
+    west = min(tops["vb1"][0], iref_x) - 3.0
+    east = max(tops["vb2"][2], iref_x) + 3.0
+    return cell, {**tops, "iref": (iref_x, ground - BAND - 2.0, iref_x + 3.0, ground - BAND),
+                  "band": (west, ground - BAND, east, ground), "ptap": (xs[0], ground - BAND / 2)}
+
+
+def lna_decap(devices):
+    cell = LY.create_cell("lna_decap")
+    caps = [name for name in devices if devices[name][0].lower() == "cap_cmim"]
+    direct = [name for name in caps if devices[name][1][1] == "vss"]
+    damped = [name for name in caps if devices[name][1][1] != "vss"]
+
+    # two rows, direct bank then damped bank, plates 1 um apart
+    x, grid = 0.0, {}
+    for bank, group in enumerate((direct, damped)):
+        start = x
+        for k, name in enumerate(group):
+            side = max(size(devices[name])) + 1.2
+            column, level = divmod(k, 2)
+            cap = mim(devices[name])
+            grid[bank, column, level] = plate(cap, place(cell, cap, start + column * (side + 1.0) + 0.6,
+                                                           BAND + 2.0 + level * (side + 1.0) + 0.6))
+            x = max(x, start + (column + 1) * (side + 1.0))
+        east = x - 1.0
+        x += 2.0
+
+    # joins: bottom plates within a bank, top plates across both
+    def between(a, b, across):
+        if across:
+            return (a[2], max(a[1], b[1]), b[0], min(a[3], b[3]))
+        return (max(a[0], b[0]), a[3], min(a[2], b[2]), b[1])
+
+    ordered = sorted(grid.items(), key=lambda item: (item[0][2], item[1][0][0]))
+    for (bank, column, level), (top, bottom) in grid.items():
+        up = grid.get((bank, column, level + 1))
+        if up:
+            rect(cell, "M5", *between(bottom, up[1], False))
+            rect(cell, "TM1", *between(top, up[0], False))
+    for (key, (top, bottom)), (other, (top2, bottom2)) in zip(ordered, ordered[1:]):
+        if key[2] == other[2] and top2[0] - top[2] < 10.0:
+            rect(cell, "TM1", *between(top, top2, True))
+            if key[0] == other[0]:
+                rect(cell, "M5", *between(bottom, bottom2, True))
+
+    # direct bank down to the vss bus
+    for (bank, column, level), (top, bottom) in grid.items():
+        if bank == 0 and level == 0:
+            rect(cell, "M5", bottom[0], BAND - 2.0, bottom[2], bottom[1] + 0.1)
+            stack(cell, bottom[0], BAND - 2.0, bottom[2], BAND, "M2", "M5")
+
+    # damped bank through Rd, beside its last column
+    rd = resistor(devices["xrd"])
+    l = size(devices["xrd"])[1]
+    trans = place(cell, rd, east + 3.63 + l, BAND + 2.0, 90)
+    near, far = ends(rd, trans)
+    rect(cell, "M1", east, far[1], far[2], far[3])
+    stack(cell, east, far[1], east + 3.0, far[3], "M1", "M5")
+    rect(cell, "M1", near[0], near[1], near[2] + 2.0, near[3])
+    stack(cell, near[2] + 2.0, 0.0, near[2] + 8.0, near[3], "M1", "M2")
+    stack(cell, 0.0, 0.0, near[2] + 8.0, BAND, "M1", "M2")
+
+    # vcc lands on the highest top plate nearest the middle
+    middle = (near[2] + 8.0) / 2
+    top = max((top for top, _ in grid.values()), key=lambda b: (round(b[3], 3), -abs((b[0] + b[2]) / 2 - middle)))
+    return cell, {"vcc_x": (top[0] + top[2]) / 2, "top": top[3], "east": near[2] + 8.0}
+
+
+#---------------------------------------------------------------------
+# emitter straps
+#---------------------------------------------------------------------
+def strip_inductance(length, width, thickness):
+    """partial self-inductance of a straight flat strip, H (Rosa, as in Grover's tables); um in"""
+    l, gmd = length * 1e-6, (width + thickness) * 1e-6
+    return 2e-7 * l * (math.log(2 * l / gmd) + 0.5 + 0.2235 * gmd / l)
+
+
+def strap(run, bus):
+    """series L and R from a row's emitter bus to its pad: the run to the pad centre, and a
+    third of the bus over the row, which collects the units' currents along its length"""
+    width = 2 * EMITTER_TOP
+    inductance = strip_inductance(run, width, TOP_STACK) + strip_inductance(bus, width, TOP_STACK) / 3
+    resistance = (run + bus / 3) / (2 * EMITTER / TM1_SHEET + 2 * EMITTER_TOP / TM2_SHEET)
+    return inductance, resistance
+
+
+def write_straps(drawn):
+    """drawn: {port: (run to the pad centre, bus over the row)}, um"""
+    values = {name: (run, bus, *strap(run, bus)) for name, (run, bus) in drawn.items()}
+    lines = ["* generated by `make layout` (layout/jonvel_core.py) from the drawn emitter straps; do not edit",
+             "* emitter_straps: series L and R from each emitter bus to its pad, TopMetal2",
+             f"* {2 * EMITTER_TOP:g} um wide over TopMetal1 {2 * EMITTER:g} um wide. L from Rosa's flat-strip formula;",
+             "* the bus over the row counts a third, since the units feed it along its",
+             "* length. Extraction gives the straps' capacitance, not these.",
+             "*"]
+    for name, (run, bus, inductance, resistance) in values.items():
+        lines.append(f"* {name}: {run:.1f} um to the pad centre, {bus:.1f} um of bus over the row")
+    lines += ["", ".subckt emitter_straps e1 le1 e2 le2"]
+    for k, (name, (_, _, inductance, resistance)) in enumerate(values.items(), 1):
+        lines.append(f"l_{name} {name} m{k} {inductance * 1e12:.2f}p")
+        lines.append(f"r_{name} m{k} l{name} {resistance:.3f}")
+    lines.append(".ends emitter_straps")
+    STRAPS.write_text("\n".join(lines) + "\n")
+
+
+#---------------------------------------------------------------------
+# core
+#---------------------------------------------------------------------
+def jonvel_core():
+    blocks = {name: read_block(name) for name in ("lna_stage1", "lna_stage2", "lna_bias", "lna_outmatch", "lna_decap")}
+    stage1, s1 = lna_stage1(blocks["lna_stage1"])
+    stage2, s2 = lna_stage2(blocks["lna_stage2"])
+    bias, bi = lna_bias(blocks["lna_bias"])
+    outmatch, om = lna_outmatch(blocks["lna_outmatch"])
+    decap, dc = lna_decap(blocks["lna_decap"])
+    core = LY.create_cell("jonvel_core")
+
+    # stages side by side on one axis
+    place(core, stage1, 0.0, 0.0)
+    q1_last = s1["row"][1]
+    x2 = q1_last + 6.0 - s2["left"]
+    place(core, stage2, x2, 0.0)
+    q2_last = x2 + s2["row"][1]
+
+    # c1: collector bus to Cc's top plate and to the Lc1 pad
+    stack(core, *s1["c1_right"], "M3", "TM1")
+    c1_plate = moved(s2["c1"], x2, 0.0)
+    rect(core, "TM1", q1_last - 1.5, REACH, c1_plate[0] + 3.0, REACH + END)
+    stack(core, *s1["c1_left"], "M3", "TM1")
+    c1_pad = pad(core, 0.0, REACH + END + 2.0 + PAD / 2, "TM1", "c1")
+    rect(core, "TM1", -1.5, REACH, 1.5, c1_pad[1] + 1.0)
+
+    # e1: emitter bus to its pad, left
+    e1_pad = pad(core, -3.0 - STRAP - PAD / 2, 2.0, "TM1", "e1")
+    emitter_bus(core, e1_pad[2] - 1.0, -3.0)
+
+    # in: pad left of Cin, on its bottom plate
+    cin_plate = s1["in"]
+    mid = (cin_plate[1] + cin_plate[3]) / 2
+    in_pad = pad(core, cin_plate[0] - 3.0 - PAD / 2, mid, "TM1", "in")
+    stack(core, in_pad[2] - 3.0, mid - 2.5, in_pad[2], mid + 2.5, "M5", "TM1")
+    rect(core, "M5", in_pad[2] - 3.0, mid - 2.5, cin_plate[0] + 2.0, mid + 2.5)
+
+    # c2: collector bus to Cout and to the Lc2 pad
+    stack(core, *moved(s2["c2_right"], x2, 0.0), "M3", "TM1")
+    cout_x, cout_y = q2_last + 4.0, REACH + 0.5
+    place(core, outmatch, cout_x, cout_y)
+    c2_plate = moved(om["c2"], cout_x, cout_y)
+    out_plate = moved(om["out"], cout_x, cout_y)
+    rect(core, "TM1", q2_last - 1.5, REACH, c2_plate[0] + 2.0, REACH + END)
+    c2_pad = pad(core, q2_last - 4.0, REACH + END + 2.0 + PAD / 2, "TM1", "c2")
+    rect(core, "TM1", q2_last - 1.5, REACH, q2_last + 1.5, c2_pad[1] + 1.0)
+
+    # e2: emitter bus to its pad, right, under Cout
+    e2_pad = pad(core, q2_last + 3.0 + STRAP + PAD / 2, -2.0, "TM1", "e2")
+    emitter_bus(core, q2_last + 1.0, e2_pad[0] + 1.0)
+
+    # out: Cout's bottom plate to its pad
+    out_pad = pad(core, out_plate[2] + 3.0 + PAD / 2, max(e2_pad[3] + 3.0 + PAD / 2, (out_plate[1] + out_plate[3]) / 2), "M5", "out")
+    rect(core, "M5", out_plate[2] - 1.0, out_pad[1], out_pad[0] + 1.0, out_pad[1] + 4.0)
+
+    # bias below: cv1 under Rb1, vb1 and vb2 dropped onto their plates
+    vb1 = s1["vb1"]
+    vb2 = moved(s2["vb2"], x2, 0.0)
+    cv1 = bi["vb1"]
+    bx = (vb1[0] + vb1[2]) / 2 - (cv1[0] + cv1[2]) / 2
+    by = min(vb1[1], vb2[1]) - 6.0 - 1.0 - cv1[3]
+    place(core, bias, bx, by)
+    for low, top in ((vb1, moved(bi["vb1"], bx, by)), (vb2, moved(bi["vb2"], bx, by))):
+        cx = (low[0] + low[2]) / 2
+        rect(core, "M1", low[0], low[1] - 1.0, low[2], low[3])
+        stack(core, cx - 1.5, low[1] - 4.0, cx + 1.5, low[1] - 1.0, "M1", "TM1")
+        lane = top[3] + 3.0
+        tx = min(max(cx, top[0] + 1.5), top[2] - 1.5)
+        rect(core, "TM1", cx - 1.5, lane - 1.5, cx + 1.5, low[1] - 1.0)
+        rect(core, "TM1", min(cx, tx) - 1.5, lane - 1.5, max(cx, tx) + 1.5, lane + 1.5)
+        rect(core, "TM1", tx - 1.5, top[3] - 2.0, tx + 1.5, lane + 1.5)
+
+    # iref pad below the ground band
+    iref = moved(bi["iref"], bx, by)
+    band = moved(bi["band"], bx, by)
+    pad(core, (iref[0] + iref[2]) / 2, iref[1] + 1.0 - PAD / 2, "M3", "iref")
+
+    # decoupling above the stages, vcc pad above its middle
+    dy = max(c1_pad[3], c2_pad[3], c2_plate[3], c1_plate[3], out_pad[3]) + 3.0
+    dx = in_pad[0]
+    place(core, decap, dx, dy)
+    vcc_pad = pad(core, dx + dc["vcc_x"], dy + dc["top"] + 2.0 + PAD / 2, "TM1", "vcc")
+    rect(core, "TM1", vcc_pad[0], dy + dc["top"] - 2.0, vcc_pad[2], vcc_pad[1] + 1.0)
+
+    # ground: band under the bias, up the east side to the decoupling's bus, pad beside out
+    east = max(dx + dc["east"], out_pad[2] + 3.0 + BAND)
+    west = min(in_pad[0], band[0])
+    stack(core, west, band[1], east, band[3], "M1", "M2")
+    stack(core, east - BAND, band[1], east, dy - 1.0, "M1", "M2")
+    metal(core, east - BAND, dy - 2.0, east, dy + BAND, "M1", "M2")
+    metal(core, dx + dc["east"] - 1.0, dy, east, dy + BAND, "M1", "M2")
+    place(core, PTAP, bx + bi["ptap"][0] - 0.39, by + bi["ptap"][1] - 0.39)
+    pad(core, east - BAND / 2 - 2.0, e2_pad[1] - 3.0 - PAD / 2, "M1", "vss")
+
+    # emitter straps, from the drawn lengths
+    run = 3.0 + STRAP + PAD / 2
+    write_straps({"e1": (run, s1["row"][1] - s1["row"][0]), "e2": (run, s2["row"][1] - s2["row"][0])})
+    return core
+
+
+core = jonvel_core()
+fill_cuts()
+GDS.parent.mkdir(parents=True, exist_ok=True)
+LY.write(str(GDS))
+box = core.dbbox()
+print(f"wrote {GDS.relative_to(ROOT)}: {box.width():.1f} um x {box.height():.1f} um")

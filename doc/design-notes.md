@@ -134,3 +134,51 @@ not reproducible from the repository and are quoted only for the decision they d
 19. **Large coils peak below the band.** Above 0.8 nH, 119 of 134 front coils reach their peak Q
    below 28 GHz (self-resonance 44-65 GHz). Not a fault of the model; the chosen coils are all
    below 0.41 nH, where Q still rises through the band.
+
+## Operating point, noise reference and ratings
+
+20. **The operating point at ss_hot needs gmin stepping.** sp and noise benches at ss_hot (decks
+   as signoff builds them, run by hand): "The temperature limiting function received NaN", then
+   dynamic gmin stepping, and 24 r3_cmc warnings "V(i1,c) voltage is greater than specified by
+   vmax" from rbr, rf1, rf2, rb1, rb2 and rst; none at tt, ss_cold or ff_cold. Cause: the kit's
+   npn13G2 with its self-heating on (selft=1). A lone npn13G2 between ideal sources (Vbe 0.85 V,
+   Vce 1.2 V, and also switched off) prints the same NaN and steps gmin at 70 C, and at tt from
+   about 45-50 C up; with selft=0 it does not, and the whole IP with selft=0 has a clean log.
+   ngspice's thermal limiter zeroes the NaN and the first Newton solve fails. The vmax warnings
+   follow from that failed solve: the r3_cmc default vmax is 9.9e9 V, so they only flag
+   iterates above 1e10 V on the nets fed by the ideal iref source, and `.nodeset v(iref)=0.9`
+   removes all of them (the NaN and the gmin stepping stay). The final operating point is the
+   circuit's own: gmin stepping ends at the nominal gmin, and the transient bench at ss_hot
+   (ramp, 70 ns) agrees within 0.05 % (ic1 3.027 against 3.025 mA, ic2 5.350 against 5.348 mA).
+   No fix in the IP. The benches keep the kit's self-heating, because it sets the hot currents.
+
+21. **`.sp` noise figures are referred to the circuit temperature.** A 3 dB pad reads 3.000 dB
+   from `.sp` with donoise at 27 and at 70 C, where a 290 K source gives 3.075 and 3.380 dB, so a
+   figure read as written at ss_hot is 0.38 dB low on the pad. Fix: jonvel/noise.py converts NF
+   and NFmin by F290 = 1 + (F - 1) T / 290 and Rn by T / 290 (read_sp_noise), and
+   tests/test_noise.py runs the pad (tests/cases/pad_sp.sp) at both temperatures. The locked NF
+   row is from `.noise`, whose source is held at 290 K.
+
+22. **A fast supply ramp kicks Q2's base.** make supply-ramp (runs/supply_ramp.txt): with a 1 ns
+   ramp Q2's base-emitter voltage peaks at 1.01-1.05 V about 0.25 ns after the ramp, and each Q2
+   unit carries 3.4-4.5 mA against the kit's ikf of 2.25 mA, at every corner and with iref late
+   (3.3-4.3 mA); with 10 ns the worst is 2.14 mA at ff_cold. Cause: c1 follows vcc through Lc1,
+   and Cc carries that step onto b2a, which reaches a stiff potential only through Rb2 (5 kohm,
+   about 5 ns with Cc) to vb2, itself still low while cv2 charges through Rf2 from iref. So Q2's
+   base rides up with c1 until its junction clamps it. Scratch run at ff_cold, 1 ns ramp: at
+   1.25 ns vcc is 1.25 V, b2a 1.04 V and vb2 0.28 V; with Lc1 alone fed from a 10 us ramp the
+   kick is gone (Q2's Vbe peaks at 0.858 V, its idle value). Fix: the datasheet allows supply
+   ramps of 10 ns or slower. A circuit fix (a shorter Rb2 Cc, or vb2 up before vcc) is left to
+   the re-sizing.
+
+23. **A strong input takes Q2 past vce_max.** make overdrive (runs/overdrive.txt): a 28 GHz tone
+   of -20 dBm at ff_cold swings Q2's Vce to 1.648 V in steady state and 1.737 V in the tone's
+   first nanosecond, against the kit's 1.6 V. The largest input that keeps Vce at or below
+   1.6 V, first cycles included, is -23.00 dBm at ff_cold, -19.25 dBm at tt, -16.75 dBm at
+   ss_cold and -15.00 dBm at ss_hot (0.25 dB steps). The first cycles set it: a tone switched
+   on at once starts a transient that swings 0.06-0.1 V further than the steady state, which
+   is reached within 5 ns. Scratch runs at ff_cold, -23 dBm: 1.595 V switched on at once,
+   1.534 V with the tone's amplitude ramped over 2 ns, the same as the steady state; from the
+   steady state alone about -21 dBm would be allowed. From -8 dBm at ff_cold, -6 dBm at tt and
+   ss_cold and -4 dBm at ss_hot the runs stop with 'timestep too small'. Fix: the datasheet
+   states -23 dBm as the largest input at 28 GHz. The circuit is not changed for it.
