@@ -31,12 +31,10 @@ save v(xdut.xcore.x1.b1) v(xdut.e1) v(xdut.xcore.x2.b2) v(xdut.e2)
 + @q.xdut.xcore.x1.xq1_3.qnpn13g2[ic] @q.xdut.xcore.x1.xq1_4.qnpn13g2[ic]
 + @q.xdut.xcore.x1.xq1_5.qnpn13g2[ic] @q.xdut.xcore.x1.xq1_6.qnpn13g2[ic]
 + @q.xdut.xcore.x1.xq1_7.qnpn13g2[ic] @q.xdut.xcore.x1.xq1_8.qnpn13g2[ic]
-+ @q.xdut.xcore.x1.xq1_9.qnpn13g2[ic] @q.xdut.xcore.x1.xq1_10.qnpn13g2[ic]
 + @q.xdut.xcore.x2.xq2_1.qnpn13g2[ic] @q.xdut.xcore.x2.xq2_2.qnpn13g2[ic]
 + @q.xdut.xcore.x2.xq2_3.qnpn13g2[ic] @q.xdut.xcore.x2.xq2_4.qnpn13g2[ic]
 + @q.xdut.xcore.x2.xq2_5.qnpn13g2[ic] @q.xdut.xcore.x2.xq2_6.qnpn13g2[ic]
 + @q.xdut.xcore.x2.xq2_7.qnpn13g2[ic] @q.xdut.xcore.x2.xq2_8.qnpn13g2[ic]
-+ @q.xdut.xcore.x2.xq2_9.qnpn13g2[ic] @q.xdut.xcore.x2.xq2_10.qnpn13g2[ic]
 + @q.xdut.xcore.x3.xqr_1.qnpn13g2[ic] @q.xdut.xcore.x3.xqr_2.qnpn13g2[ic]
 * the driver sets the step and stop time from tramp and tiref
 tran 1p 101n 0 1p
@@ -55,8 +53,6 @@ meas tran ic_q1_5  max @q.xdut.xcore.x1.xq1_5.qnpn13g2[ic]
 meas tran ic_q1_6  max @q.xdut.xcore.x1.xq1_6.qnpn13g2[ic]
 meas tran ic_q1_7  max @q.xdut.xcore.x1.xq1_7.qnpn13g2[ic]
 meas tran ic_q1_8  max @q.xdut.xcore.x1.xq1_8.qnpn13g2[ic]
-meas tran ic_q1_9  max @q.xdut.xcore.x1.xq1_9.qnpn13g2[ic]
-meas tran ic_q1_10 max @q.xdut.xcore.x1.xq1_10.qnpn13g2[ic]
 meas tran ic_q2_1  max @q.xdut.xcore.x2.xq2_1.qnpn13g2[ic]
 meas tran ic_q2_2  max @q.xdut.xcore.x2.xq2_2.qnpn13g2[ic]
 meas tran ic_q2_3  max @q.xdut.xcore.x2.xq2_3.qnpn13g2[ic]
@@ -65,8 +61,6 @@ meas tran ic_q2_5  max @q.xdut.xcore.x2.xq2_5.qnpn13g2[ic]
 meas tran ic_q2_6  max @q.xdut.xcore.x2.xq2_6.qnpn13g2[ic]
 meas tran ic_q2_7  max @q.xdut.xcore.x2.xq2_7.qnpn13g2[ic]
 meas tran ic_q2_8  max @q.xdut.xcore.x2.xq2_8.qnpn13g2[ic]
-meas tran ic_q2_9  max @q.xdut.xcore.x2.xq2_9.qnpn13g2[ic]
-meas tran ic_q2_10 max @q.xdut.xcore.x2.xq2_10.qnpn13g2[ic]
 meas tran ic_qr_1  max @q.xdut.xcore.x3.xqr_1.qnpn13g2[ic]
 meas tran ic_qr_2  max @q.xdut.xcore.x3.xqr_2.qnpn13g2[ic]
 .endc

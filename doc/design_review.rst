@@ -27,10 +27,10 @@ Severity is graded as follows.
      - a record, log or document matter; no figure moves
 
 Runs named as ``make TARGET`` write their record to ``runs/``. "signoff" means the locked rows
-of ``signoff/jonvel.toml`` at the corners they name, as ``signoff run`` judges them; every row
-holds on the schematic with estimated wire loads until the core is drawn. Rows that name the
-cascade model stay open until the model is built (``signoff/pending``: model, iip3, model_s21,
-ip3_sweep).
+of ``signoff/jonvel.toml`` at the corners they name, as ``signoff run`` judges them, on the drawn
+core extracted between the coil models; ``signoff/jonvel_core.toml`` holds the core's DRC, LVS
+and core_s21. Rows that name the cascade model stay open until the model is built
+(``signoff/pending``: model, iip3, model_s21, ip3_sweep).
 
 
 Review of the architecture plan
@@ -72,8 +72,7 @@ The first table holds the findings of the plan's review.
      - high
      - Allowances listed apart. The search holds S21 over the band at 17 dB or more at tt,
        because 18 dB left no point with the IP3 margin (design notes, note 4).
-     - signoff sp at every corner: s21_min_db. Closed on the schematic; extraction's share
-       comes with the layout.
+     - signoff sp at every corner: s21_min_db, on the extracted core. Closed.
    * - B2
      - The IIP3 margin was taken at tt, and ff_cold has 1.5-2 dB more gain ahead of stage 2,
        so IIP3 falls to -10.1 to -11 dBm.
@@ -101,7 +100,7 @@ The first table holds the findings of the plan's review.
      - Emitter-count mirrors average no mismatch: the kit draws a 10 % area sigma on each
        instance, so the current spread reads 9-11 % against the 5 % row.
      - high
-     - Separate unit instances everywhere (ten a stage, two in the reference) and 58 mV of
+     - Separate unit instances everywhere (eight a stage, two in the reference) and
        base-current degeneration on both sides of the mirror (design notes, note 2).
      - signoff tran and sp with 20 mismatch samples at tt: mm_icc and mm_s21;
        ``make mismatch300`` (runs/mismatch300.txt). Closed.
@@ -139,8 +138,10 @@ The first table holds the findings of the plan's review.
      - A guard band of +-1 GHz is 3.6 %, while ss_hot moves every capacitance up by about 6 %.
      - medium
      - S11 and S22 at -10 dB over 25.0-31.4 GHz in the search; each match's loaded Q at most
-       1.5.
-     - signoff sp at ss_hot and ff_cold: s11_max_db, s22_max_db. Closed.
+       1.5. The point re-tuned on the extracted core keeps -10 dB in band at tt but not the
+       guard band at ff_cold, where the input match is Miller-limited (design notes, note 27).
+     - signoff sp at every corner: s11_max_db, s22_max_db (-8 dB rows). The locked rows are
+       closed; the plan's guard band is not met at ff_cold.
 
 
 Test cases of the plan
@@ -172,8 +173,10 @@ shortest run that would show it.
      - high
      - ip/straps.sp puts 15 pH and 0.1 ohm in series with each emitter and stays after
        extraction; the search sized Le and Le2 with the straps in place.
-     - The planted fault tests/faults/straps_dropped.patch, which the K row must catch
-       (signoff). Closed; the strap length is an estimate until the core is drawn.
+     - ip/straps.sp is generated from the drawn straps (11.4 pH each). The planted fault
+       tests/faults/straps_dropped.patch was caught by the K row on the first circuit; the
+       re-tuned point keeps K above 1.6 without the straps, so it is a listed miss
+       (``signoff/pending``, design notes, note 30).
    * - case 3
      - After layout the model would be fed by bare schematic blocks and lose the extraction's
        share of S21.
@@ -220,16 +223,17 @@ The third table holds the findings of the review of the first circuit and of the
      - high
      - K of 1.2 or more at every corner with 1 fF added on each array, as a schematic case;
        base and collector buses apart with the emitter bus between them.
-     - ``make k-margin`` (runs/k_margin.txt). K on the extracted core is open: it comes with
-       the layout.
+     - ``make k-margin`` (runs/k_margin.txt), schematic and extracted; signoff sp at every
+       corner on the extracted core: k_min. Closed.
    * - R4
      - Gain peaked 8 GHz below the band (20.8 dB at 20.1 GHz at tt), so the band minimum sat
        on the skirt at 29.5 GHz and extraction would move it further down.
      - medium
-     - Re-centred: the search holds S21's peak inside the band with under 1 dB of slope at tt.
-     - The sp bench's peak frequency and slope (f_peak_ghz, s21_slope_db) in the search and in
-       ``make front-corners`` (runs/front_corners.txt) and ``make crossings``
-       (runs/crossings.txt). Closed on the schematic; again on the extracted core.
+     - Re-tuned by hand on the extracted core (the search found no point with the peak in band
+       and the guard-band match): eight-unit arrays, Cc 0.20 pF, new coils (design notes,
+       notes 27-29).
+     - ``make front-corners`` (runs/front_corners.txt) and ``make crossings``
+       (runs/crossings.txt) print the peak frequency and slope of the extracted core. Closed.
    * - R5
      - Q2 passed the kit's vce_max of 1.6 V with a strong input: a -20 dBm tone at ff_cold gave
        1.647 V in steady state and 1.731 V on the first cycle.

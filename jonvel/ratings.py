@@ -1,12 +1,15 @@
 # ---------------------------------------------------------------------
 # ratings.py    largest safe input level and supply ramp
 # ---------------------------------------------------------------------
-"""python3 -m jonvel.ratings overdrive [--workers 2]
-python3 -m jonvel.ratings supply-ramp [--workers 2]
+"""python3 -m jonvel.ratings overdrive [--workers 2] [--extracted CORE]
+python3 -m jonvel.ratings supply-ramp [--workers 2] [--extracted CORE]
 
 Each runs its bench (benches/overdrive.sp, benches/supply_ramp.sp) on the
 IP as built at the four locked corners and prints a record for runs/.
-The exit status is 1 when a rating could not be found at some corner.
+With --extracted the core in the run's copy of ip/ is that extracted
+netlist, and the benches' probes into the core are renamed to its flat
+nets and devices (probe_names). The exit status is 1 when a rating could
+not be found at some corner.
 """
 
 from __future__ import annotations
@@ -23,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jonvel import search
+from jonvel import search, stability
 
 ROOT = search.ROOT
 CORNER_ORDER = ("ff_cold", "tt", "ss_hot", "ss_cold")
@@ -36,8 +39,12 @@ BISECTIONS = 3                          # 2 dB / 2^3 = 0.25 dB
 RAMPS = (1e-9, 10e-9, 100e-9, 1e-6, 10e-6)
 IREF_LATE = 100e-9                      # s after the supply ramp ends
 SETTLE = 100e-9                         # s after the last ramp ends
-UNITS = [f"ic_q1_{k}" for k in range(1, 11)] + [f"ic_q2_{k}" for k in range(1, 11)] \
+UNITS = [f"ic_q1_{k}" for k in range(1, 9)] + [f"ic_q2_{k}" for k in range(1, 9)] \
     + ["ic_qr_1", "ic_qr_2"]
+
+# each array's block instance and unit prefix in the schematic, and its
+# collector net in the core
+ARRAYS = {("x1", "xq1"): "c1", ("x2", "xq2"): "c2", ("x3", "xqr"): "iref"}
 
 
 class SimError(RuntimeError):
@@ -47,21 +54,49 @@ class SimError(RuntimeError):
 # ---------------------------------------------------------------------
 # decks and runs
 # ---------------------------------------------------------------------
-def snapshot():
+def snapshot(extracted=None):
     """ip/ copied once for a whole record, so that every run of it sees one
-    circuit; returns the copy's jonvel.sp and a digest of ip/."""
+    circuit, with the core replaced by the extracted netlist if given;
+    returns the copy's jonvel.sp and a digest of the copy."""
     folder = Path(tempfile.mkdtemp(prefix="jonvel-ratings-ip-"))
-    shutil.copytree(ROOT / "ip", folder / "ip")
+    ip = stability.copy_ip(folder, 0.0, extracted)
     digest = hashlib.sha256()
-    for path in sorted((folder / "ip").iterdir()):
+    for path in sorted(ip.parent.iterdir()):
         digest.update(path.name.encode() + b"\0" + path.read_bytes())
-    return folder / "ip" / "jonvel.sp", digest.hexdigest()[:12]
+    return ip, digest.hexdigest()[:12]
 
 
-def deck(bench, corner, params, tran=None, ip=None):
+def probe_names(extracted):
+    """{schematic unit: flat device} for the extracted core, each array's
+    units found by collector net and numbered in the netlist's order."""
+    units = {}
+    for line in Path(extracted).read_text().splitlines():
+        m = re.match(r"(?i)^(x\S+)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+npn13g2\b", line)
+        if m:
+            units.setdefault(m.group(2), []).append(m.group(1).lower())
+    names = {}
+    for (block, prefix), collector in ARRAYS.items():
+        for n, device in enumerate(units.get(collector, ()), start=1):
+            names[f"q.xdut.xcore.{block}.{prefix}_{n}.qnpn13g2"] = f"q.xdut.xcore.{device}.qnpn13g2"
+    return names
+
+
+def flatten(text, names):
+    """Deck text with its probes into the core made flat: nets x1.n as
+    x1_n, as the extraction names them, and units by probe_names;
+    RuntimeError for a unit the extracted core does not hold."""
+    def device(m):
+        if m.group(0).lower() not in names:
+            raise RuntimeError(f"{m.group(0)}: no such unit in the extracted core")
+        return names[m.group(0).lower()]
+    text = re.sub(r"(?i)(?<!q\.)\b(xdut\.xcore\.x\d+)\.(\w+)", r"\1_\2", text)
+    return re.sub(r"(?i)q\.xdut\.xcore\.x\d+\.xq\w+\.qnpn13g2", device, text)
+
+
+def deck(bench, corner, params, tran=None, ip=None, names=None):
     """The bench at a corner: the corner's models ahead of it, the IP by
-    its full path (ip/jonvel.sp or a snapshot), and each .param in `params`
-    set."""
+    its full path (ip/jonvel.sp or a snapshot), each .param in `params`
+    set, and the probes renamed by `names` (probe_names) if given."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, rest = text.split("\n", 1)
     include = ".include ../ip/jonvel.sp"
@@ -79,6 +114,8 @@ def deck(bench, corner, params, tran=None, ip=None):
         rest, count = re.subn(r"(?m)^tran .*$", tran, rest)
         if count != 1:
             raise RuntimeError(f"benches/{bench}.sp: no single tran line")
+    if names is not None:
+        rest = flatten(rest, names)
     return title + "\n" + search.header(search.CORNERS[corner]) + rest
 
 
@@ -129,15 +166,18 @@ def run_all(jobs, workers):
         return {key: (figs, error) for key, figs, error in pool.imap_unordered(_run, jobs)}
 
 
-def provenance(target, bench, workers, digest):
+def provenance(target, bench, workers, digest, extracted=None):
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                          capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "ip", "benches"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    state = f"commit {rev}" + (", ip/ or benches/ changed since" if dirty else "") + f", ip/ sha256 {digest}"
+                           capture_output=True, text=True).stdout.split("\n")
+    changed = sorted(line[3:] for line in dirty if line.strip())
+    state = f"commit {rev}" + (f", changed since: {' '.join(changed)}" if changed else "")
+    core = (f"the core extracted ({extracted}) in place of ip/jonvel_core.sp" if extracted
+            else "the schematic core")
     return (f"# generated by make {target} (python3 -m jonvel.ratings {target}): "
-            f"benches/{bench}.sp on ip/jonvel.sp ({state}), ngspice one thread a run, "
-            f"{workers} runs at once")
+            f"benches/{bench}.sp on ip/jonvel.sp with {core} ({state}; the run's ip/ sha256 {digest}), "
+            f"ngspice one thread a run, {workers} runs at once")
 
 
 # ---------------------------------------------------------------------
@@ -146,8 +186,8 @@ def provenance(target, bench, workers, digest):
 OVERDRIVE_FIGS = ("vce_max", "vce_idle", "vce_first", "vce_late1", "vce_late2", "vce_all", "pout_dbm")
 
 
-def overdrive_job(corner, pin, ip=None):
-    return (corner, round(float(pin), 4)), deck("overdrive", corner, {"pin": pin}, ip=ip), OVERDRIVE_FIGS
+def overdrive_job(corner, pin, ip=None, names=None):
+    return (corner, round(float(pin), 4)), deck("overdrive", corner, {"pin": pin}, ip=ip, names=names), OVERDRIVE_FIGS
 
 
 def overdrive_ok(figs):
@@ -167,21 +207,22 @@ def safe_bracket(results, corner):
     return safe, above
 
 
-def overdrive(workers):
-    ip, digest = snapshot()
+def overdrive(workers, extracted=None):
+    ip, digest = snapshot(extracted)
     try:
-        return _overdrive(workers, ip, digest)
+        return _overdrive(workers, ip, digest, extracted)
     finally:
         shutil.rmtree(ip.parent.parent, ignore_errors=True)
 
 
-def _overdrive(workers, ip, digest):
-    print(provenance("overdrive", "overdrive", workers, digest))
+def _overdrive(workers, ip, digest, extracted=None):
+    names = probe_names(extracted) if extracted else None
+    print(provenance("overdrive", "overdrive", workers, digest, extracted), flush=True)
     print("# Q2's Vce = v(xdut.c2) - v(xdut.e2); limit: vce_max of the kit's npn13G2 card at the corner "
           "(showmod); 28 GHz tone from 0.5 ns on the operating point, 20 ns, step held at 1 ps")
     print("# vce_first: max over the tone's first ns; vce_late: max over 18.5-19.5 and 19.5-20.5 ns; "
           "vce_all: max over the whole tone")
-    jobs = [overdrive_job(c, pin, ip) for c in CORNER_ORDER for pin in LEVELS]
+    jobs = [overdrive_job(c, pin, ip, names) for c in CORNER_ORDER for pin in LEVELS]
     results = run_all(jobs, workers)
 
     # bisection of each corner's bracket, all corners a round
@@ -190,7 +231,7 @@ def _overdrive(workers, ip, digest):
         for c in CORNER_ORDER:
             safe, above = safe_bracket(results, c)
             if safe is not None and above is not None:
-                round_jobs.append(overdrive_job(c, (safe + above) / 2, ip))
+                round_jobs.append(overdrive_job(c, (safe + above) / 2, ip, names))
         if not round_jobs:
             break
         results.update(run_all(round_jobs, workers))
@@ -234,12 +275,12 @@ def _overdrive(workers, ip, digest):
 RAMP_FIGS = ("ikf", "vbe_max", "vbe1_max", "vbe2_max") + tuple(UNITS)
 
 
-def ramp_job(corner, tramp, late, ip=None):
+def ramp_job(corner, tramp, late, ip=None, names=None):
     tiref = tramp + IREF_LATE if late else 0.0
     tstop = tiref + tramp + SETTLE
     step = min(max(tramp / 200, 5e-12), 1e-9)
     tran = f"tran {step:.3g} {tstop:.4g} 0 {step:.3g}"
-    text = deck("supply_ramp", corner, {"tramp": tramp, "tiref": tiref}, tran, ip)
+    text = deck("supply_ramp", corner, {"tramp": tramp, "tiref": tiref}, tran, ip, names)
     return (corner, tramp, late), text, RAMP_FIGS
 
 
@@ -252,22 +293,26 @@ def _time(t):
     return f"{t * 1e9:g} ns" if t < 1e-6 else f"{t * 1e6:g} us"
 
 
-def supply_ramp(workers):
-    ip, digest = snapshot()
+def supply_ramp(workers, extracted=None):
+    ip, digest = snapshot(extracted)
     try:
-        return _supply_ramp(workers, ip, digest)
+        return _supply_ramp(workers, ip, digest, extracted)
     finally:
         shutil.rmtree(ip.parent.parent, ignore_errors=True)
 
 
-def _supply_ramp(workers, ip, digest):
-    print(provenance("supply-ramp", "supply_ramp", workers, digest))
+def _supply_ramp(workers, ip, digest, extracted=None):
+    names = probe_names(extracted) if extracted else None
+    print(provenance("supply-ramp", "supply_ramp", workers, digest, extracted), flush=True)
+    if names is not None and len(names) != len(UNITS):
+        print(f"the extracted core holds {len(names)} units, the bench measures {len(UNITS)}: not run")
+        return 1
     print("# supply 0 V to vdd in a linear ramp through 1 nH and 0.5 ohm; iref 0 to 1 mA in the same "
           f"time, with the supply or starting {IREF_LATE * 1e9:g} ns after it is up (late)")
     print("# limits held: Q2's Vbe (b2 - e2) at or below vbe_max, and every unit's collector current "
-          "(22 units) at or below ikf, both from the kit's npn13G2 card at the corner (showmod); "
+          f"({len(UNITS)} units) at or below ikf, both from the kit's npn13G2 card at the corner (showmod); "
           "a peak, with no time allowance")
-    jobs = [ramp_job(c, t, late, ip) for c in CORNER_ORDER for t in RAMPS for late in (False, True)]
+    jobs = [ramp_job(c, t, late, ip, names) for c in CORNER_ORDER for t in RAMPS for late in (False, True)]
     results = run_all(jobs, workers)
 
     print(f"{'corner':8s} {'ramp':>7s} {'iref':>5s} {'vbe2_max':>9s} {'vbe1_max':>9s} {'ic_q1_ma':>9s} "
@@ -307,7 +352,11 @@ def _supply_ramp(workers, ip, digest):
     if status == 0:
         ramp = max(fastest.values())
         worst = ", ".join(c for c in CORNER_ORDER if fastest[c] == ramp)
-        print(f"allowed supply ramp at every corner: {_time(ramp)} or slower, set by {worst}")
+        if ramp == min(RAMPS):
+            print(f"allowed supply ramp at every corner: {_time(ramp)} or slower; {_time(ramp)} is the "
+                  "fastest ramp run, so faster ones are not rated")
+        else:
+            print(f"allowed supply ramp at every corner: {_time(ramp)} or slower, set by {worst}")
     return status
 
 
@@ -315,10 +364,13 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m jonvel.ratings")
     ap.add_argument("rating", choices=("overdrive", "supply-ramp"))
     ap.add_argument("--workers", type=int, default=2)
+    ap.add_argument("--extracted", help="extracted core netlist in place of ip/jonvel_core.sp")
     args = ap.parse_args(argv)
+    if args.extracted and not Path(args.extracted).is_file():
+        raise SystemExit(f"{args.extracted}: no extracted core")
     if args.rating == "overdrive":
-        return overdrive(args.workers)
-    return supply_ramp(args.workers)
+        return overdrive(args.workers, args.extracted)
+    return supply_ramp(args.workers, args.extracted)
 
 
 if __name__ == "__main__":

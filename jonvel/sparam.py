@@ -18,6 +18,7 @@ from jonvel.rawio import ResultError, band_slice, grid_index
 BAND = (26.5e9, 29.5e9)
 F_CENTER = 28e9
 STAB_BAND = (1e9, 60e9)
+PEAK_BAND = (20e9, 36e9)
 
 
 def db20(x) -> np.ndarray:
@@ -57,6 +58,19 @@ def s21_db_at(ntw: skrf.Network, f0: float = F_CENTER) -> float:
     """|S21| in dB at f0, which must be a point of the file's grid."""
     i = grid_index(ntw.f, f0, where=f"{ntw.name}")
     return _finite("s21_db", db20(ntw.s[i, 1, 0]))
+
+
+def s21_peak_ghz(ntw: skrf.Network, band=PEAK_BAND) -> float:
+    """Frequency (GHz) of the largest |S21| over 20-36 GHz."""
+    s21 = db20(_sij(ntw, 1, 0, band))
+    f = ntw.f[band_slice(ntw.f, *band, where=f"{ntw.name}")]
+    return _finite("s21_peak_ghz", f[np.argmax(s21)] / 1e9)
+
+
+def s21_slope_db(ntw: skrf.Network, band=BAND) -> float:
+    """Highest less lowest |S21| in dB over the band."""
+    s21 = db20(_sij(ntw, 1, 0, band))
+    return _finite("s21_slope_db", s21.max() - s21.min())
 
 
 def rollet(s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
@@ -102,6 +116,8 @@ def band_figures(ntw: skrf.Network) -> dict[str, float]:
         "s11_max_db": s11_max_db(ntw),
         "s22_max_db": s22_max_db(ntw),
         "s21_28g_db": s21_db_at(ntw, F_CENTER),
+        "s21_peak_ghz": s21_peak_ghz(ntw),
+        "s21_slope_db": s21_slope_db(ntw),
         "k_min": k_min(ntw),
         "delta_max": delta_max(ntw),
     }

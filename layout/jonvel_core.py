@@ -129,17 +129,27 @@ def cuts(cell, via, x1, y1, x2, y2, margin=None):
         db.Box(nm(x1 + edge), nm(y1 + edge), nm(x2 - edge), nm(y2 - edge)))
 
 
+def placed_cuts(index, via):
+    """cuts of the sub-cells of cell index, in its own coordinates"""
+    found = db.Region()
+    for child in LY.cell(index).each_inst():
+        found.insert(db.Region(child.cell.begin_shapes_rec(LY.layer(*LAYERS[via]))).transformed(child.cplx_trans))
+    return found
+
+
 def fill_cuts():
-    for (index, via), requests in AREAS.items():
+    # sub-cells first, so that a parent's cuts keep their space from its children's
+    order = sorted(AREAS.items(), key=lambda item: LY.cell(item[0][0]).is_top())
+    for (index, via), requests in order:
         side, space, _ = VIA[via]
-        side, pitch = nm(side), nm(side + space)
+        side, pitch, space = nm(side), nm(side + space), nm(space)
         area = db.Region(requests).merged()
         box = area.bbox()
         grid = db.Region()
         for x in range(box.left // pitch * pitch, box.right, pitch):
             for y in range(box.bottom // pitch * pitch, box.top, pitch):
                 grid.insert(db.Box(x, y, x + side, y + side))
-        found = grid.inside(area)
+        found = grid.inside(area).not_interacting(placed_cuts(index, via).sized(space - 1))
         for request in requests:
             if found.interacting(db.Region(request)).is_empty():
                 raise ValueError(f"no {via} fits in {request} of {LY.cell(index).name}")

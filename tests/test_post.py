@@ -13,8 +13,9 @@ from jonvel import post, sparam
 from jonvel.rawio import read_s2p
 
 LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")
-SP_NAMES = ["s21_min_db", "s11_max_db", "s22_max_db", "s21_28g_db",
-            "k_min", "delta_max", "s21_ac_err_db"]
+SP_NAMES = ["s21_min_db", "s11_max_db", "s22_max_db", "s21_28g_db", "s21_peak_ghz",
+            "s21_slope_db", "k_min", "delta_max", "s21_ac_err_db"]
+
 
 
 def parse(stdout):

@@ -83,3 +83,57 @@ def test_snapshot_holds_the_ip_for_a_record():
         assert f".include {ip}" in text
     finally:
         shutil.rmtree(ip.parent.parent)
+
+
+FLAT = """* jonvel_core, extracted
+.subckt jonvel_core in e1 c1 e2 c2 out vcc iref vss
+X4 c2 x2_b2 e2 vss npn13g2 nx=1
+X5 c1 x1_b1 e1 vss npn13g2 nx=1
+X6 c2 x2_b2 e2 vss npn13g2 nx=1
+X7 iref x3_br vss vss npn13g2 nx=1
+X8 c1 x1_b1 e1 vss npn13g2 nx=1
+X9 x1_b1 in cap_cmim l=28u w=28u
+.ends jonvel_core
+"""
+
+
+def test_probe_names_follow_each_array_by_collector(tmp_path):
+    (tmp_path / "core.spice").write_text(FLAT)
+    names = ratings.probe_names(tmp_path / "core.spice")
+    assert names == {"q.xdut.xcore.x1.xq1_1.qnpn13g2": "q.xdut.xcore.x5.qnpn13g2",
+                     "q.xdut.xcore.x1.xq1_2.qnpn13g2": "q.xdut.xcore.x8.qnpn13g2",
+                     "q.xdut.xcore.x2.xq2_1.qnpn13g2": "q.xdut.xcore.x4.qnpn13g2",
+                     "q.xdut.xcore.x2.xq2_2.qnpn13g2": "q.xdut.xcore.x6.qnpn13g2",
+                     "q.xdut.xcore.x3.xqr_1.qnpn13g2": "q.xdut.xcore.x7.qnpn13g2"}
+
+
+def test_flatten_renames_nets_and_units(tmp_path):
+    (tmp_path / "core.spice").write_text(FLAT)
+    names = ratings.probe_names(tmp_path / "core.spice")
+    text = ("showmod q.xdut.xcore.x2.xq2_1.qnpn13g2 : vce_max\n"
+            "let vbe2 = v(xdut.xcore.x2.b2) - v(xdut.e2)\n"
+            "meas tran ic_qr_1 max @q.xdut.xcore.x3.xqr_1.qnpn13g2[ic]\n")
+    assert ratings.flatten(text, names) == (
+        "showmod q.xdut.xcore.x4.qnpn13g2 : vce_max\n"
+        "let vbe2 = v(xdut.xcore.x2_b2) - v(xdut.e2)\n"
+        "meas tran ic_qr_1 max @q.xdut.xcore.x7.qnpn13g2[ic]\n")
+    with pytest.raises(RuntimeError, match="xq1_3.*no such unit"):
+        ratings.flatten("save @q.xdut.xcore.x1.xq1_3.qnpn13g2[ic]", names)
+
+
+def test_ramp_deck_on_the_extracted_core_keeps_no_schematic_probe(tmp_path):
+    core = tmp_path / "core.spice"
+    text = FLAT
+    for n in range(3, 9):
+        text = text.replace(".ends", f"Xa{n} c1 x1_b1 e1 vss npn13g2 nx=1\nXb{n} c2 x2_b2 e2 vss npn13g2 nx=1\n.ends")
+    core.write_text(text.replace(".ends", "Xr2 iref x3_br vss vss npn13g2 nx=1\n.ends"))
+    names = ratings.probe_names(core)
+    assert len(names) == len(ratings.UNITS)
+    ip, _ = ratings.snapshot(core)
+    try:
+        assert (ip.parent / "jonvel_core.sp").read_text() == core.read_text()
+        _, deck, _ = ratings.ramp_job("tt", 1e-9, False, ip, names)
+        assert not re.search(r"xcore\.x\d\.(xq|b\d)", deck)
+        assert "v(xdut.xcore.x1_b1)" in deck and "@q.xdut.xcore.xr2.qnpn13g2[ic]" in deck
+    finally:
+        shutil.rmtree(ip.parent.parent)

@@ -40,6 +40,23 @@ def test_band_figures_on_sloped_network(tmp_path):
     assert sparam.s21_db_at(ntw, 28 * GHZ) == pytest.approx(20.0, abs=1e-6)
 
 
+def test_peak_and_slope_of_a_peaked_network(tmp_path):
+    f = np.arange(20 * GHZ, 36 * GHZ + 1, 0.5 * GHZ)
+    s = np.zeros((f.size, 2, 2), complex)
+    s[:, 1, 0] = lin(20 - ((f - 27.5 * GHZ) / (2 * GHZ)) ** 2)   # 20 dB at 27.5, 19 dB at 29.5
+    s[:, 0, 0] = s[:, 1, 1] = 0.1
+    s[:, 0, 1] = 0.01
+    ntw = read_s2p(write_s2p(tmp_path / "peak.s2p", f, s), amplifier=True)
+    assert sparam.s21_peak_ghz(ntw) == pytest.approx(27.5, abs=1e-9)
+    assert sparam.s21_slope_db(ntw) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_peak_of_a_rising_network_is_at_the_top(tmp_path):
+    ntw = sloped_network(tmp_path)
+    assert sparam.s21_peak_ghz(ntw) == pytest.approx(36.0, abs=1e-9)
+    assert sparam.s21_slope_db(ntw) == pytest.approx(2.0, abs=1e-6)
+
+
 def test_band_figures_need_the_edges_and_28ghz(tmp_path):
     f = np.arange(20 * GHZ, 36 * GHZ + 1, 0.5 * GHZ)
     ntw = sloped_network(tmp_path, f[f != 26.5 * GHZ])
@@ -125,8 +142,8 @@ def test_gain2p_figures_match_closed_form():
     assert sparam.delta_max(ntw) == pytest.approx(d.max(), rel=1e-4)
     assert sparam.k_min(ntw) == pytest.approx(ntw.stability.min(), rel=1e-9)
     figs = sparam.band_figures(ntw)
-    assert list(figs) == ["s21_min_db", "s11_max_db", "s22_max_db",
-                          "s21_28g_db", "k_min", "delta_max"]
+    assert list(figs) == ["s21_min_db", "s11_max_db", "s22_max_db", "s21_28g_db",
+                          "s21_peak_ghz", "s21_slope_db", "k_min", "delta_max"]
 
 
 def test_s21_ac_err_on_committed_ac():

@@ -149,7 +149,8 @@ not reproducible from the repository and are quoted only for the decision they d
    iterates above 1e10 V on the nets fed by the ideal iref source, and `.nodeset v(iref)=0.9`
    removes all of them (the NaN and the gmin stepping stay). The final operating point is the
    circuit's own: gmin stepping ends at the nominal gmin, and the transient bench at ss_hot
-   (ramp, 70 ns) agrees within 0.05 % (ic1 3.027 against 3.025 mA, ic2 5.350 against 5.348 mA).
+   (ramp, 70 ns) agreed within 0.05 % on the first circuit (ic1 3.027 against 3.025 mA, ic2 5.350
+   against 5.348 mA).
    No fix in the IP. The benches keep the kit's self-heating, because it sets the hot currents.
 
 21. **`.sp` noise figures are referred to the circuit temperature.** A 3 dB pad reads 3.000 dB
@@ -182,3 +183,120 @@ not reproducible from the repository and are quoted only for the decision they d
    steady state alone about -21 dBm would be allowed. From -8 dBm at ff_cold, -6 dBm at tt and
    ss_cold and -4 dBm at ss_hot the runs stop with 'timestep too small'. Fix: the datasheet
    states -23 dBm as the largest input at 28 GHz. The circuit is not changed for it.
+
+## Ground return, stability and band on the drawn core
+
+"Exploration" runs in this section are scratch copies of the sp and noise benches with the
+extracted core (signoff extract) in place of jonvel_core and the sizes edited in the copy;
+they are quoted for the decision they drove.
+
+24. **One ground pin could not hold the pads' ground inductance.** The second review's run of
+   the first circuit at ff_cold, one common inductance between the IP's ground and the ports'
+   ground: K 1.58 at 5 pH, 0.33 at 10 pH, -0.27 at 20 pH. Cause: the load current returned
+   through it, and it sat in stage 1's emitter loop. A bench could not even show it, because
+   ngspice makes a port named `gnd` node 0 inside every subcircuit. Fix: every ground port is
+   `vss`, and the IP has two returns: `vssi` beside rfin takes Le, Lb's substrate and the
+   source, `vss` beside rfout takes Le2, the decoupling, the substrate, the load and the supply.
+   The benches join the two by lgnd, 20 pH.
+
+25. **Two returns still lost K with the first circuit's sizes.** signoff sim sp at ff_cold with
+   the two returns: K 1.004 at 20 pH (minimum at 8 GHz), 1.24 at 0 pH, 0.07 at 100 pH. The same
+   netlist with ideal grounds and 20 pH in series with Lc1 instead: K 0.90. Cause: the pads'
+   inductance carries Q1's collector current (Lc1 draws it from the decoupling at vss, Le
+   returns it at vssi), so it adds to the collector load in the Miller term -w^2 Cbc gm L
+   of note 1. Fix: the re-tuned point below. make ground-sweep (runs/ground_sweep.txt) holds K
+   above 1 at every corner for every inductance it tries.
+
+26. **The estimated wire loads hid an instability.** The first circuit's core, drawn and
+   extracted, without the estimated wire loads: K 0.76 at 6.6 GHz at ff_cold (0.60 on the bare
+   schematic; 0.99 with the estimates, 1.19 with extraction and estimates together). Cause:
+   ip/wires.sp put 0.2-0.3 ohm in series with c1, c2 and the ports, which damped the loop of
+   note 25; Magic's extraction gives capacitance only, and the drawn buses are wide. Fix: the
+   wire loads are gone, every locked row runs on the extracted core, and the re-tuned point
+   keeps K at 1.82 at ff_cold (signoff sim sp).
+
+27. **Centring the band cost the input match.** With the peak moved into the band the input's
+   real part stayed at 24-32 ohm at 28 GHz whatever the emitter coil (exploration, eight-unit
+   arrays: an ideal Le of 0.05, 0.15 and 0.3 nH gave 17.7, 29.5 and 31.7 ohm, with less gain
+   each step). Causes: capacitance from b1 to ground bypasses the degeneration (21.4 fF drawn,
+   8 fF of it the bottom plate of a 1.7 pF Cin), and Q1's Cbc, multiplied by the stage's gain
+   into its inductive load, shunts the base. Fix: Cin drawn with its top plate on b1 (b1 to
+   ground 12.6 fF, signoff extract), base fingers 1 um wide, and the match tuned for ff_cold,
+   where the stage gains most: S11 -8.97 dB there is the least margin of any row. The search
+   (make search, seed 2, 96 x 100, runs/search_front.csv) found no candidate that met the plan's
+   -10 dB guard over 25.0-31.4 GHz with the peak in band, so the point was tuned by hand on the
+   extracted core against the locked rows at the four corners. It does not keep the plan's
+   -10 dB guard band at ff_cold.
+
+28. **Six-unit arrays cost noise.** Exploration and signoff sim noise at tt, extracted: six
+   units in Q1 read NF 4.28 dB, of which 0.9 dB was the loss of the 0.63 nH Lb at Q 10 that the
+   small array needs (3.39 dB with Lb lossless); ten units put 17 fF on b1. Fix: eight units in
+   each array (also the plan's least count for mismatch averaging), Lb 0.46 nH: NF 3.13 dB at tt
+   and 3.99 dB at ss_hot (signoff sim noise).
+
+29. **A short Le2 cost input IP3.** With Le2 at 21 pH (front point 5:12) the two-tone estimate
+   (jonvel.search.two_tone, -30 dBm a tone 1 GHz apart, on the extracted core) read -9.4 dBm at
+   ff_cold. Fix: Le2 at 35 pH (11:12): -7.5 dBm at ff_cold, -4.5 dBm at tt, for 0.6 dB less S21
+   at tt; Cout re-tuned to 115 fF for S22 at ff_cold (-9.08 dB). The row itself is the model's.
+
+30. **The emitter-straps fault is no longer caught.** With the straps (11.4 pH each) dropped,
+   the re-tuned point keeps every sp row (exploration: K 1.64 at ff_cold, S21 at least 14.1 dB)
+   and its IIP3 estimate falls from -7.5 to -9.6 dBm at ff_cold, above the -10 dBm row. Cause:
+   the design has the K margin the review asked for. The fault stays in signoff/jonvel.toml as a
+   listed miss (signoff/pending); the design is not weakened to catch it.
+
+## Layout (layout/jonvel_core.py)
+
+31. **Via and grid rules.** The kit's npn13G2 cell already carries Via1 and Metal2 on its
+   emitter, so added Via1 broke V1.b: the script lands on that Metal2. Resistor lengths off the
+   5 nm grid drew off-grid PCells: w and l are snapped, and the block files give 10 nm values.
+   Overlapping stacks clashed: each cell fills its vias on one grid. One plate sheet over a bank
+   with an empty slot broke Slt.c: neighbouring plates are bridged instead. A wider Rst came
+   within 0.31 um of the npn's pSD ring (EXTB.c): its top edge is aligned with the bus.
+
+32. **Bus capacitance.** Base and collector buses of 3 um in Metal1/Metal2 put 27-28 fF on b1
+   and c1; Metal3 buses 1.6 um wide brought that to 18-21 fF, before the plate swap of note 27.
+   A TopMetal1-only emitter bus gave 20.7 pH of strap; TopMetal2 over it and a 6.7 um unit
+   pitch give 11.4 pH for eight units (ip/straps.sp, generated from the drawing).
+
+33. **Cuts of a parent too close to a child's.** With eight units in Q2 the top cell's TopVia2
+   under the e2 pad came 1.00 um from the emitter bus's own TopVia2 (TV2.b: 1.06 um; signoff run
+   signoff/jonvel_core.toml). Cause: each cell fills its cuts on its own grid, and a parent's
+   grid need not line up with a child's. Fix: sub-cells are filled first, and a cell drops any
+   cut that would come within the spacing of its sub-cells' cuts; DRC clean again.
+
+## Extraction's effect on every row
+
+34. **Schematic against extracted.** The table below gives each row's figure on the bare
+   schematic core (no wire loads) and on the extracted core, both between the same coil models,
+   straps and 20 pH of ground (`signoff sim signoff/jonvel.toml sp noise tran --corner
+   tt,ss_hot,ss_cold,ff_cold --samples 0`, with and without `--schematic`, on the committed
+   point). The point is tuned on the extracted core, so the schematic misses both matches: the
+   drawn core's capacitance (b1 12.6 fF, c1 14.6 fF, c2 14.2 fF, the base-emitter and
+   collector-emitter couplings) is part of the match. Extraction lowers S21 by 0.7-1.3 dB except
+   at ff_cold, raises K, and lowers NF by about 0.26 dB; the cause of the NF move was not
+   traced.
+
+   | row (schematic / extracted) | tt | ss_hot | ss_cold | ff_cold |
+   |---|---|---|---|---|
+   | S21 min, dB | 16.08 / 15.36 | 14.49 / 13.31 | 15.78 / 14.48 | 16.72 / 17.00 |
+   | S11 max, dB | -7.23 / -11.45 | -10.05 / -13.91 | -9.53 / -13.48 | -4.94 / -8.97 |
+   | S22 max, dB | -7.12 / -11.88 | -9.18 / -14.40 | -8.86 / -14.40 | -5.20 / -9.08 |
+   | K min | 1.84 / 2.13 | 2.34 / 2.65 | 1.94 / 2.21 | 1.56 / 1.82 |
+   | \|Delta\| max | 0.972 / 0.972 | 0.962 / 0.963 | 0.968 / 0.969 | 0.975 / 0.976 |
+   | NF max, dB | 3.40 / 3.13 | 4.24 / 3.99 | 3.40 / 3.16 | 2.85 / 2.58 |
+   | DC power, mW | 11.95 / 11.94 | 11.86 / 11.86 | 11.61 / 11.60 | 11.95 / 11.93 |
+   | tone gain, dB | 16.49 / 15.75 | 14.63 / 13.78 | 15.93 / 14.98 | 17.58 / 17.20 |
+   | idle rms, uV | 0.057 / 0.058 | 0.050 / 0.051 | 0.061 / 0.060 | 0.063 / 0.064 |
+
+## Faults
+
+35. **The Cout slip no longer makes a clean catch.** The planted decimal slip in Cout's width
+   (w=0.870u for 8.70u) is now drawn too, since the layout follows the block files, and the
+   script draws that plate with its top plate on a net of its own (signoff's fault run: the
+   extracted Cout sits between net_128_5_3_c1 and out). S21 reads -27 dB at tt, ss_cold and
+   ff_cold, but at ss_hot the operating point fails on the floating node, and signoff counts an
+   error as no catch. Cause: the script connects a plate below the width it was written for
+   without a check. Not fixed here: the fault stays as a listed miss (signoff/pending), and a
+   slip of the same kind in the coil choice (tests/faults/lc2_index_slip.patch, Lc2's group 49
+   typed as 19) is caught by the S21 row at every corner.
