@@ -1,5 +1,6 @@
-# Jonvel: 26.5-29.5 GHz low-noise amplifier IP on IHP SG13G2.
-#
+#---------------------------------------------------------------------
+# Makefile    Jonvel LNA: coils, layout, benches, records
+#---------------------------------------------------------------------
 #   make tt        the amplifier's benches at typical: S21, NF, S11, S22, K,
 #                  power, the tone's gain; writes doc/s21_nf_tt.png
 #   make check     the tests of the measurement, coil and search code

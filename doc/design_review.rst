@@ -103,7 +103,8 @@ The first table holds the findings of the plan's review.
      - Separate unit instances everywhere (eight a stage, two in the reference) and
        base-current degeneration on both sides of the mirror (design notes, note 2).
      - signoff tran and sp with 20 mismatch samples at tt: mm_icc and mm_s21;
-       ``make mismatch300`` (runs/mismatch300.txt). Closed.
+       ``make mismatch300`` (runs/mismatch300.txt, extracted core: 0.034 over 300 samples).
+       Closed.
    * - B3
      - The reference branches were budgeted at 0.5 mA, but an emitter ratio of at most ten
        needs 1.0-2.3 mA, which takes the power to 12-15 mW.
@@ -240,7 +241,8 @@ The third table holds the findings of the review of the first circuit and of the
      - high
      - The datasheet states the largest safe input level, found at every corner with the
        tone's first cycles included.
-     - ``make overdrive`` (benches/overdrive.sp, runs/overdrive.txt). Closed by the rating.
+     - ``make overdrive`` (benches/overdrive.sp, runs/overdrive.txt): -20.75 dBm at ff_cold on
+       the extracted core. Closed by the rating.
    * - R6
      - A fast supply ramp kicks Q2's base: with a 1 ns ramp it rises to about 1.0-1.05 V for
        about 1 ns and each Q2 unit carries about twice ikf, at every corner and with iref late.
@@ -248,9 +250,11 @@ The third table holds the findings of the review of the first circuit and of the
        stiff potential only through Rb2 (5 kohm, about 5 ns with Cc) and vb2 is still held low
        by cv2, charged through Rf2 from iref.
      - high
-     - The datasheet states the fastest supply ramp allowed.
+     - The re-tuned stage 2 (Cc 0.20 pF, Rb2 3.5 kohm) lets b2a follow c1; the datasheet
+       states the fastest supply ramp rated (design notes, note 22).
      - ``make supply-ramp`` (benches/supply_ramp.sp, runs/supply_ramp.txt): each unit's
-       current against ikf and Q2's Vbe against vbe_max. Closed by the rating.
+       current against ikf and Q2's Vbe against vbe_max; with a 1 ns ramp 0.74 mA and
+       0.897 V at worst on the extracted core. Closed.
    * - R7
      - ``.sp`` noise parameters are referred to the circuit temperature: a 3 dB pad reads
        3.000 dB at 27 and 70 C, where 3.075 and 3.380 dB are right for a 290 K source.

@@ -1,9 +1,8 @@
-* coil: square spiral inductor on TopMetal2, lumped pi model.
-* Terminals: a, b = the two ends of the trace, sub = substrate tie.
-* The parameters come from the scalable model in jonvel/spiral.py (one row of
-* runs/coil_front.csv; ip/coils.sp holds the chosen ones). Defaults: a mid
-* coil, front point n=3, w=5u, s=2u, d=10u: 0.29 nH, Q=10.7 at 28 GHz,
-* 48 um x 48 um, self-resonance 127 GHz.
+*---------------------------------------------------------------------
+* coil.sp    TopMetal2 spiral, lumped pi model
+*---------------------------------------------------------------------
+* Parameters from the scalable model in jonvel/spiral.py; ip/coils.sp
+* holds the chosen front points. The defaults are a mid coil.
 *
 *   a --ls--rdc--+--rsk--+-- b
 *                +--lsk--+

@@ -44,7 +44,7 @@ def tt(out):
     top.set_xlabel("GHz")
     top.legend(loc="lower right")
     top.grid(alpha=0.3)
-    top.set_title("Jonvel at tt (1.20 V, 27 C), schematic with wire loads\n"
+    top.set_title("Jonvel at tt (1.20 V, 27 C), extracted core, 20 pH between grounds\n"
                   "runs: signoff sim signoff/jonvel.toml sp, noise --corner tt", fontsize=9)
     bottom.plot(f_n / 1e9, noise.nf_db(vn, 50.0), color="C3", label="NF, 290 K source")
     bottom.axhline(6, color="k", lw=0.6, ls="--")

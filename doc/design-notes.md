@@ -23,8 +23,9 @@ not reproducible from the repository and are quoted only for the decision they d
    units at 0.5 mA an emitter; each stage's current is set by matching its base-current drop
    across Rf + Rb to the reference's drop across Rbr (58 mV), less Vt ln of the density ratio.
    The same 58 mV degenerates every mirror device against area mismatch by
-   Vt / (Vt + 58 mV); mm_icc reads 3.1 % (signoff run, 20 samples) and 3.2 % over 300 samples
-   (make mismatch300, runs/mismatch300.txt), under 5 %.
+   Vt / (Vt + 58 mV); on the first circuit mm_icc read 3.1 % (signoff run, 20 samples) and
+   3.2 % over 300 samples. On the re-tuned, extracted core: 2.4 % (signoff run, 20 samples) and
+   3.4 % over 300 samples (make mismatch300, runs/mismatch300.txt), under 5 %.
 
 3. **The shared supply closed a loop around stage 2.** Search candidate with a few pF of
    decoupling, sp bench at tt: K 0.65 at 13 GHz; the same netlist with an ideal vcc: K 2.68.
@@ -160,29 +161,26 @@ not reproducible from the repository and are quoted only for the decision they d
    tests/test_noise.py runs the pad (tests/cases/pad_sp.sp) at both temperatures. The locked NF
    row is from `.noise`, whose source is held at 290 K.
 
-22. **A fast supply ramp kicks Q2's base.** make supply-ramp (runs/supply_ramp.txt): with a 1 ns
-   ramp Q2's base-emitter voltage peaks at 1.01-1.05 V about 0.25 ns after the ramp, and each Q2
-   unit carries 3.4-4.5 mA against the kit's ikf of 2.25 mA, at every corner and with iref late
-   (3.3-4.3 mA); with 10 ns the worst is 2.14 mA at ff_cold. Cause: c1 follows vcc through Lc1,
-   and Cc carries that step onto b2a, which reaches a stiff potential only through Rb2 (5 kohm,
-   about 5 ns with Cc) to vb2, itself still low while cv2 charges through Rf2 from iref. So Q2's
-   base rides up with c1 until its junction clamps it. Scratch run at ff_cold, 1 ns ramp: at
-   1.25 ns vcc is 1.25 V, b2a 1.04 V and vb2 0.28 V; with Lc1 alone fed from a 10 us ramp the
-   kick is gone (Q2's Vbe peaks at 0.858 V, its idle value). Fix: the datasheet allows supply
-   ramps of 10 ns or slower. A circuit fix (a shorter Rb2 Cc, or vb2 up before vcc) is left to
-   the re-sizing.
+22. **A fast supply ramp kicked Q2's base.** make supply-ramp on the first circuit: with a 1 ns
+   ramp Q2's base-emitter voltage peaked at 1.01-1.05 V about 0.25 ns after the ramp, and each
+   Q2 unit carried 3.4-4.5 mA against the kit's ikf of 2.25 mA, at every corner and with iref
+   late; with 10 ns the worst was 2.14 mA. Cause: c1 follows vcc through Lc1, and Cc carried
+   that step onto b2a, which reached a stiff potential only through Rb2 (5 kohm, about 5 ns with
+   a 1.01 pF Cc) to vb2, itself still low while cv2 charged through Rf2 from iref; with Lc1 alone
+   fed from a 10 us ramp the kick was gone. Fix: the re-tuned stage 2 (Cc 0.20 pF, Rb2 3.5 kohm,
+   about 0.7 ns) lets b2a follow; make supply-ramp on the extracted core
+   (runs/supply_ramp.txt): with a 1 ns ramp Q2's Vbe peaks at 0.897 V and the worst unit carries
+   0.74 mA, at every corner and with iref 100 ns late. 1 ns is the fastest ramp tried, so the
+   datasheet rates ramps of 1 ns or slower.
 
-23. **A strong input takes Q2 past vce_max.** make overdrive (runs/overdrive.txt): a 28 GHz tone
-   of -20 dBm at ff_cold swings Q2's Vce to 1.648 V in steady state and 1.737 V in the tone's
-   first nanosecond, against the kit's 1.6 V. The largest input that keeps Vce at or below
-   1.6 V, first cycles included, is -23.00 dBm at ff_cold, -19.25 dBm at tt, -16.75 dBm at
-   ss_cold and -15.00 dBm at ss_hot (0.25 dB steps). The first cycles set it: a tone switched
-   on at once starts a transient that swings 0.06-0.1 V further than the steady state, which
-   is reached within 5 ns. Scratch runs at ff_cold, -23 dBm: 1.595 V switched on at once,
-   1.534 V with the tone's amplitude ramped over 2 ns, the same as the steady state; from the
-   steady state alone about -21 dBm would be allowed. From -8 dBm at ff_cold, -6 dBm at tt and
+23. **A strong input takes Q2 past vce_max.** make overdrive (runs/overdrive.txt, extracted
+   core): the largest 28 GHz input that keeps Q2's Vce at or below the kit's 1.6 V, first cycles
+   included, is -20.75 dBm at ff_cold (first cycle 1.591 V, steady 1.590 V), -17.50 dBm at tt,
+   -15.25 dBm at ss_cold and -14.00 dBm at ss_hot (0.25 dB steps). The first cycles set it: the
+   steady state alone would allow about 0.25 dB more at ff_cold, ss_hot and ss_cold. On the
+   first circuit the figure was -23.00 dBm at ff_cold. From -8 dBm at ff_cold, -6 dBm at tt and
    ss_cold and -4 dBm at ss_hot the runs stop with 'timestep too small'. Fix: the datasheet
-   states -23 dBm as the largest input at 28 GHz. The circuit is not changed for it.
+   states -20.75 dBm as the largest input at 28 GHz. The circuit is not changed for it.
 
 ## Ground return, stability and band on the drawn core
 
