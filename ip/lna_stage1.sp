@@ -10,7 +10,7 @@ xcin   b1  in  cap_cmim w=28.04u l=28.04u   ; 1.18 pF, series input match with L
 * Q1 array, eight unit devices
 * One instance a unit, so the kit draws each area error and the array
 * averages it; ten units put more bus capacitance on b1 than the match holds.
-xq1_1  c1  b1  e1  vss  npn13G2 Nx=1         ; 0.46 mA each, base resistance and Cbc balanced for NF
+xq1_1  c1  b1  e1  vss  npn13G2 Nx=1         ; 0.46 mA each, eight units trade NF against b1 capacitance
 xq1_2  c1  b1  e1  vss  npn13G2 Nx=1
 xq1_3  c1  b1  e1  vss  npn13G2 Nx=1
 xq1_4  c1  b1  e1  vss  npn13G2 Nx=1
