@@ -172,8 +172,9 @@ shortest run that would show it.
      - Emitter strap inductance was in no netlist. On the first circuit at tt, S21 over the band
        read 18.03 dB and K 1.10 without it, 17.02 dB and K 1.79 with 15 pH a strap.
      - high
-     - ip/straps.sp puts 15 pH and 0.1 ohm in series with each emitter and stays after
-       extraction; the search sized Le and Le2 with the straps in place.
+     - ip/straps.sp puts each strap's series L and R between its emitter bus and its coil and
+       stays after extraction (15 pH and 0.1 ohm estimated in the first circuit, now generated
+       from the drawing); Le and Le2 were tuned with the straps in place.
      - ip/straps.sp is generated from the drawn straps (11.4 pH each). The planted fault
        tests/faults/straps_dropped.patch was caught by the K row on the first circuit; the
        re-tuned point keeps K above 1.6 without the straps, so it is a listed miss

@@ -298,3 +298,10 @@ they are quoted for the decision they drove.
    without a check. Not fixed here: the fault stays as a listed miss (signoff/pending), and a
    slip of the same kind in the coil choice (tests/faults/lc2_index_slip.patch, Lc2's group 49
    typed as 19) is caught by the S21 row at every corner.
+
+36. **A rating record mixed two circuits.** The first make overdrive record was taken while
+   ip/straps.sp was being regenerated, so its levels came partly from one circuit and partly
+   from the next. Cause: each run of jonvel/ratings.py read ip/ as it stood when that run
+   started. Fix: the driver copies ip/ once a record, and the record's first lines name the
+   core it ran on and the commit; runs/overdrive.txt and runs/supply_ramp.txt were taken again
+   on the committed circuit with the extracted core.
