@@ -7,6 +7,8 @@
 #   make coils     step one of the sizing: the coil front, and ip/coils.sp
 #   make layout    the core's layout, build/layout/jonvel_core.gds, and ip/straps.sp
 #   make signoff   signoff run, whole, on each configuration in signoff/
+#   make plots     the datasheet's curves at the locked corners, extracted core
+#   make deliverables  build/deliverables: the IP's netlists and Touchstone files
 #
 # Longer runs, outside CI, each recorded in runs/:
 #   make search          step two: the many-objective search at typical
@@ -18,6 +20,8 @@
 #   make ground-sweep    largest ground inductance with K above 1, each locked corner
 #   make overdrive       largest 28 GHz input level with Q2 within vce_max
 #   make supply-ramp     fastest supply ramp with Q2 within vbe_max and ikf
+#   make iref-pin        the iref pin's voltage at 1 mA, each locked corner
+#   make ip3-sweep       two-tone IIP3 and P1dB at tt and ff_cold, beside the model
 # The records run the IP with the core extracted: build/extracted/jonvel_core.spice,
 # rebuilt when stale, or for mismatch300 signoff's own extraction of the layout.
 
@@ -46,7 +50,10 @@ EXTRACTED := build/extracted/jonvel_core.spice
 LAYOUT_GDS := build/layout/jonvel_core.gds
 BLOCKS := $(addprefix ip/,lna_stage1.sp lna_stage2.sp lna_bias.sp lna_outmatch.sp lna_decap.sp jonvel_core.sp)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAW := mkdir -p build/layout && KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/jonvel_core.py
+# The kit's PCell library writes its preprocessed modules to one fixed
+# temporary file and deletes it, so two drawings at once break each other
+# (two faults rebuilt side by side did): one at a time, machine-wide.
+DRAW := mkdir -p build/layout && KLAYOUT_PATH=$(KLAYOUT_PATH) flock /tmp/jonvel-pcells.lock klayout -zz -r layout/jonvel_core.py
 
 $(LAYOUT_GDS): layout/jonvel_core.py $(BLOCKS)
 	$(DRAW)
@@ -120,6 +127,25 @@ overdrive: coils $(EXTRACTED) | $(VENV)/.ok
 
 supply-ramp: coils $(EXTRACTED) | $(VENV)/.ok
 	$(PY) -m jonvel.ratings supply-ramp --workers $(RATING_WORKERS) --extracted $(EXTRACTED) > runs/supply_ramp.txt 2>&1; status=$$?; cat runs/supply_ramp.txt; exit $$status
+
+# The datasheet's curves, its iref record and the deliverables, each
+# from its own signoff sim or op runs at the locked corners.
+.PHONY: plots iref-pin deliverables
+plots: coils $(LAYOUT_GDS) | $(VENV)/.ok
+	$(PY) -m jonvel.plots corners
+	$(PY) -m jonvel.plots budget
+
+iref-pin: coils $(EXTRACTED) | $(VENV)/.ok
+	$(PY) -m jonvel.pins iref --workers 3 --extracted $(EXTRACTED) > runs/iref_pin.txt 2>&1; status=$$?; cat runs/iref_pin.txt; exit $$status
+
+deliverables: coils $(EXTRACTED) | $(VENV)/.ok
+	$(PY) -m jonvel.deliver
+
+# Two-tone IIP3 and P1dB of the whole IP at tt and ff_cold, beside the model.
+.PHONY: ip3-sweep
+IP3_WORKERS ?= 3
+ip3-sweep: coils $(EXTRACTED) | $(VENV)/.ok
+	$(PY) -m jonvel.ip3sweep --workers $(IP3_WORKERS) --extracted $(EXTRACTED) > runs/ip3_sweep.txt 2>&1; status=$$?; cat runs/ip3_sweep.txt; exit $$status
 
 # The core's layout from the block files, with the emitter straps it draws.
 .PHONY: layout layout-png

@@ -31,8 +31,9 @@ let ic1_ma = 1e3 * l.xdut.xlc1.l_s#branch
 let ic2_ma = 1e3 * l.xdut.xlc2.l_s#branch
 print ic1_ma ic2_ma
 
-* output noise and gain over the band, for jonvel.post
-noise v(rfout) vsrc lin 31 26.5e9 29.5e9
+* output noise and gain over 20-36 GHz, for jonvel.post and the
+* datasheet's curve; the 0.1 GHz grid holds the band's edges and 28 GHz
+noise v(rfout) vsrc lin 161 20e9 36e9
 setplot noise1
 set wr_vecnames
 wrdata noise.txt inoise_spectrum

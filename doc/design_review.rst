@@ -29,8 +29,8 @@ Severity is graded as follows.
 Runs named as ``make TARGET`` write their record to ``runs/``. "signoff" means the locked rows
 of ``signoff/jonvel.toml`` at the corners they name, as ``signoff run`` judges them, on the drawn
 core extracted between the coil models; ``signoff/jonvel_core.toml`` holds the core's DRC, LVS
-and core_s21. Rows that name the cascade model stay open until the model is built
-(``signoff/pending``: model, iip3, model_s21, ip3_sweep).
+and core_s21. Rows that name the cascade model are closed by its command bench ``model`` in
+``signoff/jonvel.toml`` and by ``make ip3-sweep``.
 
 
 Review of the architecture plan
@@ -79,23 +79,30 @@ The first table holds the findings of the plan's review.
      - high
      - Stage 2 sized for its own IIP3 (5.3 mA, lossy Le2); an estimate of -7.6 dBm at ff_cold
        from one two-tone transient (design notes, note 4).
-     - The model's iip3 row at every corner and ``make ip3-sweep``. Open: comes with the
-       cascade model.
+     - The model's iip3 row at every corner (signoff): -6.51, -4.53, -6.56 and -7.30 dBm at tt,
+       ss_hot, ss_cold and ff_cold, ff_cold the worst; ``make ip3-sweep`` (runs/ip3_sweep.txt)
+       against the transistors at tt and ff_cold. Closed.
    * - L5, O4
      - a3 was taken from a block alone at one amplitude: stage 1 into 50 ohm has 2-6 times
        less a1, so IIP3 reads 4-7 dB optimistic, and IM3 sits on numerical noise.
      - high
      - a1 and a3 in place (real source, next stage as load), whole-cycle two-tone runs at three
        or more levels, slope 3 +- 0.3 dB/dB or rejected, node voltages only (jonvel/ip3.py).
-     - tests/test_ip3.py: a cubic's known intercept, a cascade by hand, a slope-2 set rejected.
-       The in-place runs are open: they come with the cascade model.
+     - tests/test_ip3.py: a cubic's known intercept, a cascade by hand, a slope-2 set rejected;
+       tests/test_model.py: a swapped stage order moves the IIP3. The model's in-place runs
+       (jonvel/modelbench.py): stage 1 driven from the 50 ohm source through Lb with stage 2 as
+       its load, stage 2 driven on c1 with the output match and 50 ohm as its load, four and
+       three levels, slopes printed and checked at every corner (signoff). Closed.
    * - O5
      - The model's S21 as a product of available gains reads 0.46 dB high at S22 = -10 dB, and
        two ``.noise`` runs cannot give NFmin, Rn and Y_opt.
      - medium
      - S21 from the cascade of block S-parameters (scikit-rf); noise parameters from ``.sp``
        with donoise, referred to 290 K (jonvel/noise.py, see R7).
-     - The model's s21_err_db at every corner. Open: comes with the cascade model.
+     - The model's s21_err_db at every corner (signoff): 0.10, 0.04, 0.05 and 0.19 dB; the
+       Friis noise figure against the whole IP's in the same run within 0.01 dB at every
+       corner; tests/test_model.py: two two-ports cascade to their product, the Friis sum and a
+       3 dB pad ahead of a known amplifier. Closed.
    * - L1, B4
      - Emitter-count mirrors average no mismatch: the kit draws a 10 % area sigma on each
        instance, so the current spread reads 9-11 % against the 5 % row.
@@ -177,14 +184,16 @@ shortest run that would show it.
        from the drawing); Le and Le2 were tuned with the straps in place.
      - ip/straps.sp is generated from the drawn straps (11.4 pH each). The planted fault
        tests/faults/straps_dropped.patch was caught by the K row on the first circuit; the
-       re-tuned point keeps K above 1.6 without the straps, so it is a listed miss
-       (``signoff/pending``, design notes, note 30).
+       re-tuned point keeps K above 1.6 without the straps, and the model's IIP3 at ff_cold
+       moves only from -7.30 to -7.39 dBm, so it is a listed miss (``signoff/pending``,
+       design notes, notes 30 and 42).
    * - case 3
      - After layout the model would be fed by bare schematic blocks and lose the extraction's
        share of S21.
      - medium
      - The model's block data keep the extracted parasitics of the whole core (see D2).
-     - The model's model_s21 row. Open: comes with the cascade model.
+     - The model's model_s21 row at every corner (signoff), 0.19 dB at worst, with the block
+       runs split from signoff's extracted core. Closed.
 
 
 Review of the first circuit
@@ -263,7 +272,8 @@ The third table holds the findings of the review of the first circuit and of the
      - F290 = 1 + (F - 1) T / 290 for NF and NFmin, Rn scaled by T / 290 (jonvel/noise.py,
        read_sp_noise); design notes, note 21.
      - tests/test_noise.py: the pad through ``.sp`` at 27 and 70 C (tests/cases/pad_sp.sp), the
-       typed-in figures, garbled inputs refused. Closed.
+       typed-in figures, garbled inputs refused; tests/test_model.py: the model reads the pad's
+       block run at 343 K (tests/cases/pad_block.sp) as 3.380 dB. Closed.
    * - R8
      - The ss_hot operating point needs dynamic gmin stepping, with "temperature limiting
        function received NaN" and vmax warnings from the rppd and rsil models.
@@ -285,13 +295,17 @@ The third table holds the findings of the review of the first circuit and of the
      - medium
      - The model and ``make ip3-sweep`` state their spacing, use 1 GHz, take the worse IM3
        side and show the figure settled against step and tolerance.
-     - The model's iip3 at every corner and the sweep's record. Open: comes with the cascade
-       model.
+     - The model's iip3 at every corner (signoff): tones 27.5 and 28.5 GHz, the worse IM3 side,
+       the figure within 0.2 dB between two 2 ns windows and within 0.5 dB between 0.25 ps at
+       reltol 1e-6 and 0.125 ps at 1e-7 (at most 0.24 dB apart, ss_hot); the sweep's record,
+       runs/ip3_sweep.txt. Closed.
    * - D2
      - A model fed by separately extracted cells hides the children's layouts and leaves out
        the joins, pads and common ground of the top cell.
      - medium
      - The core stays one drawn cell; the model's block runs keep the extracted parasitics of
        the whole core and are compared with the whole IP in the same bench conditions.
-     - The model's source of data, stated in its bench; model_s21. Open: comes with the
-       cascade model.
+     - The model's bench prints its source (signoff's extracted core, split into the five blocks
+       by jonvel/blocks.py, 0.55 fF between blocks grounded) and compares with the whole IP in
+       the same run and bench conditions: model_s21 at every corner (signoff), 0.19 dB at
+       worst. Closed.

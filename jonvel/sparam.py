@@ -5,6 +5,7 @@
 over 1-60 GHz; every figure is finite or raises ResultError.
 
     K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|),  Delta = S11 S22 - S12 S21
+    mu = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|), for the datasheet's plot
     s21_ac_err_db: S21 from .sp against 2 v(rfout) of an .ac run (1 V EMF, 50 ohm)
 """
 
@@ -83,6 +84,22 @@ def rollet(s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
         raise ResultError("S12 S21 = 0: Rollet K undefined (unilateral)")
     k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
     return k, np.abs(delta)
+
+
+def mu_load(s: np.ndarray) -> np.ndarray:
+    """Edwards-Sinsky mu of S matrices shaped (n, 2, 2), the load side:
+    the distance from the chart's centre to the nearest unstable load;
+    mu > 1 alone shows unconditional stability.
+
+        mu = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|)
+    """
+    s = np.asarray(s)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    below = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+    if np.any(below == 0):
+        raise ResultError("mu undefined: S12 S21 = 0 and S22 = Delta conj(S11)")
+    return (1 - np.abs(s11) ** 2) / below
 
 
 def k_min(ntw: skrf.Network, band=STAB_BAND) -> float:

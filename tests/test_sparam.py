@@ -162,3 +162,27 @@ def test_s21_ac_err_known_offset(tmp_path):
         sparam.s21_ac_err_db(ntw, ntw.f + 0.1 * GHZ, v)
     with pytest.raises(ResultError, match="complex"):
         sparam.s21_ac_err_db(ntw, ntw.f, abs(v))
+
+
+@pytest.mark.parametrize("s2,mu", [
+    # hand values: Delta = -0.3; the load side 0.75 / (|-0.2 + 0.15| + 0.2),
+    # where the source-side formula would give 0.96 / 0.64 = 1.5
+    ([[0.5, 0.1], [2.0, -0.2]], 3.0),
+    # Delta = -0.25: 0.75 / (0.625 + 0.5), K below 1 as well
+    ([[0.5, 0.1], [5.0, 0.5]], 0.75 / 1.125),
+])
+def test_mu_known_amplifier(s2, mu):
+    s = np.asarray([s2], complex)
+    assert sparam.mu_load(s)[0] == pytest.approx(mu, abs=1e-12)
+
+
+def test_mu_of_pad_and_lossless_network():
+    a = lin(-3.0)
+    pad = np.asarray([[[0, a], [a, 0]]], complex)
+    assert sparam.mu_load(pad)[0] == pytest.approx(1 / a ** 2, abs=1e-12)
+    f = np.arange(1 * GHZ, 60 * GHZ + 1, 0.5 * GHZ)
+    z = 1j * 2 * np.pi * f * 0.5e-9 / 50
+    s = np.empty((f.size, 2, 2), complex)
+    s[:, 0, 0] = s[:, 1, 1] = z / (z + 2)
+    s[:, 0, 1] = s[:, 1, 0] = 2 / (z + 2)
+    assert sparam.mu_load(s) == pytest.approx(np.ones(f.size), abs=1e-9)

@@ -18,6 +18,7 @@ GENERATED = {
     "gain2p_swapped.s2p": ("gain2p_swapped_sp.sp", "jonvel.s2p", "!"),
     "gain2p_ac.txt": ("gain2p_ac.sp", "ac.txt", "#"),
     "pad_sp.txt": ("pad_sp.sp", "spnoise.txt", "#"),
+    "pad_block.txt": ("pad_block.sp", "block.txt", "#"),
 }
 INCLUDES = ("gain2p.cir",)
 

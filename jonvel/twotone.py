@@ -1,0 +1,175 @@
+# ---------------------------------------------------------------------
+# twotone.py    whole-cycle two-tone runs of the IP and their phasors
+# ---------------------------------------------------------------------
+"""Tones at 27.5 and 28.5 GHz, 1 GHz apart about 28 GHz; IM3 at 26.5 and
+29.5 GHz. Their common period is 2 ns, so each window is exactly 2 ns of
+a uniform grid and every tone sits on an FFT bin. A run holds a fixed
+maximum step (SETTINGS) and reads two windows after SETTLE; a figure is
+taken from the later one and must agree with the earlier (settled in
+time) and with the finer setting (settled against step and tolerance).
+
+The IP is run as the benches run it (their supply, reference and ground
+lines are passed in) with stage 1's
+collector node c1 brought out to a port of its own (probe_ip). Two
+drives:
+  source   both tones from the 50 ohm source at rfin, EMF amplitude each
+  c1       rfin terminated in 50 ohm; c1 held at the tones through 1 F,
+           so its DC stays at the operating point
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from jonvel.rawio import ResultError, read_wrdata
+
+F1, F2 = 27.5e9, 28.5e9
+IM_LO, IM_HI = 2 * F1 - F2, 2 * F2 - F1
+PERIOD = 2e-9                 # s, common period of F1 and F2
+SETTLE = 2e-9                 # s before the first window
+STOP = SETTLE + 2 * PERIOD
+
+# (maximum step, reltol): the figure comes from "fine". IM3 at c1 sits
+# near 1e-5 V on a 1.2 V node, so reltol sets its floor: at 1e-4 it moved
+# by 3 dB with the step, at 1e-5 by 0.9 dB; 1e-6 and 1e-7 agree within 0.1 dB.
+SETTINGS = {"coarse": (0.25e-12, 1e-6), "fine": (0.125e-12, 1e-7)}
+
+PROBE = "jonvel_probe"        # the IP with c1 as a port
+
+DECK = """Jonvel: two tones at 27.5 and 28.5 GHz, {drive} drive
+{header}
+.include {ip}
+.options method=gear reltol={reltol}
+
+* supply, reference and grounds as in benches/sp.sp
+{supply}
+
+* two tones from 50 ohm at rfin
+v1     emf  mid  dc 0 sin(0 {emf:.6g} {f1:.6g})
+v2     mid  gin  dc 0 sin(0 {emf:.6g} {f2:.6g})
+rs     emf  rfin 50
+rl     rfout 0   50
+{force}
+xdut   rfin rfout vcc iref gin 0 c1 {probe}
+
+.control
+set num_threads=1
+save rfout c1
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+linearize v(rfout) v(c1)
+set wr_vecnames
+wrdata tones.txt v(rfout) v(c1)
+.endc
+.end
+"""
+
+FORCE = """* c1 held at two tones through a large capacitor
+vf1    fa   0    dc 0 sin(0 {amp:.6g} {f1:.6g})
+vf2    fb   fa   dc 0 sin(0 {amp:.6g} {f2:.6g})
+cf     fb   c1   1"""
+
+
+class ToneError(RuntimeError):
+    """A two-tone run that did not give a settled figure."""
+
+
+def probe_ip(ip_text: str) -> str:
+    """ip/jonvel.sp's text with subcircuit jonvel_probe added: jonvel
+    with c1 as a seventh port."""
+    m = re.search(r"(?ms)^\.subckt jonvel (rfin rfout vcc iref vssi vss)\s*\n(.*?)^\.ends jonvel\b", ip_text)
+    if not m:
+        raise ToneError("ip/jonvel.sp: no subcircuit jonvel rfin rfout vcc iref vssi vss")
+    if not re.search(r"(?m)^x\S+\s+in\s+e1\s+c1\s", m.group(2)):
+        raise ToneError("ip/jonvel.sp: the core's c1 is not on its third port")
+    return ip_text + f"\n.subckt {PROBE} {m.group(1)} c1\n{m.group(2)}.ends {PROBE}\n"
+
+
+def deck(header: str, supply: str, ip: str, setting: str, emf: float = 0.0,
+         force: float | None = None, tighten: float = 1.0) -> str:
+    """supply: the benches' supply, reference and ground lines; emf: EMF
+    amplitude of each tone at rfin (V); force: amplitude of each tone held
+    on c1 (V), or None to leave c1 free; tighten: reltol divided by it."""
+    step, reltol = SETTINGS[setting]
+    reltol /= tighten
+    held = "" if force is None else FORCE.format(amp=force, f1=F1, f2=F2)
+    return DECK.format(drive="source" if force is None else "c1", header=header.rstrip(), ip=ip,
+                       reltol=f"{reltol:.3g}", supply=supply.rstrip(), emf=emf, f1=F1, f2=F2, force=held,
+                       probe=PROBE, step=step, stop=STOP)
+
+
+def run(folder: Path, text: str, timeout: float = 900) -> Path:
+    """ngspice on the deck in its own folder; the wrdata file's path."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tones.sp").write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+    try:
+        done = subprocess.run(["ngspice", "-b", "tones.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise ToneError(f"{folder}: ngspice ran past {timeout:.0f} s") from None
+    (folder / "tones.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^error|timestep too small|stepping failed|no convergence",
+                                         done.stdout + done.stderr):
+        raise ToneError(f"{folder}: ngspice failed (tones.log)")
+    return folder / "tones.txt"
+
+
+# ---------------------------------------------------------------------
+# phasors
+# ---------------------------------------------------------------------
+@dataclass(frozen=True)
+class Tones:
+    """Complex amplitudes (V) at F1, F2, IM_LO and IM_HI in one window."""
+    f1: complex
+    f2: complex
+    lo: complex
+    hi: complex
+
+    @property
+    def fund(self) -> float:
+        """The smaller tone."""
+        return min(abs(self.f1), abs(self.f2))
+
+    @property
+    def im3(self) -> float:
+        """The worse IM3 side."""
+        return max(abs(self.lo), abs(self.hi))
+
+
+def phasors(t: np.ndarray, v: np.ndarray, start: float) -> Tones:
+    """Tones of v over [start, start + PERIOD) of a uniform grid."""
+    step = t[1] - t[0]
+    if not np.allclose(np.diff(t), step, rtol=1e-6, atol=1e-18):
+        raise ToneError("time grid is not uniform (linearize the run)")
+    n = int(round(PERIOD / step))
+    i0 = int(round((start - t[0]) / step))
+    if abs(n * step - PERIOD) > 1e-3 * step or i0 < 0 or i0 + n > len(t):
+        raise ToneError(f"window {start * 1e9:g}-{(start + PERIOD) * 1e9:g} ns not inside the run")
+    spectrum = np.fft.rfft(v[i0:i0 + n]) * 2 / n
+    spacing = 1 / PERIOD
+
+    def bin_(f):
+        k = f / spacing
+        if abs(k - round(k)) > 1e-6:
+            raise ToneError(f"{f / 1e9:g} GHz is not on a bin of the window")
+        return spectrum[int(round(k))]
+
+    return Tones(bin_(F1), bin_(F2), bin_(IM_LO), bin_(IM_HI))
+
+
+def read(path: Path) -> dict[str, tuple[Tones, Tones]]:
+    """{node: (first window, second window)} for rfout and c1."""
+    data = read_wrdata(path, [("v(rfout)", "real"), ("v(c1)", "real")], scale="time")
+    if data.x[-1] < STOP - 1e-15:
+        raise ToneError(f"{path}: run ends at {data.x[-1] * 1e9:.3f} ns, before {STOP * 1e9:g} ns")
+    out = {}
+    for node in ("rfout", "c1"):
+        v = data[f"v({node})"]
+        out[node] = (phasors(data.x, v, SETTLE), phasors(data.x, v, SETTLE + PERIOD))
+    return out

@@ -1,0 +1,200 @@
+# ---------------------------------------------------------------------
+# test_model.py    the cascade model, its blocks and its tones
+# ---------------------------------------------------------------------
+
+import numpy as np
+import pytest
+import skrf
+
+from conftest import CASES, ROOT
+from jonvel import blocks, ip3, model, modelbench, twotone
+from jonvel.rawio import ResultError
+
+F = np.array([27e9, 28e9, 29e9])
+
+
+def network(abcd, name="n"):
+    a = np.broadcast_to(np.asarray(abcd, dtype=complex), (F.size, 2, 2))
+    return skrf.Network(frequency=skrf.Frequency.from_f(F, unit="hz"),
+                        s=skrf.network.a2s(a, 50.0), z0=50.0, name=name)
+
+
+def block(name, ntw, temp_c=16.85, passive=False, fmin=1.0, rn=0.0, gopt=0j):
+    n = F.size
+    nf50 = np.full(n, np.nan)
+    return model.Block(name, ntw, temp_c, passive, nf50, np.full(n, fmin), np.full(n, rn),
+                       np.full(n, gopt, dtype=complex))
+
+
+def matched(s21, name="amp"):
+    s = np.zeros((F.size, 2, 2), dtype=complex)
+    s[:, 1, 0] = s21
+    return skrf.Network(frequency=skrf.Frequency.from_f(F, unit="hz"), s=s, z0=50.0, name=name)
+
+
+# ---------------------------------------------------------------------
+# two-ports
+# ---------------------------------------------------------------------
+def test_two_ports_cascade_to_their_product():
+    series = [[1, 20 + 30j], [0, 1]]
+    shunt = [[1, 0], [0.01 - 0.02j, 1]]
+    got = model.cascade([network(series), network(shunt)])
+    want = network(np.asarray(series) @ np.asarray(shunt))
+    np.testing.assert_allclose(got.s, want.s, atol=1e-12)
+    # the other order is another circuit
+    other = model.cascade([network(shunt), network(series)])
+    assert abs(other.s[1, 1, 1] - got.s[1, 1, 1]) > 0.1
+
+
+def test_cascade_s21_of_two_pads():
+    pad = matched(10 ** (-3 / 20))
+    assert model.s21_db(model.cascade([pad, pad, matched(10.0)])) == pytest.approx(14.0, abs=1e-9)
+
+
+def test_available_gain_and_output_reflection():
+    s = np.array([[0.3, 0.05], [4.0, 0.2]], dtype=complex)
+    assert model.available_gain(s, 0j) == pytest.approx(16 / (1 - (0.2 + 0) ** 2), rel=1e-12)
+    gs = 0.5
+    go = 0.2 + 0.05 * 4 * gs / (1 - 0.3 * gs)
+    assert model.gamma_out(s, gs) == pytest.approx(go, rel=1e-12)
+
+
+# ---------------------------------------------------------------------
+# noise
+# ---------------------------------------------------------------------
+def test_friis_sum_of_known_stages():
+    total, terms = model.friis([2.0, 3.0, 5.0], [10.0, 100.0, 0.5])
+    assert terms == pytest.approx([2.0, 0.2, 0.004])
+    assert total == pytest.approx(2.204, rel=1e-12)
+
+
+def test_pad_in_front_of_a_known_amplifier():
+    # 3 dB pad at 290 K (F = 2, GA = 0.5) ahead of F = 2: 2 + 1 / 0.5 = 4
+    pad = block("pad", matched(np.sqrt(0.5), "pad"), passive=True)
+    amp = block("amp", matched(10.0), fmin=2.0)
+    total, rows = model.budget([pad, amp])
+    assert rows[0].factor == pytest.approx(2.0, rel=1e-9)
+    assert rows[0].gain == pytest.approx(0.5, rel=1e-9)
+    assert total == pytest.approx(4.0, rel=1e-9)
+    # the same pad at 70 C is 1 + 343.15 / 290 for a 290 K source
+    hot = block("pad", matched(np.sqrt(0.5), "pad"), temp_c=70, passive=True)
+    total, _ = model.budget([hot, amp])
+    assert total == pytest.approx(1 + 343.15 / 290 + 2.0, rel=1e-9)
+
+
+def test_noise_factor_off_the_optimum():
+    # F = Fmin + 4 rn |Gs - Gopt|^2 / ((1 - |Gs|^2) |1 + Gopt|^2)
+    f = model.noise_factor(1.5, 25.0, 0.2, -0.3)
+    assert f == pytest.approx(1.5 + 4 * 0.5 * 0.25 / (0.91 * 1.44), rel=1e-12)
+    assert model.noise_factor(1.5, 25.0, 0.2, 0.2) == pytest.approx(1.5)
+
+
+def test_sp_pad_at_343k_reads_its_290k_figure():
+    # ngspice writes 3.000 dB at 70 C; a 290 K source sees 3.380 dB
+    pad = model.read_block("pad", CASES / "pad_block.txt", 70, passive=True)
+    k = 2
+    assert 10 * np.log10(pad.nf50[k]) == pytest.approx(3.380, abs=5e-4)
+    assert 10 * np.log10(pad.factor(k, 0j)) == pytest.approx(3.380, abs=5e-4)
+    as_active = model.read_block("pad", CASES / "pad_block.txt", 70)
+    assert 10 * np.log10(as_active.factor(k, 0j)) == pytest.approx(3.380, abs=5e-4)
+
+
+def test_block_read_refuses_noise_data_that_disagree(tmp_path):
+    # the same file read as if run at 27 C: its pad no longer matches its own NF
+    text = (CASES / "pad_block.txt").read_text()
+    path = tmp_path / "block.txt"
+    path.write_text(text.replace("3.00000000e+00", "3.50000000e+00", 1))
+    with pytest.raises(ResultError, match="off ngspice"):
+        model.read_block("pad", path, 70, passive=True)
+
+
+# ---------------------------------------------------------------------
+# third-order intercept
+# ---------------------------------------------------------------------
+def test_stage_order_moves_the_iip3():
+    # 1 / A^2 = 1 / a1^2 + g1^2 / a2^2
+    ahead = ip3.cascade_iip3_amplitude([10.0, 1.0], [1.0, 0.1])
+    behind = ip3.cascade_iip3_amplitude([1.0, 10.0], [0.1, 1.0])
+    assert ahead == pytest.approx(1 / np.sqrt(1 + 100 / 0.01), rel=1e-12)
+    assert behind == pytest.approx(1 / np.sqrt(1 / 0.01 + 1), rel=1e-12)
+    assert 20 * np.log10(behind / ahead) == pytest.approx(10 * np.log10(10001 / 101), abs=1e-9)
+
+
+def test_model_iip3_in_dbm_from_the_source_emf():
+    # equal intercepts of 1 V, g1 = 1: A = 1 / sqrt(2) EMF, (A / 2)^2 / 100 W
+    assert model.iip3_dbm(1.0, 1.0, 1.0) == pytest.approx(10 * np.log10(0.125 / 100 / 1e-3), abs=1e-9)
+    assert model.iip3_dbm(1.0, 1.0, 2.0) < model.iip3_dbm(1.0, 1.0, 1.0) - 3
+
+
+def test_intercept_from_tone_levels_of_a_cubic():
+    a1, a3 = 3.0, -0.8
+    levels = np.array([0.01, 0.02, 0.04])
+    fund = a1 * levels
+    im3 = 0.75 * abs(a3) * levels ** 3
+    assert model.intercept_v(levels, fund, im3) == pytest.approx(np.sqrt(4 / 3 * a1 / 0.8), rel=1e-9)
+
+
+# ---------------------------------------------------------------------
+# the extracted core split into its blocks
+# ---------------------------------------------------------------------
+def test_split_puts_each_element_in_its_block():
+    split = blocks.split((CASES / "core_split.spice").read_text(), (ROOT / "ip/jonvel_core.sp").read_text())
+    names = {b: sorted(e.name for e in split.blocks[b]) for b in blocks.PORTS}
+    assert names["lna_stage1"] == sorted(["X0", "X1", "X2", "Cw0", "Cw3_0", "Cw4", "Cw5", "Rfloat0"])
+    assert names["lna_stage2"] == sorted(["X3", "X4", "Cw1", "Cw3_1"])
+    assert names["lna_bias"] == sorted(["X5", "X6", "X7", "X8", "Cw2"])
+    assert names["lna_outmatch"] == ["X9"]
+    assert names["lna_decap"] == sorted(["X10", "X11"])
+    assert split.floating == {"net_1": "lna_stage1"}
+    assert split.grounded == [("e1", "x2_b2a", 1e-16)]
+    assert split.subckt("lna_stage2").splitlines()[0] == ".subckt lna_stage2_x c1 e2 c2 vb2 vss"
+
+
+def test_split_refuses_an_unknown_device():
+    text = (CASES / "core_split.spice").read_text().replace("npn13g2 nx=1\nX5", "npn13g9 nx=1\nX5", 1)
+    with pytest.raises(blocks.SplitError, match="unknown device"):
+        blocks.split(text, (ROOT / "ip/jonvel_core.sp").read_text())
+
+
+# ---------------------------------------------------------------------
+# tones and decks
+# ---------------------------------------------------------------------
+def test_phasors_of_a_whole_cycle():
+    step = 0.25e-12
+    t = np.arange(0, twotone.STOP + step / 2, step)
+    v = (0.3 * np.cos(2 * np.pi * twotone.F1 * t) + 0.2 * np.sin(2 * np.pi * twotone.F2 * t)
+         + 1e-3 * np.cos(2 * np.pi * twotone.IM_LO * t) + 2e-3 * np.cos(2 * np.pi * twotone.IM_HI * t) + 1.2)
+    tones = twotone.phasors(t, v, twotone.SETTLE)
+    assert abs(tones.f1) == pytest.approx(0.3, rel=1e-9)
+    assert abs(tones.f2) == pytest.approx(0.2, rel=1e-9)
+    assert tones.fund == pytest.approx(0.2, rel=1e-9)
+    assert tones.im3 == pytest.approx(2e-3, rel=1e-6)
+    with pytest.raises(twotone.ToneError, match="not inside"):
+        twotone.phasors(t, v, twotone.STOP - twotone.PERIOD / 2)
+
+
+def test_probe_ip_brings_c1_out():
+    text = twotone.probe_ip((ROOT / "ip/jonvel.sp").read_text())
+    assert ".subckt jonvel_probe rfin rfout vcc iref vssi vss c1" in text
+    with pytest.raises(twotone.ToneError):
+        twotone.probe_ip(text.replace("in   e1   c1", "in   e1   cx"))
+
+
+def test_block_decks_use_the_bench_supply():
+    supply = modelbench.supply()
+    for name in ("vsup", "lsup", "rsup", "iref", "lgnd"):
+        assert any(line.split()[0] == name for line in supply.splitlines() if line.split())
+    decks = modelbench.bodies(modelbench.wiring((ROOT / "ip/jonvel.sp").read_text()))
+    assert set(decks) == set(modelbench.ORDER) | {"ip"}
+    assert "xlb" in decks["input"] and "xlc1" in decks["interstage"] and "xlc2" in decks["output"]
+
+
+def test_block_decks_follow_the_ip_wiring():
+    text = (ROOT / "ip/jonvel.sp").read_text()
+    assert modelbench.wiring(text)["straps"].split()[-1] == "emitter_straps"
+    dropped = text.replace("xs     e1   le1  e2   le2  emitter_straps\n", "").replace("xle    le1 ", "xle    e1  ")
+    wired = modelbench.wiring(dropped)
+    assert wired["straps"].startswith("*")
+    assert wired["le"].split()[1:4] == ["e1", "gin", "gin"]
+    with pytest.raises(modelbench.RunError, match="no coil lc2"):
+        modelbench.wiring(text.replace("xlc2 ", "xlcx "))

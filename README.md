@@ -62,7 +62,9 @@ the platform's 1 nH, 0.5 ohm supply. tt is 1.20 V, 27 C; ss_hot and ss_cold are 
 1.15 V, 70 and 0 C; ff_cold is fast at 1.25 V, 0 C. Run: `signoff run signoff/jonvel.toml`
 and `signoff run signoff/jonvel_core.toml` in the working tree of the commit that carries this
 table (2026-12-22), whose values CI reproduces; the peak and slope are from `make band`
-(runs/band.txt).
+(runs/band.txt). "model" rows come from the cascade model (the command bench `model`), fed at
+each corner by block runs on the extracted core; a dash marks a row that the specification
+judges at tt alone.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
@@ -72,15 +74,17 @@ table (2026-12-22), whose values CI reproduces; the peak and slope are from `mak
 | S22, highest over the band | <= -8 dB | -11.88 | -14.41 | -14.40 | -9.08 | extracted |
 | Rollet K, lowest over 1-60 GHz | > 1 | 2.13 | 2.65 | 2.21 | 1.82 | extracted |
 | \|Delta\|, highest over 1-60 GHz | < 1 | 0.972 | 0.963 | 0.969 | 0.976 | extracted |
-| DC power, iref included | <= 15 mW (tt) | 11.94 | - | - | - | extracted |
+| DC power, iref included | <= 15 mW (tt) | 11.94 | 11.86 | 11.60 | 11.93 | extracted |
 | transient gain of a -30 dBm 28 GHz tone | >= 12 dB | 15.75 | 13.78 | 14.99 | 17.19 | extracted |
 | S21 from .sp against .ac at 28 GHz | <= 0.1 dB | 0.00 | 0.00 | 0.00 | 0.00 | extracted |
 | S21 in 20 mismatch samples at tt | >= 12 dB | worst 15.07 | - | - | - | extracted |
 | idle supply current spread, 20 samples at tt | sigma/mean <= 0.05 | 0.024 | - | - | - | extracted |
 | idle output rms after a kick (project row) | <= 1 uV | 0.058 | 0.051 | 0.060 | 0.064 | extracted |
 | core_s21 (the drawn core's own row) | >= 12 dB | 15.36 | 13.31 | 14.48 | 17.00 | extracted |
-| input IP3 at 28 GHz, worst corner | >= -10 dBm | not built (model) | - | - | - | model, pending |
-| model S21 against the transistors | <= 1 dB | not built (model) | - | - | - | model, pending |
+| input IP3 at 28 GHz | >= -10 dBm | -6.51 | -4.53 | -6.56 | -7.30 | model |
+| model S21 against the transistors at 28 GHz | <= 1 dB | 0.10 | 0.04 | 0.05 | 0.19 | model |
+| S21 at 28 GHz: model / whole IP | - | 15.75 / 15.84 | 13.84 / 13.88 | 15.03 / 15.08 | 17.10 / 17.29 | model / extracted |
+| NF at 28 GHz: model (Friis) / whole IP | - | 3.08 / 3.07 | 3.94 / 3.94 | 3.12 / 3.12 | 2.51 / 2.51 | model / extracted |
 | stretch: NF at tt | <= 4 dB | 3.13 | - | - | - | extracted |
 | stretch: S21 at tt | >= 15 dB | 15.36 | - | - | - | extracted |
 | S21 peak, 20-36 GHz (plan) | in band | 26.8 GHz | 25.9 GHz | 26.0 GHz | 27.8 GHz | extracted |
@@ -96,10 +100,29 @@ keep Q2 within vbe_max and ikf (runs/supply_ramp.txt); over 300 mismatch samples
 supply current spreads by 3.4 % and S21 stays at 14.98 dB or more (runs/mismatch300.txt).
 
 The drawn core (signoff/jonvel_core.toml) has zero DRC errors, an LVS match of its 40 devices
-and 9 ports, and 59,880 um^2 of area (282 um x 212 um). Everything not yet met or built is in
-`signoff/pending`: the model and its two rows, the model fault, the IIP3 sweep, the datasheet,
-and two planted faults that the re-tuned circuit no longer lets a row catch (listed misses).
-The curves at tt: doc/s21_nf_tt.png (made by `make tt`); the layout: doc/layout_core.png.
+and 9 ports, and 59,880 um^2 of area (282 um x 212 um). What is not met is in
+`signoff/pending`: three planted faults that no row catches (listed misses), among them the
+model's own, a starving slip in Rb2 that leaves the model's IIP3 at -9.51 dBm at ff_cold
+(doc/design-notes.md, note 42). The datasheet is doc/datasheet.md; its curves are
+doc/sparams_nf_corners.png, doc/k_mu_corners.png and doc/noise_budget.png (`make plots`), the
+layout doc/layout_core.png.
+
+## The cascade model
+
+jonvel/model.py holds the model's equations: the scikit-rf cascade of the blocks' two-ports,
+the Friis sum with each block's available gain at the source it really sees and its noise
+referred to 290 K, and the cubic cascade of the two stages' intercepts in node voltages.
+jonvel/modelbench.py runs it as signoff's command bench `model` at each corner: it splits
+signoff's extracted core (`$SIGNOFF_NETLIST`) back into the five blocks (jonvel/blocks.py),
+runs each signal-path block through `.sp` with donoise and the whole IP beside it, and runs
+each stage in place with two tones 1 GHz apart (27.5 and 28.5 GHz) at three or four levels,
+checking the slopes and that the intercept holds between two windows and between two solver
+settings (jonvel/twotone.py). It prints iip3_dbm, s21_db, s21_err_db and nf_db, with the budget
+table. `signoff sim signoff/jonvel.toml model --corner ff_cold` runs one corner. The bench
+costs about 3 CPU-minutes a corner, about 1.5 minutes of wall time on its two ngspice workers
+(run E of the datasheet: four corners in 3 minutes with `-j 3`); in CI it runs at the four
+corners and again at each corner for its planted fault, which also lowers its levels, so the
+whole of `.ci/run` takes about 20 minutes on 8 cores.
 
 ## Setting up and running
 
@@ -115,11 +138,13 @@ Both create `.venv` from requirements.txt on first use. Also: `make coils` (the 
 ip/coils.sp), `make layout` (build/layout/jonvel_core.gds and ip/straps.sp), `make signoff`
 (signoff run on each configuration), and the recorded runs outside CI, each writing to runs/:
 `make band`, `make k-margin`, `make ground-sweep`, `make front-corners`, `make crossings`,
-`make overdrive`, `make supply-ramp`, `make mismatch300`, `make search`. CI is `.ci/run`.
+`make overdrive`, `make supply-ramp`, `make mismatch300`, `make search`, `make iref-pin`,
+`make ip3-sweep`. `make plots` redraws the datasheet's curves and `make deliverables` writes the
+IP's netlists and a Touchstone file at each corner into build/deliverables/. CI is `.ci/run`.
 
 ## Documents
 
-doc/design-notes.md (each design failure, its cause and fix, and the extraction's effect on
+doc/datasheet.md (the IP as a platform group uses it), doc/design-notes.md (each design failure, its cause and fix, and the extraction's effect on
 every row), doc/design_review.rst (each review finding and what closes it), runs/ (the coil
 front, the search's front, the band, stability, ground, corner, crossing, rating and mismatch
 records).

@@ -305,3 +305,64 @@ they are quoted for the decision they drove.
    started. Fix: the driver copies ip/ once a record, and the record's first lines name the
    core it ran on and the commit; runs/overdrive.txt and runs/supply_ramp.txt were taken again
    on the committed circuit with the extracted core.
+
+## The cascade model (jonvel/model.py, jonvel/modelbench.py)
+
+The figures in notes 37-41 come from `python3 -m jonvel.modelbench --corner C --netlist
+build/extracted/jonvel_core.spice --out DIR`, run by hand into scratch folders while the bench
+was written, unless a note names a signoff run.
+
+37. **A shunt block has no Fmin form.** The interstage block (Lc1 from c1 to the decoupled
+   supply, both ports on c1) came back from `.sp` with NFmin 0 dB, Rn near 1e-25 ohm and an
+   optimum source reflection of -1, so the noise factor at any other source divides by zero.
+   Cause: a shunt element's noise is a current at the node, least with a short across it.
+   Fix: the three passive blocks (input, interstage, output) take F = 1 + (T / 290)(1 / GA - 1),
+   exact for a passive two-port at one temperature; every block's figure at a 50 ohm source
+   must match ngspice's own NF within 0.01 dB, or the bench stops.
+
+38. **IM3 on c1 sat on the solver's floor.** At reltol 1e-4 the stage-1 intercept at c1 moved
+   by 3.0 dB between a 0.25 ps and a 0.125 ps step at tt (IM3 about 70 dB under the tones at
+   -35 dBm), and at 1e-5 by up to 0.9 dB at ss_cold. Cause: c1 sits at 1.2 V, so a relative
+   tolerance of 1e-5 is 12 uV, near the IM3 itself (4 uV at -35 dBm). Linear interpolation onto
+   the FFT grid was suspected first: breakpoints at every step held the grid and tripled the
+   run time, but the settings still differed by 0.4 dB, and a spline of ngspice's own time points gave the same tones as
+   `linearize`, since the solver already took every step at the maximum. Fix: reltol 1e-6
+   (coarse) and 1e-7 (fine); 1e-6 and 1e-7 agree within 0.1 dB at the lowest level.
+
+39. **Three levels from -35 dBm were too low for stage 1 at the slow corners.** With levels of
+   -35, -30 and -25 dBm the fit at c1 still moved by 1.5 dB between settings at ss_cold and
+   0.35 dB at ss_hot; from -30 to -20 dBm the IM3 slope at c1 rose to 3.39 at ss_cold. Fix:
+   four levels, -35 to -20 dBm, for stage 1, and -30 to -20 dBV on c1 for stage 2; a level set
+   whose slopes miss 1 +- 0.1 or 3 +- 0.3 is moved 5 dB down (twice at most), with reltol cut by
+   three times as many dB. Settled means within 0.2 dB between the two windows and 0.5 dB
+   between the settings.
+
+40. **A warning taken for a failure.** At ss_hot the stage-1 block run stopped the bench on
+   "singular matrix: check node vb1", which ngspice prints before the dynamic gmin stepping
+   that then converges (note 20). Fix: a run fails on an error line, a time step too small, a
+   stepping that fails or no convergence, not on that warning.
+
+41. **Two layout builds at once broke each other.** With two faults rebuilt by `make layout`
+   side by side, one stopped in the kit's PCell library ("No such file or directory:
+   '/tmp/bondpad_code_pre.py'"). Cause: the library writes each preprocessed module to one fixed
+   temporary file and deletes it. Fix: the Makefile draws under `flock` on one lock file, so
+   drawings run one at a time.
+
+42. **The model's fault is not caught.** The planted slip (tests/faults/rb2_decimal_slip.patch,
+   Rb2 drawn 65.0 um long for 6.50 um, ten times its 3.5 kohm) starves stage 2, but in
+   signoff's fault run (`signoff run signoff/jonvel.toml --only faults`) the model read
+   -9.51 dBm at ff_cold, above the -10 dBm row, and gave no settled figure at tt, ss_hot and
+   ss_cold: stage 1 at c1 moved by 1.9 to 2.2 dB between settings, and stage 2 drifted by 0.75
+   to 0.97 dB between the two windows. Cause: the starved stage's base feed (35 kohm with
+   2 pF, about 70 ns) is still moving when the 6 ns run ends, and its IM3 slope bends from
+   -30 dBV on c1, so only levels near the solver's floor fit. The same runs at ff_cold put the
+   whole IP at -11.24 dBm, from levels where stage 2 no longer fits a cubic. Other single size
+   slips in the block files, tried by hand on the extracted netlist at ff_cold: Rb1 a tenth
+   (-7.00 dBm) and ten times (-6.90), Rbr a tenth (-7.33), Rf2 ten times (no settled figure),
+   Rst's width ten times (-8.17), Cv2 a tenth (-7.35), Cin ten times (-7.31); and Cc ten times,
+   drawn (-5.21, its plate's parasitics take 6.9 dB off the gain to c1). None moves the model's
+   figure past its row. The 2.7 dB margin at ff_cold is held by stage 2's degeneration (Le2 and
+   its strap), which no block file carries. The fault stays as a listed miss
+   (signoff/pending). Dropping the emitter straps (the straps_dropped fault, note 30) leaves the
+   model at -7.39 dBm at ff_cold against -7.30 dBm with them: stage 2's own intercept on c1
+   rises by 1.3 dB as the gain ahead of it rises by 1.2 dB.
