@@ -19,14 +19,14 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import subprocess
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from jonvel import blocks, ip3, model, noise, search, stability, twotone
+from jonvel import blocks, ip3, model, search, spice, stability, twotone
 from jonvel.rawio import ResultError
 
 ROOT = search.ROOT
@@ -40,12 +40,6 @@ TIME_SETTLED_DB = 0.2               # IIP3, second window against the first
 STEP_SETTLED_DB = 0.5               # IIP3, fine setting against coarse
 
 SUPPLY_LINES = ("vsup", "lsup", "rsup", "iref", "lgnd")
-
-
-# At ss_hot the operating point starts singular at vb1 and converges by
-# dynamic gmin stepping (design notes, ss_hot operating point), so the
-# warning alone is not a failure; a stepping that fails is.
-FAILED = r"(?im)^error|timestep too small|stepping failed|no convergence"
 
 
 class RunError(RuntimeError):
@@ -187,23 +181,15 @@ TITLES = {"input": "input match (Lb)", "stage1": "stage 1 (Cin, Q1, Rb1, strap, 
 # runs
 # ---------------------------------------------------------------------
 def ngspice(folder: Path, deck: str, text: str, timeout: float = 900) -> None:
-    (folder / deck).write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=search.PDK)
     try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{folder / deck}: ngspice ran past {timeout:.0f} s") from None
-    log = done.stdout + done.stderr
-    (folder / deck).with_suffix(".log").write_text(log)
-    if done.returncode != 0 or re.search(FAILED, log):
-        raise RunError(f"{folder / deck}: ngspice failed (see its .log)")
+        spice.run(folder, deck, text, timeout)
+    except spice.SpiceError as exc:
+        raise RunError(str(exc)) from None
 
 
 def block_run(work: Path, name: str, header: str, temp: float, ip: Path, body: str) -> model.Block:
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    search.spiceinit(folder)
     (folder / "blocks.spice").write_text((work / "blocks.spice").read_text())
     text = BLOCK_DECK.format(name=TITLES[name], temp=temp, header=header.rstrip(), ip=ip.parent,
                              supply=supply().rstrip(), body=body.replace("{ip}", str(ip.parent)),
@@ -215,8 +201,6 @@ def block_run(work: Path, name: str, header: str, temp: float, ip: Path, body: s
 def tone_run(work: Path, tag: str, header: str, ip: Path, setting: str,
              emf: float = 0.0, force: float | None = None, tighten: float = 1.0):
     folder = work / tag
-    folder.mkdir(parents=True, exist_ok=True)
-    search.spiceinit(folder)
     text = twotone.deck(header, supply(), str(ip.parent / "jonvel_probe.sp"), setting, emf, force,
                         tighten)
     try:
@@ -322,8 +306,8 @@ def run(work: Path, header: str, temp: float, netlist: Path, workers: int) -> di
     text = netlist.read_text()
     split = blocks.split(text, (ROOT / "ip/jonvel_core.sp").read_text())
     (work / "blocks.spice").write_text(split.netlist(str(netlist)))
-    ip = stability.copy_ip(work / "copy", 0.0, netlist) if not (work / "copy").exists() \
-        else work / "copy/ip/jonvel.sp"
+    shutil.rmtree(work / "copy", ignore_errors=True)
+    ip = stability.copy_ip(work / "copy", 0.0, netlist)
     ip_text = ip.read_text()
     (ip.parent / "jonvel_probe.sp").write_text(twotone.probe_ip(ip_text))
 

@@ -19,15 +19,14 @@ drives:
 
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from jonvel.rawio import ResultError, read_wrdata
+from jonvel import spice
+from jonvel.rawio import read_wrdata
 
 F1, F2 = 27.5e9, 28.5e9
 IM_LO, IM_HI = 2 * F1 - F2, 2 * F2 - F1
@@ -105,18 +104,10 @@ def deck(header: str, supply: str, ip: str, setting: str, emf: float = 0.0,
 
 def run(folder: Path, text: str, timeout: float = 900) -> Path:
     """ngspice on the deck in its own folder; the wrdata file's path."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tones.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     try:
-        done = subprocess.run(["ngspice", "-b", "tones.sp"], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ToneError(f"{folder}: ngspice ran past {timeout:.0f} s") from None
-    (folder / "tones.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^error|timestep too small|stepping failed|no convergence",
-                                         done.stdout + done.stderr):
-        raise ToneError(f"{folder}: ngspice failed (tones.log)")
+        spice.run(folder, "tones.sp", text, timeout)
+    except spice.SpiceError as exc:
+        raise ToneError(str(exc)) from None
     return folder / "tones.txt"
 
 
@@ -142,25 +133,25 @@ class Tones:
         return max(abs(self.lo), abs(self.hi))
 
 
-def phasors(t: np.ndarray, v: np.ndarray, start: float) -> Tones:
-    """Tones of v over [start, start + PERIOD) of a uniform grid."""
+def amplitude(t: np.ndarray, v: np.ndarray, start: float, length: float, f: float) -> complex:
+    """Complex amplitude (V) of f in v over [start, start + length) of a
+    uniform grid; the window must hold whole periods of f."""
     step = t[1] - t[0]
     if not np.allclose(np.diff(t), step, rtol=1e-6, atol=1e-18):
         raise ToneError("time grid is not uniform (linearize the run)")
-    n = int(round(PERIOD / step))
+    n = int(round(length / step))
     i0 = int(round((start - t[0]) / step))
-    if abs(n * step - PERIOD) > 1e-3 * step or i0 < 0 or i0 + n > len(t):
-        raise ToneError(f"window {start * 1e9:g}-{(start + PERIOD) * 1e9:g} ns not inside the run")
-    spectrum = np.fft.rfft(v[i0:i0 + n]) * 2 / n
-    spacing = 1 / PERIOD
+    if abs(n * step - length) > 1e-3 * step or i0 < 0 or i0 + n > len(t):
+        raise ToneError(f"window {start * 1e9:g}-{(start + length) * 1e9:g} ns not inside the run")
+    k = f * length
+    if abs(k - round(k)) > 1e-6:
+        raise ToneError(f"{f / 1e9:g} GHz is not on a bin of the {length * 1e9:g} ns window")
+    return complex(np.fft.rfft(v[i0:i0 + n])[int(round(k))] * 2 / n)
 
-    def bin_(f):
-        k = f / spacing
-        if abs(k - round(k)) > 1e-6:
-            raise ToneError(f"{f / 1e9:g} GHz is not on a bin of the window")
-        return spectrum[int(round(k))]
 
-    return Tones(bin_(F1), bin_(F2), bin_(IM_LO), bin_(IM_HI))
+def phasors(t: np.ndarray, v: np.ndarray, start: float) -> Tones:
+    """Tones of v over [start, start + PERIOD) of a uniform grid."""
+    return Tones(*(amplitude(t, v, start, PERIOD, f) for f in (F1, F2, IM_LO, IM_HI)))
 
 
 def read(path: Path) -> dict[str, tuple[Tones, Tones]]:

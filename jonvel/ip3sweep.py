@@ -1,0 +1,554 @@
+# ---------------------------------------------------------------------
+# ip3sweep.py    two-tone IIP3 and P1dB of the whole extracted IP
+# ---------------------------------------------------------------------
+"""python3 -m jonvel.ip3sweep [--workers 3] [--extracted CORE]
+
+The whole IP (rfin to rfout) with the extracted core, between 50 ohm,
+on the supply, reference and 20 pH ground of benches/sp.sp, at tt and at
+the model's worst corner. Levels are dBm available from 50 ohm (a tone
+each for two tones). Prints the record for runs/ip3_sweep.txt; runs and
+logs stay in build/ip3_sweep. The exit status is 1 when a figure could
+not be found or did not settle; the record is printed whole either way.
+"""
+
+from __future__ import annotations
+
+import argparse
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+from typing import Sequence
+
+import numpy as np
+
+from jonvel import ip3, modelbench, search, spice, stability, twotone
+from jonvel.rawio import ResultError, read_wrdata
+
+ROOT = search.ROOT
+WORK = ROOT / "build" / "ip3_sweep"
+CORNERS = ("tt", "ff_cold")          # typical and the model's worst
+
+# two tones: each corner's levels put IM3 about 61 dB under the tones at
+# the lowest and 43 dB at the highest. Further down the coarse setting's
+# IM3 reads low (0.6 dB at 69 dB under, tt), so the figure no longer
+# holds against coarse. These levels already bend IM3 (slope 3.1 at tt),
+# which puts the fitted figure 1 to 1.5 dB under each level's own.
+TONE_DBM = {"tt": (-35.0, -33.0, -31.0, -29.0, -27.0),
+            "ff_cold": (-37.0, -35.0, -33.0, -31.0, -29.0)}
+IM3_DBC = (40.0, 70.0)
+FINER = (0.0625e-12, 1e-8)           # s, reltol; at the lowest level only
+TIME_SETTLED_DB = modelbench.TIME_SETTLED_DB
+STEP_SETTLED_DB = modelbench.STEP_SETTLED_DB
+FINER_SETTLED_DB = 0.2
+
+# one tone: gain from whole-cycle windows after the bias has settled.
+# A strong tone shifts the bias for several ns (at -12 dBm, tt, the gain
+# fell 0.2 dB from 1-2 ns to 9-10 ns and still falls 0.005 dB/ns at
+# 11 ns), so the settle is long.
+F0 = 28e9
+P1_DBM = np.arange(-30.0, -4.5, 1.0)
+P1_SETTLE = 10e-9                    # s
+P1_WINDOW = 1e-9                     # s, 28 periods of F0
+P1_STOP = P1_SETTLE + 2 * P1_WINDOW
+P1_SETTING = "coarse"                # fine reruns the bracket
+COMPRESSION_DB = 1.0
+GAIN_SETTLED_DB = 0.02               # gain, second window against the first
+P1_STEP_DB = 0.2                     # P1dB, fine against coarse
+MISSES = 3                           # levels in a row that did not run end the ladder
+
+ONE_TONE = """Jonvel: one tone at 28 GHz, {pin:g} dBm available at rfin
+{header}
+.include {ip}
+.options method=gear reltol={reltol:.3g}
+
+* supply, reference and grounds as in benches/sp.sp
+{supply}
+
+* the tone from 50 ohm at rfin
+vin    emf  gin  dc 0 sin(0 {emf:.6g} {f0:.6g})
+rs     emf  rfin 50
+rl     rfout 0   50
+xdut   rfin rfout vcc iref gin 0 jonvel
+
+.control
+set num_threads=1
+save rfout
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+linearize v(rfout)
+set wr_vecnames
+wrdata tone.txt v(rfout)
+.endc
+.end
+"""
+
+
+class SimError(RuntimeError):
+    """A run that did not simulate, with the reason."""
+
+
+class CompressionError(ValueError):
+    """A level sweep that does not bracket the 1 dB compression point."""
+
+
+# ---------------------------------------------------------------------
+# spectra and figures
+# ---------------------------------------------------------------------
+def level_iip3(pin_dbm: float, tones: twotone.Tones) -> float:
+    """IIP3 (dBm) at one level with slopes 1 and 3: Pin + (Pfund - Pim3) / 2."""
+    return pin_dbm + (ip3.amplitude_to_dbm(tones.fund) - ip3.amplitude_to_dbm(tones.im3)) / 2
+
+
+@dataclass
+class Fit:
+    """Straight-line fits of a level set: slopes (dB/dB) and the intercept
+    (dBm), or the reason there is none."""
+    slope_fund: float
+    slope_im3: float
+    iip3_dbm: float | None
+    reason: str | None = None
+
+
+def fit(levels_dbm: Sequence[float], tones: Sequence[twotone.Tones]) -> Fit:
+    """IIP3 of one setting and window: the smaller tone and the worse IM3
+    side at rfout (50 ohm) against the available level of each tone."""
+    pin = np.asarray(levels_dbm, dtype=float)
+    fund = np.array([ip3.amplitude_to_dbm(t.fund) for t in tones])
+    im3 = np.array([ip3.amplitude_to_dbm(t.im3) for t in tones])
+    m1, m3 = np.polyfit(pin, fund, 1)[0], np.polyfit(pin, im3, 1)[0]
+    try:
+        return Fit(float(m1), float(m3), ip3.iip3_dbm_from_tones(pin, fund, im3))
+    except ResultError as exc:
+        return Fit(float(m1), float(m3), None, str(exc))
+
+
+def p1db(levels_dbm: Sequence[float], gains_db: Sequence[float | None]) -> tuple[float, int]:
+    """(input 1 dB compression point in dBm, index of the first level
+    past it), interpolated linearly between two neighbouring levels.
+
+    gains_db: transducer gain at each level, None for a level that did not
+    run; the first level gives the small-signal gain. Every level up to
+    the one past the point must have run, else CompressionError.
+    """
+    levels = [float(x) for x in levels_dbm]
+    if len(levels) != len(gains_db) or len(levels) < 2:
+        raise CompressionError("one gain per level, two levels or more")
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise CompressionError("levels must rise")
+    if gains_db[0] is None:
+        raise CompressionError(f"the lowest level, {levels[0]:g} dBm, did not run: no small-signal gain")
+    drops = []
+    for level, gain in zip(levels, gains_db):
+        if gain is None:
+            raise CompressionError(f"{level:g} dBm did not run before the gain had fallen "
+                                   f"{COMPRESSION_DB:g} dB: not bracketed")
+        drops.append(gains_db[0] - gain)
+        if drops[-1] > COMPRESSION_DB:
+            break
+    else:
+        raise CompressionError(f"the gain fell {max(drops):.2f} dB at most up to {levels[-1]:g} dBm: "
+                               "not bracketed")
+    k = len(drops) - 1
+    d0, d1 = drops[k - 1], drops[k]
+    return levels[k - 1] + (COMPRESSION_DB - d0) / (d1 - d0) * (levels[k] - levels[k - 1]), k
+
+
+PENDING = object()
+
+
+def ladder_done(gains: Sequence) -> bool:
+    """Whether a rising level sweep can stop: its gains so far (PENDING,
+    None for not run, or dB) hold the point, or the lowest level or MISSES
+    levels in a row did not run."""
+    if not gains or gains[0] is PENDING:
+        return False
+    if gains[0] is None:
+        return True
+    misses = 0
+    for gain in gains:
+        if gain is PENDING:
+            return False
+        if gain is None:
+            misses += 1
+            if misses >= MISSES:
+                return True
+            continue
+        misses = 0
+        if gains[0] - gain > COMPRESSION_DB:
+            return True
+    return True
+
+
+def figures(text: str) -> dict[str, float]:
+    """`name = value` lines of a run's output."""
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$", text)}
+
+
+# ---------------------------------------------------------------------
+# runs
+# ---------------------------------------------------------------------
+def ngspice(folder: Path, deck: str, text: str, timeout: float = 1800) -> None:
+    try:
+        spice.run(folder, deck, text, timeout)
+    except spice.SpiceError as exc:
+        raise SimError(str(exc)) from None
+
+
+def two_tone(folder: Path, header: str, ip: Path, setting: str, pin: float) -> dict:
+    """{node: (first window, second window)} of one two-tone run; setting
+    is a key of twotone.SETTINGS or "finer"."""
+    emf = 2 * ip3.dbm_to_amplitude(pin)
+    if setting == "finer":
+        step, reltol = FINER
+        text = twotone.deck(header, modelbench.supply(), str(ip), "fine", emf,
+                            tighten=twotone.SETTINGS["fine"][1] / reltol)
+        text, count = re.subn(r"(?m)^tran \S+ (\S+) 0 \S+$", f"tran {step:.6g} \\1 0 {step:.6g}", text)
+        if count != 1:
+            raise SimError("two-tone deck: no single tran line")
+    else:
+        text = twotone.deck(header, modelbench.supply(), str(ip), setting, emf)
+    ngspice(folder, "tones.sp", text)
+    try:
+        return twotone.read(folder / "tones.txt")
+    except (twotone.ToneError, ResultError) as exc:
+        raise SimError(str(exc)) from None
+
+
+def one_tone(folder: Path, header: str, ip: Path, setting: str, pin: float) -> tuple[float, float]:
+    """Transducer gain (dB) at F0 in the two windows after P1_SETTLE."""
+    step, reltol = twotone.SETTINGS[setting]
+    text = ONE_TONE.format(pin=pin, header=header.rstrip(), ip=ip, reltol=reltol,
+                           supply=modelbench.supply().rstrip(), emf=2 * ip3.dbm_to_amplitude(pin),
+                           f0=F0, step=step, stop=P1_STOP)
+    ngspice(folder, "tone.sp", text)
+    try:
+        data = read_wrdata(folder / "tone.txt", [("v(rfout)", "real")], scale="time")
+        if data.x[-1] < P1_STOP - 1e-15:
+            raise ResultError(f"run ends at {data.x[-1] * 1e9:.3f} ns")
+        out = [abs(twotone.amplitude(data.x, data["v(rfout)"], P1_SETTLE + k * P1_WINDOW, P1_WINDOW, F0))
+               for k in (0, 1)]
+        return tuple(ip3.amplitude_to_dbm(a) - pin for a in out)
+    except (ResultError, twotone.ToneError) as exc:
+        raise SimError(str(exc)) from None
+
+
+def attempt(function, *args):
+    """(result, None) or (None, reason)."""
+    try:
+        return function(*args), None
+    except SimError as exc:
+        return None, str(exc)
+
+
+def digest_of(folder: Path) -> str:
+    digest = hashlib.sha256()
+    for path in sorted(folder.iterdir()):
+        if path.is_file():
+            digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:12]
+
+
+def shown(path: Path) -> str:
+    """path relative to the checkout where it lies inside it."""
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def provenance(argv, workers, extracted, ip_digest) -> list[str]:
+    rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                         capture_output=True, text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "ip", "benches", "jonvel"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.split("\n")
+    changed = sorted(line[3:] for line in dirty if line.strip())
+    state = f"commit {rev}" + (f", changed since: {' '.join(changed)}" if changed else "")
+    core = hashlib.sha256(extracted.read_bytes()).hexdigest()[:12]
+    made = "make ip3-sweep, " if os.environ.get("MAKELEVEL") else ""
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return [f"# generated by {made}python3 -m jonvel.ip3sweep {' '.join(argv)} on {date}",
+            f"# ip/jonvel.sp with the core extracted ({shown(extracted)}, sha256 {core}) in place of "
+            f"ip/jonvel_core.sp ({state}; the run's ip/ sha256 {ip_digest})",
+            f"# ngspice one thread a run, {workers} runs at once; rfin from 50 ohm, rfout into 50 ohm; "
+            "supply (1 nH, 0.5 ohm), iref 1 mA and 20 pH between the grounds as in benches/sp.sp"]
+
+
+# ---------------------------------------------------------------------
+# the record
+# ---------------------------------------------------------------------
+def dbm(a: float) -> float:
+    return ip3.amplitude_to_dbm(abs(a))
+
+
+def two_tone_record(corner, levels, runs, out) -> float | None:
+    """Table and checks of one corner's two-tone runs; the settled IIP3 or None."""
+    for setting in (*twotone.SETTINGS, "finer"):
+        for pin in levels:
+            if (setting, pin) not in runs:
+                continue
+            got, error = runs[(setting, pin)]
+            if got is None:
+                out.append(f"{corner:8s} {setting:7s} {pin:8.2f}  did not simulate: {error}")
+                continue
+            t = got["rfout"][1]
+            dbc = dbm(t.fund) - dbm(t.im3)
+            out.append(f"{corner:8s} {setting:7s} {pin:8.2f} {dbm(t.f1):9.3f} {dbm(t.f2):9.3f} "
+                       f"{dbm(t.lo):9.3f} {dbm(t.hi):9.3f} {dbc:8.2f} {level_iip3(pin, t):8.3f}")
+
+    fits, missing = {}, [f"{s} {p:g} dBm" for (s, p), (got, _) in runs.items() if got is None]
+    for setting in twotone.SETTINGS:
+        if any(runs[(setting, p)][0] is None for p in levels):
+            continue
+        for window in (0, 1):
+            fits[(setting, window)] = fit(levels, [runs[(setting, p)][0]["rfout"][window] for p in levels])
+    for (setting, window), f in fits.items():
+        if setting == "coarse" and window == 0:
+            continue
+        where = f"{corner} {setting}, {'first' if window == 0 else 'second'} window:"
+        result = f"IIP3 {f.iip3_dbm:+.2f} dBm" if f.iip3_dbm is not None else f"no IIP3 ({f.reason})"
+        out.append(f"{where:32s} slopes {f.slope_fund:.3f} and {f.slope_im3:.3f} dB/dB, {result}")
+
+    if missing:
+        out.append(f"{corner}: no IIP3, runs that did not simulate: {', '.join(missing)}")
+        return None
+    fine, first, coarse = fits[("fine", 1)], fits[("fine", 0)], fits[("coarse", 1)]
+    if None in (fine.iip3_dbm, first.iip3_dbm, coarse.iip3_dbm):
+        out.append(f"{corner}: no IIP3, a level set is not in the small-signal region")
+        return None
+    lowest = levels[0]
+    finer = level_iip3(lowest, runs[("finer", lowest)][0]["rfout"][1]) \
+        - level_iip3(lowest, runs[("fine", lowest)][0]["rfout"][1])
+    in_time, in_step = fine.iip3_dbm - first.iip3_dbm, fine.iip3_dbm - coarse.iip3_dbm
+    dbcs = [dbm(t.fund) - dbm(t.im3) for t in (runs[("fine", p)][0]["rfout"][1] for p in levels)]
+    out.append(f"{corner}: IIP3 {fine.iip3_dbm:+.2f} dBm (fine, second window); {in_time:+.3f} dB against "
+               f"the first window (limit {TIME_SETTLED_DB:g}), {in_step:+.3f} dB against coarse (limit "
+               f"{STEP_SETTLED_DB:g}); at {lowest:g} dBm finer against fine {finer:+.3f} dB (limit "
+               f"{FINER_SETTLED_DB:g})")
+    inside = IM3_DBC[0] <= min(dbcs) and max(dbcs) <= IM3_DBC[1]
+    each = [level_iip3(p, runs[("fine", p)][0]["rfout"][1]) for p in levels]
+    out.append(f"{corner}: IM3 {min(dbcs):.1f} to {max(dbcs):.1f} dB under the tones"
+               + ("" if inside else f", outside {IM3_DBC[0]:g}-{IM3_DBC[1]:g} dB")
+               + f"; iip3_lvl (fine) {max(each):+.2f} to {min(each):+.2f} dBm")
+    if not min(each) <= fine.iip3_dbm <= max(each):
+        side = "below" if fine.iip3_dbm < min(each) else "above"
+        out.append(f"{corner}: the fitted lines meet {side} every level's iip3_lvl, as the IM3 slope is "
+                   f"{fine.slope_im3:.3f}: the higher orders bend IM3 at these levels")
+    failed = [name for name, value, limit in (("time", in_time, TIME_SETTLED_DB),
+                                               ("step and tolerance", in_step, STEP_SETTLED_DB),
+                                               ("finer step", finer, FINER_SETTLED_DB))
+              if abs(value) > limit]
+    if failed:
+        out.append(f"{corner}: IIP3 not settled ({', '.join(failed)})")
+        return None
+    return fine.iip3_dbm
+
+
+def p1db_record(corner, ladder, check, out) -> float | None:
+    """Table and bracket of one corner's one-tone ladder; P1dB or None."""
+    levels = sorted(ladder)
+    gains = [ladder[p][0][1] if ladder[p][0] is not None else None for p in levels]
+    small = gains[0] if gains else None
+    for pin, gain in zip(levels, gains):
+        got, error = ladder[pin]
+        if got is None:
+            out.append(f"{corner:8s} {pin:8.2f}  did not simulate: {error}")
+            continue
+        drop = small - gain if small is not None else float("nan")
+        out.append(f"{corner:8s} {pin:8.2f} {pin + gain:9.3f} {gain:8.3f} {drop:8.3f} {got[1] - got[0]:+9.4f}")
+    above = [p for p in P1_DBM if p not in ladder]
+    if above:
+        out.append(f"{corner}: levels {above[0]:g} to {above[-1]:g} dBm not run, the ladder had stopped")
+
+    try:
+        point, k = p1db(levels, gains)
+    except CompressionError as exc:
+        out.append(f"{corner}: no P1dB, {exc}")
+        return None
+    bracket = tuple(sorted({levels[0], levels[k - 1], levels[k]}))
+    drift = max(abs(ladder[p][0][1] - ladder[p][0][0]) for p in bracket)
+    out.append(f"{corner}: P1dB {point:+.2f} dBm between {levels[k - 1]:g} and {levels[k]:g} dBm "
+               f"({P1_SETTING}), output {point + small - COMPRESSION_DB:+.2f} dBm; small-signal gain "
+               f"{small:.3f} dB at {levels[0]:g} dBm; largest window drift at these levels {drift:.4f} dB "
+               f"(limit {GAIN_SETTLED_DB:g})")
+    fine = [check.get(p, (None, "not run"))[0] for p in bracket]
+    if None in fine:
+        reasons = [f"{p:g} dBm: {check.get(p, (None, 'not run'))[1]}" for p, g in zip(bracket, fine) if g is None]
+        out.append(f"{corner}: no fine check of P1dB ({'; '.join(reasons)})")
+        return None
+    try:
+        again, _ = p1db(bracket, [g[1] for g in fine])
+    except CompressionError as exc:
+        out.append(f"{corner}: fine setting does not hold the bracket ({exc})")
+        return None
+    out.append(f"{corner}: fine setting at {', '.join(f'{p:g}' for p in bracket)} dBm: gains "
+               f"{', '.join(f'{g[1]:.3f}' for g in fine)} dB, P1dB {again:+.2f} dBm, "
+               f"{point - again:+.3f} dB against fine (limit {P1_STEP_DB:g})")
+    failed = []
+    if drift > GAIN_SETTLED_DB:
+        failed.append("time")
+    if abs(point - again) > P1_STEP_DB:
+        failed.append("step and tolerance")
+    if failed:
+        out.append(f"{corner}: P1dB not settled ({', '.join(failed)})")
+        return None
+    return point
+
+
+def model_run(corner, extracted, workers):
+    """(figures, exit status, its output) of the model at one corner."""
+    folder = WORK / f"model_{corner}"
+    shutil.rmtree(folder, ignore_errors=True)
+    command = [sys.executable, "-m", "jonvel.modelbench", "--corner", corner, "--netlist", shown(extracted),
+               "--out", str(folder.relative_to(ROOT)), "--workers", str(workers)]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    except subprocess.TimeoutExpired:
+        return {}, None, "no result in 3600 s"
+    text = done.stdout + done.stderr
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / f"model_{corner}.log").write_text(text)
+    return figures(done.stdout), done.returncode, text
+
+
+def sweep(argv, workers, extracted) -> int:
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    ip = stability.copy_ip(WORK, 0.0, extracted)
+    ip_digest = digest_of(ip.parent)
+    probe = ip.parent / "jonvel_probe.sp"
+    probe.write_text(twotone.probe_ip(ip.read_text()))
+    print("\n".join(provenance(argv, workers, extracted, ip_digest)), flush=True)
+    headers = {c: search.header(search.CORNERS[c]) for c in CORNERS}
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        # two tones: both settings at every level, finer at the lowest
+        tones = {}
+        for c in CORNERS:
+            for setting in twotone.SETTINGS:
+                for pin in TONE_DBM[c]:
+                    tones[(c, setting, pin)] = pool.submit(attempt, two_tone, WORK / c / f"tones_{setting}_{pin:g}",
+                                                           headers[c], probe, setting, pin)
+            pin = TONE_DBM[c][0]
+            tones[(c, "finer", pin)] = pool.submit(attempt, two_tone, WORK / c / f"tones_finer_{pin:g}",
+                                                   headers[c], probe, "finer", pin)
+
+        # one tone: rising ladders, both corners in step, each stopped once it holds the point
+        def tone_job(c, setting, pin):
+            return pool.submit(attempt, one_tone, WORK / c / f"tone_{setting}_{pin:g}", headers[c], ip,
+                               setting, float(pin))
+        ladder = {(c, float(p)): tone_job(c, P1_SETTING, p) for p in P1_DBM for c in CORNERS}
+        check = {(c, float(P1_DBM[0])): tone_job(c, "fine", P1_DBM[0]) for c in CORNERS}
+        open_corners = set(CORNERS)
+        while open_corners:
+            for c in sorted(open_corners):
+                states = [ladder[(c, float(p))] for p in P1_DBM]
+                gains = [PENDING if not j.done() else (None if j.cancelled() or j.result()[0] is None
+                                                       else j.result()[0][1]) for j in states]
+                if ladder_done(gains):
+                    for p in P1_DBM:
+                        ladder[(c, float(p))].cancel()
+                    open_corners.discard(c)
+            if open_corners:
+                wait([j for (c, _), j in ladder.items() if c in open_corners and not j.done()],
+                     return_when=FIRST_COMPLETED)
+        ladder = {k: j.result() for k, j in ladder.items() if not j.cancelled()}
+
+        # fine reruns of each bracket
+        for c in CORNERS:
+            levels = sorted(p for cc, p in ladder if cc == c)
+            try:
+                _, k = p1db(levels, [ladder[(c, p)][0][1] if ladder[(c, p)][0] else None for p in levels])
+            except CompressionError:
+                continue
+            for p in levels[k - 1:k + 1]:
+                if (c, p) not in check:
+                    check[(c, p)] = tone_job(c, "fine", p)
+        tones = {k: j.result() for k, j in tones.items()}
+        check = {k: j.result() for k, j in check.items()}
+
+    out, found = [], {}
+    out.append("")
+    out.append(f"# two tones {twotone.F1 / 1e9:g} and {twotone.F2 / 1e9:g} GHz (1 GHz apart), each at pin_dbm; "
+               f"IM3 at {twotone.IM_LO / 1e9:g} and {twotone.IM_HI / 1e9:g} GHz; output dBm into 50 ohm at rfout "
+               f"from the 2 ns window after {(twotone.SETTLE + twotone.PERIOD) * 1e9:g} ns (the one after "
+               f"{twotone.SETTLE * 1e9:g} ns for the time check)")
+    out.append("# settings: " + ", ".join(f"{s} {v[0] * 1e12:g} ps reltol {v[1]:g}"
+                                          for s, v in twotone.SETTINGS.items())
+               + f", finer {FINER[0] * 1e12:g} ps reltol {FINER[1]:g} at each corner's lowest level; IIP3 where the "
+               "fitted lines of the smaller tone and the worse IM3 side meet (slopes 1 +- 0.1 and 3 +- 0.3); "
+               "im3_dbc and iip3_lvl (Pin + dBc / 2) of the smaller tone and the worse side")
+    out.append(f"{'corner':8s} {'setting':7s} {'pin_dbm':>8s} {'p27.5':>9s} {'p28.5':>9s} {'p26.5':>9s} "
+               f"{'p29.5':>9s} {'im3_dbc':>8s} {'iip3_lvl':>8s}")
+    for c in CORNERS:
+        runs = {(s, p): v for (cc, s, p), v in tones.items() if cc == c}
+        found[(c, "sweep")] = two_tone_record(c, TONE_DBM[c], runs, out)
+
+    out.append("")
+    out.append(f"# the model: python3 -m jonvel.modelbench --corner C --netlist {shown(extracted)} "
+               f"--out {(WORK / 'model_C').relative_to(ROOT)} --workers {workers}, after the runs above")
+    models = {}
+    for c in CORNERS:
+        figs, status, text = model_run(c, extracted, workers)
+        models[c] = figs
+        quoted = ", ".join(f"{name} {figs[name]:+.2f}" for name in
+                           ("iip3_dbm", "iip3_ip_dbm", "iip3_stage1_dbm", "iip3_stage2_dbv", "g1_db")
+                           if name in figs)
+        out.append(f"{c}: exit {status}; {quoted or 'no figures'}")
+        lines = text.splitlines()
+        out.extend(f"  {ln.strip()}" for ln in lines if "slopes" in ln)
+        if status != 0:
+            out.extend(f"  {ln}" for ln in lines if ln.startswith("model:"))
+        found[(c, "model")] = figs.get("iip3_dbm") if status == 0 else None
+
+    out.append("")
+    out.append(f"# one tone at {F0 / 1e9:g} GHz, pin_dbm available; gain_db: the {F0 / 1e9:g} GHz bin at rfout "
+               f"(50 ohm) against pin, window {P1_SETTLE * 1e9:g}-{(P1_SETTLE + P1_WINDOW) * 1e9:g} ns against "
+               f"{(P1_SETTLE + P1_WINDOW) * 1e9:g}-{P1_STOP * 1e9:g} ns ({F0 * P1_WINDOW:g} periods each); "
+               f"{P1_SETTING} setting; drop_db from the gain at the lowest level; drift_db: second window less "
+               f"first; the ladder rises in 1 dB steps and stops once the gain has fallen more than "
+               f"{COMPRESSION_DB:g} dB")
+    out.append(f"{'corner':8s} {'pin_dbm':>8s} {'pout_dbm':>9s} {'gain_db':>8s} {'drop_db':>8s} {'drift_db':>9s}")
+    for c in CORNERS:
+        runs = {p: v for (cc, p), v in ladder.items() if cc == c}
+        found[(c, "p1db")] = p1db_record(c, runs, {p: v for (cc, p), v in check.items() if cc == c}, out)
+
+    out.append("")
+    for c in CORNERS:
+        sweep_, model_, point = found[(c, "sweep")], found[(c, "model")], found[(c, "p1db")]
+        ip_ = models[c].get("iip3_ip_dbm")
+        line = f"{c + ':':9s}" + (f"IIP3 sweep {sweep_:+.2f} dBm" if sweep_ is not None else "IIP3 sweep not found")
+        line += f", IIP3 model {model_:+.2f} dBm" if model_ is not None else ", IIP3 model not found"
+        notes = []
+        if sweep_ is not None and model_ is not None:
+            notes.append(f"model less sweep {model_ - sweep_:+.2f} dB")
+        if sweep_ is not None and ip_ is not None:
+            notes.append(f"the model's whole-IP figure {ip_:+.2f} dBm, {ip_ - sweep_:+.2f} dB")
+        line += f" ({'; '.join(notes)})" if notes else ""
+        line += f"; P1dB {point:+.2f} dBm" if point is not None else "; P1dB not found"
+        out.append(line)
+    print("\n".join(out))
+    return 1 if any(v is None for v in found.values()) else 0
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    ap = argparse.ArgumentParser(prog="python3 -m jonvel.ip3sweep")
+    ap.add_argument("--workers", type=int, default=3)
+    ap.add_argument("--extracted", default="build/extracted/jonvel_core.spice",
+                    help="extracted core netlist in place of ip/jonvel_core.sp")
+    args = ap.parse_args(argv)
+    extracted = Path(args.extracted).resolve()
+    if not extracted.is_file():
+        raise SystemExit(f"{args.extracted}: no extracted core")
+    return sweep(argv, max(1, args.workers), extracted)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
