@@ -81,7 +81,8 @@ The first table holds the findings of the plan's review.
        from one two-tone transient (design notes, note 4).
      - The model's iip3 row at every corner (signoff): -6.51, -4.53, -6.56 and -7.30 dBm at tt,
        ss_hot, ss_cold and ff_cold, ff_cold the worst; ``make ip3-sweep`` (runs/ip3_sweep.txt)
-       against the transistors at tt and ff_cold. Closed.
+       on the transistors: -5.86 dBm at tt and -8.51 dBm at ff_cold (fitted over levels where
+       IM3 bends, the lower figure; design notes, note 43). Closed.
    * - L5, O4
      - a3 was taken from a block alone at one amplitude: stage 1 into 50 ohm has 2-6 times
        less a1, so IIP3 reads 4-7 dB optimistic, and IM3 sits on numerical noise.

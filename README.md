@@ -83,8 +83,10 @@ judges at tt alone.
 | core_s21 (the drawn core's own row) | >= 12 dB | 15.36 | 13.31 | 14.48 | 17.00 | extracted |
 | input IP3 at 28 GHz | >= -10 dBm | -6.51 | -4.53 | -6.56 | -7.30 | model |
 | model S21 against the transistors at 28 GHz | <= 1 dB | 0.10 | 0.04 | 0.05 | 0.19 | model |
-| S21 at 28 GHz: model / whole IP | - | 15.75 / 15.84 | 13.84 / 13.88 | 15.03 / 15.08 | 17.10 / 17.29 | model / extracted |
-| NF at 28 GHz: model (Friis) / whole IP | - | 3.08 / 3.07 | 3.94 / 3.94 | 3.12 / 3.12 | 2.51 / 2.51 | model / extracted |
+| S21 at 28 GHz: model / whole IP | no limit | 15.75 / 15.84 | 13.84 / 13.88 | 15.03 / 15.08 | 17.10 / 17.29 | model / extracted |
+| input IP3, transistor two-tone sweep | no limit | -5.86 | not run | not run | -8.51 | extracted, runs/ip3_sweep.txt |
+| input 1 dB compression point | no limit | -12.74 | not run | not run | -11.86 | extracted, runs/ip3_sweep.txt |
+| NF at 28 GHz: model (Friis) / whole IP | no limit | 3.08 / 3.07 | 3.94 / 3.94 | 3.12 / 3.12 | 2.51 / 2.51 | model / extracted |
 | stretch: NF at tt | <= 4 dB | 3.13 | - | - | - | extracted |
 | stretch: S21 at tt | >= 15 dB | 15.36 | - | - | - | extracted |
 | S21 peak, 20-36 GHz (plan) | in band | 26.8 GHz | 25.9 GHz | 26.0 GHz | 27.8 GHz | extracted |

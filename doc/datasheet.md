@@ -238,11 +238,42 @@ noise figure above each bar. Run E: `make plots` (python3 -m jonvel.plots budget
 
 ## 8. Linearity
 
-The input IP3 at 28 GHz and the input 1 dB compression point come from the cascade model and
-the transistor two-tone sweep. Neither is built yet (signoff/pending), so this section gives no
-figure.
+The input IP3 at 28 GHz is given by the cascade model at every corner (run E) and by a
+transistor two-tone sweep of the whole IP at tt and at the model's worst corner, ff_cold
+(`make ip3-sweep`, runs/ip3_sweep.txt). Both use two tones 1 GHz apart (27.5 and 28.5 GHz),
+take the smaller tone and the worse IM3 side, fit three or more levels with slopes checked
+against 1 and 3 dB/dB, and hold the figure between two 2 ns windows and between a 0.25 ps step
+at reltol 1e-6 and a 0.125 ps step at 1e-7. Levels are per tone, as available power from 50 ohm.
 
-<!-- MODEL: IIP3 from signoff sim signoff/jonvel.toml model at every corner; IIP3 and input P1dB from make ip3-sweep at tt and the worst corner -->
+The model runs each stage in place. Stage 1 is driven from the 50 ohm source through Lb with
+stage 2 as its load, and its intercept is read on c1. Stage 2 is driven by tones held on c1
+with the output match and 50 ohm as its load. The two intercepts are then cascaded with the
+voltage gain to c1, their IM3 taken in phase. The table below gives the model's figures.
+
+| corner | IIP3, model (dBm) | stage 1's own IIP3 (dBm) | stage 2's intercept on c1 (dBV) | gain to c1 (dB) |
+|---|---|---|---|---|
+| tt | -6.51 | -2.76 | -3.38 | 4.74 |
+| ss_hot | -4.53 | +0.57 | -3.42 | 3.47 |
+| ss_cold | -6.56 | -1.95 | -4.64 | 4.07 |
+| ff_cold | -7.30 | -4.13 | -2.64 | 5.78 |
+
+ff_cold, where stage 1 has the most gain, is the worst corner, with 2.7 dB of margin to the
+-10 dBm limit. The sweep and the input 1 dB compression point at tt and ff_cold are given
+below. The compression point comes from a single 28 GHz tone stepped by 1 dB, with the gain read
+after a 10 ns settle.
+
+| corner | IIP3, sweep (dBm) | sweep levels (dBm) | each level's own figure (dBm) | IIP3, model (dBm) | model less sweep (dB) | input P1dB (dBm) | output at P1dB (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | -5.86 | -35 to -27 | -4.38 to -4.81 | -6.51 | -0.65 | -12.74 | +2.08 |
+| ff_cold | -8.51 | -37 to -29 | -7.36 to -7.69 | -7.30 | +1.21 | -11.86 | +4.41 |
+
+At these levels IM3 rises by 3.08-3.10 dB/dB, a little faster than a cubic, so the fitted lines
+meet 1-1.5 dB below the figure that each level gives alone. The sweep's fitted figure is
+therefore the pessimistic one. At ff_cold the model reads 1.21 dB above the fitted sweep and
+0.06 dB above the lowest level's own figure; at tt it reads below both. Held against the
+fitted sweep, ff_cold keeps 1.5 dB of margin to the limit.
+The input P1dB lies above the largest safe input of section 5 (-20.75 dBm at ff_cold, -17.5 dBm
+at tt), so it describes the gain's compression only and is not an operating level.
 
 ## 9. Stability
 

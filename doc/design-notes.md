@@ -366,3 +366,13 @@ was written, unless a note names a signoff run.
    (signoff/pending). Dropping the emitter straps (the straps_dropped fault, note 30) leaves the
    model at -7.39 dBm at ff_cold against -7.30 dBm with them: stage 2's own intercept on c1
    rises by 1.3 dB as the gain ahead of it rises by 1.2 dB.
+
+43. **The sweep's IIP3 moved with its levels.** The first `make ip3-sweep` fitted -39 to -29 dBm
+   and failed its own check at tt: coarse and fine settings differed by 0.86 dB, since the
+   coarse one reads IM3 about 0.6 dB low 69 dB under the tones. Fix: levels of -35 to -27 dBm at
+   tt and -37 to -29 dBm at ff_cold. There IM3 rises at 3.08-3.10 dB/dB, so the fitted figure
+   (-5.86 and -8.51 dBm) lies 1-1.5 dB below each level's own (-4.38 to -4.81, -7.36 to -7.69
+   dBm); across the level sets tried the tt figure ranged from -4.4 to -5.9 dBm. The record
+   gives both, and the datasheet holds the model against the fitted, lower one. The
+   compression runs settle for 10 ns, because under a strong tone the bias shifts for several
+   nanoseconds.
