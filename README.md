@@ -123,8 +123,9 @@ settings (jonvel/twotone.py). It prints iip3_dbm, s21_db, s21_err_db and nf_db, 
 table. `signoff sim signoff/jonvel.toml model --corner ff_cold` runs one corner. The bench
 costs about 3 CPU-minutes a corner, about 1.5 minutes of wall time on its two ngspice workers
 (run E of the datasheet: four corners in 3 minutes with `-j 3`); in CI it runs at the four
-corners and again at each corner for its planted fault, which also lowers its levels, so the
-whole of `.ci/run` takes about 20 minutes on 8 cores.
+corners and again at each corner for its planted fault, which also lowers its levels. The
+whole of `.ci/run` took 985 s on a clean clone of commit ebdab16 on 8 cores, 796 s of it in the
+planted faults.
 
 ## Setting up and running
 
