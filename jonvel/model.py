@@ -24,6 +24,7 @@ figure at a 50 ohm source must match ngspice's own NF there (NF_CHECK_DB).
 from __future__ import annotations
 
 from dataclasses import dataclass
+
 import numpy as np
 import skrf
 

@@ -5,13 +5,13 @@
 29.5 GHz. Their common period is 2 ns, so each window is exactly 2 ns of
 a uniform grid and every tone sits on an FFT bin. A run holds a fixed
 maximum step (SETTINGS) and reads two windows after SETTLE; a figure is
-taken from the later one and must agree with the earlier (settled in
-time) and with the finer setting (settled against step and tolerance).
+taken from the later window of the fine setting, and the caller holds it
+against the earlier window (settled in time) and against the coarse
+setting (settled against step and tolerance).
 
 The IP is run as the benches run it (their supply, reference and ground
-lines are passed in) with stage 1's
-collector node c1 brought out to a port of its own (probe_ip). Two
-drives:
+lines are passed in), with stage 1's collector node c1 brought out to a
+port of its own (probe_ip). Two drives:
   source   both tones from the 50 ohm source at rfin, EMF amplitude each
   c1       rfin terminated in 50 ohm; c1 held at the tones through 1 F,
            so its DC stays at the operating point

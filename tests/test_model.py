@@ -100,7 +100,7 @@ def test_sp_pad_at_343k_reads_its_290k_figure():
 
 
 def test_block_read_refuses_noise_data_that_disagree(tmp_path):
-    # the same file read as if run at 27 C: its pad no longer matches its own NF
+    # ngspice's NF edited to 3.5 dB: the pad's S-parameters no longer give it
     text = (CASES / "pad_block.txt").read_text()
     path = tmp_path / "block.txt"
     path.write_text(text.replace("3.00000000e+00", "3.50000000e+00", 1))

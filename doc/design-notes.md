@@ -376,3 +376,11 @@ was written, unless a note names a signoff run.
    gives both, and the datasheet holds the model against the fitted, lower one. The
    compression runs settle for 10 ns, because under a strong tone the bias shifts for several
    nanoseconds.
+
+44. **Two slips in the new scripts.** The first `make deliverables` took the corner from the
+   first line of signoff's run.sp, which names the process ("ss"), and read the first of two
+   `.param vdd` lines where signoff sets the second. Fix: the corner comes from the run
+   folder's name, the last vdd is used, and both are checked against the corner table. And
+   the model bench kept an earlier run's copy of ip/ when its work folder was reused, so a
+   rerun by hand could simulate an outdated IP (signoff empties its folders, so its runs were
+   not affected). Fix: the copy is made afresh on every run.
