@@ -1,6 +1,6 @@
 Jonvel: operating point, the iref pin's voltage and the supply current
 *---------------------------------------------------------------------
-* op.sp    pin voltages at the operating point
+* op.sp    pin voltages and device currents at the operating point
 *---------------------------------------------------------------------
 .include ../ip/jonvel.sp
 .param vdd=1.2
@@ -31,5 +31,20 @@ let icc_ma = -1e3 * vsup#branch
 let ic1_ma = 1e3 * l.xdut.xlc1.l_s#branch
 let ic2_ma = 1e3 * l.xdut.xlc2.l_s#branch
 print v_iref iref_headroom v_vcc icc_ma ic1_ma ic2_ma
+* first unit of each array, terminal currents into the device (the units
+* of an array share their nodes, so each carries the same)
+let ic_q1_ma = 1e3 * @q.xdut.xcore.x1.xq1_1.qnpn13g2[ic]
+let ib_q1_ma = 1e3 * @q.xdut.xcore.x1.xq1_1.qnpn13g2[ib]
+let ie_q1_ma = 1e3 * @q.xdut.xcore.x1.xq1_1.qnpn13g2[ie]
+let ic_q2_ma = 1e3 * @q.xdut.xcore.x2.xq2_1.qnpn13g2[ic]
+let ib_q2_ma = 1e3 * @q.xdut.xcore.x2.xq2_1.qnpn13g2[ib]
+let ie_q2_ma = 1e3 * @q.xdut.xcore.x2.xq2_1.qnpn13g2[ie]
+let ic_qr_ma = 1e3 * @q.xdut.xcore.x3.xqr_1.qnpn13g2[ic]
+let ib_qr_ma = 1e3 * @q.xdut.xcore.x3.xqr_1.qnpn13g2[ib]
+let ie_qr_ma = 1e3 * @q.xdut.xcore.x3.xqr_1.qnpn13g2[ie]
+* emitter straps, from each emitter bus to its coil
+let ie1_ma = 1e3 * l.xdut.xs.l_e1#branch
+let ie2_ma = 1e3 * l.xdut.xs.l_e2#branch
+print ic_q1_ma ib_q1_ma ie_q1_ma ic_q2_ma ib_q2_ma ie_q2_ma ic_qr_ma ib_qr_ma ie_qr_ma ie1_ma ie2_ma
 .endc
 .end

@@ -23,8 +23,9 @@ FIGS = ("v_iref", "iref_headroom", "v_vcc", "icc_ma", "ic1_ma", "ic2_ma")
 
 def iref(workers, extracted=None):
     ip, digest = ratings.snapshot(extracted)
+    names = ratings.probe_names(extracted) if extracted else None
     try:
-        jobs = [(corner, ratings.deck("op", corner, {}, ip=ip), FIGS)
+        jobs = [(corner, ratings.deck("op", corner, {}, ip=ip, names=names), FIGS)
                 for corner in ratings.CORNER_ORDER]
         results = ratings.run_all(jobs, workers)
     finally:
