@@ -1,0 +1,292 @@
+# ---------------------------------------------------------------------
+# test_em.py    wiring current density on drawn cases
+# ---------------------------------------------------------------------
+import klayout.db as db
+import numpy as np
+import pytest
+
+from conftest import CASES
+from jonvel import em
+
+CORNERS = ["tt"]
+LAYERS = {**{name: spec[0] for name, spec in em.METALS.items()}, **{name: spec[0] for name, spec in em.CUTS.items()}}
+# cut side, space, enclosure
+CUT_SIZES = {"Via1": (0.19, 0.29, 0.06), "Via2": (0.19, 0.29, 0.06), "Via3": (0.19, 0.29, 0.06),
+             "Via4": (0.19, 0.29, 0.06), "TopVia1": (0.42, 0.42, 0.45), "TopVia2": (0.9, 1.06, 0.55)}
+METAL_ORDER = list(em.METALS)
+
+
+# ---------------------------------------------------------------------
+# drawing
+# ---------------------------------------------------------------------
+class Sketch:
+    """A top cell jonvel_core drawn in um."""
+
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("jonvel_core")
+
+    def box(self, layer, x1, y1, x2, y2, cell=None):
+        layer = LAYERS.get(layer, layer)
+        (cell or self.top).shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+    def text(self, layer, text, x, y, cell=None):
+        (cell or self.top).shapes(self.layout.layer(*layer)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def cut(self, layer, x, y):
+        half = CUT_SIZES[layer][0] / 2
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def cuts(self, layer, x1, y1, x2, y2):
+        side, space, margin = CUT_SIZES[layer]
+        xs = np.arange(x1 + margin, x2 - margin - side + 1e-9, side + space)
+        ys = np.arange(y1 + margin, y2 - margin - side + 1e-9, side + space)
+        for x in xs:
+            for y in ys:
+                self.box(layer, x, y, x + side, y + side)
+
+    def stack(self, low, high, x1, y1, x2, y2):
+        names = METAL_ORDER[METAL_ORDER.index(low):METAL_ORDER.index(high) + 1]
+        for name in names:
+            self.box(name, x1, y1, x2, y2)
+        for lower in names[:-1]:
+            self.cuts(list(em.CUTS)[METAL_ORDER.index(lower)], x1, y1, x2, y2)
+
+    def pad(self, name, x, y, low):
+        self.stack(low, "TopMetal2", x - 5, y - 5, x + 5, y + 5)
+        self.text(em.PAD_TEXT, name, x, y)
+
+    def anchor(self):
+        """an isolated pad far away, so that every layer is drawn"""
+        self.pad("anchor", 1005, 1005, "Metal1")
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def terminal(drawing, name, metal, x1, y1, x2, y2):
+    box = db.Box(*(int(round(v * 1000)) for v in (x1, y1, x2, y2)))
+    return drawing.land(em.Terminal(name, metal, box))
+
+
+def net_of(drawing, pad):
+    return [net for net, label in drawing.labels.items() if label == pad][0]
+
+
+def rows(record, kind, layer):
+    return [row for row in record.rows if row.kind == kind and row.layer == layer]
+
+
+# ---------------------------------------------------------------------
+# known answers
+# ---------------------------------------------------------------------
+def bar_drawing(tmp_path):
+    sketch = Sketch()
+    sketch.anchor()
+    sketch.box("Metal3", 0, 0, 40, 2)
+    sketch.pad("c1", 45, 1, "Metal3")
+    return em.read_drawing(sketch.write(tmp_path / "bar.gds"))
+
+
+def test_bar_carries_its_current_over_its_width(tmp_path):
+    drawing = bar_drawing(tmp_path)
+    source = terminal(drawing, "source", "Metal3", 0, 0, 1, 2)
+    net = net_of(drawing, "c1")
+    record = em.net_record(drawing, net, em.net_cuts(drawing)[net], [source], np.array([[3.0]]))
+    bus, = rows(record, "bus", "Metal3")
+    assert bus.figure[0] == pytest.approx(1.5, rel=1e-3)
+    assert bus.ratio[0] == pytest.approx(0.75, rel=1e-3)
+    assert abs(record.total[0]) == pytest.approx(3.0)
+
+    # the whole current climbs the pad's stack, one cluster a cut layer
+    clusters = [row for row in record.rows if row.kind == "cluster"]
+    assert sorted(row.layer for row in clusters) == ["TopVia1", "TopVia2", "Via3", "Via4"]
+    for row in clusters:
+        assert row.current[0] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_bar_resistance(tmp_path):
+    drawing = bar_drawing(tmp_path)
+    source = terminal(drawing, "source", "Metal3", 0, 0, 1, 2)
+    sink = terminal(drawing, "sink", "Metal3", 39, 0, 40, 2)
+    # 38 squares of 2 um between the boxes and a third of the source box's;
+    # the held box starts half a cell in, 0.3 % here
+    expected = {"typical": 0.088, "high": 0.103}
+    for variant, sheet in expected.items():
+        ohms = em.path_resistance(drawing, [source], [sink], variant)
+        assert ohms == pytest.approx(sheet / 2 * (38 + 1 / 3), rel=5e-3)
+
+
+def test_symmetric_cluster_shares_evenly(tmp_path):
+    sketch = Sketch()
+    sketch.anchor()
+    sketch.box("TopMetal1", -3, -3, 3, 3)
+    sketch.box("TopMetal2", -3, -3, 3, 3)
+    for x in (-1.0, 1.0):
+        for y in (-1.0, 1.0):
+            sketch.cut("TopVia2", x, y)
+    sketch.text(em.PAD_TEXT, "c2", 0, 0)
+    drawing = em.read_drawing(sketch.write(tmp_path / "cluster.gds"))
+    source = terminal(drawing, "source", "TopMetal1", -0.5, -0.5, 0.5, 0.5)
+    net = net_of(drawing, "c2")
+    record = em.net_record(drawing, net, em.net_cuts(drawing)[net], [source], np.array([[20.0]]))
+    cluster, = rows(record, "cluster", "TopVia2")
+    assert cluster.size == "4 cuts"
+    assert cluster.current[0] == pytest.approx(20.0, rel=1e-9)
+    assert cluster.figure[0] == pytest.approx(5.0, rel=1e-6)
+    assert cluster.ratio[0] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_two_sinks_add_along_the_bus(tmp_path):
+    sketch = Sketch()
+    sketch.anchor()
+    sketch.box("Metal2", 0, 0, 40, 2)
+    sketch.pad("e1", 45, 1, "Metal2")
+    drawing = em.read_drawing(sketch.write(tmp_path / "sinks.gds"))
+    far = terminal(drawing, "far", "Metal2", 0, 0, 1, 2)
+    near = terminal(drawing, "near", "Metal2", 20, 0, 21, 2)
+    net = net_of(drawing, "e1")
+    cuts = em.net_cuts(drawing)[net]
+    record = em.net_record(drawing, net, cuts, [far, near], np.array([[-1.0], [-2.0]]))
+    bus, = rows(record, "bus", "Metal2")
+    assert bus.figure[0] == pytest.approx(1.5, rel=1e-3)
+    assert bus.current[0] == pytest.approx(3.0, rel=1e-3)
+    assert float(bus.detail[0].split(" at x ")[1].split(",")[0]) > 21.0
+
+    # opposite currents cancel beyond the near sink
+    record = em.net_record(drawing, net, cuts, [far, near], np.array([[1.0], [-2.0]]))
+    bus, = rows(record, "bus", "Metal2")
+    assert bus.figure[0] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_parallel_clusters_split_by_cut_count(tmp_path):
+    sketch = Sketch()
+    sketch.anchor()
+    sketch.box("Metal1", -5, -2, 5, 2)
+    sketch.box("Metal2", -5, -2, 5, 2)
+    sketch.cut("Via1", -2, 0)
+    for y in (-0.48, 0.0, 0.48):
+        sketch.cut("Via1", 2, y)
+    drawing = em.read_drawing(sketch.write(tmp_path / "loop.gds"))
+    source = terminal(drawing, "source", "Metal1", -0.5, -0.5, 0.5, 0.5)
+    sink = terminal(drawing, "sink", "Metal2", -0.5, -0.5, 0.5, 0.5)
+    net = source.net
+    record = em.net_record(drawing, net, em.net_cuts(drawing)[net], [source], np.array([[4.0]]), returns=[sink])
+    single, triple = sorted(rows(record, "cluster", "Via1"), key=lambda row: row.size)
+    assert (single.size, triple.size) == ("1 cuts", "3 cuts")
+    # 9 ohm against 3 ohm, the plates a few tens of milliohm
+    assert single.current[0] == pytest.approx(1.0, rel=0.03)
+    assert triple.current[0] == pytest.approx(3.0, rel=0.01)
+    assert single.current[0] + triple.current[0] == pytest.approx(4.0, rel=1e-9)
+
+    # 9 ohm and 3 ohm in parallel, at the high end 20 and 6.7
+    assert em.path_resistance(drawing, [source], [sink], "typical") == pytest.approx(2.25, rel=0.05)
+    assert em.path_resistance(drawing, [source], [sink], "high") == pytest.approx(5.0, rel=0.05)
+
+
+# ---------------------------------------------------------------------
+# a unit with its pads and base resistor
+# ---------------------------------------------------------------------
+FIGURES = {"tt": {"ic_q1_ma": 1.0, "ib_q1_ma": 0.01, "ie_q1_ma": -1.01, "ic1_ma": 1.0, "ie1_ma": 1.01}}
+
+
+def unit_drawing(tmp_path, labels=("c1", "e1", "vb"), emitter_metal=True):
+    sketch = Sketch()
+    layout = sketch.layout
+    npn = layout.create_cell("npn13G2")
+    sketch.box((8, 2), -0.965, -1.26, 0.975, -1.02, npn)
+    sketch.box((8, 2), -0.915, 1.01, 0.925, 1.25, npn)
+    sketch.box((10, 2), -0.745, -0.78, 0.745, 0.77, npn)
+    for text, y in (("E", 0.0), ("B", -1.14), ("C", 1.13)):
+        sketch.text(em.DEVICE_TEXT, text, 0.0, y, npn)
+    sketch.top.insert(db.DCellInstArray(npn.cell_index(), db.DTrans()))
+
+    rppd = layout.create_cell("rppd")
+    sketch.box("Metal1", -0.23, -0.43, 0.23, -0.13, rppd)
+    sketch.box("Metal1", -0.23, 10.08, 0.23, 10.38, rppd)
+    sketch.box(em.RESISTOR_BODY, -0.25, 0, 0.25, 10, rppd)
+    sketch.top.insert(db.DCellInstArray(rppd.cell_index(), db.DTrans(db.DVector(0, -32))))
+
+    # collector up, 2 um of Metal1
+    sketch.box("Metal1", -1, 1.01, 1, 20)
+    sketch.pad(labels[0], 0, 25, "Metal1")
+    # emitter right, Metal2
+    if emitter_metal:
+        sketch.box("Metal2", -0.8, -0.8, 20, 0.8)
+    sketch.pad(labels[1], 25, 0, "Metal2")
+    # base down to the resistor, its far end to vb
+    sketch.box("Metal1", -0.5, -21.92, 0.5, -1.02)
+    sketch.box("Metal1", -0.5, -35, 0.5, -32.13)
+    sketch.pad(labels[2], 0, -40, "Metal1")
+    return em.read_drawing(sketch.write(tmp_path / "unit.gds"))
+
+
+def test_unit_currents_reach_their_pads(tmp_path):
+    drawing = unit_drawing(tmp_path)
+    injected, flow, checks, records = em.analyse(drawing, FIGURES, CORNERS, ports=["c1", "e1"])
+    assert [unit.array for unit in drawing.units] == ["q1"]
+
+    # the resistor feeds the base: into the base's metal, out of vb's
+    base = drawing.units[0].pins["B"].net
+    vb = net_of(drawing, "vb")
+    ends = {terminal.net: float(values[0]) for terminal, values in injected if terminal.name.startswith("rppd")}
+    assert ends[base] == pytest.approx(0.01)
+    assert ends[vb] == pytest.approx(-0.01)
+    assert abs(flow[0, 0]) == pytest.approx(0.01)
+
+    # pad currents into the core
+    assert {pad: float(drawn[0]) for pad, _, drawn in checks} == pytest.approx({"c1": 1.0, "e1": -1.01})
+
+    # 1 mA up 2 um of Metal1
+    collector, = [record for record in records if record.name == "c1"]
+    strip = max(rows(collector, "bus", "Metal1"), key=lambda row: row.figure[0])
+    assert strip.figure[0] == pytest.approx(0.5, rel=0.02)
+    assert {record.name for record in records} == {"c1", "e1", "vb", drawing.name(base)}
+
+
+def test_missing_current_is_an_error(tmp_path):
+    drawing = unit_drawing(tmp_path)
+    figures = {"tt": {k: v for k, v in FIGURES["tt"].items() if k != "ib_q1_ma"}}
+    with pytest.raises(em.EmError, match="no current ib_q1_ma at tt"):
+        em.analyse(drawing, figures, CORNERS)
+
+
+def test_missing_pad_current_is_an_error(tmp_path):
+    drawing = unit_drawing(tmp_path)
+    figures = {"tt": {k: v for k, v in FIGURES["tt"].items() if k != "ie1_ma"}}
+    with pytest.raises(em.EmError, match="no current ie1_ma"):
+        em.analyse(drawing, figures, CORNERS)
+
+
+def test_missing_net_label_is_an_error(tmp_path):
+    drawing = unit_drawing(tmp_path, labels=("nokit", "e1", "vb"))
+    with pytest.raises(em.EmError, match="no pad labelled c1"):
+        em.analyse(drawing, FIGURES, CORNERS, ports=["c1", "e1"])
+    with pytest.raises(em.EmError, match="collector net .nokit. is no array's"):
+        em.analyse(drawing, FIGURES, CORNERS)
+
+
+def test_unit_count_against_the_extracted_core(tmp_path):
+    drawing = unit_drawing(tmp_path)
+    with pytest.raises(em.EmError, match="1 units drawn, 2 in the extracted core"):
+        em.analyse(drawing, FIGURES, CORNERS, extracted_units={"c1": [("c1", "b1", "e1")] * 2})
+
+
+def test_terminal_on_no_metal_is_an_error(tmp_path):
+    with pytest.raises(em.EmError, match="E lands on no drawn Metal2"):
+        unit_drawing(tmp_path, emitter_metal=False)
+
+
+def test_missing_layer_is_an_error(tmp_path):
+    sketch = Sketch()
+    sketch.stack("Metal1", "TopMetal2", 0, 0, 10, 10)
+    sketch.layout.clear_layer(sketch.layout.layer(*LAYERS["Via3"]))
+    with pytest.raises(em.EmError, match=r"no Via3 \(49/0\)"):
+        em.read_drawing(sketch.write(tmp_path / "no_via3.gds"))
+
+
+def test_failed_run_is_an_error():
+    with pytest.raises(em.EmError, match="benches/op.sp at tt"):
+        em.operating_points(CASES / "em_broken_core.spice", ["tt"], 1)
