@@ -5,6 +5,8 @@ Jonvel: noise figure over 26.5-29.5 GHz from .noise, source at 290 K
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param cpad_in=0
+.param cpad_out=0
 
 * supply through the platform's impedance, its resistor noiseless
 vsup   vsup 0    dc {vdd}
@@ -14,6 +16,16 @@ iref   vsup iref dc 1m
 
 * grounds: the source's (gin) and the load's (0), joined between the pads
 lgnd   gin  0    {lgnd}
+
+* a platform's pad at each RF port, outside the IP: none in sign-off.
+* A 0 F capacitor still stamps the matrix and moved the results' last
+* digit, so a zero leaves the capacitor out.
+.if (cpad_in > 0)
+cpadi  rfin  gin  {cpad_in}
+.endif
+.if (cpad_out > 0)
+cpado  rfout 0    {cpad_out}
+.endif
 
 * Source at 290 K whatever the corner's temperature: an instance temp of
 * -10.15 gives 290.00 K in ngspice 45 with the default TNOM (the pad test

@@ -5,6 +5,8 @@ Jonvel: S-parameters 1-60 GHz between 50 ohm ports, and an AC run of the same de
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param cpad_in=0
+.param cpad_out=0
 .csparam Rbase=50
 
 * supply through the platform's impedance, iref from the supply
@@ -15,6 +17,16 @@ iref   vsup iref dc 1m
 
 * grounds: the source's (gin) and the load's (0), joined between the pads
 lgnd   gin  0    {lgnd}
+
+* a platform's pad at each RF port, outside the IP: none in sign-off.
+* A 0 F capacitor still stamps the matrix and moved the results' last
+* digit, so a zero leaves the capacitor out.
+.if (cpad_in > 0)
+cpadi  rfin  gin  {cpad_in}
+.endif
+.if (cpad_out > 0)
+cpado  rfout 0    {cpad_out}
+.endif
 
 * ports
 vp1    rfin  gin dc 0 ac 1 portnum 1 z0 50
