@@ -22,6 +22,7 @@
 #   make supply-ramp     fastest supply ramp with Q2 within vbe_max and ikf
 #   make iref-pin        the iref pin's voltage at 1 mA, each locked corner
 #   make ip3-sweep       two-tone IIP3 and P1dB at tt and ff_cold, beside the model
+#   make pad-sweep       largest shunt capacitance at rfin and rfout, each locked corner
 # The records run the IP with the core extracted: build/extracted/jonvel_core.spice,
 # rebuilt when stale, or for mismatch300 signoff's own extraction of the layout.
 
@@ -146,6 +147,12 @@ deliverables: coils $(EXTRACTED) | $(VENV)/.ok
 IP3_WORKERS ?= 3
 ip3-sweep: coils $(EXTRACTED) | $(VENV)/.ok
 	$(PY) -m jonvel.ip3sweep --workers $(IP3_WORKERS) --extracted $(EXTRACTED) > runs/ip3_sweep.txt 2>&1; status=$$?; cat runs/ip3_sweep.txt; exit $$status
+
+# The bare IP against a pad's shunt capacitance at rfin and at rfout.
+.PHONY: pad-sweep
+PAD_WORKERS ?= 2
+pad-sweep: coils $(EXTRACTED) | $(VENV)/.ok
+	$(PY) -m jonvel.padsweep --workers $(PAD_WORKERS) --extracted $(EXTRACTED) > runs/pad_sweep.txt 2>&1; status=$$?; cat runs/pad_sweep.txt; exit $$status
 
 # The core's layout from the block files, with the emitter straps it draws.
 .PHONY: layout layout-png
