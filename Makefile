@@ -23,6 +23,7 @@
 #   make iref-pin        the iref pin's voltage at 1 mA, each locked corner
 #   make ip3-sweep       two-tone IIP3 and P1dB at tt and ff_cold, beside the model
 #   make pad-sweep       largest shunt capacitance at rfin and rfout, each locked corner
+#   make iref-source     iref from a PMOS mirror against the ideal source, each locked corner
 # The records run the IP with the core extracted: build/extracted/jonvel_core.spice,
 # rebuilt when stale, or for mismatch300 signoff's own extraction of the layout.
 
@@ -153,6 +154,12 @@ ip3-sweep: coils $(EXTRACTED) | $(VENV)/.ok
 PAD_WORKERS ?= 2
 pad-sweep: coils $(EXTRACTED) | $(VENV)/.ok
 	$(PY) -m jonvel.padsweep --workers $(PAD_WORKERS) --extracted $(EXTRACTED) > runs/pad_sweep.txt 2>&1; status=$$?; cat runs/pad_sweep.txt; exit $$status
+
+# iref from a kit PMOS mirror on the supply, beside the ideal 1 mA.
+.PHONY: iref-source
+IREF_WORKERS ?= 2
+iref-source: coils $(EXTRACTED) | $(VENV)/.ok
+	$(PY) -m jonvel.irefsource --workers $(IREF_WORKERS) --extracted $(EXTRACTED) > runs/iref_source.txt 2>&1; status=$$?; cat runs/iref_source.txt; exit $$status
 
 # The core's layout from the block files, with the emitter straps it draws.
 .PHONY: layout layout-png
