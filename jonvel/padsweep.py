@@ -253,7 +253,7 @@ COLUMNS = (("s21", "s21_min_db", "{:8.3f}"), ("nf", "nf_max_db", "{:7.3f}"), ("s
            ("s22", "s22_max_db", "{:8.3f}"), ("k", "k_min", "{:7.3f}"), ("delta", "delta_max", "{:7.4f}"))
 
 
-def fF(cap: float) -> str:
+def femtofarads(cap: float) -> str:
     return f"{cap * 1e15:.0f} fF"
 
 
@@ -261,26 +261,27 @@ def case_line(corner, port, cap, figs, error, locked, matched) -> str:
     head = f"{corner:8s} {port:6s} {cap * 1e15:5.0f}"
     if figs is None:
         return f"{head}  DID NOT RUN: {error}"
-    values = " ".join(form.format(figs[figure]) for _, figure, form in COLUMNS)
     missed, tight = misses(figs, locked), misses(figs, matched)
     if missed is None or tight is None:
-        return f"{head} {values}  a figure missing"
+        return f"{head}  A FIGURE MISSING"
+    values = " ".join(form.format(figs[figure]) for _, figure, form in COLUMNS)
     verdict = "locked rows met" if not missed else "MISSES " + ",".join(missed)
-    verdict += "; -10 dB match met" if not tight else "; -10 dB match misses " + ",".join(tight)
+    match = f"{MATCH_DB:g} dB match"
+    verdict += f"; {match} met" if not tight else f"; {match} misses " + ",".join(tight)
     return f"{head} {values}  {verdict}"
 
 
 def pick_text(pick: Pick, table: dict, rows: list[Row]) -> str:
     if pick.failed:
-        below = f"at least {fF(pick.cap)}" if pick.cap is not None else "none known"
-        return f"NOT FOUND ({below}; the run at {fF(pick.next_cap)} gave {pick.failed})"
+        below = f"at least {femtofarads(pick.cap)}" if pick.cap is not None else "none known"
+        return f"NOT FOUND ({below}; the run at {femtofarads(pick.next_cap)} gave {pick.failed})"
     if pick.next_cap is None:
-        return f">= {fF(pick.cap)} (every step met)"
+        return f">= {femtofarads(pick.cap)} (every step met)"
     by_name = {row.name: row for row in rows}
     binds = ", ".join(f"{name} {table[pick.next_cap][by_name[name].figure]:.3f} against "
                       f"{by_name[name].text()}" for name in pick.binds)
-    text = "none" if pick.cap is None else fF(pick.cap)
-    text += f" (at {fF(pick.next_cap)}: {binds})"
+    text = "none" if pick.cap is None else femtofarads(pick.cap)
+    text += f" (at {femtofarads(pick.next_cap)}: {binds})"
     if pick.recovers:
         text += "; a larger step meets every row again"
     return text
@@ -297,7 +298,7 @@ def sweep(argv, workers: int, extracted: Path) -> int:
                                corners)), flush=True)
     print(f"# benches/sp.sp (S21, S11, S22 over 26.5-29.5 GHz, K and |Delta| over 1-60 GHz) and benches/noise.sp "
           f"(NF over the band, 290 K source) with one shunt capacitor: cpad_in from rfin to vssi or cpad_out from "
-          f"rfout to vss, {fF(CAPS[0])} to {fF(CAPS[-1])} in {fF(CAPS[1] - CAPS[0])} steps; figures by jonvel.post")
+          f"rfout to vss, {femtofarads(CAPS[0])} to {femtofarads(CAPS[-1])} in {femtofarads(CAPS[1] - CAPS[0])} steps; figures by jonvel.post")
     print(f"# locked rows: {'; '.join(r.text() for r in rows)}; the -10 dB match: the same with "
           f"{' and '.join(r.text() for r in tight if r.name in MATCH_ROWS)}")
     return report(run_cases(ip, corners, workers), corners, rows, tight)
@@ -337,7 +338,7 @@ def least_text(port: str, label: str, found: list) -> str:
     key = [-1.0 if pick.cap is None else pick.cap for _, pick in found]
     worst = [(corner, pick) for (corner, pick), k in zip(found, key) if k == min(key)]
     pick = worst[0][1]
-    value = "none" if pick.cap is None else fF(pick.cap)
+    value = "none" if pick.cap is None else femtofarads(pick.cap)
     if all(p.next_cap is None for _, p in worst):
         return f"{port}, {label}: >= {value}"
     where = ", ".join(f"{' and '.join(p.binds)} at {corner}" for corner, p in worst if p.binds)

@@ -219,3 +219,9 @@ def test_lock_corner_unlike_the_header_is_refused(tmp_path):
     path = lock_file(tmp_path, extra='\n[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.15\ntemp = 70\n')
     with pytest.raises(SystemExit, match="corner ss_hot differs"):
         padsweep.locked_corners(path)
+
+
+def test_case_line_with_a_figure_missing():
+    figures = {k: v for k, v in TABLE[0.0].items() if k != "k_min"}
+    line = padsweep.case_line("tt", "rfin", 0.0, figures, None, ROWS, TIGHT)
+    assert line.endswith("A FIGURE MISSING")
