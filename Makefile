@@ -5,7 +5,7 @@
 #                  power, the tone's gain; writes doc/s21_nf_tt.png
 #   make check     the tests of the measurement, coil and search code
 #   make coils     step one of the sizing: the coil front, and ip/coils.sp
-#   make layout    the core's layout, build/layout/jonvel_core.gds, and ip/straps.sp
+#   make layout    the core's layout, build/layout/jonvel_core.gds, and its wiring, ip/straps.sp
 #   make signoff   signoff run, whole, on each configuration in signoff/
 #   make plots     the datasheet's curves at the locked corners, extracted core
 #   make deliverables  build/deliverables: the IP's netlists and Touchstone files
@@ -25,6 +25,7 @@
 #   make em              DC current density of the drawn core's wiring, each locked corner
 #   make pad-sweep       largest shunt capacitance at rfin and rfout, each locked corner
 #   make iref-source     iref from a PMOS mirror against the ideal source, each locked corner
+#   make wiring          the drawn wiring's resistance at typical and high-end values, each locked corner
 # The records run the IP with the core extracted: build/extracted/jonvel_core.spice,
 # rebuilt when stale, or for mismatch300 signoff's own extraction of the layout.
 
@@ -168,7 +169,13 @@ IREF_WORKERS ?= 2
 iref-source: coils $(EXTRACTED) | $(VENV)/.ok
 	$(PY) -m jonvel.irefsource --workers $(IREF_WORKERS) --extracted $(EXTRACTED) > runs/iref_source.txt 2>&1; status=$$?; cat runs/iref_source.txt; exit $$status
 
-# The core's layout from the block files, with the emitter straps it draws.
+# The drawn paths' resistance (ip/straps.sp) at the kit's typical and high-end values.
+.PHONY: wiring
+WIRING_WORKERS ?= 2
+wiring: coils $(EXTRACTED) | $(VENV)/.ok
+	$(PY) -m jonvel.wiring --workers $(WIRING_WORKERS) --extracted $(EXTRACTED) > runs/wiring.txt 2>&1; status=$$?; cat runs/wiring.txt; exit $$status
+
+# The core's layout from the block files, with the wiring it draws.
 .PHONY: layout layout-png
 layout:
 	$(DRAW)

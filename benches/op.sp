@@ -42,9 +42,9 @@ let ie_q2_ma = 1e3 * @q.xdut.xcore.x2.xq2_1.qnpn13g2[ie]
 let ic_qr_ma = 1e3 * @q.xdut.xcore.x3.xqr_1.qnpn13g2[ic]
 let ib_qr_ma = 1e3 * @q.xdut.xcore.x3.xqr_1.qnpn13g2[ib]
 let ie_qr_ma = 1e3 * @q.xdut.xcore.x3.xqr_1.qnpn13g2[ie]
-* emitter straps, from each emitter bus to its coil
-let ie1_ma = 1e3 * l.xdut.xs.l_e1#branch
-let ie2_ma = 1e3 * l.xdut.xs.l_e2#branch
+* emitter coils, each carrying its array's emitter current
+let ie1_ma = 1e3 * l.xdut.xle.l_s#branch
+let ie2_ma = 1e3 * l.xdut.xle2.l_s#branch
 print ic_q1_ma ib_q1_ma ie_q1_ma ic_q2_ma ib_q2_ma ie_q2_ma ic_qr_ma ib_qr_ma ie_qr_ma ie1_ma ie2_ma
 .endc
 .end

@@ -191,12 +191,17 @@ def netlist(point, cbc=0.0, wiring=None):
 
     # IP: Lb and Le return to vssi, the rest to vss
     lines += [".subckt jonvel rfin rfout vcc iref vssi vss",
-              "xcore in e1 c1 e2 c2 rfout vcc iref vss jonvel_core",
-              "xs e1 le1 e2 le2 emitter_straps",
-              coil_line("lb", "rfin", "in", "vssi", point["lb"]),
+              "xcore in e1 c1 e2 c2 out vcc iref vss jonvel_core",
+              "xwin pin in wire_in",
+              "xwe1 e1 le1 wire_e1",
+              "xwc1 c1 lc1 wire_c1",
+              "xwe2 e2 le2 wire_e2",
+              "xwc2 c2 lc2 wire_c2",
+              "xwout out rfout wire_out",
+              coil_line("lb", "rfin", "pin", "vssi", point["lb"]),
               coil_line("le", "le1", "vssi", "vssi", point["le"]),
-              coil_line("lc1", "vcc", "c1", "vss", point["lc1"]),
+              coil_line("lc1", "vcc", "lc1", "vss", point["lc1"]),
               coil_line("le2", "le2", "vss", "vss", point["le2"]),
-              coil_line("lc2", "vcc", "c2", "vss", point["lc2"]),
+              coil_line("lc2", "vcc", "lc2", "vss", point["lc2"]),
               ".ends jonvel"]
     return "\n".join(lines) + "\n"

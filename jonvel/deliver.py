@@ -40,10 +40,10 @@ SCHEMATIC = ("jonvel_core.sp", "lna_stage1.sp", "lna_stage2.sp", "lna_bias.sp",
              "lna_outmatch.sp", "lna_decap.sp")
 S_TOLERANCE = 1e-4              # largest |S| difference, delivered against signed off
 ABOUT = {
-    "jonvel.sp": "the IP, `jonvel rfin rfout vcc iref vssi vss`: core, coils, emitter straps",
+    "jonvel.sp": "the IP, `jonvel rfin rfout vcc iref vssi vss`: core, drawn wiring, coils",
     "coil.sp": "the coil pi model",
     "coils.sp": "the five coils' parameters",
-    "straps.sp": "the emitter straps' series L and R, from the layout",
+    "straps.sp": "the drawn paths' series R and the emitter straps' L, from the layout",
     "jonvel_core.sp": "the core extracted from the layout (capacitance), `jonvel_core`",
 }
 

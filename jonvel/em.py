@@ -882,6 +882,25 @@ def path_resistances(drawing, step=STEP):
     return out
 
 
+# the layout script's own count of the same paths, in the netlist's wiring
+STRAPS = ROOT / "ip/straps.sp"
+COUNTED = {("q1", "emitter"): "e1", ("q1", "collector"): "c1", ("q2", "emitter"): "e2", ("q2", "collector"): "c2"}
+COUNT_AGREEMENT = 0.3           # field solve against the layout script's count, relative
+
+
+def counted(path=STRAPS):
+    """{wire: {variant: ohm}} of the generated wiring file"""
+    path = Path(path)
+    if not path.is_file():
+        raise EmError(f"{path}: no such file (make layout writes it)")
+    found = {name: {"typical": float(typical), "high": float(high)} for name, high, typical in
+             re.findall(r"(?m)^r_(\w+) \S+ \S+ \{high \? ([0-9.eE+-]+) : ([0-9.eE+-]+)\}", path.read_text())}
+    missing = sorted(set(COUNTED.values()) - set(found))
+    if missing:
+        raise EmError(f"{path}: no resistance for {', '.join(missing)}")
+    return found
+
+
 # ---------------------------------------------------------------------
 # record
 # ---------------------------------------------------------------------
@@ -1001,17 +1020,30 @@ def report(gds, extracted, workers, step=STEP):
     put("")
     put("## effective series resistance, ohm: the current-weighted mean drop from the source to the array's pins over "
         "the total current, the pins sharing it equally; drawn wiring only")
-    put(f"{'array':6s} {'path':10s} {'from':42s} {'pins':>4s} " + " ".join(f"{v:>8s}" for v in VARIANTS))
-    for array, path, source, count, values in paths:
+    put(f"# beside it the layout script's count in {STRAPS.relative_to(ROOT)} (cuts and squares, typical), "
+        f"which the netlist carries; the two must agree within {COUNT_AGREEMENT * 100:g} %")
+    put(f"{'array':6s} {'path':10s} {'from':42s} {'pins':>4s} " + " ".join(f"{v:>8s}" for v in VARIANTS)
+        + f" {'counted':>8s}")
+    count = counted()
+    disagree = []
+    for array, path, source, pins, values in paths:
         text = " ".join(f"{values[v]:8.4f}" for v in VARIANTS) if values else "not found"
-        put(f"{array:6s} {path:10s} {source:42s} {count:4d} {text}")
+        wire = COUNTED.get((array, path))
+        if wire:
+            text += f" {count[wire]['typical']:8.4f}"
+            if not values or abs(count[wire]["typical"] / values["typical"] - 1) > COUNT_AGREEMENT:
+                disagree.append(f"{array} {path}")
+        put(f"{array:6s} {path:10s} {source:42s} {pins:4d} {text}")
+    if disagree:
+        put(f"the layout script's count disagrees with the field solve by more than {COUNT_AGREEMENT * 100:g} %: "
+            + ", ".join(disagree))
 
     put("")
     high = max(record.worst_high for record in records)
     put(f"worst ratio {worst[0]:.3f} at {worst[2]}: {worst[1]}; {over} items over their limit at some corner"
         + ("" if over else ", every bus and cluster within the kit's average current density at every locked corner")
         + f"; worst ratio with the high-end resistances {high:.3f}")
-    return lines, (1 if over else 0)
+    return lines, (1 if over or disagree else 0)
 
 
 def main(argv=None):

@@ -60,17 +60,18 @@ def supply() -> str:
 
 
 # the IP's nets as the block benches name them
-NETS = {"vssi": "gin", "vss": "0", "rfout": "out"}
+NETS = {"vssi": "gin", "vss": "0"}
 COILS = ("lb", "le", "lc1", "le2", "lc2")
+WIRES = ("in", "e1", "c1", "e2", "c2", "out")
 
 
 def wiring(ip_text: str) -> dict[str, str]:
-    """The coil and strap lines of subcircuit jonvel (ip/jonvel.sp), nets
-    renamed for the block benches: {coil: line, "straps": line}."""
+    """The coil and drawn-wiring lines of subcircuit jonvel (ip/jonvel.sp),
+    nets renamed for the block benches: {coil: line, "wire_NAME": line}."""
     m = re.search(r"(?ms)^\.subckt jonvel .*?\n(.*?)^\.ends jonvel\b", ip_text)
     if not m:
         raise RunError("ip/jonvel.sp: no subcircuit jonvel")
-    found = {"straps": "* no emitter straps in ip/jonvel.sp"}
+    found = {}
     for line in m.group(1).splitlines():
         tokens = line.split(";")[0].split()
         if not tokens or tokens[0].startswith("*"):
@@ -78,11 +79,11 @@ def wiring(ip_text: str) -> dict[str, str]:
         nodes = [NETS.get(n, n) for n in tokens[1:5]]
         if len(tokens) > 4 and tokens[4] == "coil" and tokens[0][1:] in COILS:
             found[tokens[0][1:]] = " ".join([tokens[0], *nodes[:3], *tokens[4:]])
-        elif "emitter_straps" in tokens:
-            found["straps"] = " ".join([tokens[0], *nodes, "emitter_straps"])
-    missing = [c for c in COILS if c not in found]
+        elif len(tokens) >= 4 and tokens[3].startswith("wire_"):
+            found[tokens[3]] = " ".join([tokens[0], *nodes[:2], *tokens[3:]])
+    missing = [c for c in COILS if c not in found] + [f"wire_{w}" for w in WIRES if f"wire_{w}" not in found]
     if missing:
-        raise RunError(f"ip/jonvel.sp: no coil {', '.join(missing)}")
+        raise RunError(f"ip/jonvel.sp: no {', '.join(missing)}")
     return found
 
 
@@ -107,10 +108,11 @@ wrdata block.txt s_1_1 s_1_2 s_2_1 s_2_2 nf nfmin rn sopt
 .end
 """
 
-# the bias block, decoupling and straps that every stage run needs for its operating point
+# the bias block, decoupling and emitter paths that every stage run needs for its operating point
 ENVIRONMENT = """xbias  iref vb1  vb2  0 lna_bias_x
 xdecap vcc  0    lna_decap_x
-{straps}
+{wire_e1}
+{wire_e2}
 {le}
 {le2}"""
 
@@ -123,10 +125,11 @@ vp{n}    p{n}   0    dc 0 ac {ac} portnum {n} z0 50"""
 
 def bodies(c: dict[str, str]) -> dict[str, str]:
     """Each block bench's circuit, from the IP's wiring (see wiring)."""
-    env = ENVIRONMENT.format(straps=c["straps"], le=c["le"], le2=c["le2"])
+    env = ENVIRONMENT.format(wire_e1=c["wire_e1"], wire_e2=c["wire_e2"], le=c["le"], le2=c["le2"])
     return {
         "input": "\n".join([
             c["lb"],
+            c["wire_in"],
             "vp1    rfin gin  dc 0 ac 1 portnum 1 z0 50",
             "vp2    in   gin  dc 0 ac 0 portnum 2 z0 50"]),
         "stage1": "\n".join([
@@ -142,6 +145,7 @@ def bodies(c: dict[str, str]) -> dict[str, str]:
             "rt2    t2x  0    50 noisy=0"]),
         "interstage": "\n".join([
             c["lc1"],
+            c["wire_c1"],
             "xdecap vcc  0    lna_decap_x",
             FEED.replace("lf{n}    vcc  {node} 1\n", "").format(n=1, node="c1", ac=1),
             FEED.replace("lf{n}    vcc  {node} 1\n", "").format(n=2, node="c1", ac=0)]),
@@ -158,10 +162,12 @@ def bodies(c: dict[str, str]) -> dict[str, str]:
             "rt1    t1x  0    50 noisy=0"]),
         "output": "\n".join([
             c["lc2"],
+            c["wire_c2"],
             "xdecap vcc  0    lna_decap_x",
             "xom    c2   out  0 lna_outmatch_x",
+            c["wire_out"],
             FEED.replace("lf{n}    vcc  {node} 1\n", "").format(n=1, node="c2", ac=1),
-            "vp2    out  0    dc 0 ac 0 portnum 2 z0 50"]),
+            "vp2    rfout 0   dc 0 ac 0 portnum 2 z0 50"]),
         "ip": "\n".join([
             ".include {ip}/jonvel.sp",
             "vp1    rfin gin  dc 0 ac 1 portnum 1 z0 50",
@@ -172,9 +178,9 @@ def bodies(c: dict[str, str]) -> dict[str, str]:
 
 PASSIVE = ("input", "interstage", "output")
 ORDER = ("input", "stage1", "interstage", "stage2", "output")
-TITLES = {"input": "input match (Lb)", "stage1": "stage 1 (Cin, Q1, Rb1, strap, Le)",
-          "interstage": "interstage (Lc1)", "stage2": "stage 2 (Cc, Rst, Q2, Rb2, strap, Le2)",
-          "output": "output match (Lc2, Cout)", "ip": "whole IP"}
+TITLES = {"input": "input match (Lb, the in pad)", "stage1": "stage 1 (Cin, Q1, Rb1, emitter path, Le)",
+          "interstage": "interstage (Lc1, collector path)", "stage2": "stage 2 (Cc, Rst, Q2, Rb2, emitter path, Le2)",
+          "output": "output match (Lc2, collector path, Cout)", "ip": "whole IP"}
 
 
 # ---------------------------------------------------------------------

@@ -37,10 +37,7 @@ VIA = {"V1": (0.19, 0.29, 0.06), "V2": (0.19, 0.29, 0.06), "V3": (0.19, 0.29, 0.
        "V4": (0.19, 0.29, 0.06), "TV1": (0.42, 0.42, 0.45), "TV2": (0.9, 1.06, 0.55)}
 GRID = 0.005
 
-# emitter strap metals: sheet resistance (ohm/sq, typical), and the stack from
-# the bottom of TopMetal1 to the top of TopMetal2 (2.0, 2.8 and 3.0 um)
-TM1_SHEET = 0.018
-TM2_SHEET = 0.011
+# the stack from the bottom of TopMetal1 to the top of TopMetal2 (2.0, 2.8 and 3.0 um)
 TOP_STACK = 7.8
 
 #---------------------------------------------------------------------
@@ -50,6 +47,14 @@ PITCH = 6.7       # unit npn13G2 cells abut, their pSD rings merge
 REACH = 4.2       # unit centre to the inner edge of its base or collector bus
 BUS = 1.6         # base and collector bus of an RF row, Metal3 away from the substrate
 FINGER = 0.5      # half width of a base finger, Metal1: little current, capacitance on the base
+BASE_LAND = 1.0   # half width of a base finger's landing on its bus: 18 cuts a level
+COLLECTOR_LAND = 1.6  # half width of a collector's landing on its bus
+COLLECTOR_DROP = 1.2  # the landing reaches this far below the bus: 30 cuts a level
+STRAP_LAND = 2.3  # half width of the bus's landing on the collector strap: 4 TopVia1
+BASE_RISE = 0.0   # a base landing reaches this far above its bus: 24 cuts a level
+TM1_SPACE = 1.64  # TopMetal1 space (TM1.b): the base strap's edge from the emitter bus
+STRAP_TM1 = 2.2   # collector strap over an RF row, TopMetal1: 33 mA, room for a row of TopVia1
+EMITTER_STACK = 1.5   # half side of a unit's emitter stack: 9 TopVia1 and 36 cuts a level
 BIAS_BUS = 3.0    # the reference row's buses, Metal1 and Metal2
 END = 2.4         # TopMetal1 landing on a collector bus end
 EMITTER = 2.4     # half width of the TopMetal1 emitter bus
@@ -236,20 +241,43 @@ def ends(res, trans):
 #---------------------------------------------------------------------
 # unit arrays
 #---------------------------------------------------------------------
-def row(cell, count, x0, y0, emitter_top, bus, width):
-    """one row of unit npn13G2: collector bus above, base bus below, emitters between"""
+def unit_stacks(x, y0):
+    """an RF unit's landings on its buses: {name: (box, lowest metal, highest metal)}"""
+    return {"collector": ((x - COLLECTOR_LAND, y0 + REACH - COLLECTOR_DROP, x + COLLECTOR_LAND, y0 + REACH + BUS), "M1", "M3"),
+            "strap": ((x - STRAP_LAND, y0 + REACH, x + STRAP_LAND, y0 + REACH + STRAP_TM1), "M3", "TM1"),
+            "base": ((x - BASE_LAND, y0 - REACH - BUS, x + BASE_LAND, y0 - REACH + BASE_RISE), "M1", "M3"),
+            "emitter": ((x - EMITTER_STACK, y0 - EMITTER_STACK, x + EMITTER_STACK, y0 + EMITTER_STACK), "M2", "TM1")}
+
+
+def row(cell, count, x0, y0, emitter_top, bus, width, strap=None):
+    """one row of unit npn13G2: collector bus above, base bus below, emitters between.
+    An RF row (bus in Metal3) lands each unit on its buses through wide stacks, runs
+    its base bus up to Metal5 and, with strap, carries the collector current in a
+    TopMetal1 strap over the bus, fed down at every unit."""
     xs = [x0 + k * PITCH for k in range(count)]
+    rf = bus[0] != "M1"
     for x in xs:
         place(cell, NPN, x, y0)
         rect(cell, "M1", x - 0.975, y0 + 1.02, x + 0.975, y0 + REACH + width)
         rect(cell, "M1", x - FINGER, y0 - REACH - width, x + FINGER, y0 - 1.01)
-        if bus[0] != "M1":
-            stack(cell, x - 0.975, y0 + REACH, x + 0.975, y0 + REACH + width, "M1", bus[-1])
-            stack(cell, x - FINGER, y0 - REACH - width, x + FINGER, y0 - REACH, "M1", bus[-1])
-        stack(cell, x - 1.1, y0 - 0.8, x + 1.1, y0 + 0.8, "M2", emitter_top, tv1_margin=0.1)
+        if rf:
+            landings = unit_stacks(x, y0)
+            for name in ("collector", "base"):
+                stack(cell, *landings[name][0], "M1", bus[-1])
+            if strap:
+                stack(cell, *landings["strap"][0], bus[-1], strap)
+            stack(cell, *landings["emitter"][0], "M2", emitter_top, tv1_margin=0.1)
+        else:
+            stack(cell, x - 1.1, y0 - 0.8, x + 1.1, y0 + 0.8, "M2", emitter_top, tv1_margin=0.1)
     left, right = xs[0] - 1.5, xs[-1] + 1.5
     stack(cell, left, y0 + REACH, right, y0 + REACH + width, bus[0], bus[-1])
-    stack(cell, left, y0 - REACH - width, right, y0 - REACH, bus[0], bus[-1])
+    stack(cell, left, y0 - REACH - width, right, y0 - REACH, bus[0], "M5" if rf else bus[-1])
+    if rf:
+        # TopMetal1 over the base bus, cut down to it along its length, as near the
+        # emitter bus as TopMetal1's spacing allows
+        pass
+    if strap:
+        rect(cell, strap, left - STRAP_LAND + 1.5, y0 + REACH, right + STRAP_LAND - 1.5, y0 + REACH + STRAP_TM1)
     rect(cell, "M2", xs[0] - 1.1, y0 - 0.8, xs[-1] + 1.1, y0 + 0.8)
     return xs
 
@@ -279,7 +307,7 @@ def feed(cell, device, x, top, bus=None):
 #---------------------------------------------------------------------
 def lna_stage1(devices):
     cell = LY.create_cell("lna_stage1")
-    xs = row(cell, len(units(devices, "xq1")), 0.0, 0.0, "TM1", ("M3",), BUS)
+    xs = row(cell, len(units(devices, "xq1")), 0.0, 0.0, "TM1", ("M3",), BUS, strap="TM1")
     last = xs[-1]
     emitter_bus(cell, -3.0, last + 3.0)
 
@@ -288,23 +316,22 @@ def lna_stage1(devices):
     cin = mim(devices["xcin"])
     w, l = size(devices["xcin"])
     top, bottom = plate(cin, place(cell, cin, -9.5 - 0.6 - w, -REACH - 0.6 - l))
-    # joined below the bus, clear of the emitter's TopMetal1
-    drop = base - 1.4
-    rect(cell, "M3", -7.5, base, -1.5, -REACH)
-    stack(cell, -7.5, drop, -4.5, base + 0.4, "M3", "TM1")
-    rect(cell, "TM1", top[2] - 2.0, drop, -7.5, base + 0.4)
+    # joined at the bus's end through a wide landing, clear of the emitter's TopMetal1
+    land = (-7.6, base - 3.2, xs[0] - 1.5, -EMITTER - TM1_SPACE)
+    stack(cell, *land, "M3", "TM1")
+    link = (top[2] - 2.0, base - 1.4, land[0], base + 0.4)
+    rect(cell, "TM1", *link)
 
     # base feed from vb1, from the middle of the bus
     vb1 = feed(cell, devices["xrb1"], last / 2, base, "M3")
-    ports = {"in": bottom, "vb1": vb1,
-             "c1_left": (-1.5, REACH, 1.5, REACH + END), "c1_right": (last - 1.5, REACH, last + 1.5, REACH + END),
+    ports = {"in": bottom, "vb1": vb1, "units": xs, "base_land": land, "base_link": link,
              "row": (xs[0], last)}
     return cell, ports
 
 
 def lna_stage2(devices):
     cell = LY.create_cell("lna_stage2")
-    xs = row(cell, len(units(devices, "xq2")), 0.0, 0.0, "TM1", ("M3",), BUS)
+    xs = row(cell, len(units(devices, "xq2")), 0.0, 0.0, "TM1", ("M3",), BUS, strap="TM1")
     last = xs[-1]
     emitter_bus(cell, -3.0, last + 3.0)
 
@@ -315,7 +342,8 @@ def lna_stage2(devices):
     trans = place(cell, rst, -4.0, -REACH - w, 90)
     near, far = ends(rst, trans)
     rect(cell, "M3", near[0], base, -1.5, -REACH)
-    stack(cell, near[0], min(base, near[1]), -1.5, max(-REACH, near[3]), "M1", "M3")
+    rst_land = (near[0], min(base, near[1]), xs[0] - BASE_LAND, max(-REACH, near[3]))
+    stack(cell, *rst_land, "M1", "M3")
     left = far[0] - 3.6
     low, high = min(base, far[1]), max(-REACH, far[3])
     rect(cell, "M1", left, low, far[2], high)
@@ -328,8 +356,8 @@ def lna_stage2(devices):
 
     # base feed from vb2, at b2a
     vb2 = feed(cell, devices["xrb2"], left + 1.5, low)
-    ports = {"c1": top, "vb2": vb2,
-             "c2_right": (last - 1.5, REACH, last + 1.5, REACH + END), "row": (xs[0], last),
+    ports = {"c1": top, "vb2": vb2, "units": xs, "base_land": rst_land,
+             "row": (xs[0], last),
              "left": left - 1.2 - w}
     return cell, ports
 
@@ -459,39 +487,139 @@ def lna_decap(devices):
 
 
 #---------------------------------------------------------------------
-# emitter straps
+# wiring: series resistance of the drawn paths, emitter straps' inductance
 #---------------------------------------------------------------------
+# The kit's Magic extraction file (libs.tech/magic/ihp-sg13g2-extract.tech),
+# its typical and high-end variants: ohm/sq of each metal, ohm a cut of each via.
+VALUES = {
+    "typical": {"M1": 0.110, "M2": 0.088, "M3": 0.088, "M4": 0.088, "M5": 0.088, "TM1": 0.018, "TM2": 0.011,
+                "V1": 9.0, "V2": 9.0, "V3": 9.0, "V4": 9.0, "TV1": 2.2, "TV2": 1.1},
+    "high":    {"M1": 0.135, "M2": 0.103, "M3": 0.103, "M4": 0.103, "M5": 0.103, "TM1": 0.021, "TM2": 0.015,
+                "V1": 20.0, "V2": 20.0, "V3": 20.0, "V4": 20.0, "TV1": 4.0, "TV2": 2.2},
+}
+C_STRIP = 1.13    # centre of the kit npn13G2's collector Metal1 strip, above the unit's centre
+B_STRIP = 1.14    # and of its base strip, below
+
+
+def cut_count(cell, via, box):
+    """cuts of cell's own on layer via lying inside box (um); none is an error"""
+    area = db.Region(db.Box(nm(box[0]), nm(box[1]), nm(box[2]), nm(box[3])))
+    found = db.Region(cell.shapes(LY.layer(*LAYERS[via]))).inside(area).count()
+    if not found:
+        raise ValueError(f"no {via} in {box} of {cell.name}")
+    return found
+
+
+def stack_cuts(cell, box, low, high):
+    """{via: count} of a stack from metal low to high on box"""
+    names = METALS[METALS.index(low):METALS.index(high) + 1]
+    return {CUTS[METALS.index(name)]: cut_count(cell, CUTS[METALS.index(name)], box) for name in names[:-1]}
+
+
+def cuts_ohm(counts, values):
+    return sum(values[via] / count for via, count in counts.items())
+
+
+def bar_ohm(length, width, layers, values):
+    """a straight bar of parallel metals, current along its length"""
+    return length / sum(width / values[layer] for layer in layers)
+
+
+def ladder_ohm(feed, taps, per_um, tap_ohms):
+    """bus fed at x = feed, equal currents drawn at x = taps through tap_ohms:
+    the mean drop at the taps over the total current. The current to tap t
+    shares the bus with tap x over min(|t - feed|, |x - feed|)."""
+    n = len(taps)
+    mean = 0.0
+    for x, tap in zip(taps, tap_ohms):
+        shared = sum(min(abs(t - feed), abs(x - feed)) for t in taps if (t - feed) * (x - feed) > 0)
+        mean += (per_um * shared / n + tap / n) / n
+    return mean
+
+
+class Path:
+    """a drawn path's resistance, summed from its parts over the value sets"""
+
+    def __init__(self, name, what):
+        self.name, self.what, self.parts = name, what, []
+
+    def add(self, label, ohm):
+        self.parts.append((label, ohm))
+
+    def ohm(self, corner):
+        return sum(ohm(VALUES[corner]) for _, ohm in self.parts)
+
+
+def row_paths(stage, cell, xs, feeds):
+    """emitter, collector and base paths of an RF row (cell coordinates);
+    feeds: {path: x where the current leaves the row}"""
+    emitter = [stack_cuts(cell, *unit_stacks(x, 0.0)["emitter"]) for x in xs]
+    collector = [{**stack_cuts(cell, *unit_stacks(x, 0.0)["collector"]),
+                  **stack_cuts(cell, *unit_stacks(x, 0.0)["strap"])} for x in xs]
+    base = [stack_cuts(cell, *unit_stacks(x, 0.0)["base"]) for x in xs]
+    emitter_bus = lambda v: 1.0 / (2 * EMITTER / v["TM1"] + 2 * EMITTER_TOP / v["TM2"])
+    finger_c = lambda v: bar_ohm(REACH - C_STRIP, 1.95, ["M1"], v)
+    finger_b = lambda v: bar_ohm(REACH - B_STRIP, 2 * FINGER, ["M1"], v)
+
+    e = Path(f"e{stage}", f"{len(xs)} emitter stacks ({describe(emitter[0])} each), "
+                          f"TopMetal1 and TopMetal2 bus fed at one end")
+    e.add("row", lambda v: ladder_ohm(feeds["e"], xs, emitter_bus(v), [cuts_ohm(c, v) for c in emitter]))
+    c = Path(f"c{stage}", f"{len(xs)} collector landings ({describe(collector[0])} each), "
+                          f"Metal1 fingers, TopMetal1 strap fed at its middle")
+    c.add("row", lambda v: ladder_ohm(feeds["c"], xs, v["TM1"] / STRAP_TM1,
+                                      [cuts_ohm(k, v) + finger_c(v) for k in collector]))
+    b = Path(f"b{stage}", f"{len(xs)} base landings ({describe(base[0])} each), Metal1 fingers, "
+                          f"Metal3-Metal5 bus fed at one end")
+    base_bus = lambda v: 1.0 / (3 * BUS / v["M3"])
+    b.add("row", lambda v: ladder_ohm(feeds["b"], xs, base_bus(v), [cuts_ohm(k, v) + finger_b(v) for k in base]))
+    return e, c, b
+
+
+def describe(counts):
+    return ", ".join(f"{n} {via}" for via, n in counts.items())
+
+
 def strip_inductance(length, width, thickness):
     """partial self-inductance of a straight flat strip, H (Rosa, as in Grover's tables); um in"""
     l, gmd = length * 1e-6, (width + thickness) * 1e-6
     return 2e-7 * l * (math.log(2 * l / gmd) + 0.5 + 0.2235 * gmd / l)
 
 
-def strap(run, bus):
-    """series L and R from a row's emitter bus to its pad: the run to the pad centre, and a
-    third of the bus over the row, which collects the units' currents along its length"""
+def strap_inductance(run, bus):
+    """series L from a row's emitter bus to its pad: the run to the pad centre,
+    and a third of the bus over the row, which collects the units' currents"""
     width = 2 * EMITTER_TOP
-    inductance = strip_inductance(run, width, TOP_STACK) + strip_inductance(bus, width, TOP_STACK) / 3
-    resistance = (run + bus / 3) / (2 * EMITTER / TM1_SHEET + 2 * EMITTER_TOP / TM2_SHEET)
-    return inductance, resistance
+    return strip_inductance(run, width, TOP_STACK) + strip_inductance(bus, width, TOP_STACK) / 3
 
 
-def write_straps(drawn):
-    """drawn: {port: (run to the pad centre, bus over the row)}, um"""
-    values = {name: (run, bus, *strap(run, bus)) for name, (run, bus) in drawn.items()}
-    lines = ["* generated by `make layout` (layout/jonvel_core.py) from the drawn emitter straps; do not edit",
-             "* emitter_straps: series L and R from each emitter bus to its pad, TopMetal2",
-             f"* {2 * EMITTER_TOP:g} um wide over TopMetal1 {2 * EMITTER:g} um wide. L from Rosa's flat-strip formula;",
-             "* the bus over the row counts a third, since the units feed it along its",
-             "* length. Extraction gives the straps' capacitance, not these.",
-             "*"]
-    for name, (run, bus, inductance, resistance) in values.items():
-        lines.append(f"* {name}: {run:.1f} um to the pad centre, {bus:.1f} um of bus over the row")
-    lines += ["", ".subckt emitter_straps e1 le1 e2 le2"]
-    for k, (name, (_, _, inductance, resistance)) in enumerate(values.items(), 1):
-        lines.append(f"l_{name} {name} m{k} {inductance * 1e12:.2f}p")
-        lines.append(f"r_{name} m{k} l{name} {resistance:.3f}")
-    lines.append(".ends emitter_straps")
+def write_wiring(paths, straps, record):
+    """paths: {name: Path} in netlist order; straps: {path: inductance};
+    record: Paths listed in the comments only"""
+    lines = ["* generated by `make layout` (layout/jonvel_core.py) from the drawn core; do not edit",
+             "* wire_*: the series resistance of each drawn path between an array and its pad,",
+             "* counted on the drawing (cuts and squares), which extraction (capacitance only)",
+             "* leaves out; values of the kit's Magic extraction file ihp-sg13g2-extract.tech,",
+             "* typical (Via1-Via4 9 ohm, TopVia1 2.2, TopVia2 1.1 a cut; Metal1 0.110, Metal2-",
+             "* Metal5 0.088, TopMetal1 0.018, TopMetal2 0.011 ohm/sq), or its high-end values",
+             "* with high=1. An array's path is the mean drop at its units over the total current,",
+             "* equal currents drawn along the bus. The emitter straps' series L is Rosa's",
+             "* flat-strip formula over the run to the pad and a third of the bus.",
+             "*",
+             "* path   typical    high   drawn"]
+    for path in [*paths.values(), *record]:
+        lines.append(f"* {path.name:<6} {path.ohm('typical'):7.3f} {path.ohm('high'):7.3f}   {path.what}")
+    for path in record:
+        lines.append(f"* {path.name} is in series with a resistor of the core, where no port reaches it,")
+        lines.append(f"* so it stands here for the record and is not in the netlist.")
+    for name, path in paths.items():
+        typical, high = path.ohm("typical"), path.ohm("high")
+        lines += ["", f".subckt wire_{name} a b high=0"]
+        if name in straps:
+            lines.append(f"l_{name} a m {straps[name] * 1e12:.2f}p")
+            lines.append(f"r_{name} m b {{high ? {high:.4f} : {typical:.4f}}}")
+        else:
+            lines.append(f"r_{name} a b {{high ? {high:.4f} : {typical:.4f}}}")
+        lines.append(f".ends wire_{name}")
     STRAPS.write_text("\n".join(lines) + "\n")
 
 
@@ -514,13 +642,13 @@ def jonvel_core():
     place(core, stage2, x2, 0.0)
     q2_last = x2 + s2["row"][1]
 
-    # c1: collector bus to Cc's top plate and to the Lc1 pad
-    stack(core, *s1["c1_right"], "M3", "TM1")
+    # c1: collector strap to Cc's top plate, and up to the Lc1 pad over the row's middle
     c1_plate = moved(s2["c1"], x2, 0.0)
     rect(core, "TM1", q1_last - 1.5, REACH, c1_plate[0] + 3.0, REACH + END)
-    stack(core, *s1["c1_left"], "M3", "TM1")
-    c1_pad = pad(core, 0.0, REACH + END + 2.0 + PAD / 2, "TM1", "c1")
-    rect(core, "TM1", -1.5, REACH, 1.5, c1_pad[1] + 1.0)
+    rect(core, "TM1", c1_plate[0], min(REACH, c1_plate[3] - 2.0), c1_plate[0] + 3.0, REACH + END)
+    c1_x = (s1["row"][0] + q1_last) / 2
+    c1_pad = pad(core, c1_x, REACH + END + 2.0 + PAD / 2, "TM1", "c1")
+    rect(core, "TM1", c1_x - 1.5, REACH, c1_x + 1.5, c1_pad[1] + 1.0)
 
     # e1: emitter bus to its pad, left
     e1_pad = pad(core, -3.0 - STRAP - PAD / 2, 2.0, "TM1", "e1")
@@ -529,19 +657,18 @@ def jonvel_core():
     # in: pad left of Cin, on its bottom plate
     cin_plate = s1["in"]
     mid = (cin_plate[1] + cin_plate[3]) / 2
-    in_pad = pad(core, cin_plate[0] - 3.0 - PAD / 2, mid, "TM1", "in")
-    stack(core, in_pad[2] - 3.0, mid - 2.5, in_pad[2], mid + 2.5, "M5", "TM1")
-    rect(core, "M5", in_pad[2] - 3.0, mid - 2.5, cin_plate[0] + 2.0, mid + 2.5)
+    in_pad = pad(core, cin_plate[0] - 3.0 - PAD / 2, mid, "M5", "in")
+    rect(core, "M5", in_pad[2] - 1.0, in_pad[1], cin_plate[0] + 2.0, in_pad[3])
 
     # c2: collector bus to Cout and to the Lc2 pad
-    stack(core, *moved(s2["c2_right"], x2, 0.0), "M3", "TM1")
     cout_x, cout_y = q2_last + 4.0, REACH + 0.5
     place(core, outmatch, cout_x, cout_y)
     c2_plate = moved(om["c2"], cout_x, cout_y)
     out_plate = moved(om["out"], cout_x, cout_y)
     rect(core, "TM1", q2_last - 1.5, REACH, c2_plate[0] + 2.0, REACH + END)
-    c2_pad = pad(core, q2_last - 4.0, REACH + END + 2.0 + PAD / 2, "TM1", "c2")
-    rect(core, "TM1", q2_last - 1.5, REACH, q2_last + 1.5, c2_pad[1] + 1.0)
+    c2_x = x2 + (s2["row"][0] + s2["row"][1]) / 2
+    c2_pad = pad(core, c2_x, REACH + END + 2.0 + PAD / 2, "TM1", "c2")
+    rect(core, "TM1", c2_x - 1.5, REACH, c2_x + 1.5, c2_pad[1] + 1.0)
 
     # e2: emitter bus to its pad, right, under Cout
     e2_pad = pad(core, q2_last + 3.0 + STRAP + PAD / 2, -2.0, "TM1", "e2")
@@ -590,14 +717,53 @@ def jonvel_core():
     place(core, PTAP, bx + bi["ptap"][0] - 0.39, by + bi["ptap"][1] - 0.39)
     pad(core, east - BAND / 2 - 2.0, e2_pad[1] - 3.0 - PAD / 2, "M1", "vss")
 
-    # emitter straps, from the drawn lengths
-    run = 3.0 + STRAP + PAD / 2
-    write_straps({"e1": (run, s1["row"][1] - s1["row"][0]), "e2": (run, s2["row"][1] - s2["row"][0])})
-    return core
+    # the drawn paths, counted once the cuts are filled
+    def wiring():
+        run = 3.0 + STRAP + PAD / 2
+        top_bus = lambda v: 1.0 / (2 * EMITTER / v["TM1"] + 2 * EMITTER_TOP / v["TM2"])
+        x1s, x2s = s1["units"], s2["units"]
+        e1, c1, b1 = row_paths(1, stage1, x1s, {"e": x1s[0], "c": c1_x, "b": s1["base_land"][2]})
+        e2, c2, b2 = row_paths(2, stage2, x2s, {"e": x2s[-1], "c": c2_x - x2, "b": s2["base_land"][2]})
+        for path in (e1, e2):
+            path.what += f", {run:.1f} um of strap to the pad"
+            path.add("strap", lambda v: run * top_bus(v))
+        for path, pad_box, x in ((c1, c1_pad, c1_x), (c2, c2_pad, c2_x)):
+            tv2 = cut_count(core, "TV2", pad_box)
+            up = pad_box[1] - REACH - STRAP_TM1 / 2
+            path.what += f", {up:.1f} um of TopMetal1 up to the pad, {tv2} TopVia2 in it"
+            path.add("pad", lambda v, tv2=tv2, up=up: v["TV2"] / tv2 + bar_ohm(up, 3.0, ["TM1"], v))
+
+        # stage 1's base path carries on out to the in pad, through Cin: one series path
+        land, link = s1["base_land"], s1["base_link"]
+        landing = stack_cuts(stage1, land, "M3", "TM1")
+        b1.what += f", landing of Cin's plate ({describe(landing)})"
+        b1.add("landing", lambda v: cuts_ohm(landing, v) + bar_ohm(link[2] - link[0] - 2.0, link[3] - link[1], ["TM1"], v))
+        to_plate = cin_plate[0] - (in_pad[0] + in_pad[2]) / 2
+        in_cuts = stack_cuts(core, in_pad, "M5", "TM2")
+        b1.name = "in"
+        b1.what = (f"in pad ({describe(in_cuts)}) and {to_plate:.1f} um of Metal5 to Cin; "
+                   f"beyond Cin, stage 1's base: " + b1.what)
+        b1.add("in", lambda v: cuts_ohm(in_cuts, v) + bar_ohm(to_plate, PAD, ["M5"], v))
+
+        rst = stack_cuts(stage2, s2["base_land"], "M1", "M3")
+        b2.what += f", Rst's landing ({describe(rst)})"
+        b2.add("landing", lambda v: cuts_ohm(rst, v))
+
+        out_cuts = stack_cuts(core, out_pad, "M5", "TM2")
+        to_pad = (out_pad[0] + out_pad[2]) / 2 - out_plate[2]
+        out = Path("out", f"{to_pad:.1f} um of Metal5 from Cout to the out pad ({describe(out_cuts)})")
+        out.add("out", lambda v: cuts_ohm(out_cuts, v) + bar_ohm(to_pad, 4.0, ["M5"], v))
+
+        straps = {"e1": strap_inductance(run, x1s[-1] - x1s[0]), "e2": strap_inductance(run, x2s[-1] - x2s[0])}
+        paths = {"in": b1, "e1": e1, "c1": c1, "e2": e2, "c2": c2, "out": out}
+        write_wiring(paths, straps, [b2])
+
+    return core, wiring
 
 
-core = jonvel_core()
+core, wiring = jonvel_core()
 fill_cuts()
+wiring()
 GDS.parent.mkdir(parents=True, exist_ok=True)
 LY.write(str(GDS))
 box = core.dbbox()

@@ -191,10 +191,14 @@ def test_block_decks_use_the_bench_supply():
 
 def test_block_decks_follow_the_ip_wiring():
     text = (ROOT / "ip/jonvel.sp").read_text()
-    assert modelbench.wiring(text)["straps"].split()[-1] == "emitter_straps"
-    dropped = text.replace("xs     e1   le1  e2   le2  emitter_straps\n", "").replace("xle    le1 ", "xle    e1  ")
-    wired = modelbench.wiring(dropped)
-    assert wired["straps"].startswith("*")
-    assert wired["le"].split()[1:4] == ["e1", "gin", "gin"]
-    with pytest.raises(modelbench.RunError, match="no coil lc2"):
+    wired = modelbench.wiring(text)
+    assert wired["wire_e1"].split() == ["xwe1", "e1", "le1", "wire_e1"]
+    assert wired["le"].split()[1:4] == ["le1", "gin", "gin"]
+    decks = modelbench.bodies(wired)
+    assert "wire_in" in decks["input"] and "wire_c1" in decks["interstage"]
+    assert "wire_c2" in decks["output"] and "wire_out" in decks["output"]
+    assert "wire_e1" in decks["stage1"] and "wire_e2" in decks["stage2"]
+    with pytest.raises(modelbench.RunError, match="no lc2"):
         modelbench.wiring(text.replace("xlc2 ", "xlcx "))
+    with pytest.raises(modelbench.RunError, match="no wire_c1"):
+        modelbench.wiring(text.replace(" wire_c1", " wire_cx"))
