@@ -63,32 +63,6 @@ GAIN_SETTLED_DB = 0.02               # gain, second window against the first
 P1_STEP_DB = 0.2                     # P1dB, fine against coarse
 MISSES = 3                           # levels in a row that did not run end the ladder
 
-ONE_TONE = """Jonvel: one tone at 28 GHz, {pin:g} dBm available at rfin
-{header}
-.include {ip}
-.options method=gear reltol={reltol:.3g}
-
-* supply, reference and grounds as in benches/sp.sp
-{supply}
-
-* the tone from 50 ohm at rfin
-vin    emf  gin  dc 0 sin(0 {emf:.6g} {f0:.6g})
-rs     emf  rfin 50
-rl     rfout 0   50
-xdut   rfin rfout vcc iref gin 0 jonvel
-
-.control
-set num_threads=1
-save rfout
-tran {step:.6g} {stop:.6g} 0 {step:.6g}
-linearize v(rfout)
-set wr_vecnames
-wrdata tone.txt v(rfout)
-.endc
-.end
-"""
-
-
 class SimError(RuntimeError):
     """A run that did not simulate, with the reason."""
 
@@ -205,15 +179,7 @@ def two_tone(folder: Path, header: str, ip: Path, setting: str, pin: float) -> d
     """{node: (first window, second window)} of one two-tone run; setting
     is a key of twotone.SETTINGS or "finer"."""
     emf = 2 * ip3.dbm_to_amplitude(pin)
-    if setting == "finer":
-        step, reltol = FINER
-        text = twotone.deck(header, modelbench.supply(), str(ip), "fine", emf,
-                            tighten=twotone.SETTINGS["fine"][1] / reltol)
-        text, count = re.subn(r"(?m)^tran \S+ (\S+) 0 \S+$", f"tran {step:.6g} \\1 0 {step:.6g}", text)
-        if count != 1:
-            raise SimError("two-tone deck: no single tran line")
-    else:
-        text = twotone.deck(header, modelbench.supply(), str(ip), setting, emf)
+    text = twotone.deck(header, str(ip), FINER if setting == "finer" else setting, emf)
     ngspice(folder, "tones.sp", text)
     try:
         return twotone.read(folder / "tones.txt")
@@ -224,9 +190,8 @@ def two_tone(folder: Path, header: str, ip: Path, setting: str, pin: float) -> d
 def one_tone(folder: Path, header: str, ip: Path, setting: str, pin: float) -> tuple[float, float]:
     """Transducer gain (dB) at F0 in the two windows after P1_SETTLE."""
     step, reltol = twotone.SETTINGS[setting]
-    text = ONE_TONE.format(pin=pin, header=header.rstrip(), ip=ip, reltol=reltol,
-                           supply=modelbench.supply().rstrip(), emf=2 * ip3.dbm_to_amplitude(pin),
-                           f0=F0, step=step, stop=P1_STOP)
+    text = spice.bench("onetone", header, str(ip), vemf=2 * ip3.dbm_to_amplitude(pin), f0=F0, step=step,
+                       stop=P1_STOP, reltol=f"{reltol:.3g}")
     ngspice(folder, "tone.sp", text)
     try:
         data = read_wrdata(folder / "tone.txt", [("v(rfout)", "real")], scale="time")
@@ -422,8 +387,7 @@ def sweep(argv, workers, extracted) -> int:
     WORK.mkdir(parents=True)
     ip = stability.copy_ip(WORK, 0.0, extracted)
     ip_digest = digest_of(ip.parent)
-    probe = ip.parent / "jonvel_probe.sp"
-    probe.write_text(twotone.probe_ip(ip.read_text()))
+    twotone.check_ip(ip.read_text())
     print("\n".join(provenance(argv, workers, extracted, ip_digest)), flush=True)
     headers = {c: search.header(search.CORNERS[c]) for c in CORNERS}
 
@@ -434,10 +398,10 @@ def sweep(argv, workers, extracted) -> int:
             for setting in twotone.SETTINGS:
                 for pin in TONE_DBM[c]:
                     tones[(c, setting, pin)] = pool.submit(attempt, two_tone, WORK / c / f"tones_{setting}_{pin:g}",
-                                                           headers[c], probe, setting, pin)
+                                                           headers[c], ip, setting, pin)
             pin = TONE_DBM[c][0]
             tones[(c, "finer", pin)] = pool.submit(attempt, two_tone, WORK / c / f"tones_finer_{pin:g}",
-                                                   headers[c], probe, "finer", pin)
+                                                   headers[c], ip, "finer", pin)
 
         # one tone: rising ladders, both corners in step, each stopped once it holds the point
         def tone_job(c, setting, pin):

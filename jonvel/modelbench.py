@@ -6,9 +6,10 @@ python3 -m jonvel.modelbench --corner tt --netlist build/extracted/jonvel_core.s
 
 Every block run takes its devices and wiring capacitance from the
 extracted core (signoff's $SIGNOFF_NETLIST), split into the blocks by
-jonvel.blocks; the IIP3 runs and the whole IP run the extracted core in
-place between the coil models. Supply, reference and ground come from
-benches/sp.sp, so the model and the whole IP share the bench's 20 pH
+jonvel.blocks; the IIP3 runs (benches/twotone.sp for stage 1,
+benches/twotone_c1.sp for stage 2) and the whole IP run the extracted core
+in place between the coil models. Supply, reference and ground are those
+of benches/sp.sp, so the model and the whole IP share the bench's 20 pH
 between vssi and vss and its 1 nH + 0.5 ohm supply. Prints `name = value`
 lines for signoff; exit status 1 when any run fails or a figure is not
 settled.
@@ -198,11 +199,10 @@ def block_run(work: Path, name: str, header: str, temp: float, ip: Path, body: s
     return model.read_block(name, folder / "block.txt", temp, passive=name in PASSIVE)
 
 
-def tone_run(work: Path, tag: str, header: str, ip: Path, setting: str,
-             emf: float = 0.0, force: float | None = None, tighten: float = 1.0):
+def tone_run(work: Path, tag: str, header: str, ip: Path, setting: str, level: float,
+             drive: str, tighten: float = 1.0):
     folder = work / tag
-    text = twotone.deck(header, supply(), str(ip.parent / "jonvel_probe.sp"), setting, emf, force,
-                        tighten)
+    text = twotone.deck(header, str(ip), setting, level, drive, tighten)
     try:
         return twotone.read(twotone.run(folder, text))
     except (twotone.ToneError, ResultError) as exc:
@@ -257,7 +257,7 @@ def stage(pool, work, header, ip, name, node, amplitudes, drive, log):
         levels = [a * 10 ** (shift / 20) for a in amplitudes]
         tighten = 10 ** (-3 * shift / 20)
         jobs = {s: [pool.submit(tone_run, work, f"{drive}_{s}_{k}" + (f"_less{-shift:g}db" if shift else ""), header, ip, s,
-                                tighten=tighten, **{("emf" if drive == "stage1" else "force"): a})
+                                a, "source" if drive == "stage1" else "c1", tighten)
                     for k, a in enumerate(levels)]
                 for s in twotone.SETTINGS}
         runs = {s: [j.result() for j in js] for s, js in jobs.items()}
@@ -309,7 +309,7 @@ def run(work: Path, header: str, temp: float, netlist: Path, workers: int) -> di
     shutil.rmtree(work / "copy", ignore_errors=True)
     ip = stability.copy_ip(work / "copy", 0.0, netlist)
     ip_text = ip.read_text()
-    (ip.parent / "jonvel_probe.sp").write_text(twotone.probe_ip(ip_text))
+    twotone.check_ip(ip_text)
 
     print(f"model data: {netlist} (extracted core), split into its blocks:")
     for line in split.summary():

@@ -149,17 +149,8 @@ def spiceinit(folder):
 def bench_deck(bench, netlist_file, corner=TT, lgnd=None):
     """The project's bench deck with the candidate in place of ip/jonvel.sp,
     the corner's models ahead of it, and lgnd (H) if given."""
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    title, rest = text.split("\n", 1)
-    if ".include ../ip/jonvel.sp" not in rest:
-        raise RuntimeError(f"benches/{bench}.sp does not include ../ip/jonvel.sp")
-    rest = rest.replace(".include ../ip/jonvel.sp", f".include {netlist_file}")
-    rest = re.sub(r"(?m)^\.param vdd=.*$", "", rest)
-    if lgnd is not None:
-        rest, count = re.subn(r"(?m)^\.param lgnd=.*$", f".param lgnd={lgnd:.6g}", rest)
-        if count != 1:
-            raise RuntimeError(f"benches/{bench}.sp has no single .param lgnd line")
-    return title + "\n" + header(corner) + rest
+    from jonvel import spice
+    return spice.bench(bench, header(corner), netlist_file, **({} if lgnd is None else {"lgnd": lgnd}))
 
 
 # wiring capacitors of the extracted core, from use_wiring
@@ -234,54 +225,31 @@ def evaluate_netlist(netlist, folder, corner=TT, timeout=120, benches=("sp", "no
     return figs
 
 
-TWO_TONE = """Jonvel: two tones at 27.5 and 28.5 GHz, {pin} dBm each, for an IIP3 estimate
-{header}.include cand.sp
-.options method=gear reltol=1e-4
-vsup vsup 0 dc {vdd}
-lsup vsup vsl 1n
-rsup vsl vcc 0.5
-iref vsup iref dc 1m
-lgnd gin 0 {lgnd:.6g}
-v1 emf mid dc 0 sin(0 {emf:.6g} 27.5e9)
-v2 mid gin dc 0 sin(0 {emf:.6g} 28.5e9)
-rs emf rfin 50
-rl rfout 0 50
-xdut rfin rfout vcc iref gin 0 jonvel
-.control
-set num_threads=1
-tran 0.5p 4n 2n 0.5p
-linearize v(rfout)
-set wr_vecnames
-wrdata tones.txt v(rfout)
-.endc
-.end
-"""
+# the IIP3 estimate: one run of benches/twotone.sp, coarse and short
+TONE_STEP = 0.5e-12          # s
+TONE_RELTOL = 1e-4
+TONE_WINDOW = 2e-9           # s, the 2 ns after the first 2 ns
+
+
+def two_tone_deck(corner=TT, pin=-30.0):
+    """benches/twotone.sp for the estimate, the candidate as cand.sp."""
+    from jonvel import twotone
+    from jonvel.ip3 import dbm_to_amplitude
+    emf = 2 * dbm_to_amplitude(pin, 50.0)        # available power pin: EMF twice the matched amplitude
+    return twotone.deck(header(corner), "cand.sp", (TONE_STEP, TONE_RELTOL), emf,
+                        stop=2 * TONE_WINDOW, lgnd=LGND)
 
 
 def two_tone(folder, corner=TT, pin=-30.0, timeout=120):
     """Input IP3 estimate (dBm) from one two-tone run at `pin` dBm a tone."""
-    from jonvel.ip3 import amplitude_to_dbm, dbm_to_amplitude
-    from jonvel.rawio import read_wrdata
-    emf = 2 * dbm_to_amplitude(pin, 50.0)        # available power pin: EMF twice the matched amplitude
-    (folder / "tones.sp").write_text(TWO_TONE.format(pin=pin, header=header(corner), vdd=corner["vdd"],
-                                                     emf=emf, lgnd=LGND))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=PDK)
-    run = subprocess.run(["ngspice", "-b", "tones.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
-    if run.returncode != 0 or re.search(r"(?im)^error", run.stdout + run.stderr):
-        raise RuntimeError(f"ngspice failed on the two tones in {folder}")
-    data = read_wrdata(folder / "tones.txt", [("v(rfout)", "real")], scale="time")
-    t, v = data.x, data["v(rfout)"]
-    keep = t >= 2e-9 - 1e-16
-    t, v = t[keep][:-1], v[keep][:-1]         # 2 ns: two whole cycles of the 1 GHz beat
-    spectrum = np.fft.rfft(v) / len(v) * 2
-    freq = np.fft.rfftfreq(len(v), t[1] - t[0])
-
-    def level(f0):
-        return amplitude_to_dbm(abs(spectrum[np.argmin(abs(freq - f0))]), 50.0)
-
-    fund = min(level(27.5e9), level(28.5e9))
-    im3 = max(level(26.5e9), level(29.5e9))
-    return pin + (fund - im3) / 2
+    from jonvel import spice, twotone
+    from jonvel.ip3 import amplitude_to_dbm
+    try:
+        spice.run(folder, "tones.sp", two_tone_deck(corner, pin), timeout)
+    except spice.SpiceError as exc:
+        raise RuntimeError(f"ngspice failed on the two tones in {folder}: {exc}") from None
+    tones = twotone.read(folder / "tones.txt", starts=(TONE_WINDOW,))["rfout"][0]
+    return pin + (amplitude_to_dbm(tones.fund, 50.0) - amplitude_to_dbm(tones.im3, 50.0)) / 2
 
 
 def _coil_area(ij):

@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------
 """run(folder, deck, text) writes the deck and the kit's start-up file into
 folder, runs ngspice in batch mode there and keeps its log beside the deck
-(DECK.log); SpiceError when it fails.
+(DECK.log); SpiceError when it fails. bench(name, header, ip, ...) is a
+deck of benches/ as a script runs it.
 
 At ss_hot the operating point starts singular at vb1 and converges by
 dynamic gmin stepping (design notes, ss_hot operating point), so that
@@ -24,6 +25,25 @@ FAILED = r"(?im)^error|timestep too small|stepping failed|no convergence"
 
 class SpiceError(RuntimeError):
     """An ngspice run that failed, with the reason."""
+
+
+def bench(name: str, header: str, ip: str, **params) -> str:
+    """benches/NAME.sp with the corner's header after its title line, ip in
+    place of ../ip/jonvel.sp, its own .param vdd dropped (the header sets
+    vdd), and each given .param set: numbers as %.6g, strings as they are.
+    A parameter the deck does not set exactly once is a SpiceError."""
+    text = (search.ROOT / "benches" / f"{name}.sp").read_text()
+    title, rest = text.split("\n", 1)
+    if rest.count(".include ../ip/jonvel.sp") != 1:
+        raise SpiceError(f"benches/{name}.sp does not include ../ip/jonvel.sp once")
+    rest = rest.replace(".include ../ip/jonvel.sp", f".include {ip}")
+    rest = re.sub(r"(?m)^\.param vdd=.*$", "", rest)
+    for key, value in params.items():
+        shown = value if isinstance(value, str) else f"{value:.6g}"
+        rest, count = re.subn(rf"(?m)^\.param {re.escape(key)}=\S+", lambda _: f".param {key}={shown}", rest)
+        if count != 1:
+            raise SpiceError(f"benches/{name}.sp has no single .param {key} line")
+    return title + "\n" + header.rstrip() + "\n" + rest
 
 
 def run(folder: Path, deck: str, text: str, timeout: float = 900) -> str:

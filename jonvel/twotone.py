@@ -9,12 +9,10 @@ taken from the later window of the fine setting, and the caller holds it
 against the earlier window (settled in time) and against the coarse
 setting (settled against step and tolerance).
 
-The IP is run as the benches run it (their supply, reference and ground
-lines are passed in), with stage 1's collector node c1 brought out to a
-port of its own (probe_ip). Two drives:
-  source   both tones from the 50 ohm source at rfin, EMF amplitude each
-  c1       rfin terminated in 50 ohm; c1 held at the tones through 1 F,
-           so its DC stays at the operating point
+The decks are benches/twotone.sp (both tones from the 50 ohm source at
+rfin, EMF amplitude each) and benches/twotone_c1.sp (rfin terminated, c1
+held at the tones through 1 F, so its DC stays at the operating point).
+Both read rfout and stage 1's collector c1 inside the IP (xdut.c1).
 """
 
 from __future__ import annotations
@@ -39,67 +37,35 @@ STOP = SETTLE + 2 * PERIOD
 # by 3 dB with the step, at 1e-5 by 0.9 dB; 1e-6 and 1e-7 agree within 0.1 dB.
 SETTINGS = {"coarse": (0.25e-12, 1e-6), "fine": (0.125e-12, 1e-7)}
 
-PROBE = "jonvel_probe"        # the IP with c1 as a port
-
-DECK = """Jonvel: two tones at 27.5 and 28.5 GHz, {drive} drive
-{header}
-.include {ip}
-.options method=gear reltol={reltol}
-
-* supply, reference and grounds as in benches/sp.sp
-{supply}
-
-* two tones from 50 ohm at rfin
-v1     emf  mid  dc 0 sin(0 {emf:.6g} {f1:.6g})
-v2     mid  gin  dc 0 sin(0 {emf:.6g} {f2:.6g})
-rs     emf  rfin 50
-rl     rfout 0   50
-{force}
-xdut   rfin rfout vcc iref gin 0 c1 {probe}
-
-.control
-set num_threads=1
-save rfout c1
-tran {step:.6g} {stop:.6g} 0 {step:.6g}
-linearize v(rfout) v(c1)
-set wr_vecnames
-wrdata tones.txt v(rfout) v(c1)
-.endc
-.end
-"""
-
-FORCE = """* c1 held at two tones through a large capacitor
-vf1    fa   0    dc 0 sin(0 {amp:.6g} {f1:.6g})
-vf2    fb   fa   dc 0 sin(0 {amp:.6g} {f2:.6g})
-cf     fb   c1   1"""
+# drive: (bench, its level parameter)
+BENCHES = {"source": ("twotone", "vemf"), "c1": ("twotone_c1", "vheld")}
+NODES = {"rfout": "v(rfout)", "c1": "v(xdut.c1)"}
 
 
 class ToneError(RuntimeError):
     """A two-tone run that did not give a settled figure."""
 
 
-def probe_ip(ip_text: str) -> str:
-    """ip/jonvel.sp's text with subcircuit jonvel_probe added: jonvel
-    with c1 as a seventh port."""
-    m = re.search(r"(?ms)^\.subckt jonvel (rfin rfout vcc iref vssi vss)\s*\n(.*?)^\.ends jonvel\b", ip_text)
+def check_ip(ip_text: str) -> None:
+    """ToneError unless ip/jonvel.sp's subcircuit jonvel has the core's c1
+    (its third port) as a node of its own, which the decks read as xdut.c1."""
+    m = re.search(r"(?ms)^\.subckt jonvel rfin rfout vcc iref vssi vss\s*\n(.*?)^\.ends jonvel\b", ip_text)
     if not m:
         raise ToneError("ip/jonvel.sp: no subcircuit jonvel rfin rfout vcc iref vssi vss")
-    if not re.search(r"(?m)^x\S+\s+in\s+e1\s+c1\s", m.group(2)):
+    if not re.search(r"(?m)^x\S+\s+in\s+e1\s+c1\s", m.group(1)):
         raise ToneError("ip/jonvel.sp: the core's c1 is not on its third port")
-    return ip_text + f"\n.subckt {PROBE} {m.group(1)} c1\n{m.group(2)}.ends {PROBE}\n"
 
 
-def deck(header: str, supply: str, ip: str, setting: str, emf: float = 0.0,
-         force: float | None = None, tighten: float = 1.0) -> str:
-    """supply: the benches' supply, reference and ground lines; emf: EMF
-    amplitude of each tone at rfin (V); force: amplitude of each tone held
-    on c1 (V), or None to leave c1 free; tighten: reltol divided by it."""
-    step, reltol = SETTINGS[setting]
-    reltol /= tighten
-    held = "" if force is None else FORCE.format(amp=force, f1=F1, f2=F2)
-    return DECK.format(drive="source" if force is None else "c1", header=header.rstrip(), ip=ip,
-                       reltol=f"{reltol:.3g}", supply=supply.rstrip(), emf=emf, f1=F1, f2=F2, force=held,
-                       probe=PROBE, step=step, stop=STOP)
+def deck(header: str, ip: str, setting: str | tuple[float, float], level: float,
+         drive: str = "source", tighten: float = 1.0, stop: float = STOP, **params) -> str:
+    """The drive's bench at one level: the EMF amplitude of each tone at
+    rfin (V), or the amplitude of each tone held on c1 (V). setting: a key
+    of SETTINGS or (maximum step, reltol); tighten: reltol divided by it;
+    params: the bench's other parameters (lgnd)."""
+    step, reltol = SETTINGS[setting] if isinstance(setting, str) else setting
+    name, knob = BENCHES[drive]
+    return spice.bench(name, header, ip, **{knob: level}, f1=F1, f2=F2, step=step, stop=stop,
+                       reltol=f"{reltol / tighten:.3g}", **params)
 
 
 def run(folder: Path, text: str, timeout: float = 900) -> Path:
@@ -154,13 +120,12 @@ def phasors(t: np.ndarray, v: np.ndarray, start: float) -> Tones:
     return Tones(*(amplitude(t, v, start, PERIOD, f) for f in (F1, F2, IM_LO, IM_HI)))
 
 
-def read(path: Path) -> dict[str, tuple[Tones, Tones]]:
-    """{node: (first window, second window)} for rfout and c1."""
-    data = read_wrdata(path, [("v(rfout)", "real"), ("v(c1)", "real")], scale="time")
-    if data.x[-1] < STOP - 1e-15:
-        raise ToneError(f"{path}: run ends at {data.x[-1] * 1e9:.3f} ns, before {STOP * 1e9:g} ns")
-    out = {}
-    for node in ("rfout", "c1"):
-        v = data[f"v({node})"]
-        out[node] = (phasors(data.x, v, SETTLE), phasors(data.x, v, SETTLE + PERIOD))
-    return out
+def read(path: Path, starts=(SETTLE, SETTLE + PERIOD)) -> dict[str, tuple[Tones, ...]]:
+    """{node: (Tones of each window)} for rfout and c1, a window of PERIOD
+    from each start."""
+    data = read_wrdata(path, [(column, "real") for column in NODES.values()], scale="time")
+    end = max(starts) + PERIOD
+    if data.x[-1] < end - 1e-15:
+        raise ToneError(f"{path}: run ends at {data.x[-1] * 1e9:.3f} ns, before {end * 1e9:g} ns")
+    return {node: tuple(phasors(data.x, data[column], start) for start in starts)
+            for node, column in NODES.items()}

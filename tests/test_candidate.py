@@ -104,10 +104,12 @@ def test_bench_deck_sets_lgnd_and_keeps_the_ground_pins():
 
 
 def test_two_tone_deck_has_two_grounds():
-    deck = search.TWO_TONE.format(pin=-30, header="", vdd=1.2, emf=0.02, lgnd=20e-12)
-    assert re.search(r"(?m)^xdut rfin rfout vcc iref gin 0 jonvel$", deck)
-    assert re.search(r"(?m)^lgnd gin 0 2e-11$", deck)
-    assert re.search(r"(?m)^v2 mid gin ", deck)
+    deck = search.two_tone_deck(pin=-30)
+    assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+gin\s+0\s+jonvel$", deck)
+    assert re.search(r"(?m)^lgnd\s+gin\s+0\s+\{lgnd\}$", deck) and re.search(r"(?m)^\.param lgnd=2e-11$", deck)
+    assert re.search(r"(?m)^v2\s+mid\s+gin\s", deck)
+    assert re.search(r"(?m)^\.param vemf=0.02\s", deck) and re.search(r"(?m)^\.param reltol=0.0001$", deck)
+    assert ".include cand.sp" in deck
 
 
 def _amplifier(tmp_path, peak_ghz):

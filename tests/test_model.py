@@ -2,12 +2,14 @@
 # test_model.py    the cascade model, its blocks and its tones
 # ---------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 import skrf
 
 from conftest import CASES, ROOT
-from jonvel import blocks, ip3, model, modelbench, twotone
+from jonvel import blocks, ip3, model, modelbench, spice, twotone
 from jonvel.rawio import ResultError
 
 F = np.array([27e9, 28e9, 29e9])
@@ -173,11 +175,65 @@ def test_phasors_of_a_whole_cycle():
         twotone.phasors(t, v, twotone.STOP - twotone.PERIOD / 2)
 
 
-def test_probe_ip_brings_c1_out():
-    text = twotone.probe_ip((ROOT / "ip/jonvel.sp").read_text())
-    assert ".subckt jonvel_probe rfin rfout vcc iref vssi vss c1" in text
-    with pytest.raises(twotone.ToneError):
-        twotone.probe_ip(text.replace("in   e1   c1", "in   e1   cx"))
+def test_check_ip_finds_c1():
+    text = (ROOT / "ip/jonvel.sp").read_text()
+    twotone.check_ip(text)
+    with pytest.raises(twotone.ToneError, match="third port"):
+        twotone.check_ip(text.replace("in   e1   c1", "in   e1   cx"))
+    with pytest.raises(twotone.ToneError, match="no subcircuit"):
+        twotone.check_ip(text.replace(".subckt jonvel ", ".subckt jonvel2 "))
+
+
+def test_read_gives_the_tones_of_both_nodes(tmp_path):
+    step = 0.25e-12
+    t = np.arange(0, twotone.STOP + step / 2, step)
+    out = 0.1 * np.cos(2 * np.pi * twotone.F1 * t) + 3e-5 * np.cos(2 * np.pi * twotone.IM_HI * t)
+    c1 = 1.2 + 0.02 * np.sin(2 * np.pi * twotone.F2 * t)
+    path = tmp_path / "tones.txt"
+    rows = [" time v(rfout) time v(xdut.c1)"] + [f" {a:.9e} {b:.9e} {a:.9e} {c:.9e}" for a, b, c in zip(t, out, c1)]
+    path.write_text("\n".join(rows) + "\n")
+    got = twotone.read(path)
+    assert len(got["rfout"]) == 2
+    assert abs(got["rfout"][1].f1) == pytest.approx(0.1, rel=1e-6)
+    assert got["rfout"][1].im3 == pytest.approx(3e-5, rel=1e-3)
+    assert abs(got["c1"][0].f2) == pytest.approx(0.02, rel=1e-6)
+    assert twotone.read(path, starts=(1e-9,))["rfout"][0].fund < 1e-6
+    with pytest.raises(twotone.ToneError, match="before"):
+        twotone.read(path, starts=(twotone.STOP - twotone.PERIOD / 2,))
+    path.write_text("\n".join(rows[:-len(t) // 2]) + "\n")
+    with pytest.raises(twotone.ToneError, match="run ends"):
+        twotone.read(path)
+
+
+def test_tone_benches_carry_the_sp_supply():
+    supply = modelbench.supply().splitlines()
+    for name in ("twotone", "twotone_c1", "onetone"):
+        text = (ROOT / "benches" / f"{name}.sp").read_text()
+        lines = [" ".join(ln.split()) for ln in text.splitlines()]
+        for line in supply:
+            assert " ".join(line.split()) in lines, f"benches/{name}.sp lacks {line!r}"
+        assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+gin\s+0\s+jonvel$", text)
+
+
+def test_two_tone_decks_set_their_parameters():
+    source = twotone.deck("* header\n.param vdd=1.25\n", "/ip/jonvel.sp", "fine", 0.0112468)
+    assert re.search(r"(?m)^\.param vemf=0.0112468\s", source)
+    assert re.search(r"(?m)^\.param reltol=1e-07$", source) and re.search(r"(?m)^\.param step=1.25e-13$", source)
+    assert ".include /ip/jonvel.sp" in source and "../ip" not in source
+    assert re.findall(r"(?m)^\.param vdd=.*$", source) == [".param vdd=1.25"]
+    held = twotone.deck("* header\n", "/ip/jonvel.sp", "coarse", 0.1, "c1", tighten=10.0)
+    assert re.search(r"(?m)^\.param vheld=0.1\s", held) and re.search(r"(?m)^\.param reltol=1e-07$", held)
+    assert re.search(r"(?m)^cf\s+fb\s+xdut\.c1\s+1$", held)
+    with pytest.raises(spice.SpiceError, match="no single .param vemf"):
+        spice.bench("twotone_c1", "", "/ip/jonvel.sp", vemf=0.1)
+
+
+def test_bench_refuses_a_deck_without_the_ip(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/bare.sp").write_text("Title\n.include ip.sp\n.param vemf=1\n.end\n")
+    monkeypatch.setattr(spice.search, "ROOT", tmp_path)
+    with pytest.raises(spice.SpiceError, match="does not include"):
+        spice.bench("bare", "", "/ip/jonvel.sp", vemf=0.5)
 
 
 def test_block_decks_use_the_bench_supply():

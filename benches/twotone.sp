@@ -1,0 +1,46 @@
+Jonvel: two tones at 27.5 and 28.5 GHz from 50 ohm at rfin, read at rfout and c1
+*---------------------------------------------------------------------
+* twotone.sp    two-tone transient of the whole IP
+*---------------------------------------------------------------------
+* The tones repeat every 2 ns, so a 2 ns window of the linearized run
+* holds whole cycles of both tones and of IM3 at 26.5 and 29.5 GHz.
+* The step is held at its maximum: IM3 sits 60-90 dB under the tones,
+* and reltol sets its floor on the 1.2 V collector nodes.
+.include ../ip/jonvel.sp
+.param vdd=1.2
+.param lgnd=20p
+.param vemf=20m          ; EMF amplitude a tone, 20 mV is -30 dBm available
+.param f1=27.5e9
+.param f2=28.5e9
+.param step=0.125p
+.param stop=6n
+.param reltol=1e-7
+.options method=gear reltol={reltol}
+
+* supply through the platform's impedance, iref from the supply
+vsup   vsup 0    dc {vdd}
+lsup   vsup vsl  1n
+rsup   vsl  vcc  0.5
+iref   vsup iref dc 1m
+
+* grounds: the source's (gin) and the load's (0), joined between the pads
+lgnd   gin  0    {lgnd}
+
+* two tones in series from 50 ohm
+v1     emf  mid  dc 0 sin(0 {vemf} {f1})
+v2     mid  gin  dc 0 sin(0 {vemf} {f2})
+rs     emf  rfin 50
+rl     rfout 0   50
+xdut   rfin rfout vcc iref gin 0 jonvel
+
+.tran {step} {stop} 0 {step}
+
+.control
+set num_threads=1
+save rfout xdut.c1
+run
+linearize v(rfout) v(xdut.c1)
+set wr_vecnames
+wrdata tones.txt v(rfout) v(xdut.c1)
+.endc
+.end

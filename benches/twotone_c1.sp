@@ -1,0 +1,48 @@
+Jonvel: stage 2 in place, two tones at 27.5 and 28.5 GHz held on c1, read at rfout
+*---------------------------------------------------------------------
+* twotone_c1.sp    two-tone transient of stage 2 in the IP
+*---------------------------------------------------------------------
+* c1 is held at its operating point plus the two tones through 1 F, so
+* stage 2 sees a clean two-tone input whatever stage 1 makes. Windows
+* and step as in twotone.sp.
+.include ../ip/jonvel.sp
+.param vdd=1.2
+.param lgnd=20p
+.param vheld=31.6228m    ; amplitude a tone on c1, -30 dBV
+.param f1=27.5e9
+.param f2=28.5e9
+.param step=0.125p
+.param stop=6n
+.param reltol=1e-7
+.options method=gear reltol={reltol}
+
+* supply through the platform's impedance, iref from the supply
+vsup   vsup 0    dc {vdd}
+lsup   vsup vsl  1n
+rsup   vsl  vcc  0.5
+iref   vsup iref dc 1m
+
+* grounds: the source's (gin) and the load's (0), joined between the pads
+lgnd   gin  0    {lgnd}
+
+* rfin terminated, rfout loaded
+rs     rfin gin  50
+rl     rfout 0   50
+
+* c1 held at two tones through a large capacitor
+vf1    fa   0    dc 0 sin(0 {vheld} {f1})
+vf2    fb   fa   dc 0 sin(0 {vheld} {f2})
+cf     fb   xdut.c1 1
+xdut   rfin rfout vcc iref gin 0 jonvel
+
+.tran {step} {stop} 0 {step}
+
+.control
+set num_threads=1
+save rfout xdut.c1
+run
+linearize v(rfout) v(xdut.c1)
+set wr_vecnames
+wrdata tones.txt v(rfout) v(xdut.c1)
+.endc
+.end
