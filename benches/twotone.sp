@@ -4,8 +4,9 @@ Jonvel: two tones at 27.5 and 28.5 GHz from 50 ohm at rfin, read at rfout and c1
 *---------------------------------------------------------------------
 * The tones repeat every 2 ns, so a 2 ns window of the linearized run
 * holds whole cycles of both tones and of IM3 at 26.5 and 29.5 GHz.
-* The step is held at its maximum: IM3 sits 60-90 dB under the tones,
-* and reltol sets its floor on the 1.2 V collector nodes.
+* IM3 sits 60-90 dB under the tones, so the step must stay at its
+* maximum: where the truncation-error control cuts steps, the irregular
+* steps leave an error of their own on the IM3 bins.
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
@@ -39,6 +40,10 @@ xdut   rfin rfout vcc iref gin 0 jonvel
 set num_threads=1
 save rfout xdut.c1
 run
+* time points: a held step gives stop / step of them and a few at the
+* start; more are steps the truncation-error control cut
+let points = length(time)
+print points
 linearize v(rfout) v(xdut.c1)
 set wr_vecnames
 wrdata tones.txt v(rfout) v(xdut.c1)

@@ -41,6 +41,10 @@ xdut   rfin rfout vcc iref gin 0 jonvel
 set num_threads=1
 save rfout xdut.c1
 run
+* time points: a held step gives stop / step of them and a few at the
+* start; more are steps the truncation-error control cut
+let points = length(time)
+print points
 linearize v(rfout) v(xdut.c1)
 set wr_vecnames
 wrdata tones.txt v(rfout) v(xdut.c1)

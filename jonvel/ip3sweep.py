@@ -28,25 +28,34 @@ from typing import Sequence
 
 import numpy as np
 
-from jonvel import ip3, modelbench, search, spice, stability, twotone
+from jonvel import ip3, search, spice, stability, twotone
 from jonvel.rawio import ResultError, read_wrdata
 
 ROOT = search.ROOT
 WORK = ROOT / "build" / "ip3_sweep"
 CORNERS = ("tt", "ff_cold")          # typical and the model's worst
 
-# two tones: each corner's levels put IM3 about 61 dB under the tones at
-# the lowest and 43 dB at the highest. Further down the coarse setting's
-# IM3 reads low (0.6 dB at 69 dB under, tt), so the figure no longer
-# holds against coarse. These levels already bend IM3 (slope 3.1 at tt),
-# which puts the fitted figure 1 to 1.5 dB under each level's own.
-TONE_DBM = {"tt": (-35.0, -33.0, -31.0, -29.0, -27.0),
-            "ff_cold": (-37.0, -35.0, -33.0, -31.0, -29.0)}
-IM3_DBC = (40.0, 70.0)
-FINER = (0.0625e-12, 1e-8)           # s, reltol; at the lowest level only
-TIME_SETTLED_DB = modelbench.TIME_SETTLED_DB
-STEP_SETTLED_DB = modelbench.STEP_SETTLED_DB
-FINER_SETTLED_DB = 0.2
+# two tones: one ladder of levels for every corner, each level at two
+# settings. The fit takes the lowest FIT_LEVELS neighbouring levels that
+# pass every check: further down the solver's error reaches IM3, further
+# up the fifth and higher orders bend it (at ff_cold the IM3 slope from
+# -33 to -29 dBm was 3.11 at every setting tried). Both settings keep
+# their maximum step: at 0.125 ps and reltol 1e-7 the truncation-error
+# control cut 12-52 % of the steps, and IM3 read 1.5 dB high at 82 dB
+# under the tones (a spline of the raw points read the same), so a
+# run with cut steps is not used.
+TONE_DBM = tuple(float(p) for p in np.arange(-51.0, -26.0, 3.0))
+FIT_LEVELS = 4
+TONE_SETTINGS = {"coarse": (0.0625e-12, 1e-7), "fine": (0.03125e-12, 1e-8)}
+FINER = (0.015625e-12, 1e-8)         # s, reltol; at the fit's lowest level
+SLOPE_FUND = (1.0, 0.05)             # dB/dB, tolerance
+SLOPE_IM3 = (3.0, 0.05)
+CUT_SHARE = 1e-3                     # cut steps a run may hold, share of its grid
+FLOOR_DB = 20.0                      # IM3 over the empty bins, at least
+LEVEL_DB = 0.05                      # a level's iip3_lvl, fine against coarse
+TIME_SETTLED_DB = 0.1
+STEP_SETTLED_DB = 0.1
+FINER_SETTLED_DB = 0.1
 
 # one tone: gain from whole-cycle windows after the bias has settled.
 # A strong tone shifts the bias for several ns (at -12 dBm, tt, the gain
@@ -100,6 +109,53 @@ def fit(levels_dbm: Sequence[float], tones: Sequence[twotone.Tones]) -> Fit:
         return Fit(float(m1), float(m3), ip3.iip3_dbm_from_tones(pin, fund, im3))
     except ResultError as exc:
         return Fit(float(m1), float(m3), None, str(exc))
+
+
+def level_faults(pin: float, runs: dict) -> list[str]:
+    """What keeps one level out of a fit: a run of either setting that did
+    not simulate or had steps cut, IM3 within FLOOR_DB of the empty bins,
+    or the settings' iip3_lvl further apart than LEVEL_DB. runs: {(setting,
+    pin): Run or None}."""
+    faults, got = [], {}
+    for setting in TONE_SETTINGS:
+        run = runs.get((setting, pin))
+        if run is None:
+            faults.append(f"{setting} did not simulate")
+            continue
+        if run.cut > CUT_SHARE * run.grid:
+            faults.append(f"{setting} had {run.cut} steps cut")
+        tones = run.windows[1]
+        over = dbm(tones.im3) - dbm(max(tones.floor, 1e-30))
+        if over < FLOOR_DB:
+            faults.append(f"{setting} IM3 {over:.1f} dB over the empty bins")
+        got[setting] = level_iip3(pin, tones)
+    if len(got) == len(TONE_SETTINGS):
+        apart = got["fine"] - got["coarse"]
+        if abs(apart) > LEVEL_DB:
+            faults.append(f"fine {apart:+.3f} dB against coarse")
+    return faults
+
+
+def choose(levels: Sequence[float], runs: dict) -> tuple[list[float] | None, list[str]]:
+    """(the lowest FIT_LEVELS neighbouring levels whose every level passes
+    level_faults and whose fine fit, second window, has slopes within
+    SLOPE_FUND and SLOPE_IM3, or None; a line for each set passed over)."""
+    levels = sorted(float(p) for p in levels)
+    faults = {p: level_faults(p, runs) for p in levels}
+    passed = []
+    for k in range(len(levels) - FIT_LEVELS + 1):
+        window = levels[k:k + FIT_LEVELS]
+        reasons = [f"{p:g} dBm {f}" for p in window for f in faults[p]]
+        if not reasons:
+            got = fit(window, [runs[("fine", p)].windows[1] for p in window])
+            for name, slope, (nominal, tolerance) in (("fundamental", got.slope_fund, SLOPE_FUND),
+                                                      ("IM3", got.slope_im3, SLOPE_IM3)):
+                if not abs(slope - nominal) <= tolerance:
+                    reasons.append(f"{name} slope {slope:.3f}")
+        if not reasons:
+            return window, passed
+        passed.append(f"{window[0]:g} to {window[-1]:g} dBm passed over: {'; '.join(reasons)}")
+    return None, passed
 
 
 def p1db(levels_dbm: Sequence[float], gains_db: Sequence[float | None]) -> tuple[float, int]:
@@ -175,15 +231,24 @@ def ngspice(folder: Path, deck: str, text: str, timeout: float = 1800) -> None:
         raise SimError(str(exc)) from None
 
 
-def two_tone(folder: Path, header: str, ip: Path, setting: str, pin: float) -> dict:
-    """{node: (first window, second window)} of one two-tone run; setting
-    is a key of twotone.SETTINGS or "finer"."""
-    emf = 2 * ip3.dbm_to_amplitude(pin)
-    text = twotone.deck(header, str(ip), FINER if setting == "finer" else setting, emf)
+@dataclass
+class Run:
+    """One two-tone run: rfout's tones in the first and second window, and
+    the steps ngspice cut below the maximum, against the grid's count."""
+    windows: tuple[twotone.Tones, twotone.Tones]
+    cut: int
+    grid: int
+
+
+def two_tone(folder: Path, header: str, ip: Path, setting: str, pin: float) -> Run:
+    """One two-tone run; setting is a key of TONE_SETTINGS or "finer"."""
+    step, reltol = FINER if setting == "finer" else TONE_SETTINGS[setting]
+    text = twotone.deck(header, str(ip), (step, reltol), 2 * ip3.dbm_to_amplitude(pin))
     ngspice(folder, "tones.sp", text)
     try:
-        return twotone.read(folder / "tones.txt")
-    except (twotone.ToneError, ResultError) as exc:
+        cut = twotone.extra_points((folder / "tones.log").read_text(), step, twotone.STOP)
+        return Run(twotone.read(folder / "tones.txt")["rfout"], cut, int(round(twotone.STOP / step)))
+    except (twotone.ToneError, ResultError, OSError) as exc:
         raise SimError(str(exc)) from None
 
 
@@ -252,67 +317,69 @@ def dbm(a: float) -> float:
     return ip3.amplitude_to_dbm(abs(a))
 
 
-def two_tone_record(corner, levels, runs, out) -> float | None:
-    """Table and checks of one corner's two-tone runs; the settled IIP3 or None."""
-    for setting in (*twotone.SETTINGS, "finer"):
-        for pin in levels:
-            if (setting, pin) not in runs:
-                continue
-            got, error = runs[(setting, pin)]
-            if got is None:
-                out.append(f"{corner:8s} {setting:7s} {pin:8.2f}  did not simulate: {error}")
-                continue
-            t = got["rfout"][1]
-            dbc = dbm(t.fund) - dbm(t.im3)
-            out.append(f"{corner:8s} {setting:7s} {pin:8.2f} {dbm(t.f1):9.3f} {dbm(t.f2):9.3f} "
-                       f"{dbm(t.lo):9.3f} {dbm(t.hi):9.3f} {dbc:8.2f} {level_iip3(pin, t):8.3f}")
+def two_tone_record(corner, levels, runs, finer, out) -> float | None:
+    """Table, window and checks of one corner's two-tone ladder; the
+    settled IIP3 or None. runs: {(setting, pin): (Run or None, error)};
+    finer: (pin, (Run or None, error)) at the fit's lowest level, or None."""
+    rows = [(s, p, runs[(s, p)]) for s in TONE_SETTINGS for p in levels]
+    if finer is not None:
+        rows.append(("finer", finer[0], finer[1]))
+    for setting, pin, (got, error) in rows:
+        if got is None:
+            out.append(f"{corner:8s} {setting:7s} {pin:8.2f}  did not simulate: {error}")
+            continue
+        t = got.windows[1]
+        out.append(f"{corner:8s} {setting:7s} {pin:8.2f} {dbm(t.f1):9.3f} {dbm(t.f2):9.3f} {dbm(t.lo):9.3f} "
+                   f"{dbm(t.hi):9.3f} {dbm(max(t.floor, 1e-30)):9.2f} {dbm(t.fund) - dbm(t.im3):8.2f} "
+                   f"{level_iip3(pin, t):8.3f} {got.cut:5d}")
 
-    fits, missing = {}, [f"{s} {p:g} dBm" for (s, p), (got, _) in runs.items() if got is None]
-    for setting in twotone.SETTINGS:
-        if any(runs[(setting, p)][0] is None for p in levels):
+    ran = {key: got for key, (got, _) in runs.items()}
+    fine = [(p, ran[("fine", p)]) for p in levels if ran.get(("fine", p)) is not None]
+    slopes = [f"{(dbm(b.windows[1].im3) - dbm(a.windows[1].im3)) / (q - p):.3f}"
+              for (p, a), (q, b) in zip(fine, fine[1:])]
+    out.append(f"{corner}: IM3 slopes between neighbouring levels (fine): {' '.join(slopes)}")
+    window, passed = choose(levels, ran)
+    out.extend(f"{corner}: {line}" for line in passed)
+    if window is None:
+        out.append(f"{corner}: no IIP3, no {FIT_LEVELS} neighbouring levels pass the checks")
+        return None
+
+    fits = {(s, w): fit(window, [ran[(s, p)].windows[w] for p in window]) for s in TONE_SETTINGS for w in (0, 1)}
+    for (setting, w), f in fits.items():
+        if setting == "coarse" and w == 0:
             continue
-        for window in (0, 1):
-            fits[(setting, window)] = fit(levels, [runs[(setting, p)][0]["rfout"][window] for p in levels])
-    for (setting, window), f in fits.items():
-        if setting == "coarse" and window == 0:
-            continue
-        where = f"{corner} {setting}, {'first' if window == 0 else 'second'} window:"
+        where = f"{corner} {setting}, {'first' if w == 0 else 'second'} window:"
         result = f"IIP3 {f.iip3_dbm:+.2f} dBm" if f.iip3_dbm is not None else f"no IIP3 ({f.reason})"
         out.append(f"{where:32s} slopes {f.slope_fund:.3f} and {f.slope_im3:.3f} dB/dB, {result}")
-
-    if missing:
-        out.append(f"{corner}: no IIP3, runs that did not simulate: {', '.join(missing)}")
+    figure, first, coarse = fits[("fine", 1)], fits[("fine", 0)], fits[("coarse", 1)]
+    if None in (figure.iip3_dbm, first.iip3_dbm, coarse.iip3_dbm):
+        out.append(f"{corner}: no IIP3, a fit is not in the small-signal region")
         return None
-    fine, first, coarse = fits[("fine", 1)], fits[("fine", 0)], fits[("coarse", 1)]
-    if None in (fine.iip3_dbm, first.iip3_dbm, coarse.iip3_dbm):
-        out.append(f"{corner}: no IIP3, a level set is not in the small-signal region")
+    lowest = window[0]
+    if finer is None or finer[0] != lowest or finer[1][0] is None:
+        out.append(f"{corner}: no IIP3, no finer run at {lowest:g} dBm")
         return None
-    lowest = levels[0]
-    finer = level_iip3(lowest, runs[("finer", lowest)][0]["rfout"][1]) \
-        - level_iip3(lowest, runs[("fine", lowest)][0]["rfout"][1])
-    in_time, in_step = fine.iip3_dbm - first.iip3_dbm, fine.iip3_dbm - coarse.iip3_dbm
-    dbcs = [dbm(t.fund) - dbm(t.im3) for t in (runs[("fine", p)][0]["rfout"][1] for p in levels)]
-    out.append(f"{corner}: IIP3 {fine.iip3_dbm:+.2f} dBm (fine, second window); {in_time:+.3f} dB against "
-               f"the first window (limit {TIME_SETTLED_DB:g}), {in_step:+.3f} dB against coarse (limit "
-               f"{STEP_SETTLED_DB:g}); at {lowest:g} dBm finer against fine {finer:+.3f} dB (limit "
-               f"{FINER_SETTLED_DB:g})")
-    inside = IM3_DBC[0] <= min(dbcs) and max(dbcs) <= IM3_DBC[1]
-    each = [level_iip3(p, runs[("fine", p)][0]["rfout"][1]) for p in levels]
-    out.append(f"{corner}: IM3 {min(dbcs):.1f} to {max(dbcs):.1f} dB under the tones"
-               + ("" if inside else f", outside {IM3_DBC[0]:g}-{IM3_DBC[1]:g} dB")
-               + f"; iip3_lvl (fine) {max(each):+.2f} to {min(each):+.2f} dBm")
-    if not min(each) <= fine.iip3_dbm <= max(each):
-        side = "below" if fine.iip3_dbm < min(each) else "above"
-        out.append(f"{corner}: the fitted lines meet {side} every level's iip3_lvl, as the IM3 slope is "
-                   f"{fine.slope_im3:.3f}: the higher orders bend IM3 at these levels")
+    held = finer[1][0]
+    in_finer = level_iip3(lowest, held.windows[1]) - level_iip3(lowest, ran[("fine", lowest)].windows[1])
+    in_time, in_step = figure.iip3_dbm - first.iip3_dbm, figure.iip3_dbm - coarse.iip3_dbm
+    each = [level_iip3(p, ran[("fine", p)].windows[1]) for p in window]
+    dbcs = [dbm(t.fund) - dbm(t.im3) for t in (ran[("fine", p)].windows[1] for p in window)]
+    out.append(f"{corner}: IIP3 {figure.iip3_dbm:+.2f} dBm (fine, second window, {window[0]:g} to {window[-1]:g} "
+               f"dBm); {in_time:+.3f} dB against the first window (limit {TIME_SETTLED_DB:g}), {in_step:+.3f} dB "
+               f"against coarse (limit {STEP_SETTLED_DB:g}); at {lowest:g} dBm finer against fine {in_finer:+.3f} dB "
+               f"(limit {FINER_SETTLED_DB:g}, {held.cut} steps cut)")
+    out.append(f"{corner}: IM3 {min(dbcs):.1f} to {max(dbcs):.1f} dB under the tones; iip3_lvl (fine) "
+               f"{max(each):+.2f} to {min(each):+.2f} dBm")
     failed = [name for name, value, limit in (("time", in_time, TIME_SETTLED_DB),
                                                ("step and tolerance", in_step, STEP_SETTLED_DB),
-                                               ("finer step", finer, FINER_SETTLED_DB))
+                                               ("finer step", in_finer, FINER_SETTLED_DB))
               if abs(value) > limit]
+    if held.cut > CUT_SHARE * held.grid:
+        failed.append("finer run's steps cut")
     if failed:
         out.append(f"{corner}: IIP3 not settled ({', '.join(failed)})")
         return None
-    return fine.iip3_dbm
+    return figure.iip3_dbm
 
 
 def p1db_record(corner, ladder, check, out) -> float | None:
@@ -392,16 +459,11 @@ def sweep(argv, workers, extracted) -> int:
     headers = {c: search.header(search.CORNERS[c]) for c in CORNERS}
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        # two tones: both settings at every level, finer at the lowest
-        tones = {}
-        for c in CORNERS:
-            for setting in twotone.SETTINGS:
-                for pin in TONE_DBM[c]:
-                    tones[(c, setting, pin)] = pool.submit(attempt, two_tone, WORK / c / f"tones_{setting}_{pin:g}",
-                                                           headers[c], ip, setting, pin)
-            pin = TONE_DBM[c][0]
-            tones[(c, "finer", pin)] = pool.submit(attempt, two_tone, WORK / c / f"tones_finer_{pin:g}",
-                                                   headers[c], ip, "finer", pin)
+        # two tones: both settings at every level of the ladder
+        def tones_job(c, setting, pin):
+            return pool.submit(attempt, two_tone, WORK / c / f"tones_{setting}_{pin:g}", headers[c], ip,
+                               setting, pin)
+        tones = {(c, s, p): tones_job(c, s, p) for c in CORNERS for s in TONE_SETTINGS for p in TONE_DBM}
 
         # one tone: rising ladders, both corners in step, each stopped once it holds the point
         def tone_job(c, setting, pin):
@@ -435,24 +497,35 @@ def sweep(argv, workers, extracted) -> int:
                 if (c, p) not in check:
                     check[(c, p)] = tone_job(c, "fine", p)
         tones = {k: j.result() for k, j in tones.items()}
+
+        # finer at the lowest level of each corner's fit
+        finer = {}
+        for c in CORNERS:
+            window, _ = choose(TONE_DBM, {(s, p): got for (cc, s, p), (got, _) in tones.items() if cc == c})
+            if window is not None:
+                finer[c] = (window[0], tones_job(c, "finer", window[0]))
         check = {k: j.result() for k, j in check.items()}
+        finer = {c: (p, j.result()) for c, (p, j) in finer.items()}
 
     out, found = [], {}
     out.append("")
     out.append(f"# two tones {twotone.F1 / 1e9:g} and {twotone.F2 / 1e9:g} GHz (1 GHz apart), each at pin_dbm; "
                f"IM3 at {twotone.IM_LO / 1e9:g} and {twotone.IM_HI / 1e9:g} GHz; output dBm into 50 ohm at rfout "
                f"from the 2 ns window after {(twotone.SETTLE + twotone.PERIOD) * 1e9:g} ns (the one after "
-               f"{twotone.SETTLE * 1e9:g} ns for the time check)")
-    out.append("# settings: " + ", ".join(f"{s} {v[0] * 1e12:g} ps reltol {v[1]:g}"
-                                          for s, v in twotone.SETTINGS.items())
-               + f", finer {FINER[0] * 1e12:g} ps reltol {FINER[1]:g} at each corner's lowest level; IIP3 where the "
-               "fitted lines of the smaller tone and the worse IM3 side meet (slopes 1 +- 0.1 and 3 +- 0.3); "
-               "im3_dbc and iip3_lvl (Pin + dBc / 2) of the smaller tone and the worse side")
+               f"{twotone.SETTLE * 1e9:g} ns for the time check); floor_dbm: the largest of the empty bins "
+               f"({', '.join(f'{f / 1e9:g}' for f in twotone.EMPTY)} GHz); cut: time steps ngspice cut below the "
+               f"maximum (a run may hold {CUT_SHARE:.1%} of its grid)")
+    out.append("# settings: " + ", ".join(f"{s} {v[0] * 1e12:g} ps reltol {v[1]:g}" for s, v in TONE_SETTINGS.items())
+               + f", finer {FINER[0] * 1e12:g} ps reltol {FINER[1]:g} at the fit's lowest level; the fit takes "
+               f"the lowest {FIT_LEVELS} neighbouring levels where each level's IM3 is {FLOOR_DB:g} dB over the "
+               f"empty bins and its iip3_lvl holds within {LEVEL_DB:g} dB between the settings, and the fitted "
+               f"slopes of the smaller tone and the worse IM3 side are {SLOPE_FUND[0]:g} +- {SLOPE_FUND[1]:g} and "
+               f"{SLOPE_IM3[0]:g} +- {SLOPE_IM3[1]:g}; iip3_lvl is Pin + dBc / 2")
     out.append(f"{'corner':8s} {'setting':7s} {'pin_dbm':>8s} {'p27.5':>9s} {'p28.5':>9s} {'p26.5':>9s} "
-               f"{'p29.5':>9s} {'im3_dbc':>8s} {'iip3_lvl':>8s}")
+               f"{'p29.5':>9s} {'floor_dbm':>9s} {'im3_dbc':>8s} {'iip3_lvl':>8s} {'cut':>5s}")
     for c in CORNERS:
         runs = {(s, p): v for (cc, s, p), v in tones.items() if cc == c}
-        found[(c, "sweep")] = two_tone_record(c, TONE_DBM[c], runs, out)
+        found[(c, "sweep")] = two_tone_record(c, TONE_DBM, runs, finer.get(c), out)
 
     out.append("")
     out.append(f"# the model: python3 -m jonvel.modelbench --corner C --netlist {shown(extracted)} "

@@ -29,6 +29,9 @@ from jonvel.rawio import read_wrdata
 F1, F2 = 27.5e9, 28.5e9
 IM_LO, IM_HI = 2 * F1 - F2, 2 * F2 - F1
 PERIOD = 2e-9                 # s, common period of F1 and F2
+# Bins beside the tones that no product below order 56 reaches: what
+# they hold is the solver's error and what is left of the start.
+EMPTY = (26e9, 27e9, 28e9, 29e9, 30e9)
 SETTLE = 2e-9                 # s before the first window
 STOP = SETTLE + 2 * PERIOD
 
@@ -77,16 +80,31 @@ def run(folder: Path, text: str, timeout: float = 900) -> Path:
     return folder / "tones.txt"
 
 
+def extra_points(log: str, step: float, stop: float) -> int:
+    """Time points of a run beyond its grid of stop / step (the deck prints
+    them before linearize): the steps that ngspice cut below the maximum."""
+    found = re.findall(r"(?m)^points\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise ToneError("the run's log does not print its time points once")
+    try:
+        points = float(found[0])
+    except ValueError:
+        raise ToneError(f"time points {found[0]!r} is not a number") from None
+    return int(round(points)) - (int(round(stop / step)) + 1)
+
+
 # ---------------------------------------------------------------------
 # phasors
 # ---------------------------------------------------------------------
 @dataclass(frozen=True)
 class Tones:
-    """Complex amplitudes (V) at F1, F2, IM_LO and IM_HI in one window."""
+    """Complex amplitudes (V) at F1, F2, IM_LO and IM_HI in one window, and
+    the largest amplitude (V) on the EMPTY bins."""
     f1: complex
     f2: complex
     lo: complex
     hi: complex
+    floor: float = 0.0
 
     @property
     def fund(self) -> float:
@@ -117,7 +135,8 @@ def amplitude(t: np.ndarray, v: np.ndarray, start: float, length: float, f: floa
 
 def phasors(t: np.ndarray, v: np.ndarray, start: float) -> Tones:
     """Tones of v over [start, start + PERIOD) of a uniform grid."""
-    return Tones(*(amplitude(t, v, start, PERIOD, f) for f in (F1, F2, IM_LO, IM_HI)))
+    floor = max(abs(amplitude(t, v, start, PERIOD, f)) for f in EMPTY)
+    return Tones(*(amplitude(t, v, start, PERIOD, f) for f in (F1, F2, IM_LO, IM_HI)), floor)
 
 
 def read(path: Path, starts=(SETTLE, SETTLE + PERIOD)) -> dict[str, tuple[Tones, ...]]:

@@ -129,3 +129,66 @@ def test_fit_rejects_levels_out_of_the_small_signal_region():
 def test_figures_of_a_model_run():
     text = "model data: x\niip3_dbm = -6.5100\niip3_ip_dbm = -4.2000\n  s21 = 3\n"
     assert sweep.figures(text) == {"iip3_dbm": -6.51, "iip3_ip_dbm": -4.2}
+
+
+# ---------------------------------------------------------------------
+# the two-tone ladder and its fit window
+# ---------------------------------------------------------------------
+LADDER = sweep.TONE_DBM
+
+
+def ladder_run(pin_dbm, im3_db=0.0, cut=0, floor=1e-12, a5=0.0):
+    """A run of y = A1 x - A3 x^3 + a5 x^5 at pin_dbm, its IM3 moved by im3_db."""
+    x = ip3.dbm_to_amplitude(pin_dbm)
+    fund = A1 * x - 2.25 * A3 * x ** 3
+    im3 = (0.75 * A3 * x ** 3 + 25 / 8 * a5 * x ** 5) * 10 ** (im3_db / 20)
+    tones = twotone.Tones(fund, fund, -im3, -im3 * 0.9, floor)
+    return sweep.Run((tones, tones), cut, 96000)
+
+
+def ladder(changes=None):
+    """{(setting, pin): Run} of the cubic at every level, with changes
+    ({(setting, pin): Run or None}) put in place."""
+    runs = {(s, p): ladder_run(p) for s in sweep.TONE_SETTINGS for p in LADDER}
+    runs.update(changes or {})
+    return runs
+
+
+def test_the_lowest_clean_levels_are_fitted():
+    window, passed = sweep.choose(LADDER, ladder())
+    assert window == list(LADDER[:sweep.FIT_LEVELS]) and passed == []
+    got = sweep.fit(window, [ladder_run(p).windows[1] for p in window])
+    assert got.iip3_dbm == pytest.approx(ip3.iip3_dbm_from_cubic(A1, A3), abs=0.01)
+
+
+def test_levels_on_the_floor_or_apart_are_passed_over():
+    low, next_ = LADDER[0], LADDER[1]
+    runs = ladder({("coarse", low): ladder_run(low, im3_db=0.3), ("fine", next_): ladder_run(next_, floor=1e-6)})
+    window, passed = sweep.choose(LADDER, runs)
+    assert window == list(LADDER[2:2 + sweep.FIT_LEVELS])
+    assert "fine +0.150 dB against coarse" in passed[0] and "fine IM3" in passed[1]
+
+
+def test_bent_levels_are_not_fitted():
+    # a fifth-order term that bends IM3 at every level: no window holds slope 3
+    bent = {(s, p): ladder_run(p, a5=2e5) for s in sweep.TONE_SETTINGS for p in LADDER}
+    window, passed = sweep.choose(LADDER, bent)
+    assert window is None and all("IM3 slope" in line for line in passed)
+
+
+def test_cut_steps_and_missing_runs_are_faults():
+    p = LADDER[0]
+    faults = sweep.level_faults(p, ladder({("coarse", p): ladder_run(p, cut=500), ("fine", p): None}))
+    assert faults == ["coarse had 500 steps cut", "fine did not simulate"]
+    assert sweep.level_faults(p, ladder({("coarse", p): ladder_run(p, cut=96)})) == []
+
+
+def test_extra_points_of_a_log():
+    log = "No. of Data Rows : 96013\npoints = 9.601300e+04\n"
+    assert twotone.extra_points(log, 0.0625e-12, 6e-9) == 12
+    with pytest.raises(twotone.ToneError, match="once"):
+        twotone.extra_points("No. of Data Rows : 96013\n", 0.0625e-12, 6e-9)
+    with pytest.raises(twotone.ToneError, match="once"):
+        twotone.extra_points(log + log, 0.0625e-12, 6e-9)
+    with pytest.raises(twotone.ToneError, match="not a number"):
+        twotone.extra_points("points = 9.6O13e+04\n", 0.0625e-12, 6e-9)
