@@ -46,6 +46,11 @@ CORNERS = ("tt", "ff_cold")          # typical and the model's worst
 # run with cut steps is not used.
 TONE_DBM = tuple(float(p) for p in np.arange(-51.0, -26.0, 3.0))
 FIT_LEVELS = 4
+# The start leaves IM3 0.1-0.3 dB off at -51 dBm in the 2-4 ns window;
+# from 4 ns on it held within 0.015 dB of its value at 18-20 ns.
+TONE_SETTLE = 4e-9                   # s before the first window
+TONE_STARTS = (TONE_SETTLE, TONE_SETTLE + twotone.PERIOD)
+TONE_STOP = TONE_SETTLE + 2 * twotone.PERIOD
 TONE_SETTINGS = {"coarse": (0.0625e-12, 1e-7), "fine": (0.03125e-12, 1e-8)}
 FINER = (0.015625e-12, 1e-8)         # s, reltol; at the fit's lowest level
 SLOPE_FUND = (1.0, 0.05)             # dB/dB, tolerance
@@ -243,11 +248,11 @@ class Run:
 def two_tone(folder: Path, header: str, ip: Path, setting: str, pin: float) -> Run:
     """One two-tone run; setting is a key of TONE_SETTINGS or "finer"."""
     step, reltol = FINER if setting == "finer" else TONE_SETTINGS[setting]
-    text = twotone.deck(header, str(ip), (step, reltol), 2 * ip3.dbm_to_amplitude(pin))
+    text = twotone.deck(header, str(ip), (step, reltol), 2 * ip3.dbm_to_amplitude(pin), stop=TONE_STOP)
     ngspice(folder, "tones.sp", text)
     try:
-        cut = twotone.extra_points((folder / "tones.log").read_text(), step, twotone.STOP)
-        return Run(twotone.read(folder / "tones.txt")["rfout"], cut, int(round(twotone.STOP / step)))
+        cut = twotone.extra_points((folder / "tones.log").read_text(), step, TONE_STOP)
+        return Run(twotone.read(folder / "tones.txt", TONE_STARTS)["rfout"], cut, int(round(TONE_STOP / step)))
     except (twotone.ToneError, ResultError, OSError) as exc:
         raise SimError(str(exc)) from None
 
@@ -511,8 +516,8 @@ def sweep(argv, workers, extracted) -> int:
     out.append("")
     out.append(f"# two tones {twotone.F1 / 1e9:g} and {twotone.F2 / 1e9:g} GHz (1 GHz apart), each at pin_dbm; "
                f"IM3 at {twotone.IM_LO / 1e9:g} and {twotone.IM_HI / 1e9:g} GHz; output dBm into 50 ohm at rfout "
-               f"from the 2 ns window after {(twotone.SETTLE + twotone.PERIOD) * 1e9:g} ns (the one after "
-               f"{twotone.SETTLE * 1e9:g} ns for the time check); floor_dbm: the largest of the empty bins "
+               f"from the 2 ns window after {TONE_STARTS[1] * 1e9:g} ns (the one after "
+               f"{TONE_STARTS[0] * 1e9:g} ns for the time check); floor_dbm: the largest of the empty bins "
                f"({', '.join(f'{f / 1e9:g}' for f in twotone.EMPTY)} GHz); cut: time steps ngspice cut below the "
                f"maximum (a run may hold {CUT_SHARE:.1%} of its grid)")
     out.append("# settings: " + ", ".join(f"{s} {v[0] * 1e12:g} ps reltol {v[1]:g}" for s, v in TONE_SETTINGS.items())

@@ -121,7 +121,8 @@ def amplitude(t: np.ndarray, v: np.ndarray, start: float, length: float, f: floa
     """Complex amplitude (V) of f in v over [start, start + length) of a
     uniform grid; the window must hold whole periods of f."""
     step = t[1] - t[0]
-    if not np.allclose(np.diff(t), step, rtol=1e-6, atol=1e-18):
+    # wrdata prints nine digits, so a 15.625 fs grid reads 0.02 % uneven at 6 ns
+    if not np.allclose(np.diff(t), step, rtol=0, atol=1e-3 * step):
         raise ToneError("time grid is not uniform (linearize the run)")
     n = int(round(length / step))
     i0 = int(round((start - t[0]) / step))

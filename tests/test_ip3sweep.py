@@ -192,3 +192,13 @@ def test_extra_points_of_a_log():
         twotone.extra_points(log + log, 0.0625e-12, 6e-9)
     with pytest.raises(twotone.ToneError, match="not a number"):
         twotone.extra_points("points = 9.6O13e+04\n", 0.0625e-12, 6e-9)
+
+
+def test_a_printed_fine_grid_is_uniform_and_a_cut_one_is_not():
+    step = 0.015625e-12
+    t = np.array([float(f"{x:.8e}") for x in np.arange(0, 6e-9 + step / 2, step)])
+    v = 0.1 * np.cos(2 * np.pi * twotone.F1 * t)
+    assert abs(twotone.amplitude(t, v, 4e-9, 2e-9, twotone.F1)) == pytest.approx(0.1, rel=1e-6)
+    cut = np.insert(t, 1000, (t[999] + t[1000]) / 2)
+    with pytest.raises(twotone.ToneError, match="not uniform"):
+        twotone.amplitude(cut, np.cos(cut), 4e-9, 2e-9, twotone.F1)
