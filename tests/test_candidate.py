@@ -72,10 +72,14 @@ def test_netlist_ports_and_ground_returns():
     assert re.search(r"(?m)^x5 vcc vss lna_decap$", text)
     assert not re.search(r"(?m)^\.subckt lna_decap", text)
     sub = {m[0]: m[1:] for m in re.findall(r"(?m)^x(lb|le|lc1|le2|lc2) (\S+) (\S+) (\S+) coil", text)}
-    assert sub["lb"] == ("rfin", "in", "vssi")
+    assert sub["lb"] == ("rfin", "pin", "vssi")
     assert sub["le"] == ("le1", "vssi", "vssi")
-    assert sub["lc1"] == ("vcc", "c1", "vss") and sub["lc2"] == ("vcc", "c2", "vss")
+    assert sub["lc1"] == ("vcc", "lc1", "vss") and sub["lc2"] == ("vcc", "lc2", "vss")
     assert sub["le2"] == ("le2", "vss", "vss")
+    # the drawn paths between the core's ports and the coils, as in ip/jonvel.sp
+    wires = {m[2]: m[:2] for m in re.findall(r"(?m)^xw\w+ (\S+) (\S+) wire_(\w+)$", text)}
+    assert wires == {"in": ("pin", "in"), "e1": ("e1", "le1"), "c1": ("c1", "lc1"),
+                     "e2": ("e2", "le2"), "c2": ("c2", "lc2"), "out": ("out", "rfout")}
 
 
 def test_includes_are_the_fixed_blocks_of_ip():
