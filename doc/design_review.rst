@@ -5,9 +5,10 @@ Jonvel: design review table
 .. sectnum::
    :suffix: .
 
-The amplifier was reviewed three times: the architecture plan by reading, before any circuit
+The amplifier was reviewed four times: the architecture plan by reading, before any circuit
 existed (ids O, B and L), the plan's test cases by the shortest run that would show each
-(cases 1-3), and the first circuit with the changed plan (ids R and D). Every finding is listed
+(cases 1-3), the first circuit with the changed plan (ids R1-R10 and D), and the signed-off IP
+with the plan for its pins and power-down (ids R11-R14 and P). Every finding is listed
 below with the case that fails, its severity, the fix or the reason for none, and the test or run
 that covers it. Where two ids name one finding they share a row.
 
@@ -245,7 +246,11 @@ The third table holds the findings of the review of the first circuit and of the
        and the guard-band match): eight-unit arrays, Cc 0.20 pF, new coils (design notes,
        notes 27-29).
      - ``make front-corners`` (runs/front_corners.txt) and ``make crossings``
-       (runs/crossings.txt) print the peak frequency and slope of the extracted core. Closed.
+       (runs/crossings.txt) print the peak frequency and slope of the extracted core. Reopened
+       by the re-tune of the fourth review (R12): the peak is at 22.8-24.3 GHz and S21 falls by
+       2.0-2.1 dB across the band (``make band``, runs/band.txt), traded for both matches at
+       -10 dB at every corner and the noise; three recorded attempts to centre it are in the
+       design notes, note 49. Open: the plan's in-band peak is not met.
    * - R5
      - Q2 passed the kit's vce_max of 1.6 V with a strong input: a -20 dBm tone at ff_cold gave
        1.647 V in steady state and 1.731 V on the first cycle.
@@ -310,3 +315,79 @@ The third table holds the findings of the review of the first circuit and of the
        by jonvel/blocks.py, 0.55 fF between blocks grounded) and compares with the whole IP in
        the same run and bench conditions: model_s21 at every corner (signoff), 0.19 dB at
        worst. Closed.
+
+
+Review of the signed-off IP
+===========================
+
+The fourth table holds the findings of the review of the signed-off IP and of the plan for its
+pins and power-down. R13 and P3 belong to the power-down mode and P1 to the padded view, which
+are later work; they stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - Each stage's collector current left its row at one end through two TopVia1 cuts and a
+       1.6 um Metal3 bus: Q2 at 2.0 times the TopVia1 limit and 1.56 times the bus's at ss_hot,
+       Q1 at 1.3 times at its landing. DRC and LVS do not check current.
+     - high
+     - A TopMetal1 strap over each collector bus, landed at every unit (four TopVia1 each) and
+       fed from a pad over the row's middle; 3 um emitter stacks; Metal3-Metal5 base buses
+       (design notes, note 45).
+     - ``make em`` (jonvel/em.py, runs/em.txt): every bus and via cluster of the drawn core
+       against the kit's LEF limits at every locked corner, currents from the extracted IP's
+       operating point; worst 0.37, also with the high-end resistances; tests/test_em.py. Closed.
+   * - R12
+     - The input match held no pad: at ff_cold 40 fF at rfin took S11 to -7.52 dB, and 50 fF at
+       rfout took S22 to -7.93 dB; the datasheet said nothing of pads or ESD.
+     - high
+     - Both matches re-centred with the wiring of P2 in the netlist: coils of higher Q, Rst and
+       Cc re-tuned on the extracted core, so that S11 and S22 are at -10 dB or better over the
+       band at every corner (design notes, note 49). The datasheet states the capacitance each
+       port holds and that the ports carry no ESD.
+     - ``make band`` (runs/band.txt) at every corner; ``make pad-sweep`` (runs/pad_sweep.txt),
+       0-120 fF at each port; ``make k-margin`` (runs/k_margin.txt). Closed for the bare IP;
+       the padded view is P1.
+   * - R13
+     - The rated input (-20.75 dBm at ff_cold, Q2 at vce_max) lies 9 dB under the input
+       compression point, and the IP cannot be switched off while its radio transmits.
+     - high
+     - A power-down input and ratings on and off against named kit limits, in the plan.
+     - Open: the power-down mode is later work.
+   * - R14
+     - A real iref source loses current at the slow corners: a kit PMOS 1:1 mirror on the same
+       supply gave 0.86 and 0.84 mA at ss_cold and ss_hot, both stages' currents 14-15 % low.
+     - medium
+     - The datasheet states the current error with such a source and its cost in gain.
+     - ``make iref-source`` (benches/iref_source.sp, runs/iref_source.txt), beside the ideal
+       source at every corner. Closed.
+   * - P1
+     - A pad with the kit's 2 kV diode pair (about 86 fF at each port) breaks both matches.
+     - high
+     - A padded view, ``jonvel_pad``, with a shunt coil at each pad, in the plan.
+     - Open: the padded view is later work.
+   * - P2
+     - Capacitance-only extraction leaves the cuts and squares of every emitter, collector and
+       base path out of every figure: 1.19 ohm more in each emitter took S11 at ff_cold to
+       -7.99 dB.
+     - high
+     - The layout script counts each path's cuts and squares and writes their resistance, with
+       the emitter straps' inductance, into ip/straps.sp, which every bench runs (design notes,
+       notes 46 and 48).
+     - The locked rows in signoff with the wiring in; ``make wiring`` (runs/wiring.txt): none,
+       typical and high-end values at every corner; ``make em`` compares the count with its
+       field solve (within 30 %). Closed.
+   * - P3
+     - The power-down current rows contradicted the reference current's path: with iref taken
+       to vss in power-down the supply still draws 1 mA.
+     - medium
+     - Rows read at the vcc pin, the power with iref a row of its own, in the plan.
+     - Open: the power-down mode is later work.
+

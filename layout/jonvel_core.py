@@ -561,14 +561,14 @@ def row_paths(stage, cell, xs, feeds):
     finger_c = lambda v: bar_ohm(REACH - C_STRIP, 1.95, ["M1"], v)
     finger_b = lambda v: bar_ohm(REACH - B_STRIP, 2 * FINGER, ["M1"], v)
 
-    e = Path(f"e{stage}", f"{len(xs)} emitter stacks ({describe(emitter[0])} each), "
+    e = Path(f"e{stage}", f"{len(xs)} emitter stacks ({describe(emitter)} each), "
                           f"TopMetal1 and TopMetal2 bus fed at one end")
     e.add("row", lambda v: ladder_ohm(feeds["e"], xs, emitter_bus(v), [cuts_ohm(c, v) for c in emitter]))
-    c = Path(f"c{stage}", f"{len(xs)} collector landings ({describe(collector[0])} each), "
+    c = Path(f"c{stage}", f"{len(xs)} collector landings ({describe(collector)} each), "
                           f"Metal1 fingers, TopMetal1 strap fed at its middle")
     c.add("row", lambda v: ladder_ohm(feeds["c"], xs, v["TM1"] / STRAP_TM1,
                                       [cuts_ohm(k, v) + finger_c(v) for k in collector]))
-    b = Path(f"b{stage}", f"{len(xs)} base landings ({describe(base[0])} each), Metal1 fingers, "
+    b = Path(f"b{stage}", f"{len(xs)} base landings ({describe(base)} each), Metal1 fingers, "
                           f"Metal3-Metal5 bus fed at one end")
     base_bus = lambda v: 1.0 / (3 * BUS / v["M3"])
     b.add("row", lambda v: ladder_ohm(feeds["b"], xs, base_bus(v), [cuts_ohm(k, v) + finger_b(v) for k in base]))
@@ -576,7 +576,11 @@ def row_paths(stage, cell, xs, feeds):
 
 
 def describe(counts):
-    return ", ".join(f"{n} {via}" for via, n in counts.items())
+    """'6 V1, 6 V2' of one stack, or '6-9 V1, ...' over several"""
+    if isinstance(counts, dict):
+        counts = [counts]
+    spans = {via: (min(c[via] for c in counts), max(c[via] for c in counts)) for via in counts[0]}
+    return ", ".join(f"{low} {via}" if low == high else f"{low}-{high} {via}" for via, (low, high) in spans.items())
 
 
 def strip_inductance(length, width, thickness):

@@ -28,19 +28,21 @@ unless a figure says otherwise.
 The diagram below is the README's.
 
 ```
-                 vcc (platform: 1 nH, 0.5 ohm) ---+-------------+-------------+
-                                                  |             |             |
-                                                [Lc1]         [Lc2]     [lna_decap: 23 pF,
-                                                  |             |        15 pF through 3 ohm]
- rfin --[Lb]-- in --[Cin]--+-- b1 Q1 c1 --[Cc]--[Rst]-- b2 Q2 c2 --[Cout]-- out = rfout
-                           |   8 x npn13G2   |          8 x npn13G2
-                         [Rb1]     e1      [Rb2]            e2
-                           |       |         |              |
-                          vb1   strap+[Le]  vb2         strap+[Le2]
-                           |       |         |              |
- iref --> lna_bias --------+     vssi        +-----------  vss
+                vcc (platform: 1 nH, 0.5 ohm) ---+-------------+-------------+
+                                                 |             |             |
+                                               [Lc1]         [Lc2]     [lna_decap: 23 pF,
+                                               [wc1]         [wc2]      15 pF through 3 ohm]
+                                                 |             |
+ rfin --[Lb]--[win]-- in --[Cin]--+-- b1 Q1 c1 --[Cc]--[Rst]-- b2 Q2 c2 --[Cout]-- out --[wout]-- rfout
+                                  |   8 x npn13G2   |          8 x npn13G2
+                                [Rb1]     e1      [Rb2]            e2
+                                  |       |         |              |
+                                 vb1   [we1]+[Le]  vb2         [we2]+[Le2]
+                                  |       |         |              |
+ iref --> lna_bias ---------------+     vssi        +-----------  vss
  (2-unit reference, Rf + C filters)
 
+ w*: the drawn paths' series resistance (ip/straps.sp), we1 and we2 with the emitter straps' L
  benches: source returns at vssi, load, supply and iref at vss; vssi to vss 20 pH
 ```
 

@@ -384,3 +384,70 @@ was written, unless a note names a signoff run.
    the model bench kept an earlier run's copy of ip/ when its work folder was reused, so a
    rerun by hand could simulate an outdated IP (signoff empties its folders, so its runs were
    not affected). Fix: the copy is made afresh on every run.
+
+## Wiring current, wiring resistance and the re-tune
+
+"Candidate" runs in this section are the sp and noise benches (and a two-tone estimate at
+ff_cold, jonvel.search.two_tone) on jonvel.candidate's netlist, the schematic blocks with the
+extracted core's wiring capacitors (jonvel.search.use_wiring), run by a scratch driver at the
+four corners. On the point they started from they agreed with the extracted core within
+0.02 dB of S21 and 0.01 dB of NF (signoff sim sp noise). They are quoted for the decision they
+drove; every figure of the chosen point is from the extracted core.
+
+45. **Each stage's collector current left its row through two TopVia1 cuts.** make em on the
+   drawing before this change (its record at commit e44da74): Q2's collector landing at 2.04
+   times the kit's TopVia1 limit and its 1.6 um Metal3 bus at 1.56 times its limit at ss_hot,
+   Q1's landing at 1.35 and its bus at 1.04 at ff_cold. Cause: each collector bus was fed at
+   one end of its row, from the coil's pad through one 3 um x 2.4 um landing, and DRC and LVS
+   do not see current. Fix (layout/jonvel_core.py): a TopMetal1 strap 2.2 um wide over each
+   collector bus, landed on it at every unit through four TopVia1 and 32-36 Via3 and Via4 cuts,
+   and fed from a pad over the row's middle; the emitter stacks grow to 3 um squares (9
+   TopVia1, 36 cuts a level). make em (runs/em.txt): every bus and cluster at 0.37 of its limit
+   or less at every corner, also with the kit's high-end resistances.
+
+46. **The wiring's resistance was in no signed-off figure.** The field solve of make em on the
+   same drawing gave 0.48 ohm in each emitter path, 2.8 and 3.0 ohm in the collector paths and
+   4.0 ohm from Cin's top plate to Q1's bases, at the kit's typical values; extraction gives
+   capacitance only. Fix: the paths are redrawn as in note 45, with the in pad landed from
+   Metal5 and base buses of Metal3 to Metal5, and the layout script counts each path's cuts and
+   squares into ip/straps.sp (wire_in, wire_e1, wire_c1, wire_e2, wire_c2, wire_out), which
+   ip/jonvel.sp puts between the core and its coils, so every locked row runs with it. The
+   count agrees with make em's field solve within 30 % (runs/em.txt). Stage 1's base path is
+   carried in series with the in pad, where it sees the same signal current through Cin. On
+   the first redrawn core, before the re-tune and with 1.44 ohm in stage 1's base path, the
+   wiring took 0.44 dB off S21 at tt and added 0.17 dB of NF (signoff sim sp noise, with the
+   wire resistors and with each at 1 uohm).
+
+47. **Wide base landings cost more noise than their resistance saved.** A TopMetal1 strap over
+   each base bus and base landings 3.2 um wide (24 cuts a level) cut stage 1's base path to
+   0.68 ohm but put 9.8 fF more from b1 to ground and 8 fF more between b1 and e1 than the
+   drawing before this change (signoff extract of both): NF at tt was 3.35 dB against 3.21 dB
+   with neither. Cause: as in note 27, capacitance on b1 bypasses the degeneration, and
+   capacitance across base and emitter lowers the array's fT. Fix: no TopMetal1 over the base
+   buses, base landings 2 um wide (6-8 cuts a level); stage 1's path is then 1.04 ohm with the
+   in pad.
+
+48. **Two paths of the drawing stay out of the netlist.** Stage 2's base path, from Rst to the
+   bases (1.62 ohm counted, 1.36 ohm in make em's solve), is in series with Rst inside the
+   core, where no port reaches it, so ip/straps.sp lists it in its comments only. Candidate runs
+   with Rst 1.47 ohm higher: S21 0.13-0.15 dB lower, NF 0.02 dB higher, K 0.04 higher. The
+   reference's emitter path to the vss pad (2.10 ohm, make em) lifts the reference's emitters
+   off the pins to which Le and Le2 return, so both stages run hotter: an operating point of the
+   extracted IP at tt with 2.1 ohm added in the reference's emitters (a scratch copy) moved Q1
+   from 3.676 to 3.745 mA and Q2 from 5.287 to 5.396 mA, 2 %.
+
+49. **The re-tune put S21's peak below the band.** The chosen point (Lb 59:1, Le 49:0, Lc1 58:1,
+   Le2 11:8, Lc2 50:1, Rst 10.7 ohm, Cc 0.15 pF) came from a coordinate search over the coils
+   (front points of area at most 5000 um^2), the capacitors, Rst and both base resistors, that
+   minimised NF at tt with S21 at 14.6 dB or more, S11 and S22 at -11.5 dB or better, K at 1.6
+   or more at every corner, the two-tone estimate at ff_cold at -7 dBm or more and 14 mW at tt.
+   On the extracted core it peaks at 23.5 GHz at tt, and S21 falls by 2.1 dB across the band at
+   every corner (make band). Three attempts to keep the plan's in-band peak (candidate runs):
+   a penalty on the slope from this point stopped at 1.88 dB and 24.5 GHz; a search from Lc1 at
+   52:0 reached 1.43 dB and 25.4 GHz with S11 at -9.9 to -11.2 dB at ff_cold and NF 2.35-2.39 dB;
+   over Lc1 50:0-52:0, Lc2 48:0-50:1 and Cc at 0.8 and 1.0 times, every point under 1 dB of
+   slope had S11 between -6.0 and -8.0 dB at ff_cold and NF of 2.39-2.64 dB. Cause: the larger
+   Lc1 that holds the input match at ff_cold, through Q1's Cbc, and lowers the noise also tunes
+   the interstage below the band. The matches at every corner and the noise are kept; the
+   gain's tilt across the band is stated in the datasheet, and the plan's peak in band is not
+   met.
