@@ -60,57 +60,71 @@ the architecture (Jonvel architecture: blocks, ports and budgets).
 
 ## Results
 
-Every row of the specification, on the extracted core with 20 pH between the two grounds and
-the platform's 1 nH, 0.5 ohm supply. tt is 1.20 V, 27 C; ss_hot and ss_cold are slow at
-1.15 V, 70 and 0 C; ff_cold is fast at 1.25 V, 0 C. Run: `signoff run signoff/jonvel.toml`
-and `signoff run signoff/jonvel_core.toml` in the working tree of the commit that carries this
-table (2026-12-22), whose values CI reproduces; the peak and slope are from `make band`
-(runs/band.txt). "model" rows come from the cascade model (the command bench `model`), fed at
-each corner by block runs on the extracted core; a dash marks a row that the specification
-judges at tt alone.
+Every row of the specification, on the extracted core with the drawn wiring's resistance, 20 pH
+between the two grounds and the platform's 1 nH, 0.5 ohm supply. tt is 1.20 V, 27 C; ss_hot
+and ss_cold are slow at 1.15 V, 70 and 0 C; ff_cold is fast at 1.25 V, 0 C. Runs: `signoff sim`
+of the benches sp, noise, tran and model at the four corners, 20 mismatch samples at tt, and
+`signoff sim signoff/jonvel_core.toml sp` (the datasheet's runs A-E, section 6), on the commit
+that carries this table (2026-12-23); the whole `signoff run` of .ci/run gives the same figures.
+The peak and slope are from `make band` (runs/band.txt). "model" rows come from the cascade
+model (the command bench `model`), fed at each corner by block runs on the extracted core; a
+dash marks a row that the specification judges at tt alone.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| S21, lowest over 26.5-29.5 GHz | >= 12 dB | 15.36 | 13.31 | 14.48 | 17.00 | extracted |
-| noise figure, highest over the band, 290 K source | <= 6 dB | 3.13 | 3.99 | 3.16 | 2.58 | extracted |
-| S11, highest over the band | <= -8 dB | -11.45 | -13.91 | -13.48 | -8.97 | extracted |
-| S22, highest over the band | <= -8 dB | -11.88 | -14.41 | -14.40 | -9.08 | extracted |
-| Rollet K, lowest over 1-60 GHz | > 1 | 2.13 | 2.65 | 2.21 | 1.82 | extracted |
+| S21, lowest over 26.5-29.5 GHz | >= 12 dB | 17.16 | 15.13 | 16.15 | 18.94 | extracted |
+| noise figure, highest over the band, 290 K source | <= 6 dB | 2.09 | 2.79 | 2.19 | 1.63 | extracted |
+| S11, highest over the band | <= -8 dB | -22.42 | -25.58 | -22.76 | -18.73 | extracted |
+| S22, highest over the band | <= -8 dB | -15.17 | -17.27 | -16.23 | -13.65 | extracted |
+| Rollet K, lowest over 1-60 GHz | > 1 | 1.77 | 2.10 | 1.81 | 1.59 | extracted |
 | \|Delta\|, highest over 1-60 GHz | < 1 | 0.972 | 0.963 | 0.969 | 0.976 | extracted |
-| DC power, iref included | <= 15 mW (tt) | 11.94 | 11.86 | 11.60 | 11.93 | extracted |
-| transient gain of a -30 dBm 28 GHz tone | >= 12 dB | 15.75 | 13.78 | 14.99 | 17.19 | extracted |
+| DC power, iref included | <= 15 mW (tt) | 11.98 | 11.88 | 11.63 | 11.99 | extracted |
+| transient gain of a -30 dBm 28 GHz tone | >= 12 dB | 18.11 | 16.04 | 17.09 | 19.91 | extracted |
 | S21 from .sp against .ac at 28 GHz | <= 0.1 dB | 0.00 | 0.00 | 0.00 | 0.00 | extracted |
-| S21 in 20 mismatch samples at tt | >= 12 dB | worst 15.07 | - | - | - | extracted |
+| S21 in 20 mismatch samples at tt | >= 12 dB | worst 16.81 | - | - | - | extracted |
 | idle supply current spread, 20 samples at tt | sigma/mean <= 0.05 | 0.024 | - | - | - | extracted |
-| idle output rms after a kick (project row) | <= 1 uV | 0.058 | 0.051 | 0.060 | 0.064 | extracted |
-| core_s21 (the drawn core's own row) | >= 12 dB | 15.36 | 13.31 | 14.48 | 17.00 | extracted |
-| input IP3 at 28 GHz | >= -10 dBm | -6.51 | -4.53 | -6.56 | -7.30 | model |
-| model S21 against the transistors at 28 GHz | <= 1 dB | 0.10 | 0.04 | 0.05 | 0.19 | model |
-| S21 at 28 GHz: model / whole IP | no limit | 15.75 / 15.84 | 13.84 / 13.88 | 15.03 / 15.08 | 17.10 / 17.29 | model / extracted |
-| input IP3, transistor two-tone sweep | no limit | -5.86 | not run | not run | -8.51 | extracted, runs/ip3_sweep.txt |
-| input 1 dB compression point | no limit | -12.74 | not run | not run | -11.86 | extracted, runs/ip3_sweep.txt |
-| NF at 28 GHz: model (Friis) / whole IP | no limit | 3.08 / 3.07 | 3.94 / 3.94 | 3.12 / 3.12 | 2.51 / 2.51 | model / extracted |
-| stretch: NF at tt | <= 4 dB | 3.13 | - | - | - | extracted |
-| stretch: S21 at tt | >= 15 dB | 15.36 | - | - | - | extracted |
-| S21 peak, 20-36 GHz (plan) | in band | 26.8 GHz | 25.9 GHz | 26.0 GHz | 27.8 GHz | extracted |
-| S21 slope over the band (plan) | < 1 dB | 0.62 | 0.90 | 0.94 | 0.29 | extracted |
+| idle output rms after a kick (project row) | <= 1 uV | 0.066 | 0.057 | 0.069 | 0.078 | extracted |
+| core_s21 (the drawn core's own row) | >= 12 dB | 17.16 | 15.13 | 16.15 | 18.94 | extracted |
+| input IP3 at 28 GHz | >= -10 dBm | -7.01 | -5.12 | -6.92 | -8.07 | model |
+| model S21 against the transistors at 28 GHz | <= 1 dB | 0.09 | 0.08 | 0.08 | 0.09 | model |
+| S21 at 28 GHz: model / whole IP | no limit | 18.30 / 18.21 | 16.22 / 16.13 | 17.27 / 17.18 | 20.10 / 20.01 | model / extracted |
+| input IP3, transistor two-tone sweep | no limit | not found | not run | not run | -6.66, not settled | extracted, runs/ip3_sweep.txt |
+| input 1 dB compression point | no limit | -13.13 | not run | not run | -13.66 | extracted, runs/ip3_sweep.txt |
+| NF at 28 GHz: model (Friis) / whole IP | no limit | 2.04 / 2.04 | 2.72 / 2.72 | 2.14 / 2.14 | 1.61 / 1.61 | model / extracted |
+| stretch: NF at tt | <= 4 dB | 2.09 | - | - | - | extracted |
+| stretch: S21 at tt | >= 15 dB | 17.16 | - | - | - | extracted |
+| S21 peak, 20-36 GHz (plan) | in band | 23.5 GHz | 22.8 GHz | 22.8 GHz | 24.3 GHz | extracted |
+| S21 slope over the band (plan) | < 1 dB | 2.08 | 2.02 | 2.08 | 2.08 | extracted |
+| S11 and S22 over the band (re-centred matches) | <= -10 dB | met | met | met | met | extracted, runs/band.txt |
+| wiring current density, worst ratio to the kit's limit | <= 1 | 0.34 | 0.37 | 0.36 | 0.31 | drawn, runs/em.txt |
 
 Margins recorded in runs/ (extracted core, 20 pH between the grounds unless swept): K stays
-above 1 at every corner for every ground inductance up to 200 pH, the largest tried
-(runs/ground_sweep.txt); with 1 fF added across each array K is at least 1.53 on the schematic
-and 1.78 extracted (runs/k_margin.txt); the plan's twelve corners and the crossings miss no row
-(runs/front_corners.txt, runs/crossings.txt); the largest 28 GHz input that keeps Q2 within the
-kit's vce_max is -20.75 dBm at ff_cold (runs/overdrive.txt); supply ramps of 1 ns and slower
-keep Q2 within vbe_max and ikf (runs/supply_ramp.txt); over 300 mismatch samples at tt the
-supply current spreads by 3.4 % and S21 stays at 14.98 dB or more (runs/mismatch300.txt).
+above 1 at every corner for ground inductances up to 148.8 pH (runs/ground_sweep.txt); with
+1 fF added across each array K is at least 1.23 on the schematic and 1.56 extracted
+(runs/k_margin.txt); the plan's twelve corners and the crossings miss no row
+(runs/front_corners.txt, runs/crossings.txt); rfin holds 70 fF and rfout 40 fF of shunt
+capacitance with every locked row met at every corner (runs/pad_sweep.txt); a kit PMOS mirror
+as the iref source costs at most 15.3 % of the current and 0.32 dB of S21 (ss_hot,
+runs/iref_source.txt); the largest 28 GHz input that keeps Q2 within the kit's vce_max is
+-23.75 dBm at ff_cold (runs/overdrive.txt); supply ramps of 1 ns and slower keep Q2 within
+vbe_max and ikf (runs/supply_ramp.txt); over 300 mismatch samples at tt the supply current
+spreads by 3.4 % and S21 stays at 16.63 dB or more (runs/mismatch300.txt). The transistor
+two-tone sweep gives no settled IIP3 on this point (runs/ip3_sweep.txt, design notes, note 51);
+each of its levels reads 1.3-3.4 dB above the model's figure.
 
 The drawn core (signoff/jonvel_core.toml) has zero DRC errors, an LVS match of its 40 devices
-and 9 ports, and 59,880 um^2 of area (282 um x 212 um). What is not met is in
-`signoff/pending`: three planted faults that no row catches (listed misses), among them the
-model's own, a starving slip in Rb2 that leaves the model's IIP3 at -9.51 dBm at ff_cold
-(doc/design-notes.md, note 42). The datasheet is doc/datasheet.md; its curves are
-doc/sparams_nf_corners.png, doc/k_mu_corners.png and doc/noise_budget.png (`make plots`), the
-layout doc/layout_core.png.
+and 9 ports, and 59,880 um^2 of area (282 um x 212 um); the coils' footprints add 16,999 um^2.
+Every DC path of the drawing stays within the kit's current density at every corner
+(`make em`), and the resistance of each array's paths to its pads, which extraction leaves
+out, is counted by the layout script into ip/straps.sp, so every row above runs with it
+(`make wiring` gives the rows with none, typical and the kit's high-end values). S21 peaks
+below the band (22.8-24.3 GHz) and falls by about 2.1 dB across it: the re-tune kept both
+matches at -10 dB or better at every corner and the noise figure under 2.8 dB instead of the
+plan's in-band peak (doc/design-notes.md, note 49). What is not met is in `signoff/pending`:
+three planted faults that no row catches (listed misses), among them the model's own, a
+starving slip in Rb2 for which the model gives no settled figure (note 42). The datasheet is
+doc/datasheet.md; its curves are doc/sparams_nf_corners.png, doc/k_mu_corners.png and
+doc/noise_budget.png (`make plots`), the layout doc/layout_core.png.
 
 ## The cascade model
 
@@ -145,7 +159,7 @@ ip/coils.sp), `make layout` (build/layout/jonvel_core.gds and ip/straps.sp), `ma
 (signoff run on each configuration), and the recorded runs outside CI, each writing to runs/:
 `make band`, `make k-margin`, `make ground-sweep`, `make front-corners`, `make crossings`,
 `make overdrive`, `make supply-ramp`, `make mismatch300`, `make search`, `make iref-pin`,
-`make ip3-sweep`. `make plots` redraws the datasheet's curves and `make deliverables` writes the
+`make ip3-sweep`, `make em`, `make wiring`, `make pad-sweep`, `make iref-source`. `make plots` redraws the datasheet's curves and `make deliverables` writes the
 IP's netlists and a Touchstone file at each corner into build/deliverables/. CI is `.ci/run`.
 
 ## Documents

@@ -451,3 +451,31 @@ drove; every figure of the chosen point is from the extracted core.
    the interstage below the band. The matches at every corner and the noise are kept; the
    gain's tilt across the band is stated in the datasheet, and the plan's peak in band is not
    met.
+
+50. **The re-tuned IP takes a smaller input.** make overdrive (runs/overdrive.txt): the largest
+   28 GHz input that keeps Q2 within the kit's vce_max is -23.75 dBm at ff_cold, against
+   -20.75 dBm on the earlier point (-20.50 dBm at tt, -18.00 at ss_cold, -17.00 at ss_hot).
+   Cause: 2.7 dB more gain at ff_cold (S21 at 28 GHz 20.01 against 17.29 dB), so Q2's
+   collector swings further for the same input. Not fixed: the datasheet states the new
+   rating; the power-down mode and the ratings on and off are later work (review R13).
+
+51. **The sweep's IM3 slope was steep, and on the re-tuned point it finds no settled figure.**
+   The first ladder of make ip3-sweep fitted -37 to -29 dBm at ff_cold with slopes of
+   3.08-3.10 and read -8.51 dBm, 1.2 dB under the model. Cause: from -36 dBm up the fifth and
+   higher orders bend IM3 (local slopes 3.05, 3.10 and 3.19 up to -27 dBm at every setting
+   tried). The levels had been raised there because lower levels read IM3 high: at 0.125 ps
+   and reltol 1e-7 ngspice cut 12-52 % of the steps below the maximum, and the uneven steps put
+   an error on the IM3 bins (iip3_lvl -8.02 dBm at -49 dBm against -7.28 with held steps).
+   Tighter reltol cut more steps and read worse; vntol, a spline of the raw points and 30 ns of
+   settling did not mend it, and breakpoints at every step read 0.3 dB the other way (scratch
+   runs at ff_cold on the earlier extracted core). Fix (jonvel/ip3sweep.py, benches/twotone.sp):
+   both settings hold their step (0.0625 ps at 1e-7, 0.03125 ps at 1e-8), each run counts its
+   cut steps, the windows start at 4 ns, and the fit takes the lowest four levels of a -51 to
+   -27 dBm ladder whose settings agree within 0.05 dB and whose slopes are within 3 +- 0.05. On
+   the earlier point this read -7.33 dBm at ff_cold against the model's -7.30 dBm. On the
+   re-tuned point (runs/ip3_sweep.txt) it found no four levels at tt, where the settings differ
+   by 0.09-0.25 dB from -51 to -42 dBm, and at ff_cold its -6.66 dBm moved by 0.12 dB with the
+   finest step against a 0.1 dB limit; the record keeps both misses. Each level's own figure
+   lies 1.3-3.4 dB above the model's at both corners, so the model, which holds the row,
+   errs low. The model's own in-place fits still run at the earlier settings (stage 1's slope
+   3.13 at tt, 0.31 dB from its coarse step); moving them to held steps is open.
