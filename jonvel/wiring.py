@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------
-# wiring.py    the drawn wiring's resistance at the kit's corners
+# wiring.py    the drawn wiring at typical and high-end values
 # ---------------------------------------------------------------------
 """python3 -m jonvel.wiring [--workers 2] [--extracted CORE]
 

@@ -1,5 +1,5 @@
 #---------------------------------------------------------------------
-# jonvel_core.py    layout of the core, and its emitter straps
+# jonvel_core.py    layout of the core, and its wiring resistance
 #---------------------------------------------------------------------
 """Run in KLayout with the kit's PCells, from the project's root:
 

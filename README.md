@@ -141,8 +141,8 @@ table. `signoff sim signoff/jonvel.toml model --corner ff_cold` runs one corner.
 costs about 3 CPU-minutes a corner, about 1.5 minutes of wall time on its two ngspice workers
 (run E of the datasheet: four corners in 3 minutes with `-j 3`); in CI it runs at the four
 corners and again at each corner for its planted fault, which also lowers its levels. The
-whole of `.ci/run` took 985 s on a clean clone of commit ebdab16 on 8 cores, 796 s of it in the
-planted faults.
+whole of `.ci/run` took 1020 s on a clean clone of commit d671d82 on 8 cores, 800 s of it in
+the planted faults.
 
 ## Setting up and running
 
