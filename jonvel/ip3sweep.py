@@ -13,7 +13,6 @@ not be found or did not settle; the record is printed whole either way.
 
 from __future__ import annotations
 
-import argparse
 import hashlib
 import os
 import re
@@ -28,7 +27,7 @@ from typing import Sequence
 
 import numpy as np
 
-from jonvel import ip3, search, spice, stability, twotone
+from jonvel import ip3, ratings, search, spice, stability, twotone
 from jonvel.rawio import ResultError, read_wrdata
 
 ROOT = search.ROOT
@@ -580,16 +579,8 @@ def sweep(argv, workers, extracted) -> int:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    ap = argparse.ArgumentParser(prog="python3 -m jonvel.ip3sweep")
-    ap.add_argument("--workers", type=int, default=3)
-    ap.add_argument("--extracted", default="build/extracted/jonvel_core.spice",
-                    help="extracted core netlist in place of ip/jonvel_core.sp")
-    args = ap.parse_args(argv)
-    extracted = Path(args.extracted).resolve()
-    if not extracted.is_file():
-        raise SystemExit(f"{args.extracted}: no extracted core")
-    return sweep(argv, max(1, args.workers), extracted)
+    argv, workers, extracted = ratings.record_args("python3 -m jonvel.ip3sweep", argv, 3)
+    return sweep(argv, workers, extracted)
 
 
 if __name__ == "__main__":

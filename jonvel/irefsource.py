@@ -14,7 +14,6 @@ failed or the ideal case is not sp.sp's.
 
 from __future__ import annotations
 
-import argparse
 import re
 import shutil
 import sys
@@ -149,16 +148,8 @@ def record(argv, workers: int, extracted: Path) -> int:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    ap = argparse.ArgumentParser(prog="python3 -m jonvel.irefsource")
-    ap.add_argument("--workers", type=int, default=2)
-    ap.add_argument("--extracted", default="build/extracted/jonvel_core.spice",
-                    help="extracted core netlist in place of ip/jonvel_core.sp")
-    args = ap.parse_args(argv)
-    extracted = Path(args.extracted).resolve()
-    if not extracted.is_file():
-        raise SystemExit(f"{args.extracted}: no extracted core")
-    return record(argv, max(1, args.workers), extracted)
+    argv, workers, extracted = ratings.record_args("python3 -m jonvel.irefsource", argv, 2)
+    return record(argv, workers, extracted)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,6 @@ the exit status is 1 whenever a run failed.
 
 from __future__ import annotations
 
-import argparse
 import hashlib
 import math
 import os
@@ -35,6 +34,7 @@ from pathlib import Path
 import numpy as np
 
 from jonvel import post, ratings, search, spice, stability
+from jonvel.ip3sweep import digest_of, shown
 from jonvel.rawio import ResultError
 
 ROOT = search.ROOT
@@ -216,21 +216,6 @@ def port_table(results: dict, corner: str, port: str) -> dict:
 # ---------------------------------------------------------------------
 # the record
 # ---------------------------------------------------------------------
-def digest_of(folder: Path) -> str:
-    digest = hashlib.sha256()
-    for path in sorted(folder.iterdir()):
-        if path.is_file():
-            digest.update(path.name.encode() + b"\0" + path.read_bytes())
-    return digest.hexdigest()[:12]
-
-
-def shown(path: Path) -> str:
-    try:
-        return str(Path(path).relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
 def provenance(target, module, argv, workers, extracted, ip_digest, corners) -> list[str]:
     """The record's first lines: command, date, circuit and corners."""
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
@@ -346,16 +331,8 @@ def least_text(port: str, label: str, found: list) -> str:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    ap = argparse.ArgumentParser(prog="python3 -m jonvel.padsweep")
-    ap.add_argument("--workers", type=int, default=2)
-    ap.add_argument("--extracted", default="build/extracted/jonvel_core.spice",
-                    help="extracted core netlist in place of ip/jonvel_core.sp")
-    args = ap.parse_args(argv)
-    extracted = Path(args.extracted).resolve()
-    if not extracted.is_file():
-        raise SystemExit(f"{args.extracted}: no extracted core")
-    return sweep(argv, max(1, args.workers), extracted)
+    argv, workers, extracted = ratings.record_args("python3 -m jonvel.padsweep", argv, 2)
+    return sweep(argv, workers, extracted)
 
 
 if __name__ == "__main__":

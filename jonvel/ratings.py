@@ -54,6 +54,21 @@ class SimError(RuntimeError):
 # ---------------------------------------------------------------------
 # decks and runs
 # ---------------------------------------------------------------------
+def record_args(prog, argv, workers):
+    """(argv, workers, extracted core) of a record's command line; a missing
+    extracted core stops it."""
+    argv = sys.argv[1:] if argv is None else argv
+    ap = argparse.ArgumentParser(prog=prog)
+    ap.add_argument("--workers", type=int, default=workers)
+    ap.add_argument("--extracted", default="build/extracted/jonvel_core.spice",
+                    help="extracted core netlist in place of ip/jonvel_core.sp")
+    args = ap.parse_args(argv)
+    extracted = Path(args.extracted).resolve()
+    if not extracted.is_file():
+        raise SystemExit(f"{args.extracted}: no extracted core")
+    return argv, max(1, args.workers), extracted
+
+
 def snapshot(extracted=None):
     """ip/ copied once for a whole record, so that every run of it sees one
     circuit, with the core replaced by the extracted netlist if given;

@@ -15,14 +15,13 @@ row is missed with the high-end values.
 
 from __future__ import annotations
 
-import argparse
 import re
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jonvel import padsweep, stability
+from jonvel import padsweep, ratings, stability
 
 WORK = padsweep.ROOT / "build" / "wiring"
 CASES = ("none", "typical", "high")
@@ -115,15 +114,7 @@ def report(results: dict, corners: list[str], rows: list) -> int:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    ap = argparse.ArgumentParser(prog="python3 -m jonvel.wiring")
-    ap.add_argument("--workers", type=int, default=2)
-    ap.add_argument("--extracted", default="build/extracted/jonvel_core.spice",
-                    help="extracted core netlist in place of ip/jonvel_core.sp")
-    args = ap.parse_args(argv)
-    extracted = Path(args.extracted).resolve()
-    if not extracted.is_file():
-        raise SystemExit(f"{args.extracted}: no extracted core")
+    argv, workers, extracted = ratings.record_args("python3 -m jonvel.wiring", argv, 2)
     rows, corners = padsweep.locked_rows(), padsweep.locked_corners()
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
@@ -132,13 +123,13 @@ def main(argv=None) -> int:
     except WiringError as exc:
         raise SystemExit(str(exc))
     digest = padsweep.digest_of(ips["typical"].parent)
-    print("\n".join(padsweep.provenance("wiring", "jonvel.wiring", argv, max(1, args.workers), extracted, digest,
+    print("\n".join(padsweep.provenance("wiring", "jonvel.wiring", argv, workers, extracted, digest,
                                         corners)), flush=True)
     print("# benches/sp.sp (S21, S11, S22 over 26.5-29.5 GHz, K and |Delta| over 1-60 GHz) and benches/noise.sp "
           "(NF over the band, 290 K source); the drawn paths' series resistance of ip/straps.sp at the kit's "
           "typical values, its high-end values (high=1), and none (1 uohm, the straps' inductance kept)")
     print(f"# locked rows: {'; '.join(row.text() for row in rows)}")
-    return report(run_cases(ips, corners, max(1, args.workers)), corners, rows)
+    return report(run_cases(ips, corners, workers), corners, rows)
 
 
 if __name__ == "__main__":
