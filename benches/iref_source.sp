@@ -30,7 +30,8 @@ lgnd   gin  0    {lgnd}
 * ports
 vp1    rfin  gin dc 0 ac 1 portnum 1 z0 50
 vp2    rfout 0   dc 0 ac 0 portnum 2 z0 50
-xdut   rfin rfout vcc iref gin 0 jonvel
+vpd    pd   0    dc 0                     ; pd low: amplifier on
+xdut   rfin rfout vcc iref pd gin 0 jonvel
 
 .control
 set num_threads=1

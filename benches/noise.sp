@@ -33,7 +33,8 @@ cpado  rfout 0    {cpad_out}
 vsrc   emf  gin  dc 0 ac 1
 rs     emf  rfin 50 temp=-10.15
 rl     rfout 0   50 noisy=0
-xdut   rfin rfout vcc iref gin 0 jonvel
+vpd    pd   0    dc 0                     ; pd low: amplifier on
+xdut   rfin rfout vcc iref pd gin 0 jonvel
 
 .control
 set num_threads=1

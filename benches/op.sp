@@ -18,7 +18,8 @@ lgnd   gin  0    {lgnd}
 * 50 ohm source and load
 rs     rfin  gin 50
 rl     rfout 0   50
-xdut   rfin rfout vcc iref gin 0 jonvel
+vpd    pd   0    dc 0                     ; pd low: amplifier on
+xdut   rfin rfout vcc iref pd gin 0 jonvel
 
 .control
 set num_threads=1

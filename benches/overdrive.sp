@@ -22,7 +22,8 @@ lgnd   gin  0    {lgnd}
 vtone  emf  gin  dc 0 sin(0 {vemf} 28e9 0.5n 0 0)
 rs     emf  rfin 50
 rl     rfout 0   50
-xdut   rfin rfout vcc iref gin 0 jonvel
+vpd    pd   0    dc 0                     ; pd low: amplifier on
+xdut   rfin rfout vcc iref pd gin 0 jonvel
 
 * Breakpoints every 1 ps from 0.4 ns hold the step, so each cycle's
 * peak is resolved (36 points a cycle).

@@ -24,7 +24,8 @@ vtone  emf  kick dc 0 sin(0 20m 28e9 76n 0 0)
 vkick  kick gin  dc 0 pulse(0 1m 70n 2p 2p 10p 1)
 rs     emf  rfin 50
 rl     rfout 0   50
-xdut   rfin rfout vcc iref gin 0 jonvel
+vpd    pd   0    dc 0                     ; pd low: amplifier on
+xdut   rfin rfout vcc iref pd gin 0 jonvel
 
 * Breakpoints every 1 ps from 69 ns hold the step there: at 20 ps steps
 * gear read the tone 0.5 dB low and could damp a growing oscillation.

@@ -32,7 +32,8 @@ v1     emf  mid  dc 0 sin(0 {vemf} {f1})
 v2     mid  gin  dc 0 sin(0 {vemf} {f2})
 rs     emf  rfin 50
 rl     rfout 0   50
-xdut   rfin rfout vcc iref gin 0 jonvel
+vpd    pd   0    dc 0                     ; pd low: amplifier on
+xdut   rfin rfout vcc iref pd gin 0 jonvel
 
 .tran {step} {stop} 0 {step}
 

@@ -33,7 +33,8 @@ rl     rfout 0   50
 vf1    fa   0    dc 0 sin(0 {vheld} {f1})
 vf2    fb   fa   dc 0 sin(0 {vheld} {f2})
 cf     fb   xdut.c1 1
-xdut   rfin rfout vcc iref gin 0 jonvel
+vpd    pd   0    dc 0                     ; pd low: amplifier on
+xdut   rfin rfout vcc iref pd gin 0 jonvel
 
 .tran {step} {stop} 0 {step}
 

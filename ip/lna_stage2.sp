@@ -1,7 +1,7 @@
 *---------------------------------------------------------------------
 * lna_stage2.sp    second stage, common emitter behind Cc
 *---------------------------------------------------------------------
-.subckt lna_stage2 c1 e2 c2 vb2 vss
+.subckt lna_stage2 c1 e2 c2 vb2 pdg vss
 
 * interstage coupling
 xcc    c1  b2a cap_cmim w=9.95u l=9.95u   ; 0.15 pF, with the 0.34 nH Lc1 sets the interstage for NF and the matches
@@ -19,4 +19,10 @@ xq2_5  c2  b2  e2  vss  npn13G2 Nx=1
 xq2_6  c2  b2  e2  vss  npn13G2 Nx=1
 xq2_7  c2  b2  e2  vss  npn13G2 Nx=1
 xq2_8  c2  b2  e2  vss  npn13G2 Nx=1
+
+* power-down shunt on Q2's input, gate from lna_bias
+* Off, Cbc of both arrays still passes the signal: with the bias switches
+* alone S21 read -17.4 dB at ff_cold. Off in normal use, its drain's 4 fF
+* sits on b2a beside Q2's 64 fF.
+xmsh   b2a pdg vss  vss  sg13_lv_nmos w=6u l=0.13u ng=2   ; 150 ohm at ss_hot, S21 with pd high under -25 dB
 .ends lna_stage2

@@ -3,12 +3,19 @@
 # ---------------------------------------------------------------------
 """python3 -m jonvel.post sp             reads $SIGNOFF_DIR/jonvel.s2p and ac.txt
 python3 -m jonvel.post noise [--rs R]  reads $SIGNOFF_DIR/noise.txt
+python3 -m jonvel.post pd_edges       reads $SIGNOFF_DIR/edges.txt
 
 Prints one `name = value` line a figure, all or none: an error goes to
 stderr with exit status 1. The sp bench writes jonvel.s2p by wrs2p over a
 grid holding 1, 26.5, 28, 29.5 and 60 GHz, and ac.txt by `wrdata ac.txt
 v(rfout)` over a grid holding 28 GHz; the noise bench is read as in
 jonvel.noise.
+
+The sp bench prints `pd_high = 0 or 1` into run.log from its operating
+point. Powered down (1), the IP is no amplifier, so its file is read
+without the port-order check and only the band's S21, S11 and S22 are
+figures (s21_max_db among them). The pd_edges bench writes the vcc pin's
+current, pd and v(rfout) on a 1 ps grid; its times are as in jonvel.wake.
 """
 
 from __future__ import annotations
@@ -16,18 +23,46 @@ from __future__ import annotations
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
-from jonvel import noise, sparam
+from jonvel import noise, sparam, wake
 from jonvel.rawio import ResultError, read_s2p, read_wrdata
 
 S2P_FILE = "jonvel.s2p"
 AC_FILE = "ac.txt"
 NOISE_FILE = "noise.txt"
+EDGES_FILE = "edges.txt"
+LOG_FILE = "run.log"
+TONE = 28e9
+
+
+def pd_high(run: Path) -> bool:
+    """The pd state that the run printed, once, into its log."""
+    try:
+        log = (run / LOG_FILE).read_text(errors="replace")
+    except FileNotFoundError:
+        raise ResultError(f"{run / LOG_FILE}: no such file") from None
+    found = re.findall(r"(?m)^pd_high\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise ResultError(f"{run / LOG_FILE}: {len(found)} 'pd_high = ' lines, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ResultError(f"{run / LOG_FILE}: pd_high = {found[0]!r} is not a number") from None
+    if value not in (0.0, 1.0):
+        raise ResultError(f"{run / LOG_FILE}: pd_high = {found[0]}, not 0 or 1")
+    return value == 1.0
 
 
 def sp_figures(run: Path) -> dict[str, float]:
+    if pd_high(run):
+        ntw = read_s2p(run / S2P_FILE, amplifier=False)
+        return {"s21_max_db": sparam.s21_max_db(ntw),
+                "s11_max_db": sparam.s11_max_db(ntw),
+                "s22_max_db": sparam.s22_max_db(ntw),
+                "s21_28g_db": sparam.s21_db_at(ntw)}
     ntw = read_s2p(run / S2P_FILE, amplifier=True)
     figs = sparam.band_figures(ntw)
     ac = read_wrdata(run / AC_FILE, [("v(rfout)", "complex")])
@@ -38,6 +73,22 @@ def sp_figures(run: Path) -> dict[str, float]:
 def noise_figures(run: Path, rs: float = 50.0) -> dict[str, float]:
     f, vn = noise.read_noise(run / NOISE_FILE)
     return noise.noise_figures(f, vn, rs)
+
+
+def edge_figures(run: Path) -> dict[str, float]:
+    data = read_wrdata(run / EDGES_FILE, [("lsup#branch", "real"), ("v(pd)", "real"), ("v(rfout)", "real")],
+                       scale="time")
+    t, pin, pd, out = data.x, data["lsup#branch"], data["v(pd)"], data["v(rfout)"]
+    try:
+        rise, fall = wake.edge(t, pd, rising=True), wake.edge(t, pd, rising=False)
+        if not rise < fall:
+            raise ResultError("pd falls before it rises; the bench turns off first")
+        t_off, on = wake.off_time(t[t < fall], pin[t < fall], rise)
+        t_wake, settled = wake.settle_time(t, out, TONE, fall)
+    except wake.SettleError as exc:
+        raise ResultError(f"{run / EDGES_FILE}: {exc}") from None
+    return {"t_off_ns": t_off * 1e9, "t_wake_ns": t_wake * 1e9,
+            "icc_on_ma": on * 1e3, "tone_out_mv": settled * 1e3}
 
 
 def format_figures(figs: dict[str, float]) -> str:
@@ -53,12 +104,12 @@ def format_figures(figs: dict[str, float]) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m jonvel.post",
                                  description="Jonvel bench results to figures.")
-    ap.add_argument("bench", choices=("sp", "noise"))
+    ap.add_argument("bench", choices=("sp", "noise", "pd_edges"))
     ap.add_argument("--rs", type=float, default=None,
                     help="source resistance of the noise bench, ohm (default 50)")
     args = ap.parse_args(argv)
     try:
-        if args.bench == "sp" and args.rs is not None:
+        if args.bench != "noise" and args.rs is not None:
             raise ResultError("--rs belongs to the noise bench")
         run = os.environ.get("SIGNOFF_DIR")
         if not run:
@@ -68,6 +119,8 @@ def main(argv=None) -> int:
             raise ResultError(f"SIGNOFF_DIR {run} is not a folder")
         if args.bench == "sp":
             figs = sp_figures(run)
+        elif args.bench == "pd_edges":
+            figs = edge_figures(run)
         else:
             figs = noise_figures(run, 50.0 if args.rs is None else args.rs)
         text = format_figures(figs)

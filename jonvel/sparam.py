@@ -47,6 +47,10 @@ def s21_min_db(ntw: skrf.Network, band=BAND) -> float:
     return _finite("s21_min_db", db20(_sij(ntw, 1, 0, band)).min())
 
 
+def s21_max_db(ntw: skrf.Network, band=BAND) -> float:
+    return _finite("s21_max_db", db20(_sij(ntw, 1, 0, band)).max())
+
+
 def s11_max_db(ntw: skrf.Network, band=BAND) -> float:
     return _finite("s11_max_db", db20(_sij(ntw, 0, 0, band)).max())
 
