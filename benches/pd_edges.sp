@@ -11,7 +11,7 @@ Jonvel: pd edges under a -30 dBm 28 GHz tone: turn-off, wake-up and device volta
 .param lgnd=20p
 .param trise=2n
 .param tfall=112n
-.param stop=312n
+.param stop=242n
 .options method=gear reltol=1e-4
 
 * supply through the platform's impedance, iref from the supply
@@ -57,7 +57,8 @@ meas tran vbe2_lo  min vbe2
 let vce2_max_v    = vce2_hi
 let vbe_fwd_max_v = max(vbe1_hi, vbe2_hi)
 let vbe_rev_max_v = max(-vbe1_lo, -vbe2_lo)
-print vce2_max_v vbe_fwd_max_v vbe_rev_max_v
+let vbe_max_v     = max(vbe_fwd_max_v, vbe_rev_max_v)
+print vce2_max_v vbe_fwd_max_v vbe_rev_max_v vbe_max_v
 
 * the pin current, pd and the output on a 1 ps grid, for jonvel.post
 linearize lsup#branch v(pd) v(rfout)

@@ -54,6 +54,7 @@ let v_iref_off    = iref_v
 let vce2_max_v    = vce2_hi
 let vbe_fwd_max_v = max(vbe1_hi, vbe2_hi)
 let vbe_rev_max_v = max(-vbe1_lo, -vbe2_lo)
-print icc_off_ua pdown_mw v_iref_off vce2_max_v vbe_fwd_max_v vbe_rev_max_v
+let vbe_max_v     = max(vbe_fwd_max_v, vbe_rev_max_v)
+print icc_off_ua pdown_mw v_iref_off vce2_max_v vbe_fwd_max_v vbe_rev_max_v vbe_max_v
 .endc
 .end

@@ -23,7 +23,7 @@ xcv2   vb2 vss  cap_cmim w=36u l=36u        ; 2 pF, 3 ohm at 28 GHz
 * fast edge on the pin reaches the bias nodes through the switches'
 * overlap as a slow one.
 xrpd   pd  pdg vss  rppd w=0.5u l=20u       ; 10 kohm, with cpd 1.5 ns at the gates
-xcpd   pdg vss cap_cmim w=10u l=10u         ; 0.15 pF, four times the gates' own
+xcpd   pdg vss cap_cmim w=10u l=10u         ; 0.15 pF, five times the gates' own
 xmr    iref pdg vss vss sg13_lv_nmos w=10u l=0.13u ng=2   ; 90 ohm at ss_hot, iref at 0.09 V with 1 mA
 xm1    vb1  pdg vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; 0.45 kohm, cv1 to vss in 1 ns
 xm2    vb2  pdg vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; 0.45 kohm, cv2 to vss in 1 ns

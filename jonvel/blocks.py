@@ -5,7 +5,7 @@
 
 The extracted core is flat. Its nets keep the schematic's names: a net
 inside block instance xN is xN_name, and the core's ports and the nets
-between blocks (vb1, vb2) keep theirs. A net is owned by the block whose
+between blocks (vb1, vb2, pdg) keep theirs. A net is owned by the block whose
 instance prefixes it, a port net belongs to every block that has it as a
 port, and a net of neither kind (a floating piece of metal) goes with the
 block it couples to most. An element goes to the one block that holds all
@@ -24,8 +24,8 @@ from dataclasses import dataclass, field
 # subcircuit ports of each block, as in ip/
 PORTS = {
     "lna_stage1": ("in", "e1", "c1", "vb1", "vss"),
-    "lna_stage2": ("c1", "e2", "c2", "vb2", "vss"),
-    "lna_bias": ("iref", "vb1", "vb2", "vss"),
+    "lna_stage2": ("c1", "e2", "c2", "vb2", "pdg", "vss"),
+    "lna_bias": ("iref", "vb1", "vb2", "pd", "pdg", "vss"),
     "lna_outmatch": ("c2", "out", "vss"),
     "lna_decap": ("vcc", "vss"),
 }
@@ -34,7 +34,7 @@ GROUNDS = {"vss", "0"}
 SUFFIX = "_x"
 
 # kit devices the extraction writes, and their terminal counts
-TERMINALS = {"cap_cmim": 2, "rppd": 3, "rsil": 3, "npn13g2": 4}
+TERMINALS = {"cap_cmim": 2, "rppd": 3, "rsil": 3, "npn13g2": 4, "sg13_lv_nmos": 4}
 
 
 class SplitError(ValueError):

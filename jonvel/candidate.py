@@ -44,9 +44,12 @@ INCLUDES = ("ip/coil.sp", "ip/lna_bias.sp", "ip/lna_decap.sp", "ip/straps.sp")
 
 # extracted core's nets inside the sized blocks, and each block's ports
 INNER = {"x1_b1": ("lna_stage1", "b1"), "x2_b2a": ("lna_stage2", "b2a"), "x2_b2": ("lna_stage2", "b2")}
-PORTS = {"jonvel_core": {"in", "e1", "c1", "e2", "c2", "out", "vcc", "iref", "vss", "vb1", "vb2"},
+PORTS = {"jonvel_core": {"in", "e1", "c1", "e2", "c2", "out", "vcc", "iref", "pd", "vss", "vb1", "vb2", "pdg"},
          "lna_stage1": {"in", "e1", "c1", "vb1", "vss"},
-         "lna_stage2": {"c1", "e2", "c2", "vb2", "vss"}}
+         "lna_stage2": {"c1", "e2", "c2", "vb2", "pdg", "vss"}}
+
+# stage 2's power-down shunt on b2a, as in ip/lna_stage2.sp
+SHUNT = "xmsh b2a pdg vss vss sg13_lv_nmos w=6u l=0.13u ng=2"
 
 # Coils the search sizes, in the order of ip/jonvel.sp.
 COILS = ("lb", "le", "lc1", "le2", "lc2")
@@ -143,7 +146,7 @@ def coil_line(name, a, b, sub, ij):
 
 def netlist(point, cbc=0.0, wiring=None):
     """The sized blocks, the core and the IP (`jonvel rfin rfout vcc iref
-    vssi vss`) for one point; the deck reads INCLUDES ahead of it. cbc (F),
+    pd vssi vss`) for one point; the deck reads INCLUDES ahead of it. cbc (F),
     when not zero, adds that base-collector capacitance across each array,
     a drawn-overlap case for this netlist only. wiring: read_wiring's
     capacitors, if any."""
@@ -165,11 +168,12 @@ def netlist(point, cbc=0.0, wiring=None):
     lines += [".ends lna_stage1"]
 
     # stage 2
-    lines += [".subckt lna_stage2 c1 e2 c2 vb2 vss",
+    lines += [".subckt lna_stage2 c1 e2 c2 vb2 pdg vss",
               f"xcc c1 b2a cap_cmim w={side['cc']} l={side['cc']}",
               f"xrst b2a b2 vss rsil w={_um(w_rst)} l={_um(rsil_length(point['rst'], w_rst))}",
               f"xrb2 vb2 b2a vss rppd w={_um(w_rb)} l={_um(rppd_length(rb2, w_rb))}"]
     lines += [f"xq2_{n} c2 b2 e2 vss npn13G2 Nx=1" for n in range(1, k2 + 1)]
+    lines += [SHUNT]
     lines += [f"cbc2 c2 b2 {cbc:.6g}"] if cbc else []
     lines += _wiring_lines(wiring, "lna_stage2")
     lines += [".ends lna_stage2"]
@@ -180,18 +184,18 @@ def netlist(point, cbc=0.0, wiring=None):
               ".ends lna_outmatch"]
 
     # core, in ip/jonvel_core.sp's instance order
-    lines += [".subckt jonvel_core in e1 c1 e2 c2 out vcc iref vss",
+    lines += [".subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd vss",
               "x1 in e1 c1 vb1 vss lna_stage1",
-              "x2 c1 e2 c2 vb2 vss lna_stage2",
-              "x3 iref vb1 vb2 vss lna_bias",
+              "x2 c1 e2 c2 vb2 pdg vss lna_stage2",
+              "x3 iref vb1 vb2 pd pdg vss lna_bias",
               "x4 c2 out vss lna_outmatch",
               "x5 vcc vss lna_decap",
               *_wiring_lines(wiring, "jonvel_core"),
               ".ends jonvel_core"]
 
     # IP: Lb and Le return to vssi, the rest to vss
-    lines += [".subckt jonvel rfin rfout vcc iref vssi vss",
-              "xcore in e1 c1 e2 c2 out vcc iref vss jonvel_core",
+    lines += [".subckt jonvel rfin rfout vcc iref pd vssi vss",
+              "xcore in e1 c1 e2 c2 out vcc iref pd vss jonvel_core",
               "xwin pin in wire_in",
               "xwe1 e1 le1 wire_e1",
               "xwc1 c1 lc1 wire_c1",

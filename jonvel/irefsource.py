@@ -54,7 +54,7 @@ def run_case(folder: Path, ip: Path, corner: str, source: str) -> dict:
         if source == "sp":
             log = spice.run(folder, "sp.sp", ratings.deck("sp", corner, {}, ip=ip))
             figs = printed(log, ("ic1_ma", "ic2_ma"))
-            figs.update(post.sp_figures(folder))
+            figs.update(post.sp_figures(folder, "sp.log"))
             return figs
         text = ratings.deck("iref_source", corner, {"mirror": SOURCES[source]}, ip=ip)
         log = spice.run(folder, "iref_source.sp", text)

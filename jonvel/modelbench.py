@@ -110,7 +110,8 @@ wrdata block.txt s_1_1 s_1_2 s_2_1 s_2_2 nf nfmin rn sopt
 """
 
 # the bias block, decoupling and emitter paths that every stage run needs for its operating point
-ENVIRONMENT = """xbias  iref vb1  vb2  0 lna_bias_x
+ENVIRONMENT = """xbias  iref vb1  vb2  pd   pdg  0 lna_bias_x
+vpd    pd   0    dc 0
 xdecap vcc  0    lna_decap_x
 {wire_e1}
 {wire_e2}
@@ -139,7 +140,7 @@ def bodies(c: dict[str, str]) -> dict[str, str]:
             FEED.format(n=2, node="c1", ac=0),
             env,
             "* stage 2 for its base current, terminated",
-            "xs2    t1   e2   t2   vb2  0 lna_stage2_x",
+            "xs2    t1   e2   t2   vb2  pdg  0 lna_stage2_x",
             "rt1    t1   0    50 noisy=0",
             "lft2   vcc  t2   1",
             "ct2    t2   t2x  1",
@@ -151,7 +152,7 @@ def bodies(c: dict[str, str]) -> dict[str, str]:
             FEED.replace("lf{n}    vcc  {node} 1\n", "").format(n=1, node="c1", ac=1),
             FEED.replace("lf{n}    vcc  {node} 1\n", "").format(n=2, node="c1", ac=0)]),
         "stage2": "\n".join([
-            "xs2    c1   e2   c2   vb2  0 lna_stage2_x",
+            "xs2    c1   e2   c2   vb2  pdg  0 lna_stage2_x",
             FEED.format(n=1, node="c1", ac=1),
             FEED.format(n=2, node="c2", ac=0),
             env,
@@ -173,7 +174,8 @@ def bodies(c: dict[str, str]) -> dict[str, str]:
             ".include {ip}/jonvel.sp",
             "vp1    rfin gin  dc 0 ac 1 portnum 1 z0 50",
             "vp2    rfout 0   dc 0 ac 0 portnum 2 z0 50",
-            "xdut   rfin rfout vcc iref gin 0 jonvel"]),
+            "vpd    pd   0    dc 0",
+            "xdut   rfin rfout vcc iref pd gin 0 jonvel"]),
     }
 
 

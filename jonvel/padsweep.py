@@ -179,7 +179,7 @@ def read_figures(folder: Path) -> dict:
     """jonvel.post's figures of a case's sp/ and noise/ runs; SimError if
     a result is missing, cut off or short of a band."""
     try:
-        return {**post.sp_figures(folder / "sp"), **post.noise_figures(folder / "noise")}
+        return {**post.sp_figures(folder / "sp", "sp.log"), **post.noise_figures(folder / "noise")}
     except ResultError as exc:
         raise SimError(str(exc)) from None
 

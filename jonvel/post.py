@@ -38,26 +38,28 @@ LOG_FILE = "run.log"
 TONE = 28e9
 
 
-def pd_high(run: Path) -> bool:
+def pd_high(log: Path) -> bool:
     """The pd state that the run printed, once, into its log."""
     try:
-        log = (run / LOG_FILE).read_text(errors="replace")
+        text = log.read_text(errors="replace")
     except FileNotFoundError:
-        raise ResultError(f"{run / LOG_FILE}: no such file") from None
-    found = re.findall(r"(?m)^pd_high\s*=\s*(\S+)\s*$", log)
+        raise ResultError(f"{log}: no such file") from None
+    found = re.findall(r"(?m)^pd_high\s*=\s*(\S+)\s*$", text)
     if len(found) != 1:
-        raise ResultError(f"{run / LOG_FILE}: {len(found)} 'pd_high = ' lines, not one")
+        raise ResultError(f"{log}: {len(found)} 'pd_high = ' lines, not one")
     try:
         value = float(found[0])
     except ValueError:
-        raise ResultError(f"{run / LOG_FILE}: pd_high = {found[0]!r} is not a number") from None
+        raise ResultError(f"{log}: pd_high = {found[0]!r} is not a number") from None
     if value not in (0.0, 1.0):
-        raise ResultError(f"{run / LOG_FILE}: pd_high = {found[0]}, not 0 or 1")
+        raise ResultError(f"{log}: pd_high = {found[0]}, not 0 or 1")
     return value == 1.0
 
 
-def sp_figures(run: Path) -> dict[str, float]:
-    if pd_high(run):
+def sp_figures(run: Path, log: str = LOG_FILE) -> dict[str, float]:
+    """Figures of an sp run in folder run; log: the file in it where the
+    deck printed (signoff's run.log, or DECK.log of jonvel.spice.run)."""
+    if pd_high(run / log):
         ntw = read_s2p(run / S2P_FILE, amplifier=False)
         return {"s21_max_db": sparam.s21_max_db(ntw),
                 "s11_max_db": sparam.s11_max_db(ntw),

@@ -217,7 +217,7 @@ def evaluate_netlist(netlist, folder, corner=TT, timeout=120, benches=("sp", "no
             if not found:
                 raise RuntimeError(f"{bench}: {name} not printed")
             figs[f"{name}_{bench}"] = float(found[-1])
-        figs.update(post.sp_figures(folder) if bench == "sp" else post.noise_figures(folder))
+        figs.update(post.sp_figures(folder, "sp.log") if bench == "sp" else post.noise_figures(folder))
     if "sp" in benches:
         current = figs["ic1_ma_sp"] + figs["ic2_ma_sp"] + candidate.IREF * 1e3
         figs["pdc_mw"] = corner["vdd"] * current

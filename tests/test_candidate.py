@@ -67,8 +67,8 @@ def test_netlist_has_no_gnd_node():
 
 def test_netlist_ports_and_ground_returns():
     text = candidate.netlist(POINT)
-    assert re.search(r"(?m)^\.subckt jonvel rfin rfout vcc iref vssi vss$", text)
-    assert re.search(r"(?m)^\.subckt jonvel_core in e1 c1 e2 c2 out vcc iref vss$", text)
+    assert re.search(r"(?m)^\.subckt jonvel rfin rfout vcc iref pd vssi vss$", text)
+    assert re.search(r"(?m)^\.subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd vss$", text)
     assert re.search(r"(?m)^x5 vcc vss lna_decap$", text)
     assert not re.search(r"(?m)^\.subckt lna_decap", text)
     sub = {m[0]: m[1:] for m in re.findall(r"(?m)^x(lb|le|lc1|le2|lc2) (\S+) (\S+) (\S+) coil", text)}
@@ -102,14 +102,14 @@ def test_cbc_only_when_asked_and_across_each_array():
 def test_bench_deck_sets_lgnd_and_keeps_the_ground_pins():
     deck = search.bench_deck("sp", "cand.sp", lgnd=7e-12)
     assert re.search(r"(?m)^\.param lgnd=7e-12$", deck)
-    assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+gin\s+0\s+jonvel$", deck)
+    assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+gin\s+0\s+jonvel$", deck)
     assert ".include cand.sp" in deck and "../ip/jonvel.sp" not in deck
     assert re.search(r"(?m)^\.param lgnd=20p$", search.bench_deck("sp", "cand.sp"))
 
 
 def test_two_tone_deck_has_two_grounds():
     deck = search.two_tone_deck(pin=-30)
-    assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+gin\s+0\s+jonvel$", deck)
+    assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+gin\s+0\s+jonvel$", deck)
     assert re.search(r"(?m)^lgnd\s+gin\s+0\s+\{lgnd\}$", deck) and re.search(r"(?m)^\.param lgnd=2e-11$", deck)
     assert re.search(r"(?m)^v2\s+mid\s+gin\s", deck)
     assert re.search(r"(?m)^\.param vemf=0.02\s", deck) and re.search(r"(?m)^\.param reltol=0.0001$", deck)

@@ -149,7 +149,7 @@ def test_split_puts_each_element_in_its_block():
     assert names["lna_decap"] == sorted(["X10", "X11"])
     assert split.floating == {"net_1": "lna_stage1"}
     assert split.grounded == [("e1", "x2_b2a", 1e-16)]
-    assert split.subckt("lna_stage2").splitlines()[0] == ".subckt lna_stage2_x c1 e2 c2 vb2 vss"
+    assert split.subckt("lna_stage2").splitlines()[0] == ".subckt lna_stage2_x c1 e2 c2 vb2 pdg vss"
 
 
 def test_split_refuses_an_unknown_device():
@@ -212,7 +212,7 @@ def test_tone_benches_carry_the_sp_supply():
         lines = [" ".join(ln.split()) for ln in text.splitlines()]
         for line in supply:
             assert " ".join(line.split()) in lines, f"benches/{name}.sp lacks {line!r}"
-        assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+gin\s+0\s+jonvel$", text)
+        assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+gin\s+0\s+jonvel$", text)
 
 
 def test_two_tone_decks_set_their_parameters():

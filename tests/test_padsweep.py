@@ -107,6 +107,7 @@ def case_folder(tmp_path, s2p_text=None, noise=True):
     (tmp_path / "noise").mkdir()
     shutil.copy(CASES / "gain2p_ac.txt", tmp_path / "sp" / "ac.txt")
     (tmp_path / "sp" / "jonvel.s2p").write_text(s2p_text or (CASES / "gain2p.s2p").read_text())
+    (tmp_path / "sp" / "sp.log").write_text("pd_high = 0.000000e+00\n")
     if noise:
         f = np.arange(200, 361) * 1e8
         write_wrdata(tmp_path / "noise" / "noise.txt", f, np.full(f.size, 1.2e-9), "inoise_spectrum")

@@ -6,9 +6,10 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, write_s2p
 from jonvel import post, sparam
 from jonvel.rawio import read_s2p
 
@@ -27,9 +28,11 @@ def parse(stdout):
     return out
 
 
-def sp_run_dir(tmp_path, s2p="gain2p.s2p", ac="gain2p_ac.txt"):
+def sp_run_dir(tmp_path, s2p="gain2p.s2p", ac="gain2p_ac.txt", log="pd_high = 0.000000e+00\n"):
     run = tmp_path / "run"
     run.mkdir()
+    if log is not None:
+        (run / "run.log").write_text(log)
     if s2p:
         shutil.copy(CASES / s2p, run / "jonvel.s2p")
     if ac:
@@ -79,6 +82,47 @@ def test_sp_truncated_ac_fails(tmp_path, monkeypatch, capsys):
     (run / "ac.txt").write_text(text[: len(text) // 2])
     rc, out, err = call(monkeypatch, capsys, run, "sp")
     assert rc != 0 and out == "" and "ac.txt" in err
+
+
+def off_run(tmp_path, log="pd_high = 1.000000e+00\n"):
+    """An sp run with pd high: S21 rising to 0.06 at 29.5 GHz, S12 half of it."""
+    run = tmp_path / "off"
+    run.mkdir()
+    f = np.linspace(1e9, 60e9, 591)
+    s21 = 0.02 + 0.04 * (f - 1e9) / 28.5e9
+    s = np.zeros((f.size, 2, 2), complex)
+    s[:, 0, 0], s[:, 1, 1] = 0.9, 0.8j
+    s[:, 1, 0], s[:, 0, 1] = s21, 0.5 * s21
+    write_s2p(run / "jonvel.s2p", f, s)
+    (run / "run.log").write_text(log)
+    return run
+
+
+def test_sp_powered_down_gives_the_off_figures(tmp_path, monkeypatch, capsys):
+    rc, out, err = call(monkeypatch, capsys, off_run(tmp_path), "sp")
+    assert rc == 0, err
+    figs = parse(out)
+    assert list(figs) == ["s21_max_db", "s11_max_db", "s22_max_db", "s21_28g_db"]
+    assert figs["s21_max_db"] == pytest.approx(20 * np.log10(0.06), abs=1e-4)
+    assert figs["s11_max_db"] == pytest.approx(20 * np.log10(0.9), abs=1e-4)
+    assert figs["s22_max_db"] == pytest.approx(20 * np.log10(0.8), abs=1e-4)
+
+
+@pytest.mark.parametrize("log,match", [
+    ("ic1_ma = 3.7\n", "0 'pd_high = ' lines"),
+    ("pd_high = 1\npd_high = 1\n", "2 'pd_high = ' lines"),
+    ("pd_high = 0.5\n", "not 0 or 1"),
+    ("pd_high = one\n", "not a number"),
+])
+def test_sp_without_one_pd_state_fails(tmp_path, monkeypatch, capsys, log, match):
+    rc, out, err = call(monkeypatch, capsys, off_run(tmp_path, log), "sp")
+    assert rc != 0 and out == "" and match in err
+
+
+def test_sp_without_its_log_fails(tmp_path, monkeypatch, capsys):
+    run = sp_run_dir(tmp_path, log=None)
+    rc, out, err = call(monkeypatch, capsys, run, "sp")
+    assert rc != 0 and out == "" and "run.log: no such file" in err
 
 
 def test_no_signoff_dir(monkeypatch, capsys, tmp_path):
