@@ -42,7 +42,10 @@ The diagram below is the README's.
                                  vb1   [we1]+[Le]  vb2         [we2]+[Le2]
                                   |       |         |              |
  iref --> lna_bias ---------------+     vssi        +-----------  vss
- (2-unit reference, Rf + C filters)
+ pd ----> (2-unit reference, Rf + C filters, pd's RC to pdg;
+           switches on pdg take iref, vb1 and vb2 to vss)
+
+ Msh: from b2a, between Cc and Rst, to vss, gate pdg: the power-down shunt on Q2's input
 
  w*: the drawn paths' series resistance (ip/straps.sp), we1 and we2 with the emitter straps' L
  benches: source returns at vssi, load, supply and iref at vss; vssi to vss 20 pH
