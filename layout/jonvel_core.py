@@ -25,7 +25,7 @@ KIT_GDS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13
 #---------------------------------------------------------------------
 # layers and rules
 #---------------------------------------------------------------------
-LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0),
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "Cont": (6, 0),
           "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
           "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0),
           "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}
@@ -62,12 +62,17 @@ EMITTER_TOP = 3.5 # half width of the TopMetal2 over it
 STRAP = 6.0       # emitter bus end to the edge of its pad
 PAD = 10.0        # coil and port pads, TopMetal2 over TopMetal1
 BAND = 6.0        # ground band width
+SOURCE = 1.2      # a switch's outer source strips widened outward, Metal1: 0.5 mA each at 0.42 of the limit
+IREF_STRAP = 1.2  # xmr's drain strap, Metal2: the whole 1 mA with pd high, at 0.42 of the limit
+GATE_BAR = 0.6    # pdg bar joining the switches' gates, Metal4
+SWITCH_GAP = 0.5  # a switch's source strip from the next drawing in Metal1
+PAD_GAP = 2.5     # iref pad to the pd pad beside it
 
 
 #---------------------------------------------------------------------
 # block files
 #---------------------------------------------------------------------
-DEVICE = re.compile(r"^(x\w+)\s+(.*?)\s+(npn13G2|cap_cmim|rppd|rsil)\b([^;]*)", re.I)
+DEVICE = re.compile(r"^(x\w+)\s+(.*?)\s+(npn13G2|cap_cmim|rppd|rsil|sg13_lv_nmos)\b([^;]*)", re.I)
 
 
 def microns(text):
@@ -238,6 +243,59 @@ def ends(res, trans):
     return [(b.left, b.bottom, b.right, b.top) for b in found]
 
 
+def cut(cell, via, cx, cy):
+    """one cut centred at cx, cy, outside the filled arrays"""
+    half = VIA[via][0] / 2
+    rect(cell, via, cx - half, cy - half, cx + half, cy + half)
+
+
+def switch(name, device, strap=None):
+    """kit NMOS of two fingers in a cell of its own: gates joined under it and
+    contacted to a Metal1-Metal4 pad, the outer sources widened outward in
+    Metal1, a ptap under the left one, and with strap the middle drain cut up
+    along its length to a Metal2 strap that wide (else its own Metal1 strip).
+    Ports in cell coordinates: the drain's strip or strap and its metal, and
+    the sources, ending at the device's edges for the block to extend."""
+    w, l = size(device)
+    fingers = int(device[2].get("ng", "1"))
+    if fingers != 2:
+        raise ValueError(f"{name}: switches are drawn with two fingers, not {fingers}")
+    cell = LY.create_cell(f"switch_{name}")
+    mos = LY.create_cell("nmos", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "2"})
+    trans = place(cell, mos, 0.0, 0.0)
+    left, drain, right = sorted(boxes(mos, "M1", trans), key=lambda b: b[0])
+    gates = sorted(boxes(mos, "GatPoly", trans), key=lambda b: b[0])
+    height = drain[3]
+    middle = (drain[0] + drain[2]) / 2
+
+    # gates joined under the device, one contact
+    rect(cell, "GatPoly", gates[0][0], gates[0][1] - 0.3, gates[-1][2], gates[0][1])
+    rect(cell, "Cont", middle - 0.08, gates[0][1] - 0.23, middle + 0.08, gates[0][1] - 0.07)
+    gate = (middle - 0.2, -1.2, middle + 0.2, gates[0][1] - 0.07)
+    for metal in ("M1", "M2", "M3", "M4"):
+        rect(cell, metal, *gate)
+    for via in ("V1", "V2", "V3"):
+        cut(cell, via, middle, -0.85)
+
+    # drain: its own strip, or a column of Via1 along it under the strap
+    drain_port = (drain, "M1")
+    if strap:
+        rect(cell, "M1", middle - 0.105, 0.0, middle + 0.105, height)
+        count = int((height - 0.12 - 0.19) / 0.41) + 1
+        first = height / 2 - (count - 1) * 0.41 / 2
+        for k in range(count):
+            cut(cell, "V1", middle, first + k * 0.41)
+        drain_port = ((middle - strap / 2, 0.0, middle + strap / 2, height), "M2")
+        rect(cell, "M2", *drain_port[0])
+
+    # sources widened outward, the substrate tied under the left one
+    sources = ((left[2] - SOURCE, -1.4, left[2], height), (right[0], -1.4, right[0] + SOURCE, height))
+    for box in sources:
+        rect(cell, "M1", *box)
+    place(cell, PTAP, left[2] - SOURCE / 2 - 0.39, -1.35)
+    return cell, {"drain": drain_port, "gate": gate, "sources": sources, "middle": middle}
+
+
 #---------------------------------------------------------------------
 # unit arrays
 #---------------------------------------------------------------------
@@ -356,8 +414,25 @@ def lna_stage2(devices):
 
     # base feed from vb2, at b2a
     vb2 = feed(cell, devices["xrb2"], left + 1.5, low)
+
+    # power-down shunt under Cc, clear of Rb2: its drain strip up and across to
+    # b2a's stack in Metal1, sources to a Metal1-Metal5 stack that the core lands on vss
+    shunt, switch_ports = switch("xmsh", devices["xmsh"])
+    drain, height = switch_ports["drain"][0], switch_ports["drain"][0][3]
+    sx = left - switch_ports["sources"][1][2]
+    sy = low - 0.4 - height
+    place(cell, shunt, sx, sy)
+    drain = moved(drain, sx, sy)
+    rect(cell, "M1", drain[0], drain[3] - 0.1, drain[2], low + 0.3)
+    rect(cell, "M1", drain[0], low, left + 0.5, low + 0.3)
+    sources = [moved(box, sx, sy) for box in switch_ports["sources"]]
+    floor = sources[0][1] - 1.1
+    rect(cell, "M1", sources[0][0] - 1.8, floor, sources[1][2], sources[0][1])
+    vss = (sources[0][0] - 1.8, floor, sources[0][0] + 0.4, sources[0][1])
+    stack(cell, *vss, "M1", "M5")
+
     ports = {"c1": top, "vb2": vb2, "units": xs, "base_land": rst_land,
-             "row": (xs[0], last),
+             "row": (xs[0], last), "pdg": moved(switch_ports["gate"], sx, sy), "vss": vss,
              "left": left - 1.2 - w}
     return cell, ports
 
@@ -397,7 +472,7 @@ def lna_bias(devices):
     stack(cell, iref_x, REACH, iref_x + 3.0, REACH + BIAS_BUS, "M2", "M3")
 
     # isolation resistors and bias decoupling, vb1 left, vb2 right, mirrored about the row
-    tops = {}
+    tops, bottoms, nodes = {}, {}, {}
     for name, rf, cv, x in (("vb1", "xrf1", "xcv1", iref_x - 3.0), ("vb2", "xrf2", "xcv2", 3.0 - iref_x)):
         res = resistor(devices[rf])
         l = size(devices[rf])[1]
@@ -417,11 +492,66 @@ def lna_bias(devices):
         rect(cell, "M5", bottom[0], ground - BAND + 1.0, bottom[2], bottom[1] + 0.1)
         stack(cell, bottom[0], ground - BAND + 1.0, bottom[2], ground - 1.0, "M2", "M5")
         tops[name] = top
+        bottoms[name] = bottom
+        nodes[name] = (x, low[1] - 3.5)
+
+    # power-down switches, each under the node it pulls, sources down to the ground band:
+    # xm1 and xm2 under the bias nodes' stacks, xmr beside Rbr's far end under the iref bus,
+    # the only one that carries current (1 mA with pd high)
+    gates = []
+    for name, strap in (("xm1", None), ("xm2", None), ("xmr", IREF_STRAP)):
+        switch_cell, ports = switch(name, devices[name], strap)
+        (drain, metal), height = ports["drain"], ports["drain"][0][3]
+        if name == "xmr":
+            sx, sy = far[2] + SWITCH_GAP - ports["sources"][0][0], REACH - 1.0 - height
+            reach = REACH + 1.0
+        else:
+            x, reach = nodes["vb1" if name == "xm1" else "vb2"]
+            sx, sy = x - ports["middle"], reach - 1.0 - height
+            reach += 0.5
+        place(cell, switch_cell, sx, sy)
+        drain = moved(drain, sx, sy)
+        rect(cell, metal, drain[0], drain[3] - 0.1, drain[2], reach)
+        for box in ports["sources"]:
+            rect(cell, "M1", box[0] + sx, ground - 1.0, box[2] + sx, box[1] + sy + 0.1)
+        gates.append(moved(ports["gate"], sx, sy))
+
+    # pdg: one Metal4 bar under the gates, up the side of xm1 to the core
+    bar = min(gate[1] for gate in gates) - 0.4
+    west_gate, east_gate = min(gate[0] for gate in gates), max(gate[2] for gate in gates)
+    rect(cell, "M4", west_gate, bar - GATE_BAR, east_gate, bar)
+    for gate in gates:
+        rect(cell, "M4", gate[0], bar - 0.1, gate[2], gate[1] + 0.1)
+    exit_x = nodes["vb1"][0] + 1.5 + SWITCH_GAP
+    pdg = (exit_x, bar - GATE_BAR, exit_x + GATE_BAR, REACH + BIAS_BUS + 1.0)
+    rect(cell, "M4", *pdg)
+
+    # pd through Rpd, left of the row above the bar: its pd end over the column from the pd pad
+    rpd = resistor(devices["xrpd"])
+    pd_x = iref_x + 1.5 + PAD + PAD_GAP
+    probe = ends(rpd, db.DCplxTrans(1, 90, False, 0.0, 0.0))
+    trans = place(cell, rpd, pd_x + 1.5 - probe[1][2], bar + 1.0, 90)
+    gate_end, pd_end = ends(rpd, trans)
+    stack(cell, pd_x - 1.5, pd_end[1] - 0.5, pd_x + 1.5, pd_end[3] + 0.5, "M1", "M3")
+    rect(cell, "M3", pd_x - 1.5, ground - BAND - 2.0, pd_x + 1.5, pd_end[3] + 0.5)
+    stack(cell, gate_end[0], bar - GATE_BAR, gate_end[0] + 1.6, gate_end[3] + 0.3, "M1", "M4")
+
+    # Cpd right of the row, top plate down to the bar beside it, bottom plate to the band
+    cpd = mim(devices["xcpd"])
+    w, l = size(devices["xcpd"])
+    side = xs[-1] + PITCH / 2 + 0.8
+    top, bottom = plate(cpd, place(cell, cpd, side + 2.2 + 0.6 + 0.6, REACH - 0.4 - 0.6 - l))
+    stack(cell, side, bar - GATE_BAR, side + 2.2, top[1] + 2.5, "M4", "TM1")
+    rect(cell, "TM1", side, top[1], top[0] + 2.0, top[1] + 2.5)
+    rect(cell, "M5", bottom[0], ground - BAND + 1.0, bottom[2], bottom[1] + 0.1)
+    stack(cell, bottom[0], ground - BAND + 1.0, bottom[2], ground - 1.0, "M2", "M5")
 
     # the ground band itself is drawn by the core, under this cell
     west = min(tops["vb1"][0], iref_x) - 3.0
     east = max(tops["vb2"][2], iref_x) + 3.0
     return cell, {**tops, "iref": (iref_x, ground - BAND - 2.0, iref_x + 3.0, ground - BAND),
+                  "pd": (pd_x - 1.5, ground - BAND - 2.0, pd_x + 1.5, ground - BAND), "pdg": pdg,
+                  "ground_plate": bottoms["vb1"],
                   "band": (west, ground - BAND, east, ground), "ptap": (xs[0], ground - BAND / 2)}
 
 
@@ -699,10 +829,21 @@ def jonvel_core():
         rect(core, "TM1", min(cx, tx) - 1.5, lane - 1.5, max(cx, tx) + 1.5, lane + 1.5)
         rect(core, "TM1", tx - 1.5, top[3] - 2.0, tx + 1.5, lane + 1.5)
 
-    # iref pad below the ground band
+    # iref pad below the ground band, pd beside it
     iref = moved(bi["iref"], bx, by)
     band = moved(bi["band"], bx, by)
     pad(core, (iref[0] + iref[2]) / 2, iref[1] + 1.0 - PAD / 2, "M3", "iref")
+    pd = moved(bi["pd"], bx, by)
+    pad(core, (pd[0] + pd[2]) / 2, pd[1] + 1.0 - PAD / 2, "M3", "pd")
+
+    # pdg up from the bias to stage 2's shunt, Metal4; the shunt's sources onto cv1's bottom plate
+    column = moved(bi["pdg"], bx, by)
+    gate = moved(s2["pdg"], x2, 0.0)
+    rect(core, "M4", column[0], column[3] - 0.1, column[2], gate[1] + GATE_BAR)
+    rect(core, "M4", gate[0], gate[1], column[2], gate[1] + GATE_BAR)
+    shunt_vss = moved(s2["vss"], x2, 0.0)
+    ground_plate = moved(bi["ground_plate"], bx, by)
+    rect(core, "M5", shunt_vss[0], ground_plate[3] - 0.3, shunt_vss[0] + 1.0, shunt_vss[1] + 0.1)
 
     # decoupling above the stages, vcc pad above its middle
     dy = max(c1_pad[3], c2_pad[3], c2_plate[3], c1_plate[3], out_pad[3]) + 3.0
