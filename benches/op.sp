@@ -5,6 +5,7 @@ Jonvel: operating point, the iref pin's voltage and the supply current
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param off=0             ; 1 drives pd high: powered down
 
 * supply through the platform's impedance, iref from the supply
 vsup   vsup 0    dc {vdd}
@@ -18,7 +19,7 @@ lgnd   gin  0    {lgnd}
 * 50 ohm source and load
 rs     rfin  gin 50
 rl     rfout 0   50
-vpd    pd   0    dc 0                     ; pd low: amplifier on
+vpd    pd   0    dc {off*vdd}             ; pd low (off=0): amplifier on
 xdut   rfin rfout vcc iref pd gin 0 jonvel
 
 .control

@@ -9,14 +9,18 @@ and 2 on an EmError: a missing layer, pad label, current or ngspice run,
 or a device terminal on no drawn conductor.
 
 Currents come from benches/op.sp on the IP with the core extracted, one run
-a corner: each drawn unit of an array carries its array's first unit's
-terminal currents (the units share their nodes), and resistor currents
-follow by KCL on the drawn nets. Each net is then solved as a resistance
-network: every merged polygon on a tensor grid with no cell wider than
-STEP, every cut a resistor, the pad under its label as the return, or for a
-net without a pad its largest terminal. A bus's figure is its largest
-axis-aligned cross-section current over the section's width, which
-understates a diagonal wire by up to a factor of 1.4.
+a corner, with pd low and again with pd high: each drawn unit of an array
+carries its array's first unit's terminal currents (the units share their
+nodes), each drawn NMOS the drain currents of the extracted fingers between
+its two nets, read through a 0 V source in series with each finger's drain
+in the run's copy of the core (the kit's PSP reports its currents in its own
+orientation, whichever side is higher), and resistor currents follow by KCL
+on the drawn nets. Each net is then solved as a resistance network: every
+merged polygon on a tensor grid with no cell wider than STEP, every cut a
+resistor, the pad under its label as the return, or for a net without a pad
+its largest terminal. A bus's figure is its largest axis-aligned
+cross-section current over the section's width, which understates a
+diagonal wire by up to a factor of 1.4.
 """
 
 from __future__ import annotations
@@ -74,9 +78,11 @@ PAD_TEXT = (134, 25)            # pad labels, TopMetal2 text
 DEVICE_TEXT = (63, 0)           # E, B, C inside the kit's npn13G2
 PINS = {"E": ("Metal2", (10, 2)), "B": ("Metal1", (8, 2)), "C": ("Metal1", (8, 2))}
 RESISTOR_BODY = (128, 0)        # PolyRes: the resistor's drawn length and width
+ACTIVE, GATE = (1, 0), (5, 0)   # a MOS's diffusion and gate poly
 NPN = re.compile(r"npn13G2(\$\d+)?$")
 RESISTOR = re.compile(r"(rppd|rsil)(\$\d+)?$")
 MIM = re.compile(r"cmim(\$\d+)?$")
+MOS = re.compile(r"nmos(\$\d+)?$")
 
 # ---------------------------------------------------------------------
 # settings
@@ -85,12 +91,16 @@ STEP = 0.25                     # um, widest grid cell
 RETURN = 1.0                    # um, side of a pad's return square under its label
 BIN = 5.0                       # um, bins of the polygon index
 AGREEMENT = 5e-3                # drawn units' pad current against the op's, relative
+LEAKAGE = 1e-6                  # mA, allowed beside it: junction leakage with pd high
 QUIET = 1e-9                    # mA, no current below
 COARSE = 2.0                    # um, widest cell of the first pass, which finds what carries current
 IDLE = 1e-6                     # of a net's largest terminal current: a cut carrying less is left out
+TERMINAL = 1e-3                 # of a net's largest terminal current: a terminal carrying less is left out
 ARRAYS = {prefix[1:]: collector for (_, prefix), collector in ratings.ARRAYS.items()}
 # op.sp's coil and strap currents, each a pad's current into the core with its sign
 PAD_FIGURES = {"c1": ("ic1_ma", 1.0), "c2": ("ic2_ma", 1.0), "e1": ("ie1_ma", -1.0), "e2": ("ie2_ma", -1.0)}
+# the states recorded, each op.sp's .param off
+STATES = {"on": 0, "pd high": 1}
 
 
 class EmError(RuntimeError):
@@ -134,6 +144,20 @@ class Resistor:
 
 
 @dataclass
+class Switch:
+    width: float                # all fingers, um
+    length: float
+    at: db.DPoint
+    drains: list                # Terminals on the PCell's odd strips (its D side)
+    sources: list               # and on its even ones (its S side)
+    fingers: list = field(default_factory=list)   # extracted (instance, drawn D side is its drain)
+
+    @property
+    def where(self):
+        return f"nmos at ({self.at.x:.2f}, {self.at.y:.2f})"
+
+
+@dataclass
 class Drawing:
     dbu: float
     polygons: list              # (metal, db.Polygon)
@@ -147,6 +171,7 @@ class Drawing:
     loose: int                  # cuts with no metal on one side
     finder: "Finder"
     names: dict = field(default_factory=dict)
+    switches: list = field(default_factory=list)
 
     def land(self, terminal):
         """terminal with the polygon under its centre and that polygon's net"""
@@ -269,7 +294,7 @@ def read_drawing(gds, top=TOP):
         pads.append(pad)
 
     # devices
-    units, resistors, plates = [], [], []
+    units, resistors, plates, switches = [], [], [], []
     it = db.RecursiveInstanceIterator(layout, cell)
     while not it.at_end():
         child = it.inst_cell()
@@ -306,21 +331,52 @@ def read_drawing(gds, top=TOP):
         elif MIM.match(child.name):
             for box in _shapes(layout, child, METALS["TopMetal1"][0], trans):
                 plates.append(land(Terminal(f"cmim at {where} top plate", "TopMetal1", box)))
+        elif MOS.match(child.name):
+            switches.append(read_switch(layout, child, trans, at, land, gds))
         it.next()
     drawing.labels, drawing.pads, drawing.units, drawing.resistors, drawing.plates = labels, pads, units, resistors, plates
+    drawing.switches = switches
     return drawing
+
+
+def read_switch(layout, cell, trans, at, land, gds):
+    """A kit NMOS: its Metal1 strips in order across the gates, the odd ones
+    (the PCell's D side) on one net and the even ones on the other; which is
+    the circuit's drain follows from the extracted fingers."""
+    dbu = layout.dbu
+    where = f"nmos at ({at.x:.2f}, {at.y:.2f})"
+    strips = _shapes(layout, cell, METALS["Metal1"][0], trans)
+    gates = _shapes(layout, cell, GATE, trans)
+    active = _shapes(layout, cell, ACTIVE, trans)
+    if len(strips) != len(gates) + 1 or not gates or len(active) != 1:
+        raise EmError(f"{gds}: {where} has {len(strips)} Metal1 strips and {len(gates)} gates")
+    along = strips[0].height() > strips[0].width()
+    across = (lambda box: box.center().x) if along else (lambda box: box.center().y)
+    strips.sort(key=across)
+    gates.sort(key=across)
+    channel = active[0].height() if along else active[0].width()
+    length = (gates[0].width() if along else gates[0].height()) * dbu
+    terminals = [land(Terminal(f"{where} strip {k + 1}", "Metal1", box)) for k, box in enumerate(strips)]
+    drains, sources = terminals[1::2], terminals[0::2]
+    for side in (drains, sources):
+        if len({terminal.net for terminal in side}) != 1:
+            raise EmError(f"{gds}: {where} has the strips of one side on more than one drawn net")
+    if drains[0].net == sources[0].net:
+        raise EmError(f"{gds}: {where} has both sides on one drawn net")
+    return Switch(channel * dbu * len(gates), length, at, drains, sources)
 
 
 # ---------------------------------------------------------------------
 # extracted netlist
 # ---------------------------------------------------------------------
 def read_extracted(path):
-    """(ports, {collector node: [(c, b, e)]}, [(model, w, l, node1, node2)]) of the extracted core"""
+    """(ports, {collector node: [(c, b, e)]}, [(model, w, l, node1, node2)],
+    [(instance, drain, gate, source, w, l)] of the NMOS fingers) of the extracted core"""
     text = Path(path).read_text()
     head = re.search(rf"(?im)^\.subckt\s+{TOP}\s+(.*)$", text)
     if not head:
         raise EmError(f"{path}: no .subckt {TOP}")
-    units, resistors = {}, []
+    units, resistors, fingers = {}, [], []
     for line in text.splitlines():
         found = re.match(r"(?i)^x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+npn13g2\b", line)
         if found:
@@ -330,7 +386,12 @@ def read_extracted(path):
             values = dict(re.findall(r"(\w+)=([0-9.eE+-]+)u", found.group(4)))
             resistors.append((found.group(3).lower(), float(values.get("w", "nan")), float(values.get("l", "nan")),
                               found.group(1), found.group(2)))
-    return head.group(1).split(), units, resistors
+        found = re.match(r"(?i)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_nmos\b(.*)$", line)
+        if found:
+            values = dict(re.findall(r"\b(w|l)=([0-9.eE+-]+)u", found.group(5)))
+            fingers.append((found.group(1).lower(), *found.group(2, 3, 4),
+                            float(values.get("w", "nan")), float(values.get("l", "nan"))))
+    return head.group(1).split(), units, resistors, fingers
 
 
 def name_nets(drawing, units, resistors):
@@ -354,6 +415,28 @@ def name_nets(drawing, units, resistors):
     taken = set(drawing.labels.values())
     candidates = {net: names - taken for net, names in candidates.items() if net not in drawing.labels}
     drawing.names = {net: names.pop() for net, names in candidates.items() if len(names) == 1}
+
+
+def assign_switches(drawing, fingers):
+    """each drawn NMOS's extracted fingers: those between the names of its two
+    drawn nets, of its length, their widths adding up to its own; a finger
+    that no drawn NMOS takes is an error"""
+    taken = {}
+    for switch in drawing.switches:
+        drain, source = drawing.name(switch.drains[0].net), drawing.name(switch.sources[0].net)
+        found = [finger for finger in fingers if {finger[1], finger[3]} == {drain, source}
+                 and abs(finger[5] - switch.length) < 0.006]
+        width = sum(finger[4] for finger in found)
+        if not found or abs(width - switch.width) > 0.01 * switch.width:
+            raise EmError(f"{switch.where}: {switch.width:g} um drawn between {drain} and {source}, "
+                          f"{width:g} um of extracted sg13_lv_nmos")
+        for finger in found:
+            if taken.setdefault(finger[0], switch) is not switch:
+                raise EmError(f"{switch.where} and {taken[finger[0]].where} share the extracted {finger[0]}")
+        switch.fingers = [(finger[0], finger[1] == drain) for finger in found]
+    left = [finger[0] for finger in fingers if finger[0] not in taken]
+    if left:
+        raise EmError(f"extracted sg13_lv_nmos {', '.join(left)} on no drawn NMOS")
 
 
 def count_units(units):
@@ -381,18 +464,50 @@ def locked_corners(path=LIMITS):
     return [corner["name"] for corner in corners]
 
 
-def figure_names():
+def figure_names(fingers=()):
     names = [f"i{terminal}_{array}_ma" for array in ARRAYS for terminal in "cbe"]
+    names += [f"id_{finger[0]}_ma" for finger in fingers]
     return names + [figure for figure, _ in PAD_FIGURES.values()]
 
 
-def operating_points(extracted, corners, workers):
-    """{corner: {figure: value}} from benches/op.sp, and the run's ip/ digest"""
+def sense(core, fingers):
+    """the copied core with a 0 V source in series with each finger's drain"""
+    text = Path(core).read_text()
+    for instance, drain, *_ in fingers:
+        text, count = re.subn(rf"(?im)^({instance})\s+{re.escape(drain)}\s", rf"\1 sense_{instance} ", text)
+        if count != 1:
+            raise EmError(f"{core}: no single line of {instance}")
+        text, count = re.subn(rf"(?im)^(\.ends\s+{TOP}\b|\.ends\s*$)", f"vsense_{instance} {drain} sense_{instance} 0\n\\1",
+                              text, count=1)
+        if count != 1:
+            raise EmError(f"{core}: no .ends of {TOP}")
+    Path(core).write_text(text)
+
+
+def finger_probes(deck, fingers):
+    """the deck with each NMOS finger's drain current printed, mA into the
+    device; the fingers' names come from the extraction, so they are added
+    here to the flattened deck rather than written in the bench"""
+    if not fingers:
+        return deck
+    lines = [f"let id_{finger[0]}_ma = 1e3 * v.xdut.xcore.vsense_{finger[0]}#branch" for finger in fingers]
+    lines.append("print " + " ".join(f"id_{finger[0]}_ma" for finger in fingers))
+    head, count = re.subn(r"(?m)^\.endc\s*$", "\n".join(lines) + "\n.endc", deck)
+    if count != 1:
+        raise EmError("benches/op.sp has no single .endc")
+    return head
+
+
+def operating_points(extracted, corners, workers, fingers=(), off=0):
+    """{corner: {figure: value}} from benches/op.sp with .param off, and the run's ip/ digest"""
+    state = " with pd high" if off else ""
     ip, digest = ratings.snapshot(extracted)
     try:
+        sense(ip.parent / "jonvel_core.sp", fingers)
         names = ratings.probe_names(extracted)
         try:
-            jobs = [(corner, ratings.deck("op", corner, {}, ip=ip, names=names), figure_names()) for corner in corners]
+            jobs = [(corner, finger_probes(ratings.deck("op", corner, {"off": off}, ip=ip, names=names), fingers),
+                     figure_names(fingers)) for corner in corners]
         except RuntimeError as error:
             raise EmError(f"benches/op.sp on {extracted}: {error}") from None
         results = ratings.run_all(jobs, workers)
@@ -402,7 +517,7 @@ def operating_points(extracted, corners, workers):
     for corner in corners:
         figs, error = results[corner]
         if figs is None:
-            raise EmError(f"benches/op.sp at {corner}: {error}")
+            raise EmError(f"benches/op.sp at {corner}{state}: {error}")
         figures[corner] = figs
     return figures, digest
 
@@ -440,6 +555,10 @@ def dc_currents(drawing, figures, corners):
                     raise EmError(f"no current {figure} at {corner} for array {unit.array}")
                 values.append(-value)
             injected.append((unit.pins[pin], np.array(values)))
+    for switch in drawing.switches:
+        for side, values in zip((switch.drains, switch.sources), switch_currents(switch, figures, corners)):
+            for terminal in side:
+                injected.append((terminal, -values / len(side)))
 
     # KCL on each net without a pad: the resistors carry what the devices leave
     nets = sorted({end.net for resistor in drawing.resistors for end in resistor.ends} - set(drawing.labels))
@@ -478,6 +597,21 @@ def dc_currents(drawing, figures, corners):
     return injected, flow
 
 
+def switch_currents(switch, figures, corners):
+    """mA into the device from its D strips and from its S strips, each corner;
+    the gate's and the bulk's currents are left out"""
+    if not switch.fingers:
+        raise EmError(f"{switch.where}: no extracted fingers assigned")
+    drains = np.zeros(len(corners))
+    for instance, same in switch.fingers:
+        figure = f"id_{instance}_ma"
+        values = np.array([figures.get(corner, {}).get(figure, np.nan) for corner in corners])
+        if not np.all(np.isfinite(values)):
+            raise EmError(f"no current {figure} for {switch.where}")
+        drains += values if same else -values
+    return drains, -drains
+
+
 def check_pads(drawing, injected, figures, corners):
     """each pad's current from the drawn units against the op's coil and strap currents"""
     lines = []
@@ -492,7 +626,7 @@ def check_pads(drawing, injected, figures, corners):
         drawn = np.broadcast_to(drawn, (len(corners),))
         for k, corner in enumerate(corners):
             expected = sign * figures[corner][figure]
-            if abs(drawn[k] - expected) > AGREEMENT * abs(expected):
+            if abs(drawn[k] - expected) > AGREEMENT * abs(expected) + LEAKAGE:
                 raise EmError(f"pad {pad} at {corner}: the drawn units draw {drawn[k]:.4f} mA, the op {expected:.4f} mA")
         lines.append((pad, figure, drawn))
     return lines
@@ -812,7 +946,8 @@ def net_record(drawing, net, cuts, terminals, currents, variant="typical", step=
 
 def record_nets(drawing, injected, corners, step=STEP):
     """NetRecord of every net with DC current, typical resistances, each with
-    its worst ratio under the high-end ones"""
+    its worst ratio under the high-end ones; terminals under TERMINAL of
+    their net's largest are left out"""
     by_net = {}
     for terminal, values in injected:
         by_net.setdefault(terminal.net, []).append((terminal, np.broadcast_to(values, (len(corners),))))
@@ -822,6 +957,10 @@ def record_nets(drawing, injected, corners, step=STEP):
         items = [(terminal, values) for terminal, values in items if np.max(np.abs(values)) > QUIET]
         if not items:
             continue
+        # An off switch's leakage, spread over its cuts, would hang on cuts
+        # that the first pass leaves out: such terminals go first.
+        largest = max(float(np.max(np.abs(values))) for _, values in items)
+        items = [(terminal, values) for terminal, values in items if np.max(np.abs(values)) > TERMINAL * largest]
         terminals = [terminal for terminal, _ in items]
         currents = np.array([values for _, values in items])
         record = net_record(drawing, net, cuts.get(net, []), terminals, currents, "typical", step)
@@ -933,18 +1072,55 @@ def provenance():
     return f"commit {commit}" + (f", changed since: {' '.join(changed)}" if changed else "")
 
 
+def put_nets(put, records, corners, state=""):
+    """each net's rows; (worst ratio, its item, its corner) and the count over the limit"""
+    worst, over = (0.0, "", ""), 0
+    for record in records:
+        put("")
+        put(f"## net {record.name}{state}: " + ", ".join(f"{abs(v):.4f}" for v in record.total)
+            + f" mA at {', '.join(corners)} through {record.returns}")
+        put(f"# {len(record.rows)} items, {record.cells} nodes; {record.dead_polygons} polygons and {record.dead_cuts} cuts "
+            f"left out; worst ratio with the high-end resistances {record.worst_high:.3f}")
+        put(f"{'item':7s} {'layer':9s} {'extent, um':40s} {'size':>9s} {'worst':>8s} {'mA':>8s} "
+            f"{'figure':>8s} {'limit':>6s} {'ratio':>6s} " + " ".join(f"{c:>7s}" for c in corners) + "  section at worst")
+        for row in record.rows:
+            k = int(np.argmax(row.ratio))
+            size = row.size or row.detail[k].split(" wide at ")[0]
+            where = row.detail[k].split(" wide at ")[1] if row.kind == "bus" and row.current[k] > 0 else ""
+            put(f"{row.kind:7s} {row.layer:9s} {row.where:40s} {size:>9s} {corners[k]:>8s} {row.current[k]:8.4f} "
+                f"{row.figure[k]:8.4f} {row.limit:6.1f} {row.ratio[k]:6.3f} "
+                + " ".join(f"{r:7.3f}" for r in row.ratio) + (f"  {where}" if where else ""))
+            over += int(np.max(row.ratio) > 1.0)
+            if row.ratio[k] > worst[0]:
+                worst = (float(row.ratio[k]), f"{row.kind} {row.layer} {row.where} of net {record.name}{state}", corners[k])
+    return worst, over
+
+
+def quiet_nets(drawing, records):
+    carrying = {record.net for record in records}
+    quiet = sorted(name for net, name in drawing.labels.items() if net not in carrying)
+    others = len(set(drawing.net.tolist()) - carrying - set(drawing.labels))
+    return ", ".join(quiet) + f", and {others} unlabelled"
+
+
 def report(gds, extracted, workers, step=STEP):
     """the record's lines and its exit status"""
     corners = locked_corners()
     drawing = read_drawing(gds)
-    ports, extracted_units, extracted_resistors = read_extracted(extracted)
+    ports, extracted_units, extracted_resistors, fingers = read_extracted(extracted)
     check_ports(drawing, ports)
-    figures, ip_digest = operating_points(extracted, corners, workers)
-    injected, flow, checks, records = analyse(drawing, figures, corners, ports, extracted_units, step)
+    assign_arrays(drawing)
     name_nets(drawing, extracted_units, extracted_resistors)
-    for record in records:
-        record.name = drawing.name(record.net)
-    records.sort(key=lambda record: record.name)
+    assign_switches(drawing, fingers)
+    states = {}
+    for state, off in STATES.items():
+        figures, ip_digest = operating_points(extracted, corners, workers, fingers, off)
+        injected, flow, checks, records = analyse(drawing, figures, corners, ports, extracted_units, step)
+        for record in records:
+            record.name = drawing.name(record.net)
+        records.sort(key=lambda record: record.name)
+        states[state] = (figures, flow, checks, records)
+    figures, flow, checks, records = states["on"]
     paths = path_resistances(drawing, step)
 
     lines = []
@@ -956,15 +1132,17 @@ def report(gds, extracted, workers, step=STEP):
         f"{now}, {provenance()}")
     put(f"# drawn core {gds} sha256 {digest(gds)}; extracted core {extracted} sha256 {digest(extracted)}")
     put(f"# currents: benches/op.sp on ip/jonvel.sp with the extracted core (the run's ip/ sha256 {ip_digest}), "
-        f"one ngspice thread a run, {workers} runs at once, at the locked corners {plan}")
+        f"one ngspice thread a run, {workers} runs at once, at the locked corners {plan}; pd low (off=0), "
+        "and pd high (off=1) in the last part")
     put("# each drawn unit of an array carries its first unit's terminal currents (the units share their nodes in the "
-        "extracted core); resistor currents by KCL on the drawn nets")
+        "extracted core); each drawn NMOS the drain currents of its extracted fingers, through a 0 V source in series with "
+        "each in the run's copy of the core; resistor currents by KCL on the drawn nets")
     put("# limits: the kit's technology LEF (DCCURRENTDENSITY AVERAGE); resistances: the kit's Magic extraction file, "
         "typical variant, and its high-end variant where stated")
     put(f"# each net: its merged polygons on tensor grids, cells at most {step:g} um, each cut a resistor; the return is "
         f"the {RETURN:g} um square under the pad's label, or for a net without a pad its largest terminal; cuts carrying "
         f"less than {IDLE:g} of the largest terminal current in a first pass ({COARSE:g} um cells) are left out, "
-        "with the polygons left with none")
+        f"with the polygons left with none, and so are terminals carrying less than {TERMINAL:g} of it")
     put("# bus: a merged polygon, its figure the largest axis-aligned cross-section current over the section's width (mA/um), "
         "mA the section's current; cluster: cuts between the same two polygons within three cut sides of one another, "
         "its figure the worst cut's current (mA), mA the cluster's total")
@@ -986,35 +1164,15 @@ def report(gds, extracted, workers, step=STEP):
                 f"{drawing.name(resistor.ends[0].net)} to {drawing.name(resistor.ends[1].net)}")
         put(f"{text:66s} " + " ".join(f"{value:9.5f}" for value in flow[j]))
     put("")
-    put(f"## pad currents into the core from the drawn units, against the op's coil and strap currents (within {AGREEMENT * 100:g} %)")
+    put(f"## pad currents into the core from the drawn units, against the op's coil and strap currents (within {AGREEMENT * 100:g} % "
+        f"and {LEAKAGE * 1e6:g} nA)")
     for pad, figure, drawn in checks:
         put(f"pad {pad:5s} {figure:8s} " + " ".join(f"{value:9.4f}" for value in drawn))
 
     # nets
-    worst, over = (0.0, "", ""), 0
-    for record in records:
-        put("")
-        put(f"## net {record.name}: " + ", ".join(f"{abs(v):.4f}" for v in record.total)
-            + f" mA at {', '.join(corners)} through {record.returns}")
-        put(f"# {len(record.rows)} items, {record.cells} nodes; {record.dead_polygons} polygons and {record.dead_cuts} cuts "
-            f"left out; worst ratio with the high-end resistances {record.worst_high:.3f}")
-        put(f"{'item':7s} {'layer':9s} {'extent, um':40s} {'size':>9s} {'worst':>8s} {'mA':>8s} "
-            f"{'figure':>8s} {'limit':>6s} {'ratio':>6s} " + " ".join(f"{c:>7s}" for c in corners) + "  section at worst")
-        for row in record.rows:
-            k = int(np.argmax(row.ratio))
-            size = row.size or row.detail[k].split(" wide at ")[0]
-            where = row.detail[k].split(" wide at ")[1] if row.kind == "bus" and row.current[k] > 0 else ""
-            put(f"{row.kind:7s} {row.layer:9s} {row.where:40s} {size:>9s} {corners[k]:>8s} {row.current[k]:8.4f} "
-                f"{row.figure[k]:8.4f} {row.limit:6.1f} {row.ratio[k]:6.3f} "
-                + " ".join(f"{r:7.3f}" for r in row.ratio) + (f"  {where}" if where else ""))
-            over += int(np.max(row.ratio) > 1.0)
-            if row.ratio[k] > worst[0]:
-                worst = (float(row.ratio[k]), f"{row.kind} {row.layer} {row.where} of net {record.name}", corners[k])
-    carrying = {record.net for record in records}
-    quiet = sorted(name for net, name in drawing.labels.items() if net not in carrying)
-    others = len(set(drawing.net.tolist()) - carrying - set(drawing.labels))
+    worst, over = put_nets(put, records, corners)
     put("")
-    put("## nets with no DC current: " + ", ".join(quiet) + f", and {others} unlabelled")
+    put("## nets with no DC current: " + quiet_nets(drawing, records))
 
     # paths
     put("")
@@ -1038,8 +1196,31 @@ def report(gds, extracted, workers, step=STEP):
         put(f"the layout script's count disagrees with the field solve by more than {COUNT_AGREEMENT * 100:g} %: "
             + ", ".join(disagree))
 
+    # power-down: the switches' currents and the nets that carry them
+    off_figures, off_flow, _, off_records = states["pd high"]
     put("")
-    high = max(record.worst_high for record in records)
+    put("## pd high: switch currents, mA into the device at its drawn D strips (the S strips carry the opposite)")
+    put(f"{'switch':36s} {'nets':24s} " + " ".join(f"{c:>9s}" for c in corners))
+    for switch in drawing.switches:
+        drains, _ = switch_currents(switch, off_figures, corners)
+        nets = f"{drawing.name(switch.drains[0].net)} to {drawing.name(switch.sources[0].net)}"
+        text = f"{switch.where}, w {switch.width:g} l {switch.length:g}"
+        put(f"{text:36s} {nets:24s} " + " ".join(f"{value:9.4f}" for value in drains))
+    put("")
+    put("## pd high: resistor currents by KCL, mA from the first net to the second")
+    for j, resistor in enumerate(drawing.resistors):
+        if np.max(np.abs(off_flow[j])) > QUIET:
+            text = (f"{resistor.model} w {resistor.width:g} l {resistor.length:g} at ({resistor.at.x:.2f}, "
+                    f"{resistor.at.y:.2f}), {drawing.name(resistor.ends[0].net)} to {drawing.name(resistor.ends[1].net)}")
+            put(f"{text:66s} " + " ".join(f"{value:9.5f}" for value in off_flow[j]))
+    off_worst, off_over = put_nets(put, off_records, corners, ", pd high")
+    put("")
+    put("## nets with no DC current, pd high: " + quiet_nets(drawing, off_records))
+
+    put("")
+    high = max(record.worst_high for record in records + off_records)
+    over += off_over
+    worst = max(worst, off_worst)
     put(f"worst ratio {worst[0]:.3f} at {worst[2]}: {worst[1]}; {over} items over their limit at some corner"
         + ("" if over else ", every bus and cluster within the kit's average current density at every locked corner")
         + f"; worst ratio with the high-end resistances {high:.3f}")

@@ -287,6 +287,85 @@ def test_missing_layer_is_an_error(tmp_path):
         em.read_drawing(sketch.write(tmp_path / "no_via3.gds"))
 
 
+# ---------------------------------------------------------------------
+# a switch between two pads
+# ---------------------------------------------------------------------
+# two fingers 5 um wide: the kit's strips and gates, the middle strip to
+# iref, the outer ones to vss
+SWITCH_FINGERS = [("x3", "iref", "pdg", "vss", 5.0, 0.13), ("x18", "vss", "pdg", "iref", 5.0, 0.13)]
+SWITCH_FIGURES = {"tt": {"id_x3_ma": 0.5, "id_x18_ma": -0.5}}
+
+
+def switch_drawing(tmp_path):
+    sketch = Sketch()
+    sketch.anchor()
+    nmos = sketch.layout.create_cell("nmos")
+    for x in (0.07, 0.58, 1.09):
+        sketch.box("Metal1", x, 0, x + 0.16, 5, nmos)
+    for x in (0.34, 0.85):
+        sketch.box(em.GATE, x, -0.18, x + 0.13, 5.18, nmos)
+    sketch.box(em.ACTIVE, 0, 0, 1.32, 5, nmos)
+    sketch.top.insert(db.DCellInstArray(nmos.cell_index(), db.DTrans()))
+
+    # the middle strip up 0.5 um of Metal1, each outer one down 0.5 um
+    sketch.box("Metal1", 0.41, 5, 0.91, 20)
+    sketch.pad("iref", 0.66, 25, "Metal1")
+    sketch.box("Metal1", -0.27, -10, 0.23, 0)
+    sketch.box("Metal1", 1.09, -10, 1.59, 0)
+    sketch.box("Metal1", -0.27, -11, 1.59, -10)
+    sketch.pad("vss", 0.66, -16, "Metal1")
+    return em.read_drawing(sketch.write(tmp_path / "switch.gds"))
+
+
+def test_switch_carries_its_fingers_current(tmp_path):
+    drawing = switch_drawing(tmp_path)
+    switch, = drawing.switches
+    assert (switch.width, switch.length) == pytest.approx((10.0, 0.13))
+    assert [drawing.name(side[0].net) for side in (switch.drains, switch.sources)] == ["iref", "vss"]
+    em.assign_switches(drawing, SWITCH_FINGERS)
+    assert sorted(switch.fingers) == [("x18", False), ("x3", True)]
+
+    # x18's drain is on vss, so its current counts the other way
+    drains, sources = em.switch_currents(switch, SWITCH_FIGURES, CORNERS)
+    assert drains[0] == pytest.approx(1.0) and sources[0] == pytest.approx(-1.0)
+
+    # the strips gather the current along their length: 1 mA leaves the
+    # middle one's 0.16 um end, 0.5 mA each outer one's
+    _, _, _, records = em.analyse(drawing, SWITCH_FIGURES, CORNERS)
+    iref, = [record for record in records if record.name == "iref"]
+    vss, = [record for record in records if record.name == "vss"]
+    assert abs(iref.total[0]) == pytest.approx(1.0) and abs(vss.total[0]) == pytest.approx(1.0)
+    strip, = rows(iref, "bus", "Metal1")
+    assert strip.figure[0] == pytest.approx(1.0 / 0.16, rel=0.02)
+    legs, = rows(vss, "bus", "Metal1")
+    assert legs.figure[0] == pytest.approx(0.5 / 0.16, rel=0.02)
+    assert legs.current[0] == pytest.approx(0.5, rel=0.02)
+
+
+def test_switch_width_against_the_extracted_fingers(tmp_path):
+    drawing = switch_drawing(tmp_path)
+    with pytest.raises(em.EmError, match="10 um drawn between iref and vss, 5 um of extracted"):
+        em.assign_switches(drawing, SWITCH_FINGERS[:1])
+    with pytest.raises(em.EmError, match="no extracted fingers assigned"):
+        em.analyse(drawing, SWITCH_FIGURES, CORNERS)
+    with pytest.raises(em.EmError, match="sg13_lv_nmos x7 on no drawn NMOS"):
+        em.assign_switches(drawing, SWITCH_FINGERS + [("x7", "vb1", "pdg", "vss", 1.0, 0.13)])
+
+
+def test_sense_sources_in_series_with_each_drain(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt jonvel_core iref pd vss\n"
+                    "X3 iref pdg vss vss sg13_lv_nmos w=5u l=0.13u\n"
+                    "X18 vss pdg iref vss sg13_lv_nmos w=5u l=0.13u\n"
+                    ".ends jonvel_core\n")
+    em.sense(core, SWITCH_FINGERS)
+    lines = core.read_text().splitlines()
+    assert lines[1].split()[:2] == ["X3", "sense_x3"] and lines[2].split()[:2] == ["X18", "sense_x18"]
+    assert lines[3:] == ["vsense_x3 iref sense_x3 0", "vsense_x18 vss sense_x18 0", ".ends jonvel_core"]
+    deck = em.finger_probes(".control\nop\n.endc\n", SWITCH_FINGERS)
+    assert "let id_x18_ma = 1e3 * v.xdut.xcore.vsense_x18#branch" in deck
+
+
 def test_failed_run_is_an_error():
     with pytest.raises(em.EmError, match="benches/op.sp at tt"):
         em.operating_points(CASES / "em_broken_core.spice", ["tt"], 1)
