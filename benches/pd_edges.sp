@@ -42,10 +42,12 @@ rtick  tick 0    1k
 
 .control
 set num_threads=1
-save lsup#branch v(pd) v(rfout) v(xdut.xcore.x1.b1) v(xdut.e1) v(xdut.xcore.x2.b2) v(xdut.e2) v(xdut.c2)
+* Q1's and Q2's bases by the extracted core's flat names (x1_b1, x2_b2),
+* the view that sign-off runs; a schematic core names them x1.b1, x2.b2.
+save lsup#branch v(pd) v(rfout) v(xdut.xcore.x1_b1) v(xdut.e1) v(xdut.xcore.x2_b2) v(xdut.e2) v(xdut.c2)
 run
-let vbe1 = v(xdut.xcore.x1.b1) - v(xdut.e1)
-let vbe2 = v(xdut.xcore.x2.b2) - v(xdut.e2)
+let vbe1 = v(xdut.xcore.x1_b1) - v(xdut.e1)
+let vbe2 = v(xdut.xcore.x2_b2) - v(xdut.e2)
 let vce2 = v(xdut.c2) - v(xdut.e2)
 
 * device voltages through both edges
