@@ -20,6 +20,8 @@
 #   make ground-sweep    largest ground inductance with K above 1, each locked corner
 #   make overdrive       largest 28 GHz input level with Q2 within vce_max
 #   make supply-ramp     fastest supply ramp with Q2 within vbe_max and ikf
+#   make input-ratings   largest input at 28 and 5 GHz, on and with pd high, and the
+#                        blocker recovery; SCHEMATIC=1 runs the schematic core into build/
 #   make iref-pin        the iref pin's voltage at 1 mA, each locked corner
 #   make ip3-sweep       two-tone IIP3 and P1dB at tt and ff_cold, beside the model
 #   make em              DC current density of the drawn core's wiring, each locked corner
@@ -39,7 +41,7 @@ export OPENBLAS_NUM_THREADS := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tt check coils search front-corners mismatch300 crossings band k-margin ground-sweep overdrive supply-ramp signoff clean
+.PHONY: all tt check coils search front-corners mismatch300 crossings band k-margin ground-sweep overdrive supply-ramp input-ratings signoff clean
 
 all: coils
 
@@ -131,6 +133,13 @@ overdrive: coils $(EXTRACTED) | $(VENV)/.ok
 
 supply-ramp: coils $(EXTRACTED) | $(VENV)/.ok
 	$(PY) -m jonvel.ratings supply-ramp --workers $(RATING_WORKERS) --extracted $(EXTRACTED) > runs/supply_ramp.txt 2>&1; status=$$?; cat runs/supply_ramp.txt; exit $$status
+
+# The schematic core's record stays in build/: runs/ holds the extracted one.
+INPUT_RECORD := $(if $(SCHEMATIC),build/input_ratings_schematic.txt,runs/input_ratings.txt)
+INPUT_CORE := $(if $(SCHEMATIC),--schematic,--extracted $(EXTRACTED))
+input-ratings: coils $(if $(SCHEMATIC),,$(EXTRACTED)) | $(VENV)/.ok
+	@mkdir -p $(dir $(INPUT_RECORD))
+	$(PY) -m jonvel.ratings input-ratings --workers $(RATING_WORKERS) $(INPUT_CORE) > $(INPUT_RECORD) 2>&1; status=$$?; cat $(INPUT_RECORD); exit $$status
 
 # The datasheet's curves, its iref record and the deliverables, each
 # from its own signoff sim or op runs at the locked corners.
