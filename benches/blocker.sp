@@ -45,8 +45,9 @@ rl     rfout 0   50
 xdut   rfin rfout vcc iref pd gin 0 jonvel
 
 * Breakpoints every step from the burst's end hold it through the read.
-* Through the burst the step is only capped: with breakpoints there,
-* Q2 in hard saturation stopped every run with 'timestep too small'.
+* Before and through the burst the step is only capped: with breakpoints
+* there, Q2 in hard saturation stopped every run with 'timestep too
+* small'. Where only capped, the small tone reads about 0.15 dB low.
 vtick  tick 0    dc 0 pwl(0 0 {step} 1 {2*step} 0) td={tburst+tlength} r=0
 rtick  tick 0    1k
 

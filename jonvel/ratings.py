@@ -613,8 +613,11 @@ def _input_ratings(workers, ip, digest, extracted, argv):
           f"{BLOCKER_STOP * 1e9:g} ns; step capped at {BLOCKER_SETTINGS['first']['step'] * 1e12:g} ps, held by "
           f"breakpoints from the burst's end, reltol {BLOCKER_SETTINGS['first']['reltol']:g}; retry "
           f"{BLOCKER_SETTINGS['retry']['step'] * 1e12:g} ps and reltol {BLOCKER_SETTINGS['retry']['reltol']:g}; "
-          "recovery by jonvel.wake.settle_time on v(rfout) linearized (1 ns windows every 0.5 ns, 0.5 dB)",
-          flush=True)
+          "recovery by jonvel.wake.settle_time on v(rfout) linearized (1 ns windows every 0.5 ns, 0.5 dB)")
+    print(f"# blocker gains: the small tone's transducer gain over the {BEFORE_SPAN * 1e9:g} ns before the burst, "
+          f"the burst's last {BEFORE_SPAN * 1e9:g} ns and settled at the run's end; the first two are read where the "
+          "step is capped but not held, which read the tone about 0.15 dB low in a check without the burst "
+          "(schematic core, ff_cold)", flush=True)
 
     folder = ROOT / "build" / "input_ratings" / ("extracted" if extracted else "schematic")
     shutil.rmtree(folder, ignore_errors=True)
