@@ -38,7 +38,12 @@ STOP = SETTLE + 2 * PERIOD
 # (maximum step, reltol): the figure comes from "fine". IM3 at c1 sits
 # near 1e-5 V on a 1.2 V node, so reltol sets its floor: at 1e-4 it moved
 # by 3 dB with the step, at 1e-5 by 0.9 dB; 1e-6 and 1e-7 agree within 0.1 dB.
-SETTINGS = {"coarse": (0.25e-12, 1e-6), "fine": (0.125e-12, 1e-7)}
+# At 0.25 ps and 1e-6, 0.125 ps and 1e-7 the truncation-error control cut
+# up to half the steps, and the uneven steps moved stage 1's intercept at
+# ss_cold by 0.87 dB between the settings. The fine step is now held (6 %
+# cut at most) and agreed with 0.03125 ps at 1e-8 within 0.03 dB; the
+# coarse one's reltol stays off the floor of IM3 at stage 1's lowest level.
+SETTINGS = {"coarse": (0.125e-12, 3e-7), "fine": (0.0625e-12, 1e-7)}
 
 # drive: (bench, its level parameter)
 BENCHES = {"source": ("twotone", "vemf"), "c1": ("twotone_c1", "vheld")}

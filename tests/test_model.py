@@ -218,11 +218,11 @@ def test_tone_benches_carry_the_sp_supply():
 def test_two_tone_decks_set_their_parameters():
     source = twotone.deck("* header\n.param vdd=1.25\n", "/ip/jonvel.sp", "fine", 0.0112468)
     assert re.search(r"(?m)^\.param vemf=0.0112468\s", source)
-    assert re.search(r"(?m)^\.param reltol=1e-07$", source) and re.search(r"(?m)^\.param step=1.25e-13$", source)
+    assert re.search(r"(?m)^\.param reltol=1e-07$", source) and re.search(r"(?m)^\.param step=6.25e-14$", source)
     assert ".include /ip/jonvel.sp" in source and "../ip" not in source
     assert re.findall(r"(?m)^\.param vdd=.*$", source) == [".param vdd=1.25"]
     held = twotone.deck("* header\n", "/ip/jonvel.sp", "coarse", 0.1, "c1", tighten=10.0)
-    assert re.search(r"(?m)^\.param vheld=0.1\s", held) and re.search(r"(?m)^\.param reltol=1e-07$", held)
+    assert re.search(r"(?m)^\.param vheld=0.1\s", held) and re.search(r"(?m)^\.param reltol=3e-08$", held)
     assert re.search(r"(?m)^cf\s+fb\s+xdut\.c1\s+1$", held)
     with pytest.raises(spice.SpiceError, match="no single .param vemf"):
         spice.bench("twotone_c1", "", "/ip/jonvel.sp", vemf=0.1)
