@@ -321,8 +321,8 @@ Review of the signed-off IP
 ===========================
 
 The fourth table holds the findings of the review of the signed-off IP and of the plan for its
-pins and power-down. R13 and P3 belong to the power-down mode and P1 to the padded view, which
-are later work; they stay open.
+pins and power-down. R13 and P3 belong to the power-down mode, which is built; P1 belongs to the
+padded view, which is later work and stays open.
 
 .. list-table::
    :header-rows: 1
@@ -359,8 +359,15 @@ are later work; they stay open.
      - The rated input (-20.75 dBm at ff_cold, Q2 at vce_max) lies 9 dB under the input
        compression point, and the IP cannot be switched off while its radio transmits.
      - high
-     - A power-down input and ratings on and off against named kit limits, in the plan.
-     - Open: the power-down mode is later work.
+     - A power-down input, pd, whose switches take iref, vb1 and vb2 to vss and shunt Q2's
+       input (design notes, note 52); ratings on and off against the kit's vce_max and vbe_max,
+       Q1's Vce added because it binds first with pd high (note 58); a blocker recovery time.
+     - signoff rows pd_icc, pd_power, pd_iref, pd_s21, pd_wake (41-47.5 ns), pd_turnoff and
+       the device voltages through both edges and a supply ramp, at every corner;
+       ``make input-ratings`` (runs/input_ratings.txt): on -23.75 dBm at 28 GHz and -11.75 dBm
+       at 5 GHz (Q2's Vce), pd high +1.00 and +3.50 dBm (Q1's Vce), every run completed, the
+       blocker's gain back within 0.5 dB in 2.5 ns or less; the datasheet's sections 5 and 15
+       state the T/R isolation the platform needs. Closed.
    * - R14
      - A real iref source loses current at the slow corners: a kit PMOS 1:1 mirror on the same
        supply gave 0.86 and 0.84 mA at ss_cold and ss_hot, both stages' currents 14-15 % low.
@@ -388,6 +395,10 @@ are later work; they stay open.
      - The power-down current rows contradicted the reference current's path: with iref taken
        to vss in power-down the supply still draws 1 mA.
      - medium
-     - Rows read at the vcc pin, the power with iref a row of its own, in the plan.
-     - Open: the power-down mode is later work.
+     - The pin current is read at the vcc pin (the current through the platform's supply
+       inductor) and the power with iref counted is a row of its own; the datasheet says that the
+       platform turns iref off to reach microamps (section 15).
+     - signoff rows pd_icc (0.20-1.73 nA), pd_power (1.15-1.25 mW) and pd_iref (0.056-0.077 V)
+       at every corner, benches/pd_off.sp, and pd_turnoff (8.0-9.0 ns to 1 % of the vcc pin's
+       on current), benches/pd_edges.sp; datasheet runs F and G. Closed.
 

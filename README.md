@@ -65,70 +65,94 @@ the architecture (Jonvel architecture: blocks, ports and budgets).
 ## Results
 
 Every row of the specification, on the extracted core with the drawn wiring's resistance, 20 pH
-between the two grounds and the platform's 1 nH, 0.5 ohm supply. tt is 1.20 V, 27 C; ss_hot
-and ss_cold are slow at 1.15 V, 70 and 0 C; ff_cold is fast at 1.25 V, 0 C. Runs: `signoff sim`
-of the benches sp, noise, tran and model at the four corners, 20 mismatch samples at tt, and
-`signoff sim signoff/jonvel_core.toml sp` (the datasheet's runs A-E, section 6), on the commit
-that carries this table (2026-12-23); the whole `signoff run` of .ci/run gives the same figures.
-The peak and slope are from `make band` (runs/band.txt). "model" rows come from the cascade
-model (the command bench `model`), fed at each corner by block runs on the extracted core; a
-dash marks a row that the specification judges at tt alone.
+between the two grounds and the platform's 1 nH, 0.5 ohm supply, with pd low. tt is 1.20 V,
+27 C; ss_hot and ss_cold are slow at 1.15 V, 70 and 0 C; ff_cold is fast at 1.25 V, 0 C. Runs:
+`signoff sim` of the benches sp, noise, tran and model at the four corners, 20 mismatch samples
+at tt, and `signoff sim signoff/jonvel_core.toml sp` (the datasheet's runs A-E, section 6), on
+the commit that carries this table (2026-12-23). The peak and slope are from `make band`
+(runs/band.txt). "model" rows come from the cascade model (the command bench `model`), fed at
+each corner by block runs on the extracted core; a dash marks a row that the specification
+judges at tt alone.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| S21, lowest over 26.5-29.5 GHz | >= 12 dB | 17.16 | 15.13 | 16.15 | 18.94 | extracted |
-| noise figure, highest over the band, 290 K source | <= 6 dB | 2.09 | 2.79 | 2.19 | 1.63 | extracted |
-| S11, highest over the band | <= -8 dB | -22.42 | -25.58 | -22.76 | -18.73 | extracted |
-| S22, highest over the band | <= -8 dB | -15.17 | -17.27 | -16.23 | -13.65 | extracted |
-| Rollet K, lowest over 1-60 GHz | > 1 | 1.77 | 2.10 | 1.81 | 1.59 | extracted |
+| S21, lowest over 26.5-29.5 GHz | >= 12 dB | 17.06 | 15.04 | 16.06 | 18.83 | extracted |
+| noise figure, highest over the band, 290 K source | <= 6 dB | 2.09 | 2.80 | 2.20 | 1.63 | extracted |
+| S11, highest over the band | <= -8 dB | -21.03 | -25.25 | -21.37 | -18.60 | extracted |
+| S22, highest over the band | <= -8 dB | -15.26 | -16.73 | -16.40 | -13.65 | extracted |
+| Rollet K, lowest over 1-60 GHz | > 1 | 1.78 | 2.11 | 1.82 | 1.61 | extracted |
 | \|Delta\|, highest over 1-60 GHz | < 1 | 0.972 | 0.963 | 0.969 | 0.976 | extracted |
 | DC power, iref included | <= 15 mW (tt) | 11.98 | 11.88 | 11.63 | 11.99 | extracted |
-| transient gain of a -30 dBm 28 GHz tone | >= 12 dB | 18.11 | 16.04 | 17.09 | 19.91 | extracted |
+| transient gain of a -30 dBm 28 GHz tone | >= 12 dB | 18.02 | 15.96 | 17.00 | 19.81 | extracted |
 | S21 from .sp against .ac at 28 GHz | <= 0.1 dB | 0.00 | 0.00 | 0.00 | 0.00 | extracted |
-| S21 in 20 mismatch samples at tt | >= 12 dB | worst 16.81 | - | - | - | extracted |
-| idle supply current spread, 20 samples at tt | sigma/mean <= 0.05 | 0.024 | - | - | - | extracted |
-| idle output rms after a kick (project row) | <= 1 uV | 0.066 | 0.057 | 0.069 | 0.078 | extracted |
-| core_s21 (the drawn core's own row) | >= 12 dB | 17.16 | 15.13 | 16.15 | 18.94 | extracted |
-| input IP3 at 28 GHz | >= -10 dBm | -7.01 | -5.12 | -6.92 | -8.07 | model |
-| model S21 against the transistors at 28 GHz | <= 1 dB | 0.09 | 0.08 | 0.08 | 0.09 | model |
-| S21 at 28 GHz: model / whole IP | no limit | 18.30 / 18.21 | 16.22 / 16.13 | 17.27 / 17.18 | 20.10 / 20.01 | model / extracted |
-| input IP3, transistor two-tone sweep | no limit | not found | not run | not run | -6.66, not settled | extracted, runs/ip3_sweep.txt |
-| input 1 dB compression point | no limit | -13.13 | not run | not run | -13.66 | extracted, runs/ip3_sweep.txt |
+| S21 in 20 mismatch samples at tt | >= 12 dB | worst 16.75 | - | - | - | extracted |
+| idle supply current spread, 20 samples at tt | sigma/mean <= 0.05 | 0.032 | - | - | - | extracted |
+| idle output rms after a kick (project row) | <= 1 uV | 0.067 | 0.057 | 0.069 | 0.079 | extracted |
+| core_s21 (the drawn core's own row) | >= 12 dB | 17.06 | 15.04 | 16.06 | 18.83 | extracted |
+| input IP3 at 28 GHz | >= -10 dBm | -6.91 | -4.88 | -6.74 | -7.98 | model |
+| model S21 against the transistors at 28 GHz | <= 1 dB | 0.10 | 0.08 | 0.09 | 0.10 | model |
+| S21 at 28 GHz: model / whole IP | no limit | 18.21 / 18.12 | 16.13 / 16.05 | 17.18 / 17.09 | 20.01 / 19.91 | model / extracted |
 | NF at 28 GHz: model (Friis) / whole IP | no limit | 2.04 / 2.04 | 2.72 / 2.72 | 2.14 / 2.14 | 1.61 / 1.61 | model / extracted |
+| input IP3, transistor two-tone sweep, drawing before pd | no limit | not found | not run | not run | -6.66, not settled | extracted, runs/ip3_sweep.txt |
+| input 1 dB compression point, drawing before pd | no limit | -13.13 | not run | not run | -13.66 | extracted, runs/ip3_sweep.txt |
 | stretch: NF at tt | <= 4 dB | 2.09 | - | - | - | extracted |
-| stretch: S21 at tt | >= 15 dB | 17.16 | - | - | - | extracted |
-| S21 peak, 20-36 GHz (plan) | in band | 23.5 GHz | 22.8 GHz | 22.8 GHz | 24.3 GHz | extracted |
-| S21 slope over the band (plan) | < 1 dB | 2.08 | 2.02 | 2.08 | 2.08 | extracted |
+| stretch: S21 at tt | >= 15 dB | 17.06 | - | - | - | extracted |
+| S21 peak, 20-36 GHz (plan) | in band | 23.5 GHz | 22.7 GHz | 22.8 GHz | 24.3 GHz | extracted |
+| S21 slope over the band (plan) | < 1 dB | 2.10 | 2.03 | 2.09 | 2.10 | extracted |
 | S11 and S22 over the band (re-centred matches) | <= -10 dB | met | met | met | met | extracted, runs/band.txt |
-| wiring current density, worst ratio to the kit's limit | <= 1 | 0.34 | 0.37 | 0.36 | 0.31 | drawn, runs/em.txt |
+| wiring current density, worst ratio to the kit's limit, pd low / high | <= 1 | 0.34 / 0.40 | 0.37 / 0.39 | 0.36 / 0.40 | 0.31 / 0.40 | drawn, runs/em.txt |
+
+Powered down (pd high), the project's own rows of signoff/jonvel.toml hold at every corner.
+Runs: `signoff sim signoff/jonvel.toml pd_off pd_edges` and `sp --at off=1` at the four corners
+(the datasheet's runs F and G, section 15), extracted core.
+
+| row (pd high unless stated) | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| current into the vcc pin | <= 1 uA | 0.6 nA | 1.6 nA | 1.7 nA | 0.2 nA |
+| power, iref at 1 mA counted | <= 1.3 mW | 1.20 | 1.15 | 1.15 | 1.25 |
+| iref pin at 1 mA | <= 0.2 V | 0.062 | 0.077 | 0.068 | 0.056 |
+| S21, highest over the band | <= -20 dB | -26.47 | -25.62 | -26.03 | -27.10 |
+| S11, highest over the band (stated) | no limit | -2.77 | -3.06 | -3.02 | -2.50 |
+| wake-up: pd falls to the tone's gain within 0.5 dB | <= 100 ns | 44.0 | 41.0 | 47.5 | 43.0 |
+| turn-off: pd rises to the vcc pin's current under 1 % | <= 100 ns | 8.0 | 8.3 | 8.3 | 9.0 |
+| Q2 Vce through both edges / a supply ramp with pd high | <= 1.6 V | 1.315 / 1.400 | 1.232 / 1.370 | 1.245 / 1.377 | 1.401 / 1.417 |
+| Q1 and Q2 Vbe through both edges / the ramp | <= 1.6 V | 0.870 / 0.649 | 0.853 / 0.678 | 0.907 / 0.682 | 0.878 / 0.609 |
+
+The input is rated by `make input-ratings` (runs/input_ratings.txt, every corner, the worst
+given): on, -23.75 dBm at 28 GHz and -11.75 dBm at 5 GHz, set by Q2's Vce; with pd high,
++1.00 dBm at 28 GHz and +3.50 dBm at 5 GHz, set by Q1's Vce, since the input turns the off Q1
+on at its peaks. A platform's T/R switch must therefore keep the transmit leakage at rfin at or
+below +1.00 dBm. After a 100 ns -10 dBm blocker the gain of a small tone is back within 0.5 dB
+in 2.5 ns or less.
 
 Margins recorded in runs/ (extracted core, 20 pH between the grounds unless swept): K stays
-above 1 at every corner for ground inductances up to 148.8 pH (runs/ground_sweep.txt); with
-1 fF added across each array K is at least 1.23 on the schematic and 1.56 extracted
+above 1 at every corner for ground inductances up to 149.4 pH (runs/ground_sweep.txt); with
+1 fF added across each array K is at least 1.24 on the schematic and 1.58 extracted
 (runs/k_margin.txt); the plan's twelve corners and the crossings miss no row
 (runs/front_corners.txt, runs/crossings.txt); rfin holds 70 fF and rfout 40 fF of shunt
 capacitance with every locked row met at every corner (runs/pad_sweep.txt); a kit PMOS mirror
-as the iref source costs at most 15.3 % of the current and 0.32 dB of S21 (ss_hot,
-runs/iref_source.txt); the largest 28 GHz input that keeps Q2 within the kit's vce_max is
--23.75 dBm at ff_cold (runs/overdrive.txt); supply ramps of 1 ns and slower keep Q2 within
-vbe_max and ikf (runs/supply_ramp.txt); over 300 mismatch samples at tt the supply current
-spreads by 3.4 % and S21 stays at 16.63 dB or more (runs/mismatch300.txt). The transistor
-two-tone sweep gives no settled IIP3 on this point (runs/ip3_sweep.txt, design notes, note 51);
-each of its levels reads 1.3-3.4 dB above the model's figure.
+as the iref source costs at most 15.3 % of the current and 0.33 dB of S21 (ss_hot,
+runs/iref_source.txt); supply ramps of 1 ns and slower keep Q2 within vbe_max and ikf
+(runs/supply_ramp.txt); over 300 mismatch samples at tt the supply current spreads by 3.4 % and
+S21 stays at 16.60 dB or more (runs/mismatch300.txt). The transistor two-tone sweep was not re-run on the drawing with
+the power-down switches; on the drawing before them it gave no settled IIP3
+(runs/ip3_sweep.txt, design notes, note 51), each of its levels reading 1.3-3.4 dB above that
+drawing's model figure.
 
-The drawn core (signoff/jonvel_core.toml) has zero DRC errors, an LVS match of its 40 devices
-and 9 ports, and 59,880 um^2 of area (282 um x 212 um); the coils' footprints add 16,999 um^2.
-Every DC path of the drawing stays within the kit's current density at every corner
-(`make em`), and the resistance of each array's paths to its pads, which extraction leaves
-out, is counted by the layout script into ip/straps.sp, so every row above runs with it
-(`make wiring` gives the rows with none, typical and the kit's high-end values). S21 peaks
-below the band (22.8-24.3 GHz) and falls by about 2.1 dB across it: the re-tune kept both
-matches at -10 dB or better at every corner and the noise figure under 2.8 dB instead of the
-plan's in-band peak (doc/design-notes.md, note 49). What is not met is in `signoff/pending`:
-three planted faults that no row catches (listed misses), among them the model's own, a
-starving slip in Rb2 for which the model gives no settled figure (note 42). The datasheet is
-doc/datasheet.md; its curves are doc/sparams_nf_corners.png, doc/k_mu_corners.png and
-doc/noise_budget.png (`make plots`), the layout doc/layout_core.png.
+The drawn core (signoff/jonvel_core.toml) has zero DRC errors, an LVS match of its 46 devices
+and 10 ports, and 59,880 um^2 of area (282 um x 212 um); the coils' footprints add 16,999 um^2.
+Every DC path of the drawing stays within the kit's current density at every corner, with pd
+low and high (`make em`), and the resistance of each array's paths to its pads, which
+extraction leaves out, is counted by the layout script into ip/straps.sp, so every row above
+runs with it (`make wiring` gives the rows with none, typical and the kit's high-end values).
+S21 peaks below the band (22.7-24.3 GHz) and falls by about 2.1 dB across it: the re-tune kept
+both matches at -10 dB or better at every corner and the noise figure at 2.8 dB or less instead
+of the plan's in-band peak (doc/design-notes.md, note 49). What is not met is in
+`signoff/pending`: three planted faults that no row catches (listed misses), among them the
+model's own, a starving slip in Rb2 for which the model gives no settled figure (note 42), and
+the specification's gain step, not built yet. The datasheet is doc/datasheet.md; its curves are
+doc/sparams_nf_corners.png, doc/k_mu_corners.png and doc/noise_budget.png (`make plots`), the
+layout doc/layout_core.png.
 
 ## The cascade model
 
@@ -163,7 +187,8 @@ ip/coils.sp), `make layout` (build/layout/jonvel_core.gds and ip/straps.sp), `ma
 (signoff run on each configuration), and the recorded runs outside CI, each writing to runs/:
 `make band`, `make k-margin`, `make ground-sweep`, `make front-corners`, `make crossings`,
 `make overdrive`, `make supply-ramp`, `make mismatch300`, `make search`, `make iref-pin`,
-`make ip3-sweep`, `make em`, `make wiring`, `make pad-sweep`, `make iref-source`. `make plots` redraws the datasheet's curves and `make deliverables` writes the
+`make ip3-sweep`, `make em`, `make wiring`, `make pad-sweep`, `make iref-source`,
+`make input-ratings`. `make plots` redraws the datasheet's curves and `make deliverables` writes the
 IP's netlists and a Touchstone file at each corner into build/deliverables/. CI is `.ci/run`.
 
 ## Documents

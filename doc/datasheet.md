@@ -8,16 +8,18 @@ common-emitter npn13G2 stages of eight unit devices each carry the gain. The inp
 inductively degenerated, and the second stage sits behind a capacitive interstage match and
 drives an output L-match. A current-mirror bias sets both stages from the platform's 1 mA
 reference current. The IP has no logic and no trim, so it needs no configuration or calibration.
+One static input, pd, powers it down while the radio transmits (section 15).
 
 The IP has the following functions.
 
 | function | how it is done |
 |---|---|
-| low-noise gain, 26.5-29.5 GHz | two common-emitter stages, S21 15.1 dB or more and NF 2.80 dB or less at every locked corner |
+| low-noise gain, 26.5-29.5 GHz | two common-emitter stages, S21 15.0 dB or more and NF 2.80 dB or less at every locked corner |
 | 50 ohm input match | Lb and Cin to the degenerated base of Q1, with Le to vssi |
 | 50 ohm output match | Lc2 and the series Cout from Q2's collector; rfout sits at 0 V DC |
 | bias from a reference current | iref feeds a two-unit reference mirrored to both stages through rppd isolation |
 | supply decoupling | a direct and a damped cap_cmim bank on the die (23 pF, and 15 pF through 3 ohm) |
+| power-down | pd high takes the reference current and both bias nodes to vss and shunts Q2's input, through kit NMOS switches |
 
 The core (both stages, the bias, the output capacitor and the decoupling) is drawn and every
 figure below is of the extracted core between lumped pi models of the five TopMetal2 coils,
@@ -53,7 +55,7 @@ The diagram below is the README's.
 
 ## 3. Ports
 
-The subcircuit is `jonvel rfin rfout vcc iref vssi vss` (build/deliverables/jonvel.sp). Its
+The subcircuit is `jonvel rfin rfout vcc iref pd vssi vss` (build/deliverables/jonvel.sp). Its
 ports are listed below.
 
 | port | direction | function |
@@ -62,6 +64,7 @@ ports are listed below.
 | rfout | out | RF output, 50 ohm, 0 V DC |
 | vcc | supply | 1.15-1.25 V |
 | iref | in | reference current, 1 mA from a current source on the supply |
+| pd | in | power-down, static CMOS level on the supply: low on, high off (section 15) |
 | vssi | ground | input ground, beside rfin |
 | vss | ground | main ground, beside rfout |
 
@@ -92,11 +95,11 @@ from a kit PMOS 1:1 mirror (sg13_lv_pmos, 200 um / 1 um each side) on the same s
 | corner | iref delivered (mA) | error | Q1 current | Q2 current | S21 lowest in band, against the ideal source (dB) |
 |---|---|---|---|---|---|
 | tt | 0.946 | -5.4 % | -5.3 % | -5.7 % | -0.09 |
-| ss_hot | 0.847 | -15.3 % | -15.0 % | -15.7 % | -0.32 |
+| ss_hot | 0.847 | -15.3 % | -15.0 % | -15.7 % | -0.33 |
 | ss_cold | 0.858 | -14.2 % | -13.9 % | -14.7 % | -0.25 |
 | ff_cold | 0.971 | -2.9 % | -2.8 % | -3.1 % | -0.04 |
 
-Such a mirror keeps S21 at 14.81 dB or more, at ss_hot. Its error comes from the 0.21-0.22 V
+Such a mirror keeps S21 at 14.71 dB or more, at ss_hot. Its error comes from the 0.21-0.22 V
 left across its output device at the slow corners. A platform that needs the full 1 mA must
 hold it with 0.187 V across its source.
 
@@ -105,7 +108,7 @@ emitter coil Le and the substrate of Lb, so that stage 1's input loop closes at 
 ground. vss takes the second stage's emitter coil Le2, the decoupling, the core's substrate and
 the substrate of Lc1 and Lc2, where the load and the supply return. The two pins must be joined
 outside the IP. Every figure in this datasheet was taken with 20 pH between them, and K stays
-above 1 at every corner with up to 148 pH there (section 9).
+above 1 at every corner with up to 149 pH there (section 9).
 
 ## 4. Operating conditions
 
@@ -121,6 +124,7 @@ noise.sp, tran.sp, op.sp) apply them.
 | reference current into iref | 1 mA, from a current source on the supply ahead of its impedance |
 | source and load | 50 ohm, the source returned at vssi and the load at vss |
 | supply ramp, 0 V to vcc | 1 ns or slower, iref with the supply or up to 100 ns after it |
+| pd | driven low (0 V), from a logic output of 200 ohm on the same supply; every section but 15 |
 
 The allowed supply ramp is from `make supply-ramp` (runs/supply_ramp.txt, extracted core). A
 linear ramp of 1 ns, 10 ns, 100 ns, 1 us or 10 us keeps Q2's base-emitter voltage within the
@@ -131,22 +135,64 @@ ramps are not rated.
 
 ## 5. Absolute maximum ratings
 
-The table below gives the largest 28 GHz input that keeps Q2's collector-emitter voltage within
-the kit's vce_max of 1.6 V, first cycles included, from `make overdrive` (runs/overdrive.txt,
-extracted core, 0.25 dB steps).
+The input is rated at 28 GHz and at 5 GHz, on and with pd high, by `make input-ratings`
+(runs/input_ratings.txt, benches/input_rating.sp on the extracted core at every locked corner).
+A tone from 50 ohm starts on the operating point of the pd state and runs 20 ns, and each level
+is held against the kit's limits from its npn13G2 card (showmod): vce_max, 1.6 V, on Q1's and
+Q2's collector-emitter voltage, and vbe_max, 1.6 V, on both arrays' base-emitter voltage, forward
+and reverse. Peaks are taken over the whole tone, first cycles included, and the levels are
+bisected to 0.25 dB. The table below gives the largest input (dBm available at rfin) that holds
+every limit.
 
-| corner | largest input (dBm available) | Q2 Vce peak at that level (V) |
-|---|---|---|
-| ff_cold | -23.75 | 1.5963 |
-| tt | -20.50 | 1.5943 |
-| ss_cold | -18.00 | 1.5961 |
-| ss_hot | -17.00 | 1.5894 |
+| input | ff_cold | tt | ss_hot | ss_cold | rating | limit that sets it |
+|---|---|---|---|---|---|---|
+| 28 GHz, on | -23.75 | -20.50 | -16.75 | -18.00 | -23.75 | Q2's Vce |
+| 28 GHz, pd high | +1.00 | +1.50 | +2.00 | +2.25 | +1.00 | Q1's Vce |
+| 5 GHz, on | -11.75 | -9.50 | -7.00 | -8.00 | -11.75 | Q2's Vce |
+| 5 GHz, pd high | +3.50 | +3.50 | +3.50 | +4.00 | +3.50 | Q1's Vce |
 
-The input must therefore stay at or below -23.75 dBm, which ff_cold sets. It lies 3 dB under
-the earlier point's rating, because the re-tuned IP has 2.7 dB more gain at ff_cold and Q2's
-swing grows with it (design notes, note 50). Runs at the highest levels stopped with 'timestep
-too small', so no figure exists there (runs/overdrive.txt lists them). The supply and temperature are rated only over the operating conditions of section 4,
+On, Q2's collector swings about the supply through Lc2, and the amplified signal takes it past
+vce_max first, most at ff_cold where the gain is highest. The on-state rating therefore lies
+10 dB under the input compression point (section 8). Powered down, the input reaches Q1's base
+through Cin, and b1 is held at vss only through Rb1, so the tone's positive peaks turn Q1 on.
+Its current pulses ring c1 through Lc1 above the supply, and Q1's Vce passes vce_max before any
+base-emitter limit does. Without Q1's Vce the pd-high rating would be set by Q1's reverse Vbe,
+at +4.25 dBm (28 GHz) and +6.75 dBm (5 GHz). 10 of the rating runs stopped with 'timestep too
+small' and ran at the retry setting (a capped step with a tighter tolerance), and every level
+ran. The supply and temperature are rated only over the operating conditions of section 4,
 because no run was made outside them.
+
+The arrays' high-injection knee ikf (2.25 mA a unit) is a knee of the model, not a limit, so the
+unit currents are given below at each rating, not rated.
+
+| input | Q1 peak (mA a unit) | Q2 peak (mA a unit) | largest ratio to ikf |
+|---|---|---|---|
+| 28 GHz, on | 0.62-0.72 | 1.20-1.65 | 0.73 (ss_hot) |
+| 28 GHz, pd high, at Q1's reverse-Vbe rating | 1.62-1.94 | 0.03-0.19 | 0.86 (ss_hot) |
+| 5 GHz, on | 2.47-3.28 | 2.40-2.65 | 1.46 (ss_hot) |
+| 5 GHz, pd high, at Q1's reverse-Vbe rating | 4.82-6.44 | 0.03-0.04 | 2.86 (ff_cold) |
+
+In transmit the platform's T/R switch must keep the leakage that reaches rfin at 28 GHz, with
+pd high, at or below +1.00 dBm available (ff_cold). A transmitter of P dBm therefore needs at
+least P - 1 dB of isolation from its output to rfin.
+
+A strong signal while on leaves no lasting change. With a -30 dBm 28 GHz tone throughout, a
+-10 dBm burst at 27 GHz for 100 ns (benches/blocker.sp) compresses the gain, and the small
+tone's gain comes back within 0.5 dB of its settled value within the times below after the
+burst ends. The burst lies above this section's on-state rating, so the figure describes
+recovery from an overload, not a permitted condition.
+
+| corner | small-tone gain before the burst (dB) | during its last 5 ns (dB) | settled (dB) | recovery (ns) |
+|---|---|---|---|---|
+| ff_cold | 19.60 | 13.07 | 19.81 | 2.5 |
+| tt | 17.81 | 12.59 | 18.01 | 2.0 |
+| ss_hot | 15.76 | 12.15 | 15.95 | 1.5 |
+| ss_cold | 16.80 | 12.11 | 17.00 | 1.5 |
+
+The gains before and during the burst are read on a capped, unheld step, which reads the tone
+about 0.15 dB low, so they lie that much under the settled gain. `make overdrive`
+(runs/overdrive.txt) gives the 28 GHz on-state rating against Q2's Vce alone, with the same
+result at every corner.
 
 ## 6. Results at every corner
 
@@ -162,6 +208,7 @@ runs below, made on this tree.
 | C | `signoff sim signoff/jonvel.toml sp tran --corner tt --samples 20 --out build/datasheet/mismatch -j 3` |
 | D | `signoff sim signoff/jonvel_core.toml sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/datasheet/core -j 3` |
 | E | `make plots` (its second step, python3 -m jonvel.plots budget), that is `signoff sim signoff/jonvel.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/model_sim -j 3` |
+| F, G | the power-down benches and sp with pd high (section 15) |
 
 The same figures, to every printed digit, are in the last whole sign-off report
 (`signoff run signoff/jonvel.toml`, build/signoff/jonvel/spec/values.csv). The model's rows
@@ -172,39 +219,40 @@ that is judged at tt alone.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | view | run |
 |---|---|---|---|---|---|---|---|
-| S21, lowest over the band (dB) | >= 12 | 17.16 | 15.13 | 16.15 | 18.94 | extracted | A |
-| noise figure, highest over the band, 290 K source (dB) | <= 6 | 2.09 | 2.79 | 2.19 | 1.63 | extracted | A |
-| S11, highest over the band (dB) | <= -8 | -22.42 | -25.58 | -22.76 | -18.73 | extracted | A |
-| S22, highest over the band (dB) | <= -8 | -15.17 | -17.27 | -16.23 | -13.65 | extracted | A |
-| Rollet K, lowest over 1-60 GHz | > 1 | 1.773 | 2.101 | 1.812 | 1.595 | extracted | A |
+| S21, lowest over the band (dB) | >= 12 | 17.06 | 15.04 | 16.06 | 18.83 | extracted | A |
+| noise figure, highest over the band, 290 K source (dB) | <= 6 | 2.09 | 2.80 | 2.20 | 1.63 | extracted | A |
+| S11, highest over the band (dB) | <= -8 | -21.03 | -25.25 | -21.37 | -18.60 | extracted | A |
+| S22, highest over the band (dB) | <= -8 | -15.26 | -16.73 | -16.40 | -13.65 | extracted | A |
+| Rollet K, lowest over 1-60 GHz | > 1 | 1.784 | 2.109 | 1.822 | 1.606 | extracted | A |
 | \|Delta\|, highest over 1-60 GHz | < 1 | 0.972 | 0.963 | 0.969 | 0.976 | extracted | A |
 | DC power, iref included (mW) | <= 15 at tt | 11.98 | 11.88 | 11.63 | 11.99 | extracted | B |
-| transient gain of a -30 dBm 28 GHz tone (dB) | >= 12 | 18.11 | 16.04 | 17.09 | 19.91 | extracted | B |
+| transient gain of a -30 dBm 28 GHz tone (dB) | >= 12 | 18.02 | 15.96 | 17.00 | 19.81 | extracted | B |
 | S21 from .sp against .ac at 28 GHz (dB) | <= 0.1 | 0.00 | 0.00 | 0.00 | 0.00 | extracted | A |
-| S21 in 20 mismatch samples, worst (dB) | >= 12 | 16.81 | - | - | - | extracted | C |
-| idle supply current spread, 20 samples (sigma/mean) | <= 0.05 | 0.024 | - | - | - | extracted | C |
-| input IP3 at 28 GHz (dBm) | >= -10 | -7.01 | -5.12 | -6.92 | -8.07 | model | E |
-| model S21 against the transistors at 28 GHz (dB) | <= 1 | 0.09 | 0.08 | 0.08 | 0.09 | model | E |
+| S21 in 20 mismatch samples, worst (dB) | >= 12 | 16.75 | - | - | - | extracted | C |
+| idle supply current spread, 20 samples (sigma/mean) | <= 0.05 | 0.032 | - | - | - | extracted | C |
+| input IP3 at 28 GHz (dBm) | >= -10 | -6.91 | -4.88 | -6.74 | -7.98 | model | E |
+| model S21 against the transistors at 28 GHz (dB) | <= 1 | 0.10 | 0.08 | 0.09 | 0.10 | model | E |
 | stretch: noise figure at tt (dB) | <= 4 | 2.09 | - | - | - | extracted | A |
-| stretch: S21 at tt (dB) | >= 15 | 17.16 | - | - | - | extracted | A |
-| core_s21, the drawn core's own row (dB) | >= 12 | 17.16 | 15.13 | 16.15 | 18.94 | extracted | D |
+| stretch: S21 at tt (dB) | >= 15 | 17.06 | - | - | - | extracted | A |
+| core_s21, the drawn core's own row (dB) | >= 12 | 17.06 | 15.04 | 16.06 | 18.83 | extracted | D |
 | idle output rms after a 1 mV kick (uV), project row | <= 1 | 0.066 | 0.057 | 0.069 | 0.078 | extracted | B |
-| S21 at 28 GHz (dB) | | 18.21 | 16.13 | 17.18 | 20.01 | extracted | A |
+| S21 at 28 GHz (dB) | | 18.12 | 16.05 | 17.09 | 19.91 | extracted | A |
 | noise figure at 28 GHz (dB) | | 2.04 | 2.72 | 2.14 | 1.61 | extracted | A |
-| S21 at 28 GHz, cascade of the blocks (dB) | | 18.30 | 16.22 | 17.27 | 20.10 | model | E |
+| S21 at 28 GHz, cascade of the blocks (dB) | | 18.21 | 16.13 | 17.18 | 20.01 | model | E |
 | noise figure at 28 GHz, Friis over the blocks (dB) | | 2.04 | 2.72 | 2.14 | 1.61 | model | E |
-| S21 peak, 20-36 GHz (GHz), plan | in band | 23.5 | 22.8 | 22.8 | 24.3 | extracted | A |
-| S21 slope over the band (dB), plan | < 1 | 2.08 | 2.02 | 2.08 | 2.08 | extracted | A |
+| S21 peak, 20-36 GHz (GHz), plan | in band | 23.5 | 22.7 | 22.8 | 24.3 | extracted | A |
+| S21 slope over the band (dB), plan | < 1 | 2.10 | 2.03 | 2.09 | 2.10 | extracted | A |
 | Q1 collector current (mA) | | 3.715 | 3.599 | 3.654 | 3.832 | extracted | A |
 | Q2 collector current (mA) | | 5.331 | 5.722 | 5.541 | 4.903 | extracted | A |
-| idle supply current, iref included (mA) | | 9.983 | 10.331 | 10.109 | 9.595 | extracted | B |
+| idle supply current, iref included (mA) | | 9.984 | 10.331 | 10.110 | 9.596 | extracted | B |
 
 The DC power row is bound at tt only, and the other corners are given for the platform's budget.
-S21 peaks at 22.8-24.3 GHz and falls by about 2.1 dB across the band at every corner, so the
+S21 peaks at 22.7-24.3 GHz and falls by about 2.1 dB across the band at every corner, so the
 plan's in-band peak is not met. The band's lowest S21 therefore lies at 29.5 GHz. The design
 keeps both matches at -13.6 dB or better at every corner and the noise figure at 2.8 dB or
 less instead, as the design notes record (note 49). The least margin of a locked row is the
-input IP3 at ff_cold, 1.93 dB.
+input IP3 at ff_cold, 2.02 dB. The power-down switches, drawn and off, cost 0.09-0.11 dB of S21
+against the drawing before them (design notes, note 52).
 
 The curves below are S21, S11, S22 and the noise figure over 20-36 GHz at the four corners. The
 band is shaded and the dashed lines are the limits.
@@ -221,7 +269,7 @@ build/plots -j 3`.*
 The cascade model (jonvel/model.py, run by the command bench `model` of signoff/jonvel.toml
 through jonvel/modelbench.py) splits the extracted core back into its five blocks, with each
 block's devices and the wiring capacitance on its nets taken from the extracted netlist
-(0.55 fF of coupling between blocks is grounded at both ends). It runs each signal-path block
+(0.59 fF of coupling between blocks is grounded at both ends). It runs each signal-path block
 as a two-port through `.sp` with donoise at the corner, with the bench's supply, reference and
 20 pH between the grounds, and cascades them. S21 is the scikit-rf cascade of the five
 two-ports. The noise figure is the Friis sum, each block taken at the source reflection that
@@ -238,8 +286,8 @@ that source and the share its part of F - 1 of the whole.
 | input match (Lb, the in pad) | 0.00 | -0.40 | 0.41 | 16.6 | 0.41 |
 | stage 1 (Cin, Q1, Rb1, emitter path, Le) | 0.43 | 8.27 | 1.13 | 54.4 | 1.54 |
 | interstage (Lc1, collector path) | 0.61 | -0.86 | 0.88 | 6.1 | 1.65 |
-| stage 2 (Cc, Rst, Q2, Rb2, emitter path, Le2) | 0.55 | 12.14 | 2.25 | 22.5 | 2.04 |
-| output match (Lc2, collector path, Cout) | 0.49 | -0.75 | 0.77 | 0.4 | 2.04 |
+| stage 2 (Cc, Rst, Q2, Rb2, emitter path, Le2) | 0.55 | 12.06 | 2.24 | 22.4 | 2.04 |
+| output match (Lc2, collector path, Cout) | 0.48 | -0.75 | 0.77 | 0.4 | 2.04 |
 
 Stage 1 is the largest contributor. The coils of Q about 14.5-15 at 28 GHz (section 13) keep
 the input match's loss to 0.41 dB and the interstage's to 0.88 dB, and stage 1's 8.3 dB of
@@ -248,12 +296,12 @@ each corner against the whole IP in the same run (run E) and against the `.noise
 
 | corner | S21 model (dB) | S21 whole IP (dB) | difference (dB) | NF model (dB) | NF whole IP, `.sp` (dB) | NF at 28 GHz, `.noise` (dB) |
 |---|---|---|---|---|---|---|
-| tt | 18.30 | 18.21 | 0.09 | 2.04 | 2.04 | 2.04 |
-| ss_hot | 16.22 | 16.13 | 0.08 | 2.72 | 2.72 | 2.72 |
-| ss_cold | 17.27 | 17.18 | 0.08 | 2.14 | 2.14 | 2.14 |
-| ff_cold | 20.10 | 20.01 | 0.09 | 1.61 | 1.61 | 1.61 |
+| tt | 18.21 | 18.12 | 0.10 | 2.04 | 2.04 | 2.04 |
+| ss_hot | 16.13 | 16.05 | 0.08 | 2.72 | 2.72 | 2.72 |
+| ss_cold | 17.18 | 17.09 | 0.09 | 2.14 | 2.14 | 2.14 |
+| ff_cold | 20.01 | 19.91 | 0.10 | 1.61 | 1.61 | 1.61 |
 
-The model's S21 reads 0.08-0.09 dB above the whole IP, which is what the blocks' separate
+The model's S21 reads 0.08-0.10 dB above the whole IP, which is what the blocks' separate
 decoupled supplies and the grounded couplings leave out. The shares of F - 1 at the four corners
 are drawn below.
 
@@ -274,29 +322,32 @@ The model runs each stage in place. Stage 1 is driven from the 50 ohm source thr
 stage 2 as its load, and its intercept is read on c1. Stage 2 is driven by tones held on c1
 with the output match and 50 ohm as its load. The two intercepts are then cascaded with the
 voltage gain to c1, their IM3 taken in phase. Each stage's fit is held between two 2 ns
-windows and between a 0.25 ps step at reltol 1e-6 and a 0.125 ps step at 1e-7. The table below
+windows and between a 0.125 ps step at reltol 3e-7 and a 0.0625 ps step at 1e-7, the latter
+held (ngspice cuts at most 6 % of its steps). The table below
 gives the model's figures.
 
 | corner | IIP3, model (dBm) | stage 1's own IIP3 (dBm) | stage 2's intercept on c1 (dBV) | gain to c1 (dB) |
 |---|---|---|---|---|
-| tt | -7.01 | -2.43 | -1.82 | 7.30 |
-| ss_hot | -5.12 | +0.47 | -1.90 | 5.80 |
-| ss_cold | -6.92 | -1.91 | -2.97 | 6.29 |
-| ff_cold | -8.07 | -3.20 | -1.52 | 8.81 |
+| tt | -6.91 | -2.27 | -1.71 | 7.35 |
+| ss_hot | -4.88 | +0.99 | -1.69 | 5.87 |
+| ss_cold | -6.74 | -1.68 | -2.75 | 6.34 |
+| ff_cold | -7.98 | -3.06 | -1.40 | 8.87 |
 
-ff_cold, where stage 1 has the most gain, is the worst corner, with 1.93 dB of margin to the
+ff_cold, where stage 1 has the most gain, is the worst corner, with 2.02 dB of margin to the
 -10 dBm limit.
 
 The sweep steps the tones from -51 to -27 dBm in 3 dB steps with the time step held (0.0625 ps
 at reltol 1e-7 and 0.03125 ps at 1e-8, and 15.6 fs at the fit's lowest level), and fits the
 lowest four neighbouring levels at which both settings agree within 0.05 dB and IM3 rises at
-3 +- 0.05 dB/dB. On this point it gave no settled figure, and the table below gives what it
-read. At tt no four neighbouring levels passed, since the two settings differ by 0.09-0.25 dB
+3 +- 0.05 dB/dB. It was last run on the drawing before the power-down switches
+(runs/ip3_sweep.txt, commit 6bade40), whose S21 was 0.09-0.11 dB higher; it has not been run on
+this one. There it gave no settled figure, and the table below gives what it read, beside the
+model's figure of that drawing at its earlier settings. At tt no four neighbouring levels passed, since the two settings differ by 0.09-0.25 dB
 at -51 to -42 dBm, 76-95 dB under the tones, and the steps are cut from -30 dBm up. At ff_cold
 the fit over -51 to -42 dBm gives -6.66 dBm with slopes of 1.000 and 3.002, but the finest step
 moves the lowest level by 0.12 dB against a 0.1 dB limit.
 
-| corner | IIP3, sweep (dBm) | each level's own figure, -51 to -33 dBm (dBm) | IIP3, model (dBm) | input P1dB (dBm) | output at P1dB (dBm) |
+| corner | IIP3, sweep (dBm) | each level's own figure, -51 to -33 dBm (dBm) | IIP3, model, same drawing (dBm) | input P1dB (dBm) | output at P1dB (dBm) |
 |---|---|---|---|---|---|
 | tt | not found | -3.57 to -3.92 | -7.01 | -13.13 | +4.05 |
 | ff_cold | -6.66, not settled | -6.62 to -6.78 | -8.07 | -13.66 | +5.32 |
@@ -315,10 +366,10 @@ platform's supply impedance).
 
 | corner | K min | at (GHz) | \|Delta\| max | mu min | at (GHz) |
 |---|---|---|---|---|---|
-| tt | 1.773 | 22.2 | 0.972 | 1.0002 | 1.3 |
-| ss_hot | 2.101 | 21.6 | 0.963 | 1.0003 | 1.2 |
-| ss_cold | 1.812 | 21.5 | 0.969 | 1.0003 | 1.2 |
-| ff_cold | 1.595 | 23.1 | 0.976 | 1.0002 | 1.3 |
+| tt | 1.784 | 22.2 | 0.972 | 1.0002 | 1.3 |
+| ss_hot | 2.109 | 21.5 | 0.963 | 1.0003 | 1.2 |
+| ss_cold | 1.822 | 21.5 | 0.969 | 1.0003 | 1.2 |
+| ff_cold | 1.606 | 23.1 | 0.976 | 1.0002 | 1.3 |
 
 K above 1 with |Delta| below 1 over 1-60 GHz makes the IP unconditionally stable between
 passive terminations at every corner. The load-side stability factor
@@ -335,17 +386,17 @@ corners), from `signoff sim signoff/jonvel.toml sp noise --corner tt,ss_hot,ss_c
 
 Two records give the margins behind these figures. `make k-margin` (runs/k_margin.txt) adds
 1 fF base-collector across each of the Q1 and Q2 arrays, as a drawn overlap would. K stays at
-1.564 or more on the extracted core (1.595 as built, ff_cold) and at 1.233 or more on the
+1.576 or more on the extracted core (1.606 as built, ff_cold) and at 1.238 or more on the
 schematic core. `make ground-sweep` (runs/ground_sweep.txt, extracted core) scans the
 inductance between vssi and vss from 0 to 200 pH in 10 pH steps and bisects the first step at
 which K falls to 1. Its least K at 0, 10 and 20 pH and the largest inductance are given below.
 
 | corner | K at 0 pH | K at 10 pH | K at 20 pH | largest inductance with K > 1 |
 |---|---|---|---|---|
-| tt | 1.784 | 1.779 | 1.773 | 158.8 pH |
-| ss_hot | 2.123 | 2.112 | 2.101 | 179.4 pH |
-| ss_cold | 1.825 | 1.819 | 1.812 | 161.2 pH |
-| ff_cold | 1.598 | 1.596 | 1.595 | 148.8 pH |
+| tt | 1.794 | 1.789 | 1.784 | 158.8 pH |
+| ss_hot | 2.131 | 2.120 | 2.109 | 179.4 pH |
+| ss_cold | 1.834 | 1.828 | 1.821 | 161.9 pH |
+| ff_cold | 1.609 | 1.607 | 1.606 | 149.4 pH |
 
 The idle output after a 1 mV kick stays below 0.08 uV rms at every corner (section 6), so the
 amplifier shows no oscillation of its own in the transient bench.
@@ -360,8 +411,8 @@ collector bus is fed from its pad over the row's middle through a TopMetal1 stra
 the bus at every unit, and each emitter leaves its unit through a 3 um stack. `make em`
 (jonvel/em.py, runs/em.txt) solves each net of the drawing as a resistance network of its
 shapes and cuts, with the device currents of an operating point of the extracted IP at each
-corner, and holds every bus and via cluster to its limit. The items nearest their limits are
-given below.
+corner, with pd low and with pd high, and holds every bus and via cluster to its limit. The
+items nearest their limits are given below.
 
 | item | corner | current (mA) | ratio to the limit |
 |---|---|---|---|
@@ -370,6 +421,8 @@ given below.
 | Q1's collector finger, Metal1, one unit | ff_cold | 0.479 | 0.25 |
 | Q2's TopVia1 landing on its collector bus, 4 cuts, one unit | ss_hot | 0.806 | 0.15 |
 | Q2's TopMetal1 collector strap, 3 um run to the pad | ss_hot | 5.722 | 0.13 |
+| Mr's Metal1 source strip, 1.2 um, pd high | ff_cold | 0.47 | 0.40 |
+| Mr's Metal2 drain strap, 1.2 um, pd high | ff_cold | 0.95 | 0.40 |
 
 Extraction gives capacitance only, so the resistance of each drawn path between an array and
 its pad is counted on the drawing by the layout script and written into ip/straps.sp, which
@@ -388,8 +441,8 @@ Two paths are not in the netlist, and their effect was run apart. Stage 2's base
 in series with the 10.7 ohm Rst inside the core, lowers S21 by about 0.15 dB. The reference's
 emitter path to vss, 2.1 ohm, raises both stages' currents by 2 % at tt (design notes,
 note 48). `make wiring` (runs/wiring.txt) runs the locked rows with the typical values, the
-high-end values and none. The high-end values move S11 at ff_cold from -18.73 to -19.25 dB,
-S21 at ss_hot from 15.13 to 14.94 dB and NF at tt from 2.09 to 2.17 dB, and every locked row
+high-end values and none. The high-end values move S11 at ff_cold from -18.60 to -18.59 dB,
+S21 at ss_hot from 15.04 to 14.85 dB and NF at tt from 2.09 to 2.17 dB, and every locked row
 still holds at every corner.
 
 ## 11. RF port loading
@@ -404,7 +457,7 @@ vss, and gives the largest that each port holds at each corner. The table below 
 |---|---|---|---|---|---|---|
 | rfin | every locked row | 70 fF | 80 fF | 70 fF | 70 fF | S11 |
 | rfin | S11 and S22 at -10 dB or better too | 50 fF | 60 fF | 50 fF | 50 fF | S11 |
-| rfout | every locked row | 50 fF | 60 fF | 50 fF | 40 fF | S22 |
+| rfout | every locked row | 50 fF | 60 fF | 60 fF | 40 fF | S22 |
 | rfout | S11 and S22 at -10 dB or better too | 30 fF | 40 fF | 30 fF | 20 fF | S22 |
 
 rfin therefore holds 70 fF and rfout 40 fF over every corner with the locked rows met. S21, NF,
@@ -419,14 +472,14 @@ core extracted by signoff from build/layout/jonvel_core.gds) gives the spread be
 
 | figure | nominal | least | greatest | sigma |
 |---|---|---|---|---|
-| S21, lowest over the band (dB) | 17.161 | 16.633 | 17.750 | 0.180 |
-| S11, highest over the band (dB) | -22.418 | -23.160 | -17.733 | 0.905 |
-| S22, highest over the band (dB) | -15.172 | -18.740 | -12.552 | 0.908 |
-| Rollet K, lowest over 1-60 GHz | 1.773 | 1.750 | 1.807 | 0.009 |
-| \|Delta\|, highest over 1-60 GHz | 0.972 | 0.970 | 0.974 | 0.0005 |
-| tone gain (dB) | 18.114 | 17.581 | 18.692 | 0.183 |
-| idle supply current (mA) | 9.983 | 9.263 | 11.362 | 0.342 |
-| DC power (mW) | 11.980 | 11.115 | 13.634 | 0.410 |
+| S21, lowest over the band (dB) | 17.061 | 16.604 | 17.660 | 0.179 |
+| S11, highest over the band (dB) | -21.034 | -22.216 | -17.447 | 0.663 |
+| S22, highest over the band (dB) | -15.257 | -17.427 | -13.130 | 0.870 |
+| Rollet K, lowest over 1-60 GHz | 1.784 | 1.765 | 1.814 | 0.008 |
+| \|Delta\|, highest over 1-60 GHz | 0.972 | 0.971 | 0.974 | 0.0006 |
+| tone gain (dB) | 18.018 | 17.559 | 18.638 | 0.183 |
+| idle supply current (mA) | 9.984 | 9.102 | 11.055 | 0.341 |
+| DC power (mW) | 11.980 | 10.922 | 13.265 | 0.409 |
 
 The idle supply current spreads by 3.4 % (sigma/mean) over the 300 samples. Every sample
 meets the specification's limit on each figure above.
@@ -439,21 +492,21 @@ misses a row. The worst figure of each is given below.
 
 | figure | plan's twelve corners | where | eight crossings | where |
 |---|---|---|---|---|
-| S21, lowest over the band (dB) | 15.129 | slow, 1.15 V, 70 C | 15.136 | slow HBT, fast R and C, 1.15 V, 70 C |
-| noise figure, highest (dB) | 2.795 | slow, 1.15 V, 70 C | 2.798 | slow HBT, fast R and C, 1.15 V, 70 C |
-| S11, highest (dB) | -18.674 | fast, 1.15 V, 0 C | -17.892 | slow HBT, fast R and C, 1.15 V, 0 C |
-| S22, highest (dB) | -13.568 | fast, 1.15 V, 0 C | -13.180 | slow HBT, fast R and C, 1.15 V, 0 C |
-| Rollet K, lowest | 1.592 | fast, 1.15 V, 0 C | 1.608 | fast HBT, slow R and C, 1.25 V, 0 C |
+| S21, lowest over the band (dB) | 15.037 | slow, 1.15 V, 70 C | 15.038 | slow HBT, fast R and C, 1.15 V, 70 C |
+| noise figure, highest (dB) | 2.800 | slow, 1.15 V, 70 C | 2.807 | slow HBT, fast R and C, 1.15 V, 70 C |
+| S11, highest (dB) | -18.549 | fast, 1.15 V, 0 C | -17.543 | slow HBT, fast R and C, 1.15 V, 0 C |
+| S22, highest (dB) | -13.578 | fast, 1.15 V, 0 C | -13.188 | slow HBT, fast R and C, 1.15 V, 70 C |
+| Rollet K, lowest | 1.604 | fast, 1.15 V, 0 C | 1.615 | fast HBT, slow R and C, 1.25 V, 0 C |
 | \|Delta\|, highest | 0.976 | fast, 1.15 V, 0 C | 0.978 | fast HBT, slow R and C, 1.25 V, 0 C |
-| S21 peak (GHz) | 22.80 to 24.30 | | 22.80 to 24.30 | |
-| S21 slope over the band (dB) | 2.02 to 2.10 | | 1.99 to 2.13 | |
+| S21 peak (GHz) | 22.70 to 24.30 | | 22.80 to 24.30 | |
+| S21 slope over the band (dB) | 2.03 to 2.12 | | 1.99 to 2.15 | |
 
 ## 13. Area
 
 The drawn core measures 282.0 um x 212.4 um, 59,880 um^2. The area is signoff's figure from
 the last `signoff run signoff/jonvel_core.toml` (build/signoff/jonvel_core/report.json), and the
 sides are the bounding box of build/layout/jonvel_core.gds as `make layout` draws it. That run finds no DRC error and
-matches the 40 devices and 9 ports of the schematic in LVS. The layout is shown below.
+matches the 46 devices and 10 ports of the schematic in LVS. The layout is shown below.
 
 ![Layout of the drawn core](layout_core.png)
 
@@ -489,7 +542,7 @@ files are listed below.
 
 | file | contents |
 |---|---|
-| jonvel.sp | the IP, `jonvel rfin rfout vcc iref vssi vss`: core, drawn wiring and coils (ip/jonvel.sp) |
+| jonvel.sp | the IP, `jonvel rfin rfout vcc iref pd vssi vss`: core, drawn wiring and coils (ip/jonvel.sp) |
 | jonvel_core.sp | the core extracted from the layout (build/extracted/jonvel_core.spice), capacitance only |
 | coil.sp | the coil pi model (ip/coil.sp) |
 | coils.sp | the five coils' parameters (ip/coils.sp) |
@@ -499,9 +552,96 @@ files are listed below.
 | MANIFEST.txt | each file with its sha256 |
 
 jonvel.sp includes the other four netlists from its own folder, and the kit's ngspice models
-(npn13G2, cap_cmim, rppd, rsil) must be loaded at the wanted corner ahead of it. The first line
+(npn13G2, cap_cmim, rppd, rsil and sg13_lv_nmos) must be loaded at the wanted corner ahead of it. The first line
 of each Touchstone file names the corner, the supply, the temperature and the bench's
 impedances (1 nH + 0.5 ohm in the supply, 20 pH between vssi and vss, iref 1 mA). The files
 hold the IP together with the bench's 20 pH between the grounds, with port 1 returned at vssi
 and port 2 at vss. A platform that joins the grounds otherwise should simulate jonvel.sp in its
 own bench.
+
+## 15. Power-down
+
+A time-division radio turns its receiver off while it transmits. The IP is powered down by
+driving pd high. pd is a static CMOS-level input on the IP's own 1.2 V supply, low for on and
+high for off. It draws no DC current, since it reaches only a 10 kohm rppd resistor into
+0.15 pF and the gates of four kit NMOS switches (21-33 fF), and it must be driven, because
+nothing holds it when left open. The RC (1.5 ns) slows a fast edge at the gates, so that the
+switches' overlap does not kick the bias nodes. With pd high the switches take the reference
+current from iref to vss, pull both filtered bias nodes vb1 and vb2 to vss and shunt Q2's
+input node b2a to vss. Both arrays then carry no current, and the shunt cuts the signal that
+the arrays' base-collector capacitance would still pass. The switches are drawn in the core and
+extracted with it, and every figure of the earlier sections is taken with them in place and pd
+low. The table below gives the devices.
+
+| device | block | size | on-resistance at ss_hot | function |
+|---|---|---|---|---|
+| Rpd | lna_bias | rppd 0.5 um x 20 um | 10 kohm | with Cpd, the gates' RC |
+| Cpd | lna_bias | cap_cmim 10 um x 10 um | 0.15 pF | the gates' RC |
+| Mr | lna_bias | sg13_lv_nmos 10 um / 0.13 um, 2 fingers | 90 ohm | iref to vss, 1 mA with pd high |
+| M1, M2 | lna_bias | sg13_lv_nmos 2 um / 0.13 um, 2 fingers | 0.45 kohm | vb1, vb2 to vss |
+| Msh | lna_stage2 | sg13_lv_nmos 6 um / 0.13 um, 2 fingers | 150 ohm | Q2's input b2a to vss |
+
+The figures below come from two runs on the extracted core with the benches' supply and ground
+impedances. pd is driven from a 200 ohm source with 100 ps edges.
+
+| run | command |
+|---|---|
+| F | `signoff sim signoff/jonvel.toml pd_off pd_edges --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_pd -j 4` |
+| G | `signoff sim signoff/jonvel.toml sp --at off=1 --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_off -j 4` |
+
+benches/pd_edges.sp starts on, with a -30 dBm 28 GHz tone throughout. pd rises at 2 ns and falls
+110 ns later. The turn-off time runs from pd's rising 50 % point until the vcc pin's current
+stays below 1 % of its mean over the 1.5 ns before the edge. The wake-up time runs from pd's
+falling 50 % point until the tone's gain, read in 1 ns windows every 0.5 ns, stays within
+0.5 dB of its settled value, the mean of the run's last 10 ns, which must agree with the 10 ns
+before it within 0.05 dB (jonvel/wake.py). The timing is given below as a table.
+
+| event, from pd's 50 % point | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| pd rises: vcc pin current under 1 % of its on value (ns) | <= 100 | 8.01 | 8.30 | 8.32 | 9.02 |
+| vcc pin current before the edge, on (mA) | | 9.07 | 9.33 | 9.21 | 8.80 |
+| pd falls: tone gain within 0.5 dB of its settled value (ns) | <= 100 | 44.0 | 41.0 | 47.5 | 43.0 |
+
+The wake-up is set by the bias network, since each base recharges through its rppd feed from
+the reference after the switches open. The platform must therefore turn the receiver on 50 ns
+or more before the first symbol that it needs at full gain.
+
+benches/pd_off.sp ramps the supply, iref and pd together from 0 V in 1 ns, so the IP comes up
+powered down, and reads the idle state over 60-70 ns. The power counts the vcc pin's current
+and the 1 mA into iref, both at the supply's voltage. The table below gives the currents.
+
+| figure, pd high | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| current into the vcc pin (nA) | <= 1000 | 0.62 | 1.63 | 1.73 | 0.20 |
+| power, iref at 1 mA counted (mW) | <= 1.3 | 1.20 | 1.15 | 1.15 | 1.25 |
+| voltage of the iref pin at 1 mA (V) | <= 0.2 | 0.062 | 0.077 | 0.068 | 0.056 |
+
+Powered down, the reference current is nearly all of the power. It flows through Mr to vss with
+the iref pin at 0.08 V or less, so a platform's current source stays in compliance. A platform
+that needs microamps in transmit turns iref off as well, which no run here covers.
+
+The table below gives the isolation from run G, S-parameters from .sp with 50 ohm ports and pd
+high. Both ports then reflect about half of the incident power (S11 and S22 of -2.5 to
+-3.6 dB), which a T/R switch ahead of rfin sees as its receive branch's load in transmit.
+
+| figure, pd high, over 26.5-29.5 GHz | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S21, highest (dB) | <= -20 | -26.47 | -25.62 | -26.03 | -27.10 |
+| S21 at 28 GHz (dB) | | -26.73 | -26.34 | -26.69 | -27.13 |
+| S11, highest (dB) | | -2.77 | -3.06 | -3.02 | -2.50 |
+| S22, highest (dB) | | -3.40 | -3.56 | -3.52 | -3.17 |
+
+Neither edge nor the supply ramp takes a device past the kit's limits. The table below gives
+the highest voltages of run F, against vce_max and vbe_max of 1.6 V. The base-emitter voltage
+is the larger of the forward and the reverse voltage over both arrays.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Q2 Vce through both pd edges (V) | <= 1.6 | 1.315 | 1.232 | 1.245 | 1.401 |
+| Q1 and Q2 Vbe through both pd edges (V) | <= 1.6 | 0.870 | 0.853 | 0.907 | 0.878 |
+| Q2 Vce through a 1 ns supply ramp, pd high (V) | <= 1.6 | 1.400 | 1.370 | 1.377 | 1.417 |
+| Q1 and Q2 Vbe through a 1 ns supply ramp, pd high (V) | <= 1.6 | 0.649 | 0.678 | 0.682 | 0.609 |
+
+Each figure of this section is a row of signoff/jonvel.toml, held at every corner by every sign-off
+run, and a planted slip of Mr's width (tests/faults/pd_switch_width_slip.patch) must fail the
+iref row.

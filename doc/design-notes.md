@@ -25,7 +25,9 @@ not reproducible from the repository and are quoted only for the decision they d
    The same 58 mV degenerates every mirror device against area mismatch by
    Vt / (Vt + 58 mV); on the first circuit mm_icc read 3.1 % (signoff run, 20 samples) and
    3.2 % over 300 samples. On the re-tuned, extracted core: 2.4 % (signoff run, 20 samples) and
-   3.4 % over 300 samples (make mismatch300, runs/mismatch300.txt), under 5 %.
+   3.4 % over 300 samples; with the power-down switches drawn, whose instances draw other
+   samples, 3.2 % (20 samples, the datasheet's run C) and 3.4 % over 300 samples (make
+   mismatch300, runs/mismatch300.txt), under 5 %.
 
 3. **The shared supply closed a loop around stage 2.** Search candidate with a few pF of
    decoupling, sp bench at tt: K 0.65 at 13 GHz; the same netlist with an ideal vcc: K 2.68.
@@ -479,3 +481,90 @@ drove; every figure of the chosen point is from the extracted core.
    lies 1.3-3.4 dB above the model's at both corners, so the model, which holds the row,
    errs low. The model's own in-place fits still run at the earlier settings (stage 1's slope
    3.13 at tt, 0.31 dB from its coarse step); moving them to held steps is open.
+
+## Power-down (pin pd)
+
+"Trial" runs in this section appended the power-down devices, unwired, to the extracted core of
+the drawing before them (commit 3deafe5) and ran benches/sp.sp with pd high and low at the four
+corners from a scratch driver. They are quoted for the decision they drove; every figure of the
+drawn switches is from the extracted core (signoff sim, the datasheet's runs F and G).
+
+52. **The bias switches alone left S21 with pd high above -20 dB.** Trial runs with the
+   switches on iref, vb1 and vb2 only: S21 with pd high -17.41 (ff_cold) to -18.55 dB
+   (ss_hot) at its highest over the band, at 29.5 GHz. Cause: with both arrays off their
+   base-collector capacitance still carries the signal through both stages and both tanks;
+   on the schematic an ideal short on b2 took it to -51 dB at tt, so the path runs through
+   stage 2. Fix (ip/lna_stage2.sp): a shunt switch from b2a, between Cc and Rst, to vss on
+   the same gate node, 6 um (150 ohm at ss_hot). Extracted: -25.62 to -27.10 dB (run G). The
+   drawn power-down circuit as a whole lowers S21 over the band by 0.09-0.11 dB in normal use
+   (run A against the drawing before it). Trials of the other choices: 4 um at b2a -23.72 dB at
+   worst; 10 um on Q1's base b1 -24.08 dB at worst, but S11 at ff_cold went from -18.73 to
+   -17.32 dB, since capacitance on b1 bypasses the degeneration (note 27).
+
+53. **The S-parameter post step refused the powered-down IP.** The first sp run with pd high
+   stopped in jonvel.post with "|S21| is not above |S12|; ports swapped?", the check that
+   catches swapped ports on an amplifier. Cause: powered down, the IP is a passive network,
+   and S21 equals S12 within the print. Fix (benches/sp.sp, jonvel/post.py): the deck prints
+   pd_high from its own operating point, and the post step reads a powered-down run without
+   the port-order check and gives only the band's S21, S11 and S22 (s21_max_db among them). A
+   run whose log has no single pd_high line gives no figure.
+
+54. **The shunt's first drain strap loaded b2a.** The first drawing gave xmsh the Via1 column
+   and Metal2 strap of the iref switch: b2a's capacitance to vss rose from 3.90 to 5.03 fF,
+   with 0.23 fF more to pdg, mostly from the strap's edge. Fix (layout/jonvel_core.py): a
+   switch that carries no DC keeps its Metal1 drain strip, and b2a gains 0.81 fF and 0.14 fF
+   to pdg, about 0.02 dB of S21.
+
+55. **make em misread the switches.** With pd high, the first make em read the iref switch's
+   current as zero, stopped on nanoamp leakage into the off switches ("a part with terminals
+   and no return") and failed its pad check on 20 pA of leakage in c1. Cause: the kit's NMOS
+   model reports its currents from whichever of drain and source is higher, so the two fingers
+   of the iref switch, one with its drain on vss, cancelled; and the record's checks had no
+   allowance for leakage. Fix (jonvel/em.py): a 0 V source in series with each finger's drain
+   in the run's copy of the core reads its current, terminals under 1e-3 of their net's
+   largest current are left out (the record says so), and the pad check allows 1 nA beside its
+   0.5 %. runs/em.txt: worst 0.395 of the limit, the iref switch's source strip at ff_cold
+   with pd high; 0.367 with pd low, as before.
+
+56. **The model's stage-1 fit left its checks once the switches were drawn.** signoff sim
+   model at ss_cold (the datasheet's run E, first attempt): stage 1's intercept at c1 moved by
+   0.208 dB between its two windows (limit 0.2) and by 0.87 dB between its two settings (limit
+   0.5), where the drawing before read 0.035 and 0.198 dB. The same core with its NMOS taken
+   out read 0.119 and 0.38 dB (python3 -m jonvel.modelbench by hand), so no one device moved
+   it. Cause: at 0.125 ps and reltol 1e-7 ngspice cut 6-50 % of the steps (51,011-71,917 time
+   points against a grid of 48,000), and the uneven steps leave an error on IM3 that small
+   changes of the circuit move (note 51). Three settings were tried at the failing corners:
+   0.125 ps at 1e-6 with 0.0625 ps at 1e-7 held the steps but left 0.507 dB between them at
+   ss_hot, where the coarse reltol reaches IM3's level at the lowest drive (-110 dBV at c1);
+   the sweep's 0.0625 ps at 1e-7 with 0.03125 ps at 1e-8 held both (-0.035 dB at ss_hot,
+   +0.025 dB at tt) but took 8-9 minutes a corner, and its planted fault, which tries every
+   level set, ran past 15 minutes at tt. Fix (jonvel/twotone.py): 0.125 ps at 3e-7 and
+   0.0625 ps at 1e-7; the fine step is held and reads within 0.03 dB of the sweep's finest,
+   and the bench takes about 4 minutes a corner. Run E: every corner within both checks.
+
+57. **Breakpoints at every step stopped the strongest rating runs.** make input-ratings on the
+   schematic core: with the 1 ps grid held by breakpoints, the blocker stopped with 'timestep
+   too small' at every corner at -10, -12 and -14 dBm, where Q2 sits in hard saturation (Vce
+   near 0.3 V); a tighter reltol, gmin, itl4, trapezoidal integration and the self-heating off
+   did not mend it, and the same runs completed with the step only capped. Fix
+   (benches/blocker.sp, jonvel/ratings.py): the blocker holds the step by breakpoints only
+   from the burst's end, where the small tone is read, and a rating run that stops is retried
+   once with the step capped at 0.5 ps, no breakpoints and reltol 1e-5 (runs/input_ratings.txt:
+   10 runs retried, 10 ran). Where the step is only capped, the tone reads about 0.15 dB low,
+   which the record states. The levels of make overdrive that never ran are likely the same
+   failure.
+
+58. **Powered down, Q1 conducts on the input's peaks.** make input-ratings (runs/input_ratings.txt,
+   extracted core): with pd high and a 28 GHz tone of +1.25 dBm at ff_cold, Q1's Vce reaches
+   1.610 V, above vce_max, while Q2's Vce and both arrays' Vbe, the limits of the plan, hold
+   up to +4.25 dBm. Cause: powered down, b1 is held at vss only through Rb1 (9.4 kohm), so the
+   input reaches it through Cin and forward-biases Q1 on its positive peaks; the current
+   pulses ring c1 through Lc1 above the supply. Not fixed: a switch on b1 strong enough to hold
+   it would cost S11 (note 52). The rating holds Q1's Vce as well (+1.00 dBm at ff_cold,
+   +3.50 dBm at 5 GHz), and the datasheet states it as the isolation the platform's T/R switch
+   must give in transmit.
+
+59. **A stopped run still writes complete-looking output.** A run that stops with 'timestep too
+   small' goes on through its .control block and writes a wrdata file of full length. Fix
+   (jonvel/ratings.py): the rating runner reads the log for the failure and the blocker's
+   runner also checks that the run reached its stop time.
