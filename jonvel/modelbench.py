@@ -234,10 +234,10 @@ def slopes(levels, runs, node):
             np.polyfit(x, 20 * np.log10([t.im3 for t in tones]), 1)[0])
 
 
-def settled(name, node, levels, runs, log):
-    """The fine setting's intercept (V) at `node` after both checks, or
-    None when the slopes do not fit at these levels; a line to log."""
-    m1, m3 = slopes(levels, runs["fine"], node)
+def small_signal(name, node, levels, fine, log):
+    """The log line of the fine runs' slopes at these levels, or None
+    (logged) when they do not fit."""
+    m1, m3 = slopes(levels, fine, node)
     fits = all(abs(m - nominal) <= tol for m, (nominal, tol) in
                ((m1, ip3.SLOPE_FUND), (m3, ip3.SLOPE_IM3)))
     line = (f"  {name} at {node}, " + ", ".join(f"{20 * np.log10(v):.0f}" for v in levels)
@@ -245,33 +245,42 @@ def settled(name, node, levels, runs, log):
     if not fits:
         log.append(line + ", not small-signal")
         return None
-    fine = [intercept(levels, runs["fine"], node, w) for w in (0, 1)]
-    coarse = intercept(levels, runs["coarse"], node, 1)
-    drift = 20 * np.log10(fine[1] / fine[0])
-    step = 20 * np.log10(fine[1] / coarse)
-    log.append(line + f", intercept {20 * np.log10(fine[1]):+.2f} dBV, {drift:+.3f} dB against "
+    return line
+
+
+def settled(name, node, levels, fine, coarse, line, log):
+    """The fine setting's intercept (V) at `node` after both checks; the
+    line of small_signal, completed, to log."""
+    windows = [intercept(levels, fine, node, w) for w in (0, 1)]
+    drift = 20 * np.log10(windows[1] / windows[0])
+    step = 20 * np.log10(windows[1] / intercept(levels, coarse, node, 1))
+    log.append(line + f", intercept {20 * np.log10(windows[1]):+.2f} dBV, {drift:+.3f} dB against "
                f"the first window, {step:+.3f} dB against the coarse step")
     if abs(drift) > TIME_SETTLED_DB:
         raise RunError(f"{name} at {node}: not settled in time ({drift:+.3f} dB)")
     if abs(step) > STEP_SETTLED_DB:
         raise RunError(f"{name} at {node}: not settled against step and tolerance ({step:+.3f} dB)")
-    return fine[1]
+    return windows[1]
 
 
 def stage(pool, work, header, ip, name, node, amplitudes, drive, log):
     """(intercept at node, levels used, fine runs): each level set of
-    LOWER_DB in turn until the slopes fit."""
+    LOWER_DB in turn until the slopes fit. The coarse runs, which only
+    check a fit, run once the fine runs' slopes fit."""
     for shift in LOWER_DB:
         levels = [a * 10 ** (shift / 20) for a in amplitudes]
         tighten = 10 ** (-3 * shift / 20)
-        jobs = {s: [pool.submit(tone_run, work, f"{drive}_{s}_{k}" + (f"_less{-shift:g}db" if shift else ""), header, ip, s,
-                                a, "source" if drive == "stage1" else "c1", tighten)
+
+        def runs(setting):
+            jobs = [pool.submit(tone_run, work, f"{drive}_{setting}_{k}" + (f"_less{-shift:g}db" if shift else ""),
+                                header, ip, setting, a, "source" if drive == "stage1" else "c1", tighten)
                     for k, a in enumerate(levels)]
-                for s in twotone.SETTINGS}
-        runs = {s: [j.result() for j in js] for s, js in jobs.items()}
-        found = settled(name, node, levels, runs, log)
-        if found is not None:
-            return found, levels, runs["fine"]
+            return [j.result() for j in jobs]
+
+        fine = runs("fine")
+        line = small_signal(name, node, levels, fine, log)
+        if line is not None:
+            return settled(name, node, levels, fine, runs("coarse"), line, log), levels, fine
     raise RunError(f"{name} at {node}: no level set in the small-signal region")
 
 
@@ -283,7 +292,7 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", help="a locked corner, when not run by signoff")
     ap.add_argument("--netlist", help="the extracted core, when not run by signoff")
     ap.add_argument("--out", help="work folder, when not run by signoff")
-    ap.add_argument("--workers", type=int, default=int(os.environ.get("JONVEL_WORKERS", "2")))
+    ap.add_argument("--workers", type=int, default=int(os.environ.get("JONVEL_WORKERS", "4")))
     args = ap.parse_args(argv)
 
     if args.corner:

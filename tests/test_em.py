@@ -153,7 +153,7 @@ def test_two_sinks_add_along_the_bus(tmp_path):
     bus, = rows(record, "bus", "Metal2")
     assert bus.figure[0] == pytest.approx(1.5, rel=1e-3)
     assert bus.current[0] == pytest.approx(3.0, rel=1e-3)
-    assert float(bus.detail[0].split(" at x ")[1].split(",")[0]) > 21.0
+    assert float(bus.detail[0].split(" at x ")[1].split(",")[0]) >= 21.0  # the whole bus past the near sink carries both
 
     # opposite currents cancel beyond the near sink
     record = em.net_record(drawing, net, cuts, [far, near], np.array([[1.0], [-2.0]]))

@@ -166,11 +166,9 @@ each stage in place with two tones 1 GHz apart (27.5 and 28.5 GHz) at three or f
 checking the slopes and that the intercept holds between two windows and between two solver
 settings (jonvel/twotone.py). It prints iip3_dbm, s21_db, s21_err_db and nf_db, with the budget
 table. `signoff sim signoff/jonvel.toml model --corner ff_cold` runs one corner. The bench
-costs about 3 CPU-minutes a corner, about 1.5 minutes of wall time on its two ngspice workers
-(run E of the datasheet: four corners in 3 minutes with `-j 3`); in CI it runs at the four
-corners and again at each corner for its planted fault, which also lowers its levels. The
-whole of `.ci/run` took 1020 s on a clean clone of commit d671d82 on 8 cores, 800 s of it in
-the planted faults.
+runs four ngspice at once and costs about 7 CPU-minutes a corner (run E of the datasheet: four
+corners in 7.4 minutes with `-j 3` on two workers each); in CI it runs at the four corners and
+again at each corner for its planted fault, which also lowers its levels. CITIME
 
 ## Setting up and running
 

@@ -568,3 +568,12 @@ drawn switches is from the extracted core (signoff sim, the datasheet's runs F a
    small' goes on through its .control block and writes a wrdata file of full length. Fix
    (jonvel/ratings.py): the rating runner reads the log for the failure and the blocker's
    runner also checks that the run reached its stop time.
+
+60. **The model's planted fault took CI past its aim.** The first whole .ci/run with the
+   settings of note 56 took 2955 s on a clean clone, 2438 s of it in the faults of
+   signoff/jonvel.toml, where the Rb2 slip's model runs went on for 25 minutes: their slopes
+   miss at every level set, and each lower set runs with a reltol tighter by three times its
+   step. Fix (jonvel/modelbench.py): a level set's coarse runs, which only check a fit, start
+   once the fine runs' slopes fit, and the bench runs four ngspice at once instead of two.
+   The fault's model then took 5.3 minutes at tt and 3.8 at ff_cold (python3 -m
+   jonvel.modelbench by hand on the patched, extracted core), with the same verdict.
