@@ -46,20 +46,9 @@ from pathlib import Path
 
 import numpy as np
 
-from jonvel import candidate, post
+from jonvel import candidate, post, spice, twotone
+from jonvel.spice import CORNERS, PDK, ROOT, TT, header, spiceinit  # noqa: F401
 from jonvel.coils import load_front
-
-ROOT = Path(__file__).resolve().parent.parent
-PDK = "ihp-sg13g2"
-
-# locked corners
-CORNERS = {
-    "tt": {"process": "tt", "hbt": "typ", "res": "typ", "cap": "typ", "vdd": 1.20, "temp": 27},
-    "ss_hot": {"process": "ss", "hbt": "wcs", "res": "wcs", "cap": "wcs", "vdd": 1.15, "temp": 70},
-    "ss_cold": {"process": "ss", "hbt": "wcs", "res": "wcs", "cap": "wcs", "vdd": 1.15, "temp": 0},
-    "ff_cold": {"process": "ff", "hbt": "bcs", "res": "bcs", "cap": "bcs", "vdd": 1.25, "temp": 0},
-}
-TT = CORNERS["tt"]
 
 # constraints
 S21_MIN = 17.0             # dB over the band, tt
@@ -127,29 +116,9 @@ def decode(x, coil_groups):
     return point
 
 
-def header(corner=TT):
-    models = Path(os.environ["PDK_ROOT"]) / PDK / "libs.tech/ngspice/models"
-    lines = [f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
-             f".lib {models}/cornerRES.lib res_{corner['res']}",
-             f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
-             f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-             f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}"]
-    return "\n".join(lines) + "\n"
-
-
-def spiceinit(folder):
-    """ngspice's start-up file for the kit's compiled models, one thread."""
-    osdi = Path(os.environ["PDK_ROOT"]) / PDK / "libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi '{p}'" for p in sorted(osdi.glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def bench_deck(bench, netlist_file, corner=TT, lgnd=None):
     """The project's bench deck with the candidate in place of ip/jonvel.sp,
     the corner's models ahead of it, and lgnd (H) if given."""
-    from jonvel import spice
     return spice.bench(bench, header(corner), netlist_file, **({} if lgnd is None else {"lgnd": lgnd}))
 
 
@@ -233,7 +202,6 @@ TONE_WINDOW = 2e-9           # s, the 2 ns after the first 2 ns
 
 def two_tone_deck(corner=TT, pin=-30.0):
     """benches/twotone.sp for the estimate, the candidate as cand.sp."""
-    from jonvel import twotone
     from jonvel.ip3 import dbm_to_amplitude
     emf = 2 * dbm_to_amplitude(pin, 50.0)        # available power pin: EMF twice the matched amplitude
     return twotone.deck(header(corner), "cand.sp", (TONE_STEP, TONE_RELTOL), emf,
@@ -242,7 +210,6 @@ def two_tone_deck(corner=TT, pin=-30.0):
 
 def two_tone(folder, corner=TT, pin=-30.0, timeout=120):
     """Input IP3 estimate (dBm) from one two-tone run at `pin` dBm a tone."""
-    from jonvel import spice, twotone
     from jonvel.ip3 import amplitude_to_dbm
     try:
         spice.run(folder, "tones.sp", two_tone_deck(corner, pin), timeout)
