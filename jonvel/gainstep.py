@@ -224,9 +224,11 @@ LIMITS = {"cin": (0.8e-12, 1.5e-12), "cc": (0.08e-12, 0.3e-12), "cout": (0.08e-1
 
 def neighbours(point):
     out = []
+    groups, _ = search.groups()
     for name in COIL_MOVES:
         i, j = point[name]
-        out += [dict(point, **{name: (i + d, 0)}) for d in (-1, 1)]
+        out += [dict(point, **{name: (i + d, j if j in groups.get(i + d, ()) else 0)})
+                for d in (-1, 1) if i + d in groups]
     for name, f in FACTORS.items():
         lo, hi = LIMITS[name]
         out += [dict(point, **{name: v}) for v in (point[name] / f, point[name] * f) if lo <= v <= hi]

@@ -4,6 +4,8 @@
 """python3 -m jonvel.post sp             reads $SIGNOFF_DIR/jonvel.s2p and ac.txt
 python3 -m jonvel.post noise [--rs R]  reads $SIGNOFF_DIR/noise.txt
 python3 -m jonvel.post pd_edges       reads $SIGNOFF_DIR/edges.txt
+python3 -m jonvel.post step           reads $SIGNOFF_DIR/hi.s2p and lo.s2p
+python3 -m jonvel.post lg_edges       reads $SIGNOFF_DIR/edges.txt and run.log
 
 Prints one `name = value` line a figure, all or none: an error goes to
 stderr with exit status 1. The sp bench writes jonvel.s2p by wrs2p over a
@@ -16,6 +18,13 @@ point. Powered down (1), the IP is no amplifier, so its file is read
 without the port-order check and only the band's S21, S11 and S22 are
 figures (s21_max_db among them). The pd_edges bench writes the vcc pin's
 current, pd and v(rfout) on a 1 ps grid; its times are as in jonvel.wake.
+The step bench runs the sp bench's .sp twice in one sample, lg low into
+hi.s2p and lg high into lo.s2p, and prints hi_lg, hi_pd, lo_lg and lo_pd
+from each operating point: the step is S21 high minus S21 low, its phase
+S21 low against S21 high, and the low-gain figures carry the prefix lo_.
+The lg_edges bench writes the vcc pin's current, lg and v(rfout) on a 1 ps
+grid and prints pd_high: with pd low the tone's settling after each lg
+edge, with pd high the vcc pin's largest 1 ns mean through them.
 """
 
 from __future__ import annotations
@@ -34,6 +43,8 @@ S2P_FILE = "jonvel.s2p"
 AC_FILE = "ac.txt"
 NOISE_FILE = "noise.txt"
 EDGES_FILE = "edges.txt"
+STEP_FILES = ("hi.s2p", "lo.s2p")
+LG_WINDOW = 1e-9             # s, the window of the vcc pin's mean through lg's edges
 LOG_FILE = "run.log"
 TONE = 28e9
 
@@ -54,6 +65,39 @@ def pd_high(log: Path) -> bool:
     if value not in (0.0, 1.0):
         raise ResultError(f"{log}: pd_high = {found[0]}, not 0 or 1")
     return value == 1.0
+
+
+def printed(log: Path, name: str) -> float:
+    """A 0/1 state that the run printed once into its log."""
+    try:
+        text = log.read_text(errors="replace")
+    except FileNotFoundError:
+        raise ResultError(f"{log}: no such file") from None
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise ResultError(f"{log}: {len(found)} '{name} = ' lines, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ResultError(f"{log}: {name} = {found[0]!r} is not a number") from None
+    if value not in (0.0, 1.0):
+        raise ResultError(f"{log}: {name} = {found[0]}, not 0 or 1")
+    return value
+
+
+def step_figures(run: Path, log: str = LOG_FILE) -> dict[str, float]:
+    """The gain step's figures from the step bench's two files."""
+    states = {name: printed(run / log, name) for name in ("hi_lg", "hi_pd", "lo_lg", "lo_pd")}
+    if states != {"hi_lg": 0.0, "hi_pd": 0.0, "lo_lg": 1.0, "lo_pd": 0.0}:
+        raise ResultError(f"{run / log}: states {states}; the step bench wants lg low then high, pd low")
+    hi = read_s2p(run / STEP_FILES[0], amplifier=True)
+    lo = read_s2p(run / STEP_FILES[1], amplifier=True)
+    figs = {"step_db": sparam.s21_db_at(hi) - sparam.s21_db_at(lo),
+            "step_flat_db": sparam.step_flatness_db(hi, lo),
+            "step_phase_deg": sparam.step_phase_deg(hi, lo)}
+    figs.update({f"lo_{k}": v for k, v in sparam.band_figures(lo).items()
+                 if k in ("s21_min_db", "s21_28g_db", "s11_max_db", "s22_max_db", "k_min", "delta_max")})
+    return figs
 
 
 def sp_figures(run: Path, log: str = LOG_FILE) -> dict[str, float]:
@@ -93,6 +137,26 @@ def edge_figures(run: Path) -> dict[str, float]:
             "icc_on_ma": on * 1e3, "tone_out_mv": settled * 1e3}
 
 
+def lg_edge_figures(run: Path, log: str = LOG_FILE) -> dict[str, float]:
+    """lg_edges: with pd low, the tone's settling after each lg edge; with
+    pd high, the vcc pin's current through them."""
+    data = read_wrdata(run / EDGES_FILE, [("lsup#branch", "real"), ("v(lg)", "real"), ("v(rfout)", "real")],
+                       scale="time")
+    t, pin, lg, out = data.x, data["lsup#branch"], data["v(lg)"], data["v(rfout)"]
+    try:
+        rise, fall = wake.edge(t, lg, rising=True), wake.edge(t, lg, rising=False)
+        if not rise < fall:
+            raise ResultError("lg falls before it rises; the bench wants low gain first")
+        if pd_high(run / log):
+            return {"icc_lg_off_ua": wake.peak_mean(t, pin, LG_WINDOW) * 1e6}
+        t_low, low = wake.settle_time(t[t < fall], out[t < fall], TONE, rise)
+        t_high, high = wake.settle_time(t, out, TONE, fall)
+    except wake.SettleError as exc:
+        raise ResultError(f"{run / EDGES_FILE}: {exc}") from None
+    return {"t_lg_low_ns": t_low * 1e9, "t_lg_high_ns": t_high * 1e9,
+            "lg_step_tran_db": 20 * math.log10(high / low)}
+
+
 def format_figures(figs: dict[str, float]) -> str:
     out = []
     for name, val in figs.items():
@@ -106,7 +170,7 @@ def format_figures(figs: dict[str, float]) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m jonvel.post",
                                  description="Jonvel bench results to figures.")
-    ap.add_argument("bench", choices=("sp", "noise", "pd_edges"))
+    ap.add_argument("bench", choices=("sp", "noise", "pd_edges", "step", "lg_edges"))
     ap.add_argument("--rs", type=float, default=None,
                     help="source resistance of the noise bench, ohm (default 50)")
     args = ap.parse_args(argv)
@@ -123,6 +187,10 @@ def main(argv=None) -> int:
             figs = sp_figures(run)
         elif args.bench == "pd_edges":
             figs = edge_figures(run)
+        elif args.bench == "step":
+            figs = step_figures(run)
+        elif args.bench == "lg_edges":
+            figs = lg_edge_figures(run)
         else:
             figs = noise_figures(run, 50.0 if args.rs is None else args.rs)
         text = format_figures(figs)

@@ -130,6 +130,27 @@ def s21_ac_err_db(ntw: skrf.Network, f_ac, v_rfout, f0: float = F_CENTER) -> flo
     return _finite("s21_ac_err_db", abs(s21_db_at(ntw, f0) - ac_db))
 
 
+def step_flatness_db(hi: skrf.Network, lo: skrf.Network, band=BAND, f0: float = F_CENTER) -> float:
+    """Largest departure over the band of S21 high minus S21 low from its
+    value at f0 (dB); the two files must share one grid."""
+    if hi.f.shape != lo.f.shape or not np.allclose(hi.f, lo.f):
+        raise ResultError("the two states' files have different frequency grids")
+    step = db20(hi.s[:, 1, 0]) - db20(lo.s[:, 1, 0])
+    band_step = step[band_slice(hi.f, *band, where=f"{hi.name}")]
+    return _finite("step_flat_db", np.max(np.abs(band_step - step[grid_index(hi.f, f0, where=hi.name)])))
+
+
+def step_phase_deg(hi: skrf.Network, lo: skrf.Network, f0: float = F_CENTER) -> float:
+    """Phase of S21 low against S21 high at f0, degrees in (-180, 180]."""
+    k = grid_index(hi.f, f0, where=hi.name)
+    if hi.f.shape != lo.f.shape or not np.allclose(hi.f, lo.f):
+        raise ResultError("the two states' files have different frequency grids")
+    if hi.s[k, 1, 0] == 0 or lo.s[k, 1, 0] == 0:
+        raise ResultError("S21 is zero at the centre, no phase")
+    d = _finite("step_phase_deg", np.angle(lo.s[k, 1, 0] / hi.s[k, 1, 0], deg=True))
+    return 180.0 if d == -180.0 else d
+
+
 def band_figures(ntw: skrf.Network) -> dict[str, float]:
     """All figures that need only the .sp network, by their signoff names."""
     return {

@@ -10,6 +10,7 @@
     off_time(t, i, after)         from `after` to the last sample at which
                                   the current is 1 % or more of its mean
                                   over the 1.5 ns before `after`
+    peak_mean(t, i, window)       the largest mean of |i| over any window
 
 The settled amplitude is the mean of the windows in the run's last 10 ns,
 and it must agree with the 10 ns before within 0.05 dB; a run that ends
@@ -124,3 +125,14 @@ def off_time(t, i, after: float) -> tuple[float, float]:
     if k == len(t) - 1:
         raise SettleError(f"the current is still at {i[k] / on:.3g} of its on value at the end of the run")
     return float(t[k] - after), float(on)
+
+
+def peak_mean(t, i, window: float) -> float:
+    """Largest mean of |i| over a window of the given length slid along the run."""
+    t = _grid(t)
+    n = int(round(window / (t[1] - t[0])))
+    if n < 1 or n > len(t):
+        raise SettleError(f"a {window * 1e9:g} ns window does not fit the run")
+    i = np.abs(np.asarray(i, dtype=float))
+    sums = np.convolve(i, np.ones(n), mode="valid")
+    return float(sums.max() / n)

@@ -150,3 +150,90 @@ def test_noise_from_pad(tmp_path, monkeypatch, capsys, ngspice):
 def test_noise_missing_fails(tmp_path, monkeypatch, capsys):
     rc, out, err = call(monkeypatch, capsys, tmp_path, "noise")
     assert rc != 0 and out == "" and "noise.txt: no such file" in err
+
+
+STATES = "hi_lg = 0\nhi_pd = 0\nlo_lg = 1.000000e+00\nlo_pd = 0\n"
+
+
+def step_run(tmp_path, log=STATES, tilt=0.0, turn=0.0):
+    """A step run: high gain S21 of 10 (20 dB), low gain 10 dB under it with
+    `tilt` dB more at 29.5 than at 26.5 GHz and its phase turned by `turn`."""
+    run = tmp_path / "step"
+    run.mkdir()
+    f = np.linspace(1e9, 60e9, 591)
+    for name, gain in (("hi.s2p", 10.0), ("lo.s2p", None)):
+        s = np.zeros((f.size, 2, 2), complex)
+        s[:, 0, 0], s[:, 1, 1] = 0.1, 0.2j
+        if gain is None:
+            step_db = 10.0 + tilt * (f - 28e9) / 3e9
+            s[:, 1, 0] = 10.0 * 10 ** (-step_db / 20) * np.exp(1j * np.radians(turn))
+        else:
+            s[:, 1, 0] = gain
+        s[:, 0, 1] = 0.01
+        write_s2p(run / name, f, s)
+    (run / "run.log").write_text(log)
+    return run
+
+
+def test_step_figures(tmp_path, monkeypatch, capsys):
+    rc, out, err = call(monkeypatch, capsys, step_run(tmp_path, tilt=1.2, turn=-25.0), "step")
+    assert rc == 0, err
+    figs = parse(out)
+    assert figs["step_db"] == pytest.approx(10.0, abs=1e-3)
+    assert figs["step_flat_db"] == pytest.approx(0.6, abs=1e-3)
+    assert figs["step_phase_deg"] == pytest.approx(-25.0, abs=1e-3)
+    assert figs["lo_s21_28g_db"] == pytest.approx(10.0, abs=1e-3)
+    assert figs["lo_s11_max_db"] == pytest.approx(-20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("log", [STATES.replace("lo_lg = 1.000000e+00", "lo_lg = 0"),
+                                 STATES.replace("hi_pd = 0", "hi_pd = 1"),
+                                 STATES.replace("lo_pd = 0\n", "")])
+def test_step_wants_both_states_with_pd_low(tmp_path, monkeypatch, capsys, log):
+    rc, out, err = call(monkeypatch, capsys, step_run(tmp_path, log=log), "step")
+    assert rc == 1 and out == ""
+    assert "step" in err
+
+
+def test_step_phase_wraps():
+    f = np.array([27e9, 28e9, 29e9])
+    hi, lo = (np.zeros((3, 2, 2), complex) for _ in range(2))
+    hi[:, 1, 0] = np.exp(1j * np.radians(170.0))
+    lo[:, 1, 0] = np.exp(1j * np.radians(-170.0))
+    import skrf
+    d = sparam.step_phase_deg(skrf.Network(f=f, s=hi, f_unit="Hz"), skrf.Network(f=f, s=lo, f_unit="Hz"))
+    assert d == pytest.approx(20.0)
+
+
+def lg_run(tmp_path, pd="0", gains=(1.0, 0.3, 1.0), kick=0.0):
+    """An lg_edges run on a 1 ps grid: lg rises at 2 ns and falls at 42 ns;
+    the tone's amplitude steps from gains[0] to gains[1] 5 ns after the
+    rise, and back to gains[2] 3 ns after the fall; `kick` A on the pin for
+    the first 0.5 ns after each edge."""
+    run = tmp_path / "lg"
+    run.mkdir()
+    t = np.arange(0, 82e-9, 1e-12)
+    lg = np.where((t >= 2e-9) & (t < 42e-9), 1.2, 0.0)
+    amp = np.where(t < 7e-9, gains[0], np.where(t < 45e-9, gains[1], gains[2])) * 0.1
+    out = amp * np.sin(2 * np.pi * 28e9 * t)
+    pin = 1e-9 + kick * (((t >= 2e-9) & (t < 2.5e-9)) | ((t >= 42e-9) & (t < 42.5e-9)))
+    lines = [" time lsup#branch v(lg) v(rfout)"]
+    lines += [f" {a:.6e} {b:.6e} {c:.6e} {d:.6e}" for a, b, c, d in zip(t, pin, lg, out)]
+    (run / "edges.txt").write_text("\n".join(lines) + "\n")
+    (run / "run.log").write_text(f"pd_high = {pd}\n")
+    return run
+
+
+def test_lg_edges_settling(tmp_path, monkeypatch, capsys):
+    rc, out, err = call(monkeypatch, capsys, lg_run(tmp_path), "lg_edges")
+    assert rc == 0, err
+    figs = parse(out)
+    assert 4.0 <= figs["t_lg_low_ns"] <= 6.0
+    assert 2.0 <= figs["t_lg_high_ns"] <= 4.0
+    assert figs["lg_step_tran_db"] == pytest.approx(20 * np.log10(1 / 0.3), abs=0.05)
+
+
+def test_lg_edges_powered_down_reads_the_pin(tmp_path, monkeypatch, capsys):
+    rc, out, err = call(monkeypatch, capsys, lg_run(tmp_path, pd="1", kick=4e-6), "lg_edges")
+    assert rc == 0, err
+    assert parse(out) == {"icc_lg_off_ua": pytest.approx(2.001, abs=0.01)}
