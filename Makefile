@@ -54,7 +54,7 @@ $(VENV)/.ok: requirements.txt
 # The drawn core, extracted: the view the records below run on.
 EXTRACTED := build/extracted/jonvel_core.spice
 LAYOUT_GDS := build/layout/jonvel_core.gds
-BLOCKS := $(addprefix ip/,lna_stage1.sp lna_stage2.sp lna_bias.sp lna_outmatch.sp lna_decap.sp jonvel_core.sp)
+BLOCKS := $(addprefix ip/,lna_stage1.sp lna_stage2.sp lna_bias.sp lna_outmatch.sp lna_decap.sp lna_gainstep.sp jonvel_core.sp)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # The kit's PCell library writes its preprocessed modules to one fixed
 # temporary file and deletes it, so two drawings at once break each other

@@ -9,6 +9,7 @@ Jonvel: recovery of a small 28 GHz tone after a strong 27 GHz burst
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0                    ; 1 drives lg high: low gain
 .param ptone=-30               ; dBm available from 50 ohm
 .param pburst=-10
 .param ftone=28e9
@@ -31,6 +32,7 @@ iref   vsup iref dc 1m
 * pd held low from the operating point by the platform's logic
 vpd    pdrv 0    dc 0
 rpd    pdrv pd   200                        ; the logic's output resistance
+vlg    lg   0    dc {lg*vdd}                ; lg low (lg=0): high gain
 
 * grounds: the source's (gin) and the load's (0), joined between the pads
 lgnd   gin  0    {lgnd}
@@ -42,7 +44,7 @@ vbon   mid1 mid2 dc 0 sin(0 {eburst} {fburst} {tburst} 0 0)
 vboff  mid2 gin  dc 0 sin(0 {-eburst} {fburst} {tburst+tlength} 0 0)
 rs     emf  rfin 50
 rl     rfout 0   50
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 * Breakpoints every step from the burst's end hold it through the read.
 * Before and through the burst the step is only capped: with breakpoints

@@ -11,6 +11,7 @@ Jonvel: Q1 and Q2 under a strong tone at rfin, on or powered down
 .param pin=-20                 ; dBm available from 50 ohm
 .param freq=28e9
 .param pd=0                    ; 0 on, 1 powered down
+.param lg=0                    ; 1 drives lg high: low gain
 .param step=1p
 .param reltol=1e-4
 .param thold=0.4n              ; breakpoints from here
@@ -26,6 +27,7 @@ iref   vsup iref dc 1m
 * pd held from the operating point by the platform's logic
 vpd    pdrv 0    dc {pd*vdd}
 rpd    pdrv pd   200                        ; the logic's output resistance
+vlg    lg   0    dc {lg*vdd}                ; lg low (lg=0): high gain
 
 * grounds: the source's (gin) and the load's (0), joined between the pads
 lgnd   gin  0    {lgnd}
@@ -34,7 +36,7 @@ lgnd   gin  0    {lgnd}
 vtone  emf  gin  dc 0 sin(0 {vemf} {freq} 0.5n 0 0)
 rs     emf  rfin 50
 rl     rfout 0   50
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 * Breakpoints every step from thold hold it, so each cycle's peak is
 * resolved (36 points a cycle at 28 GHz and 1 ps).

@@ -5,6 +5,7 @@ Jonvel: iref from a PMOS 1:1 mirror on the supply, or from the ideal source; S-p
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0              ; 1 drives lg high: low gain
 .param mirror=1
 .param iin=1m
 .csparam Rbase=50
@@ -31,7 +32,8 @@ lgnd   gin  0    {lgnd}
 vp1    rfin  gin dc 0 ac 1 portnum 1 z0 50
 vp2    rfout 0   dc 0 ac 0 portnum 2 z0 50
 vpd    pd   0    dc 0                     ; pd low: amplifier on
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+vlg    lg   0    dc {lg*vdd}              ; lg low (lg=0): high gain
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@ Jonvel: noise figure over 26.5-29.5 GHz from .noise, source at 290 K
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0              ; 1 drives lg high: low gain
 .param cpad_in=0
 .param cpad_out=0
 
@@ -34,7 +35,8 @@ vsrc   emf  gin  dc 0 ac 1
 rs     emf  rfin 50 temp=-10.15
 rl     rfout 0   50 noisy=0
 vpd    pd   0    dc 0                     ; pd low: amplifier on
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+vlg    lg   0    dc {lg*vdd}              ; lg low (lg=0): high gain
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 .control
 set num_threads=1

@@ -7,6 +7,7 @@ Jonvel: one tone at 28 GHz from 50 ohm at rfin, read at rfout
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0              ; 1 drives lg high: low gain
 .param vemf=20m          ; EMF amplitude, 20 mV is -30 dBm available
 .param f0=28e9
 .param step=0.25p
@@ -28,7 +29,8 @@ vin    emf  gin  dc 0 sin(0 {vemf} {f0})
 rs     emf  rfin 50
 rl     rfout 0   50
 vpd    pd   0    dc 0                     ; pd low: amplifier on
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+vlg    lg   0    dc {lg*vdd}              ; lg low (lg=0): high gain
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 .tran {step} {stop} 0 {step}
 

@@ -6,6 +6,7 @@ Jonvel: operating point, the iref pin's voltage and the supply current
 .param vdd=1.2
 .param lgnd=20p
 .param off=0             ; 1 drives pd high: powered down
+.param lg=0              ; 1 drives lg high: low gain
 
 * supply through the platform's impedance, iref from the supply
 vsup   vsup 0    dc {vdd}
@@ -20,7 +21,8 @@ lgnd   gin  0    {lgnd}
 rs     rfin  gin 50
 rl     rfout 0   50
 vpd    pd   0    dc {off*vdd}             ; pd low (off=0): amplifier on
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+vlg    lg   0    dc {lg*vdd}              ; lg low (lg=0): high gain
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@ Jonvel: Q2's collector-emitter voltage under a strong 28 GHz tone
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0                                   ; 1 drives lg high: low gain
 .param pin=-20
 .param vemf={sqrt(8*50*1m*pow(10, pin/10))}   ; EMF amplitude, pin dBm available
 .options method=gear reltol=1e-4
@@ -23,7 +24,8 @@ vtone  emf  gin  dc 0 sin(0 {vemf} 28e9 0.5n 0 0)
 rs     emf  rfin 50
 rl     rfout 0   50
 vpd    pd   0    dc 0                     ; pd low: amplifier on
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+vlg    lg   0    dc {lg*vdd}              ; lg low (lg=0): high gain
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 * Breakpoints every 1 ps from 0.4 ns hold the step, so each cycle's
 * peak is resolved (36 points a cycle).

@@ -9,6 +9,7 @@ Jonvel: pd edges under a -30 dBm 28 GHz tone: turn-off, wake-up and device volta
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0              ; 1 drives lg high: low gain
 .param trise=2n
 .param tfall=112n
 .param stop=242n
@@ -23,6 +24,7 @@ iref   vsup iref dc 1m
 * pd from the platform's logic on the same supply
 vpd    pdrv 0    dc 0 pwl(0 0 {trise} 0 {trise+100p} {vdd} {tfall} {vdd} {tfall+100p} 0)
 rpd    pdrv pd   200                        ; the logic's output resistance
+vlg    lg   0    dc {lg*vdd}                ; lg low (lg=0): high gain
 
 * grounds: the source's (gin) and the load's (0), joined between the pads
 lgnd   gin  0    {lgnd}
@@ -31,7 +33,7 @@ lgnd   gin  0    {lgnd}
 vtone  emf  gin  dc 0 sin(0 20m 28e9 0 0 0)
 rs     emf  rfin 50
 rl     rfout 0   50
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 * Breakpoints every 1 ps from 1 ns before the falling edge hold the step
 * through the wake-up, where the tone is read.

@@ -8,6 +8,7 @@ Jonvel: powered down, pd high through a supply ramp: vcc pin current, iref pin, 
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0              ; 1 drives lg high: low gain
 .options method=gear reltol=1e-4
 
 * supply and iref ramp from 0 V in 1 ns, through the platform's impedance
@@ -19,6 +20,7 @@ iref   vsup iref dc 0 pwl(0 0 1n 1m)
 * pd high: the platform's logic on the same supply, ramping with it
 vpd    pdrv 0    dc 0 pwl(0 0 1n {vdd})
 rpd    pdrv pd   200                        ; the logic's output resistance
+vlg    lg   0    dc {lg*vdd}                ; lg low (lg=0): high gain
 
 * grounds: the source's (gin) and the load's (0), joined between the pads
 lgnd   gin  0    {lgnd}
@@ -26,7 +28,7 @@ lgnd   gin  0    {lgnd}
 * quiet 50 ohm source and load
 rs     rfin gin  50
 rl     rfout 0   50
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 .control
 set num_threads=1

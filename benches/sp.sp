@@ -8,6 +8,7 @@ Jonvel: S-parameters 1-60 GHz between 50 ohm ports, and an AC run of the same de
 .param cpad_in=0
 .param cpad_out=0
 .param off=0             ; 1 drives pd high: powered down
+.param lg=0              ; 1 drives lg high: low gain
 .csparam Rbase=50
 
 * supply through the platform's impedance, iref from the supply
@@ -33,7 +34,8 @@ cpado  rfout 0    {cpad_out}
 vp1    rfin  gin dc 0 ac 1 portnum 1 z0 50
 vp2    rfout 0   dc 0 ac 0 portnum 2 z0 50
 vpd    pd   0    dc {off*vdd}             ; pd low (off=0): amplifier on
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+vlg    lg   0    dc {lg*vdd}              ; lg low (lg=0): high gain
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 .control
 set num_threads=1
@@ -42,7 +44,8 @@ op
 let ic1_ma = 1e3 * l.xdut.xlc1.l_s#branch
 let ic2_ma = 1e3 * l.xdut.xlc2.l_s#branch
 let pd_high = v(pd) gt 0.5 * v(vsup)
-print ic1_ma ic2_ma pd_high
+let lg_high = v(lg) gt 0.5 * v(vsup)
+print ic1_ma ic2_ma pd_high lg_high
 
 * Touchstone for jonvel.post; ngspice 45 makes no Rbase vector itself
 sp lin 591 1e9 60e9 0

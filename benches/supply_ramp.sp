@@ -5,6 +5,7 @@ Jonvel: power-up from a supply ramp, Q2's base and each unit's current
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0              ; 1 drives lg high: low gain
 .param tramp=1n
 .param tiref=0
 .options method=gear reltol=1e-4
@@ -22,7 +23,8 @@ lgnd   gin  0    {lgnd}
 rs     rfin gin  50
 rl     rfout 0   50
 vpd    pd   0    dc 0                     ; pd low: amplifier on
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+vlg    lg   0    dc {lg*vdd}              ; lg low (lg=0): high gain
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 .control
 set num_threads=1

@@ -8,6 +8,7 @@ Jonvel: power-up, idle supply current and a -30 dBm 28 GHz tone in a transient r
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0              ; 1 drives lg high: low gain
 .options method=gear reltol=1e-4
 
 * supply and iref ramp from 0 V in 1 ns, through the platform's impedance
@@ -25,7 +26,8 @@ vkick  kick gin  dc 0 pulse(0 1m 70n 2p 2p 10p 1)
 rs     emf  rfin 50
 rl     rfout 0   50
 vpd    pd   0    dc 0                     ; pd low: amplifier on
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+vlg    lg   0    dc {lg*vdd}              ; lg low (lg=0): high gain
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 * Breakpoints every 1 ps from 69 ns hold the step there: at 20 ps steps
 * gear read the tone 0.5 dB low and could damp a growing oscillation.

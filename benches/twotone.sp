@@ -10,6 +10,7 @@ Jonvel: two tones at 27.5 and 28.5 GHz from 50 ohm at rfin, read at rfout and c1
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0              ; 1 drives lg high: low gain
 .param vemf=20m          ; EMF amplitude a tone, 20 mV is -30 dBm available
 .param f1=27.5e9
 .param f2=28.5e9
@@ -33,7 +34,8 @@ v2     mid  gin  dc 0 sin(0 {vemf} {f2})
 rs     emf  rfin 50
 rl     rfout 0   50
 vpd    pd   0    dc 0                     ; pd low: amplifier on
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+vlg    lg   0    dc {lg*vdd}              ; lg low (lg=0): high gain
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 .tran {step} {stop} 0 {step}
 

@@ -8,6 +8,7 @@ Jonvel: stage 2 in place, two tones at 27.5 and 28.5 GHz held on c1, read at rfo
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0              ; 1 drives lg high: low gain
 .param vheld=31.6228m    ; amplitude a tone on c1, -30 dBV
 .param f1=27.5e9
 .param f2=28.5e9
@@ -34,7 +35,8 @@ vf1    fa   0    dc 0 sin(0 {vheld} {f1})
 vf2    fb   fa   dc 0 sin(0 {vheld} {f2})
 cf     fb   xdut.c1 1
 vpd    pd   0    dc 0                     ; pd low: amplifier on
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+vlg    lg   0    dc {lg*vdd}              ; lg low (lg=0): high gain
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 .tran {step} {stop} 0 {step}
 

@@ -11,8 +11,8 @@
 * substrate return to vss beside rfout, where the load and the supply
 * return. One common pin put the load current into stage 1's emitter
 * loop and lost K with 10 pH between the pads.
-.subckt jonvel rfin rfout vcc iref pd vssi vss
-xcore  in   e1   c1   e2   c2   out  vcc iref pd  vss  jonvel_core
+.subckt jonvel rfin rfout vcc iref pd lg vssi vss
+xcore  in   e1   c1   e2   c2   out  vcc iref pd  lg   vss  jonvel_core
 
 * drawn paths from the arrays to their pads, counted by the layout script
 xwin   pin  in   wire_in

@@ -28,8 +28,9 @@ PORTS = {
     "lna_bias": ("iref", "vb1", "vb2", "pd", "pdg", "vss"),
     "lna_outmatch": ("c2", "out", "vss"),
     "lna_decap": ("vcc", "vss"),
+    "lna_gainstep": ("c1", "lg", "vss"),
 }
-PREFER = ("lna_bias", "lna_stage1", "lna_stage2", "lna_outmatch", "lna_decap")
+PREFER = ("lna_bias", "lna_stage1", "lna_stage2", "lna_outmatch", "lna_decap", "lna_gainstep")
 GROUNDS = {"vss", "0"}
 SUFFIX = "_x"
 

@@ -40,11 +40,11 @@ BETA_J = np.array([0.082e-3, 0.122e-3, 0.162e-3, 0.237e-3, 0.377e-3, 0.680e-3, 1
 BETA_B = np.array([821.0, 816.0, 808.0, 790.0, 755.0, 680.0, 580.0])
 
 # fixed blocks, included from ip/ as they are
-INCLUDES = ("ip/coil.sp", "ip/lna_bias.sp", "ip/lna_decap.sp", "ip/straps.sp")
+INCLUDES = ("ip/coil.sp", "ip/lna_bias.sp", "ip/lna_decap.sp", "ip/lna_gainstep.sp", "ip/straps.sp")
 
 # extracted core's nets inside the sized blocks, and each block's ports
 INNER = {"x1_b1": ("lna_stage1", "b1"), "x2_b2a": ("lna_stage2", "b2a"), "x2_b2": ("lna_stage2", "b2")}
-PORTS = {"jonvel_core": {"in", "e1", "c1", "e2", "c2", "out", "vcc", "iref", "pd", "vss", "vb1", "vb2", "pdg"},
+PORTS = {"jonvel_core": {"in", "e1", "c1", "e2", "c2", "out", "vcc", "iref", "pd", "lg", "vss", "vb1", "vb2", "pdg"},
          "lna_stage1": {"in", "e1", "c1", "vb1", "vss"},
          "lna_stage2": {"c1", "e2", "c2", "vb2", "pdg", "vss"}}
 
@@ -146,7 +146,7 @@ def coil_line(name, a, b, sub, ij):
 
 def netlist(point, cbc=0.0, wiring=None):
     """The sized blocks, the core and the IP (`jonvel rfin rfout vcc iref
-    pd vssi vss`) for one point; the deck reads INCLUDES ahead of it. cbc (F),
+    pd lg vssi vss`) for one point; the deck reads INCLUDES ahead of it. cbc (F),
     when not zero, adds that base-collector capacitance across each array,
     a drawn-overlap case for this netlist only. wiring: read_wiring's
     capacitors, if any."""
@@ -184,18 +184,19 @@ def netlist(point, cbc=0.0, wiring=None):
               ".ends lna_outmatch"]
 
     # core, in ip/jonvel_core.sp's instance order
-    lines += [".subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd vss",
+    lines += [".subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd lg vss",
               "x1 in e1 c1 vb1 vss lna_stage1",
               "x2 c1 e2 c2 vb2 pdg vss lna_stage2",
               "x3 iref vb1 vb2 pd pdg vss lna_bias",
               "x4 c2 out vss lna_outmatch",
               "x5 vcc vss lna_decap",
+              "x6 c1 lg vss lna_gainstep",
               *_wiring_lines(wiring, "jonvel_core"),
               ".ends jonvel_core"]
 
     # IP: Lb and Le return to vssi, the rest to vss
-    lines += [".subckt jonvel rfin rfout vcc iref pd vssi vss",
-              "xcore in e1 c1 e2 c2 out vcc iref pd vss jonvel_core",
+    lines += [".subckt jonvel rfin rfout vcc iref pd lg vssi vss",
+              "xcore in e1 c1 e2 c2 out vcc iref pd lg vss jonvel_core",
               "xwin pin in wire_in",
               "xwe1 e1 le1 wire_e1",
               "xwc1 c1 lc1 wire_c1",

@@ -37,10 +37,10 @@ OUT = Path("build/deliverables")
 EXTRACTED = Path("build/extracted/jonvel_core.spice")
 IP_FILES = ("jonvel.sp", "coil.sp", "coils.sp", "straps.sp")
 SCHEMATIC = ("jonvel_core.sp", "lna_stage1.sp", "lna_stage2.sp", "lna_bias.sp",
-             "lna_outmatch.sp", "lna_decap.sp")
+             "lna_outmatch.sp", "lna_decap.sp", "lna_gainstep.sp")
 S_TOLERANCE = 1e-4              # largest |S| difference, delivered against signed off
 ABOUT = {
-    "jonvel.sp": "the IP, `jonvel rfin rfout vcc iref pd vssi vss`: core, drawn wiring, coils",
+    "jonvel.sp": "the IP, `jonvel rfin rfout vcc iref pd lg vssi vss`: core, drawn wiring, coils",
     "coil.sp": "the coil pi model",
     "coils.sp": "the five coils' parameters",
     "straps.sp": "the drawn paths' series R and the emitter straps' L, from the layout",
@@ -86,7 +86,7 @@ def conditions(run: Path, corner: str) -> dict[str, str]:
         "lgnd": _one(r"^\.param lgnd=(\S+)", deck, where),
     }
     _one(r"^(lgnd\s+gin\s+0\s+\{lgnd\})", deck, where)
-    _one(r"^(xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+gin\s+0\s+jonvel)\s*$", deck, where)
+    _one(r"^(xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+lg\s+gin\s+0\s+jonvel)\s*$", deck, where)
     models = re.findall(r"^\.lib \S+/corner(?:HBT|RES|CAP|MOSlv)\.lib (\w+)$", deck, re.MULTILINE)
     if len(models) != 4:
         raise DeliveryError(f"{where}: HBT, RES, CAP and MOSlv corner sections not all found")
@@ -137,7 +137,7 @@ def deliver(runs: Path | None, out: Path) -> None:
     includes = re.findall(r"^\.include (\S+)", texts["jonvel.sp"], re.MULTILINE)
     if sorted(includes) != sorted(["coil.sp", "coils.sp", "jonvel_core.sp", "straps.sp"]):
         raise DeliveryError(f"ip/jonvel.sp includes {includes}, not the four files delivered")
-    if not re.search(r"^\.subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd vss$", core, re.MULTILINE):
+    if not re.search(r"^\.subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd lg vss$", core, re.MULTILINE):
         raise DeliveryError(f"{EXTRACTED}: no `.subckt jonvel_core` with the core's ports")
 
     if runs is None:

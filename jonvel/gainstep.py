@@ -1,21 +1,25 @@
 # ---------------------------------------------------------------------
 # gainstep.py    sizing the gain step and the interstage re-tune
 # ---------------------------------------------------------------------
-"""The schematic case of the gain step, before it is drawn: the extracted
-core as it is, with ip/lna_gainstep.sp at its c1 port (sizes set per
-candidate) and an estimate of the branch's drawn wiring, Lc1 and Cc set
-per candidate. Each candidate runs the sp bench in both states (lg low:
-high gain; lg high: low gain) at the locked corners and the noise bench at
-tt and ss_hot in both, and prints the step, its flatness and phase, S21,
-S11, S22, K, abs(Delta) and NF beside today's high-gain figures.
+"""The schematic case of the gain step, before it is drawn: a core
+extracted without the branch, with ip/lna_gainstep.sp added at its c1
+port (sizes set per candidate) and an estimate of the branch's drawn
+wiring, Lc1 and Cc set per candidate. On a core extracted with the branch
+drawn (its lg port), the branch is as drawn and only the coils and the
+series capacitors are set. Each candidate runs the sp bench in both
+states (the bench's lg: 0 high gain, 1 low gain) at the locked corners and
+the noise bench at tt and ss_hot in both, and prints the step, its
+flatness and phase, S21, S11, S22, K, abs(Delta) and NF beside today's
+high-gain figures.
 
     python3 -m jonvel.gainstep --extracted build/extracted/jonvel_core.spice \
-        --out runs/gainstep_sizing.txt [--workers 4] CANDIDATE ...
+        [--today CORE] --out runs/gainstep_sizing.txt [--workers 4] CANDIDATE ...
 
 A candidate is NAME=VALUE pairs joined by commas: a coil (lb, le, lc1,
 le2, lc2) as I:J (a coil front point), cin, cc and cout (F), w (switch
 width, m), r (branch resistor, ohm), cdc (F);
-"today" is the IP without the branch.
+"today" is the IP without the branch, on the core given by --today
+(default --extracted, which must then be one without the branch).
 """
 
 from __future__ import annotations
@@ -42,6 +46,9 @@ WIRE_GD = 4e-15
 # the series capacitors by their nets in the extracted core
 CAPS = {"cin": ("x1_b1", "in"), "cc": ("c1", "x2_b2a"), "cout": ("c2", "out")}
 
+# the branch's sizes, set in the block file where the branch is not drawn
+BRANCH_SIZES = ("w", "r", "cdc")
+
 F_CENTER = 28e9
 BAND = (26.5e9, 29.5e9)
 
@@ -63,12 +70,30 @@ def parse(text):
     return out
 
 
-def case_ip(folder, settings, extracted, lg):
+def drawn(text):
+    """True when an extracted core holds the drawn branch (its lg port)."""
+    m = re.search(r"(?mi)^\.subckt\s+jonvel_core\s+(.*)$", text)
+    return m is not None and "lg" in m.group(1).lower().split()
+
+
+def case_ip(folder, settings, extracted):
     """ip/ copied into folder/ip with the extracted core and the branch at
-    c1 in state lg (0 or 1); returns the copy's jonvel.sp."""
+    c1; returns the copy's jonvel.sp. The bench's lg sets the state."""
     target = Path(folder) / "ip"
     shutil.copytree(search.ROOT / "ip", target)
-    (target / "jonvel_core.sp").write_text(Path(extracted).read_text())
+    core_text = Path(extracted).read_text()
+    as_drawn = drawn(core_text)
+    if as_drawn:
+        if settings.get("today"):
+            raise RuntimeError(f"{extracted} holds the drawn branch: today needs a core extracted without it")
+        if any(name in settings for name in BRANCH_SIZES):
+            raise RuntimeError(f"{extracted} holds the drawn branch: its sizes are the block file's, redrawn")
+    else:
+        # a core from before the branch: the lg port, to which the branch is added below
+        core_text, n = re.subn(r"(?mi)^(\.subckt\s+jonvel_core\s.*\bpd)(\s+vss\s*)$", r"\1 lg\2", core_text)
+        if n != 1:
+            raise RuntimeError(f"{extracted}: no jonvel_core header ending in pd vss")
+    (target / "jonvel_core.sp").write_text(core_text)
     choices = [(n, *settings.get(n, (i, j))) for n, i, j in coils.read_choice(target / "coil_choice.txt")]
     (target / "coils.sp").write_text(coils.render(choices))
     core = target / "jonvel_core.sp"
@@ -82,7 +107,7 @@ def case_ip(folder, settings, extracted, lg):
         if n != 1:
             raise RuntimeError(f"{name} not found once in the extracted core")
         core.write_text(text)
-    if settings.get("today"):
+    if settings.get("today") or as_drawn:
         return target / "jonvel.sp"
     block = target / "lna_gainstep.sp"
     text = block.read_text()
@@ -98,13 +123,16 @@ def case_ip(folder, settings, extracted, lg):
         text = re.sub(r"(xcdc .*cap_cmim) w=\S+ l=\S+", rf"\1 w={side} l={side}", text)
     text = text.replace(".ends lna_gainstep", f"cwgd   gd  vss  {WIRE_GD:.3g}\n.ends lna_gainstep")
     block.write_text(text)
-    ip = target / "jonvel.sp"
-    text = ip.read_text().replace(".include jonvel_core.sp\n", ".include jonvel_core.sp\n.include lna_gainstep.sp\n")
-    lines = (f"xgs    c1   lgx  vss  lna_gainstep\n"
-             f"vlgx   lgx  vss  dc {{{lg}*vdd}}\n"
+    text = core.read_text()
+    lines = (f"x6     c1   lg   vss  lna_gainstep\n"
              f"cwgs   c1   vss  {WIRE_C1:.3g}\n")
-    text = text.replace(".ends jonvel", lines + ".ends jonvel")
-    ip.write_text(text)
+    text, n = re.subn(r"(?mi)^\.ends\s+jonvel_core\b", lambda m: lines + m.group(0), text)
+    if n != 1:
+        raise RuntimeError(f"{extracted}: no single .ends jonvel_core")
+    core.write_text(text)
+    ip = target / "jonvel.sp"
+    ip.write_text(ip.read_text().replace(".include jonvel_core.sp\n",
+                                         ".include jonvel_core.sp\n.include lna_gainstep.sp\n"))
     return ip
 
 
@@ -118,9 +146,10 @@ def _job(args):
     label, settings, extracted, corner, lg, base = args
     folder = Path(base) / f"{label}_{corner}_{lg}"
     try:
-        ip = case_ip(folder, settings, extracted, lg)
+        ip = case_ip(folder, settings, extracted)
         benches = ("sp", "noise") if corner in ("tt", "ss_hot") else ("sp",)
-        figs = search.evaluate_netlist(f".include {ip}\n", folder / "run", search.CORNERS[corner], benches=benches)
+        figs = search.evaluate_netlist(f".include {ip}\n", folder / "run", search.CORNERS[corner],
+                                       benches=benches, lg=lg)
         figs["phase_28"], ntw = phase_28(folder / "run")
         band = (ntw.f >= BAND[0]) & (ntw.f <= BAND[1])
         figs["s21_band"] = 20 * np.log10(abs(ntw.s[band, 1, 0]))
@@ -155,9 +184,10 @@ def table(results, labels):
     return out
 
 
-def run_batch(settings_list, extracted, workers, base):
-    """{(label, corner, lg): figures or the error} of candidates c0, c1, ..."""
-    jobs = [(f"c{n}", st, extracted, corner, lg, base)
+def run_batch(settings_list, extracted, workers, base, today=None):
+    """{(label, corner, lg): figures or the error} of candidates c0, c1, ...;
+    today: the core without the branch for "today" (default extracted)."""
+    jobs = [(f"c{n}", st, (today or extracted) if st.get("today") else extracted, corner, lg, base)
             for n, st in enumerate(settings_list)
             for corner in search.CORNERS for lg in ((0,) if st.get("today") else (0, 1))]
     results = {}
@@ -237,9 +267,9 @@ def shown(point):
     return ",".join(f"{k}={v[0]}:{v[1]}" if isinstance(v, tuple) else f"{k}={v:.4g}" for k, v in point.items())
 
 
-def pattern_search(start, extracted, workers, base, rounds, log):
+def pattern_search(start, extracted, workers, base, rounds, log, today_core=None):
     """Best point after `rounds` of trying every neighbour of the best."""
-    today = run_batch([{"today": True}], extracted, workers, base)
+    today = run_batch([{"today": True}], extracted, workers, base, today_core)
     today = {c: today[("c0", c, 0)]["s21_min_db"] for c in search.CORNERS}
     best = dict(start)
     res = run_batch([best], extracted, workers, base)
@@ -262,6 +292,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m jonvel.gainstep", description=__doc__.split("\n\n")[0])
     ap.add_argument("candidates", nargs="+")
     ap.add_argument("--extracted", required=True)
+    ap.add_argument("--today", help="a core extracted without the branch, for today's figures")
     ap.add_argument("--out", required=True)
     ap.add_argument("--workers", type=int, default=4)
     ap.add_argument("--search", type=int, default=0, metavar="ROUNDS",
@@ -269,6 +300,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if not Path(args.extracted).is_file():
         raise SystemExit(f"{args.extracted}: no extracted core (make build/extracted/jonvel_core.spice)")
+    if args.today and not Path(args.today).is_file():
+        raise SystemExit(f"{args.today}: no extracted core")
     settings = {text: parse(text) for text in args.candidates}
     base = Path(tempfile.mkdtemp(prefix="gainstep-", dir=search.ROOT / "build"))
     notes = []
@@ -276,10 +309,11 @@ def main(argv=None):
         def log(line):
             notes.append(f"# search {line}")
             print(notes[-1], flush=True)
-        best = pattern_search(settings[args.candidates[0]], args.extracted, args.workers, base, args.search, log)
+        best = pattern_search(settings[args.candidates[0]], args.extracted, args.workers, base, args.search, log,
+                              args.today)
         args.candidates.append(shown(best))
         settings[args.candidates[-1]] = best
-    results = run_batch([settings[t] for t in args.candidates], args.extracted, args.workers, base)
+    results = run_batch([settings[t] for t in args.candidates], args.extracted, args.workers, base, args.today)
     shutil.rmtree(base, ignore_errors=True)
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [f"# generated by `python3 -m jonvel.gainstep` (jonvel/gainstep.py), {stamp}",

@@ -10,9 +10,10 @@ jonvel.blocks; the IIP3 runs (benches/twotone.sp for stage 1,
 benches/twotone_c1.sp for stage 2) and the whole IP run the extracted core
 in place between the coil models. Supply, reference and ground are those
 of benches/sp.sp, so the model and the whole IP share the bench's 20 pH
-between vssi and vss and its 1 nH + 0.5 ohm supply. Prints `name = value`
-lines for signoff; exit status 1 when any run fails or a figure is not
-settled.
+between vssi and vss and its 1 nH + 0.5 ohm supply. The gain step's
+branch sits in the interstage run, and every run holds pd and lg low (on,
+high gain). Prints `name = value` lines for signoff; exit status 1 when
+any run fails or a figure is not settled.
 """
 
 from __future__ import annotations
@@ -149,6 +150,8 @@ def bodies(c: dict[str, str]) -> dict[str, str]:
             c["lc1"],
             c["wire_c1"],
             "xdecap vcc  0    lna_decap_x",
+            "xgs    c1   lg   0 lna_gainstep_x",
+            "vlg    lg   0    dc 0",
             FEED.replace("lf{n}    vcc  {node} 1\n", "").format(n=1, node="c1", ac=1),
             FEED.replace("lf{n}    vcc  {node} 1\n", "").format(n=2, node="c1", ac=0)]),
         "stage2": "\n".join([
@@ -175,14 +178,16 @@ def bodies(c: dict[str, str]) -> dict[str, str]:
             "vp1    rfin gin  dc 0 ac 1 portnum 1 z0 50",
             "vp2    rfout 0   dc 0 ac 0 portnum 2 z0 50",
             "vpd    pd   0    dc 0",
-            "xdut   rfin rfout vcc iref pd gin 0 jonvel"]),
+            "vlg    lg   0    dc 0",
+            "xdut   rfin rfout vcc iref pd lg gin 0 jonvel"]),
     }
 
 
 PASSIVE = ("input", "interstage", "output")
 ORDER = ("input", "stage1", "interstage", "stage2", "output")
 TITLES = {"input": "input match (Lb, the in pad)", "stage1": "stage 1 (Cin, Q1, Rb1, emitter path, Le)",
-          "interstage": "interstage (Lc1, collector path)", "stage2": "stage 2 (Cc, Rst, Q2, Rb2, emitter path, Le2)",
+          "interstage": "interstage (Lc1, collector path, gain step)",
+          "stage2": "stage 2 (Cc, Rst, Q2, Rb2, emitter path, Le2)",
           "output": "output match (Lc2, collector path, Cout)", "ip": "whole IP"}
 
 

@@ -116,10 +116,12 @@ def decode(x, coil_groups):
     return point
 
 
-def bench_deck(bench, netlist_file, corner=TT, lgnd=None):
+def bench_deck(bench, netlist_file, corner=TT, lgnd=None, lg=None):
     """The project's bench deck with the candidate in place of ip/jonvel.sp,
-    the corner's models ahead of it, and lgnd (H) if given."""
-    return spice.bench(bench, header(corner), netlist_file, **({} if lgnd is None else {"lgnd": lgnd}))
+    the corner's models ahead of it, and lgnd (H) and the lg state (0 or 1)
+    if given."""
+    params = {name: value for name, value in (("lgnd", lgnd), ("lg", lg)) if value is not None}
+    return spice.bench(bench, header(corner), netlist_file, **params)
 
 
 # wiring capacitors of the extracted core, from use_wiring
@@ -165,16 +167,16 @@ def evaluate(point, folder, corner=TT, timeout=120, with_ip3=False):
     return figs
 
 
-def evaluate_netlist(netlist, folder, corner=TT, timeout=120, benches=("sp", "noise"), lgnd=None):
+def evaluate_netlist(netlist, folder, corner=TT, timeout=120, benches=("sp", "noise"), lgnd=None, lg=None):
     """Figures of an IP netlist (text defining subcircuit jonvel) from the
-    given benches, run in `folder`."""
+    given benches, run in `folder`; lgnd and lg as in bench_deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / "cand.sp").write_text(netlist)
     figs = {}
     for bench in benches:
-        (folder / f"{bench}.sp").write_text(bench_deck(bench, "cand.sp", corner, lgnd))
+        (folder / f"{bench}.sp").write_text(bench_deck(bench, "cand.sp", corner, lgnd, lg))
         env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=PDK)
         run = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, env=env,
                              capture_output=True, text=True, timeout=timeout)

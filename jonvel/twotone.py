@@ -57,9 +57,9 @@ class ToneError(RuntimeError):
 def check_ip(ip_text: str) -> None:
     """ToneError unless ip/jonvel.sp's subcircuit jonvel has the core's c1
     (its third port) as a node of its own, which the decks read as xdut.c1."""
-    m = re.search(r"(?ms)^\.subckt jonvel rfin rfout vcc iref pd vssi vss\s*\n(.*?)^\.ends jonvel\b", ip_text)
+    m = re.search(r"(?ms)^\.subckt jonvel rfin rfout vcc iref pd lg vssi vss\s*\n(.*?)^\.ends jonvel\b", ip_text)
     if not m:
-        raise ToneError("ip/jonvel.sp: no subcircuit jonvel rfin rfout vcc iref pd vssi vss")
+        raise ToneError("ip/jonvel.sp: no subcircuit jonvel rfin rfout vcc iref pd lg vssi vss")
     if not re.search(r"(?m)^x\S+\s+in\s+e1\s+c1\s", m.group(1)):
         raise ToneError("ip/jonvel.sp: the core's c1 is not on its third port")
 

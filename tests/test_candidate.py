@@ -67,10 +67,14 @@ def test_netlist_has_no_gnd_node():
 
 def test_netlist_ports_and_ground_returns():
     text = candidate.netlist(POINT)
-    assert re.search(r"(?m)^\.subckt jonvel rfin rfout vcc iref pd vssi vss$", text)
-    assert re.search(r"(?m)^\.subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd vss$", text)
+    assert re.search(r"(?m)^\.subckt jonvel rfin rfout vcc iref pd lg vssi vss$", text)
+    assert re.search(r"(?m)^\.subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd lg vss$", text)
     assert re.search(r"(?m)^x5 vcc vss lna_decap$", text)
     assert not re.search(r"(?m)^\.subckt lna_decap", text)
+    # the gain step, a fixed block, last in the core
+    core = text[text.index(".subckt jonvel_core"):text.index(".ends jonvel_core")]
+    assert re.findall(r"(?m)^x\d+ .*$", core)[-1] == "x6 c1 lg vss lna_gainstep"
+    assert not re.search(r"(?m)^\.subckt lna_gainstep", text)
     sub = {m[0]: m[1:] for m in re.findall(r"(?m)^x(lb|le|lc1|le2|lc2) (\S+) (\S+) (\S+) coil", text)}
     assert sub["lb"] == ("rfin", "pin", "vssi")
     assert sub["le"] == ("le1", "vssi", "vssi")
@@ -83,7 +87,7 @@ def test_netlist_ports_and_ground_returns():
 
 
 def test_includes_are_the_fixed_blocks_of_ip():
-    assert "ip/lna_decap.sp" in candidate.INCLUDES
+    assert "ip/lna_decap.sp" in candidate.INCLUDES and "ip/lna_gainstep.sp" in candidate.INCLUDES
     for name in candidate.INCLUDES:
         assert (search.ROOT / name).is_file()
 
@@ -102,14 +106,16 @@ def test_cbc_only_when_asked_and_across_each_array():
 def test_bench_deck_sets_lgnd_and_keeps_the_ground_pins():
     deck = search.bench_deck("sp", "cand.sp", lgnd=7e-12)
     assert re.search(r"(?m)^\.param lgnd=7e-12$", deck)
-    assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+gin\s+0\s+jonvel$", deck)
+    assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+lg\s+gin\s+0\s+jonvel$", deck)
     assert ".include cand.sp" in deck and "../ip/jonvel.sp" not in deck
     assert re.search(r"(?m)^\.param lgnd=20p$", search.bench_deck("sp", "cand.sp"))
+    assert re.search(r"(?m)^\.param lg=0\s", deck)
+    assert re.search(r"(?m)^\.param lg=1\s", search.bench_deck("sp", "cand.sp", lg=1))
 
 
 def test_two_tone_deck_has_two_grounds():
     deck = search.two_tone_deck(pin=-30)
-    assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+gin\s+0\s+jonvel$", deck)
+    assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+lg\s+gin\s+0\s+jonvel$", deck)
     assert re.search(r"(?m)^lgnd\s+gin\s+0\s+\{lgnd\}$", deck) and re.search(r"(?m)^\.param lgnd=2e-11$", deck)
     assert re.search(r"(?m)^v2\s+mid\s+gin\s", deck)
     assert re.search(r"(?m)^\.param vemf=0.02\s", deck) and re.search(r"(?m)^\.param reltol=0.0001$", deck)
@@ -172,7 +178,7 @@ def test_add_cbc_refuses_an_array_without_common_nodes():
 
 
 EXTRACTED = """* test core
-.subckt jonvel_core in e1 c1 e2 c2 out vcc iref vss
+.subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd lg vss
 X1 c1 x1_b1 e1 vss npn13g2 nx=1
 X2 c2 x2_b2 e2 vss npn13g2 nx=1
 X3 c1 x2_b2a cap_cmim l=5u w=5u
@@ -182,6 +188,7 @@ Cw2 c1 x2_b2a 1.5e-15
 Cw3 x1_b1 x2_b2a 1e-16
 Cw4 vcc x5_dmp 3e-14
 Cw5 e2 x2_b2 2e-15
+Cw6 c1 x6_gd 2.5e-15
 .ends jonvel_core
 """
 
@@ -193,7 +200,7 @@ def test_read_wiring_places_each_capacitor_with_its_nets(tmp_path):
     assert placed["jonvel_core"] == [("c1", "e1", 4e-15)]
     assert placed["lna_stage1"] == [("e1", "b1", 3e-15)]
     assert placed["lna_stage2"] == [("c1", "b2a", 1.5e-15), ("e2", "b2", 2e-15)]
-    assert dropped == pytest.approx(1e-16 + 3e-14)
+    assert dropped == pytest.approx(1e-16 + 3e-14 + 2.5e-15)
     text = candidate.netlist(POINT, wiring=placed)
     stage1 = text[text.index(".subckt lna_stage1"):text.index(".ends lna_stage1")]
     assert re.search(r"(?m)^cw0 e1 b1 3e-15$", stage1)

@@ -19,7 +19,7 @@ lsup   vsup vsl  1n
 rsup   vsl  vcc  0.5
 iref   vsup iref dc 1m
 lgnd   gin  0    {lgnd}
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 .param vdd=1.15
 """
 
@@ -53,7 +53,7 @@ def test_conditions_refuse_another_corner_and_missing_lines(tmp_path):
 
 
 def test_run_folder_needs_the_extracted_core(tmp_path):
-    run_folder(tmp_path, RUN_SP, cells=".subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd vss\n")
+    run_folder(tmp_path, RUN_SP, cells=".subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd lg vss\n")
     with pytest.raises(corner_runs.RunError, match="not the extracted"):
         corner_runs.run_folder(tmp_path, "sp", "ss_hot")
     with pytest.raises(corner_runs.RunError, match="no such file"):

@@ -147,9 +147,11 @@ def test_split_puts_each_element_in_its_block():
     assert names["lna_bias"] == sorted(["X5", "X6", "X7", "X8", "Cw2"])
     assert names["lna_outmatch"] == ["X9"]
     assert names["lna_decap"] == sorted(["X10", "X11"])
+    assert names["lna_gainstep"] == sorted(["X12", "X13", "X14", "X15", "Cw6", "Cw7"])
     assert split.floating == {"net_1": "lna_stage1"}
     assert split.grounded == [("e1", "x2_b2a", 1e-16)]
     assert split.subckt("lna_stage2").splitlines()[0] == ".subckt lna_stage2_x c1 e2 c2 vb2 pdg vss"
+    assert split.subckt("lna_gainstep").splitlines()[0] == ".subckt lna_gainstep_x c1 lg vss"
 
 
 def test_split_refuses_an_unknown_device():
@@ -212,7 +214,7 @@ def test_tone_benches_carry_the_sp_supply():
         lines = [" ".join(ln.split()) for ln in text.splitlines()]
         for line in supply:
             assert " ".join(line.split()) in lines, f"benches/{name}.sp lacks {line!r}"
-        assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+gin\s+0\s+jonvel$", text)
+        assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+lg\s+gin\s+0\s+jonvel$", text)
 
 
 def test_two_tone_decks_set_their_parameters():
@@ -231,7 +233,7 @@ def test_two_tone_decks_set_their_parameters():
 def test_bench_refuses_a_deck_without_the_ip(tmp_path, monkeypatch):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches/bare.sp").write_text("Title\n.include ip.sp\n.param vemf=1\n.end\n")
-    monkeypatch.setattr(spice.search, "ROOT", tmp_path)
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
     with pytest.raises(spice.SpiceError, match="does not include"):
         spice.bench("bare", "", "/ip/jonvel.sp", vemf=0.5)
 
@@ -243,6 +245,10 @@ def test_block_decks_use_the_bench_supply():
     decks = modelbench.bodies(modelbench.wiring((ROOT / "ip/jonvel.sp").read_text()))
     assert set(decks) == set(modelbench.ORDER) | {"ip"}
     assert "xlb" in decks["input"] and "xlc1" in decks["interstage"] and "xlc2" in decks["output"]
+    # the gain step with the interstage, held low: high gain
+    assert re.search(r"(?m)^xgs\s+c1\s+lg\s+0\s+lna_gainstep_x$", decks["interstage"])
+    assert re.search(r"(?m)^vlg\s+lg\s+0\s+dc 0$", decks["interstage"])
+    assert re.search(r"(?m)^vlg\s+lg\s+0\s+dc 0$", decks["ip"])
 
 
 def test_block_decks_follow_the_ip_wiring():

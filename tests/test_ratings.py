@@ -87,7 +87,7 @@ def test_snapshot_holds_the_ip_for_a_record():
 
 
 FLAT = """* jonvel_core, extracted
-.subckt jonvel_core in e1 c1 e2 c2 out vcc iref vss
+.subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd lg vss
 X4 c2 x2_b2 e2 vss npn13g2 nx=1
 X5 c1 x1_b1 e1 vss npn13g2 nx=1
 X6 c2 x2_b2 e2 vss npn13g2 nx=1

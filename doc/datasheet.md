@@ -48,6 +48,8 @@ The diagram below is the README's.
            switches on pdg take iref, vb1 and vb2 to vss)
 
  Msh: from b2a, between Cc and Rst, to vss, gate pdg: the power-down shunt on Q2's input
+ lg ----> lna_gainstep at c1: Cdc from c1 to Msw's drain, Rsh from Msw's source to vss;
+          Msw's gate from lg through Rlg with Clg, and Rpl holds lg low when open
 
  w*: the drawn paths' series resistance (ip/straps.sp), we1 and we2 with the emitter straps' L
  benches: source returns at vssi, load, supply and iref at vss; vssi to vss 20 pH
@@ -55,7 +57,7 @@ The diagram below is the README's.
 
 ## 3. Ports
 
-The subcircuit is `jonvel rfin rfout vcc iref pd vssi vss` (build/deliverables/jonvel.sp). Its
+The subcircuit is `jonvel rfin rfout vcc iref pd lg vssi vss` (build/deliverables/jonvel.sp). Its
 ports are listed below.
 
 | port | direction | function |
@@ -65,6 +67,7 @@ ports are listed below.
 | vcc | supply | 1.15-1.25 V |
 | iref | in | reference current, 1 mA from a current source on the supply |
 | pd | in | power-down, static CMOS level on the supply: low on, high off (section 15) |
+| lg | in | gain step, static CMOS level on the supply: low high gain, high low gain; its branch at c1 is Cdc, Msw and Rsh, and a pull-down holds lg low when open |
 | vssi | ground | input ground, beside rfin |
 | vss | ground | main ground, beside rfout |
 
@@ -125,6 +128,7 @@ noise.sp, tran.sp, op.sp) apply them.
 | source and load | 50 ohm, the source returned at vssi and the load at vss |
 | supply ramp, 0 V to vcc | 1 ns or slower, iref with the supply or up to 100 ns after it |
 | pd | driven low (0 V), from a logic output of 200 ohm on the same supply; every section but 15 |
+| lg | driven low (0 V), high gain; every section |
 
 The allowed supply ramp is from `make supply-ramp` (runs/supply_ramp.txt, extracted core). A
 linear ramp of 1 ns, 10 ns, 100 ns, 1 us or 10 us keeps Q2's base-emitter voltage within the
@@ -542,13 +546,13 @@ files are listed below.
 
 | file | contents |
 |---|---|
-| jonvel.sp | the IP, `jonvel rfin rfout vcc iref pd vssi vss`: core, drawn wiring and coils (ip/jonvel.sp) |
+| jonvel.sp | the IP, `jonvel rfin rfout vcc iref pd lg vssi vss`: core, drawn wiring and coils (ip/jonvel.sp) |
 | jonvel_core.sp | the core extracted from the layout (build/extracted/jonvel_core.spice), capacitance only |
 | coil.sp | the coil pi model (ip/coil.sp) |
 | coils.sp | the five coils' parameters (ip/coils.sp) |
 | straps.sp | the drawn paths' series resistance and the emitter straps' L, from the drawing (ip/straps.sp) |
 | jonvel_tt.s2p, jonvel_ss_hot.s2p, jonvel_ss_cold.s2p, jonvel_ff_cold.s2p | S-parameters 1-60 GHz in 0.1 GHz steps, 50 ohm, port 1 rfin and port 2 rfout |
-| schematic/ | the schematic core for reference: jonvel_core.sp and the five block files lna_stage1.sp, lna_stage2.sp, lna_bias.sp, lna_outmatch.sp, lna_decap.sp |
+| schematic/ | the schematic core for reference: jonvel_core.sp and the six block files lna_stage1.sp, lna_stage2.sp, lna_bias.sp, lna_outmatch.sp, lna_decap.sp, lna_gainstep.sp |
 | MANIFEST.txt | each file with its sha256 |
 
 jonvel.sp includes the other four netlists from its own folder, and the kit's ngspice models

@@ -577,3 +577,15 @@ drawn switches is from the extracted core (signoff sim, the datasheet's runs F a
    once the fine runs' slopes fit, and the bench runs four ngspice at once instead of two.
    The fault's model then took 5.3 minutes at tt and 3.8 at ff_cold (python3 -m
    jonvel.modelbench by hand on the patched, extracted core), with the same verdict.
+
+## Gain step (pin lg)
+
+61. **The gain step's branch, off, detunes stage 1's tank.** With lna_gainstep added at c1 as
+   x6 and lg low, `signoff sim signoff/jonvel.toml sp --corner tt --schematic` moved S21's peak
+   from 25.6 to 23.5 GHz, its lowest in band from 19.53 to 17.72 dB, S11 from -13.29 to
+   -6.75 dB (above the locked -8 dB), S22 from -13.67 to -10.60 dB and K from 1.41 to 1.30; the
+   collector currents and every mismatch draw of x1-x5 stayed the same, and with x6 left out
+   the figures were those of the core before it. Cause: the off switch's drain capacitance
+   (about 35 fF) in series with Cdc (0.94 pF) is a shunt capacitor on c1, which Lc1 resonates.
+   Fix: stage 1's tank is re-tuned with the branch in place and off (jonvel/gainstep.py, the
+   architecture's sizing case); until then the locked rows are judged on a detuned interstage.
