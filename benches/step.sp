@@ -34,6 +34,7 @@ set num_threads=1
 op
 let hi_lg = v(lg) gt 0.5 * v(vsup)
 let hi_pd = v(pd) gt 0.5 * v(vsup)
+print hi_lg hi_pd
 sp lin 591 1e9 60e9 0
 let Rbase = 50
 wrs2p hi.s2p
@@ -43,7 +44,7 @@ reset
 op
 let lo_lg = v(lg) gt 0.5 * v(vsup)
 let lo_pd = v(pd) gt 0.5 * v(vsup)
-print hi_lg hi_pd lo_lg lo_pd
+print lo_lg lo_pd
 sp lin 591 1e9 60e9 0
 let Rbase = 50
 wrs2p lo.s2p

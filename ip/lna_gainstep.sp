@@ -8,12 +8,12 @@
 * capacitance go straight to vss, a lossless shunt that Lc1 tunes out.
 .subckt lna_gainstep c1 lg vss
 
-xcdc   c1  gd  cap_cmim w=25u l=25u         ; 0.94 pF, 6 ohm at 28 GHz, small beside the branch
-xmsw   gd  lgg gs  vss sg13_lv_nmos w=50u l=0.13u ng=10   ; 20 ohm on, 35 fF off: 1.7 times spread stays under 1.5 dB of step
-xrsh   gs  vss vss rsil w=4u l=20u          ; 35 ohm, with the switch the step's 55 ohm at c1
+xcdc   c1  gd  cap_cmim w=25u l=25u         ; 0.94 pF, 6 ohm at 28 GHz, small beside the branch's 30 ohm
+xmsw   gd  lgg gs  vss sg13_lv_nmos w=80u l=0.13u ng=16   ; 12 ohm on, 54 fF off, under half the branch: the step spans 8.6-11.4 dB over the corners
+xrsh   gs  vss vss rsil w=4u l=9.64u        ; 18 ohm, with the switch a 10 dB step at tt; lower lifts the low-gain NF
 
 * gate feed, as pd's: an edge on the pin reaches the gate as a slow one
-xrlg   lg  lgg vss rppd w=0.5u l=20u        ; 10 kohm, with clg 2.4 ns at the gate
-xclg   lgg vss cap_cmim w=12u l=12u         ; 0.22 pF, about four times the gate's own
+xrlg   lg  lgg vss rppd w=0.5u l=20u        ; 10 kohm, with clg and the gate 4 ns
+xclg   lgg vss cap_cmim w=14u l=14u         ; 0.30 pF, about three times the gate's own, 4 ns with Rlg
 xrpl   lg  vss vss rppd w=0.5u l=100u       ; 52 kohm pull-down: an open pin reads low, high gain
 .ends lna_gainstep

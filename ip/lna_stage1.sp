@@ -5,7 +5,7 @@
 
 * input coupling, top plate on the base: the bottom plate's 8 fF to
 * substrate would shunt the degeneration on b1
-xcin   b1  in  cap_cmim w=28.04u l=28.04u   ; 1.18 pF, series input match with Lb and Le
+xcin   b1  in  cap_cmim w=29.36u l=29.36u   ; 1.30 pF, series input match with Lb and Le, centred between the gain states
 
 * Q1 array, eight unit devices
 * One instance a unit, so the kit draws each area error and the array

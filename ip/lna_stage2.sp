@@ -4,8 +4,8 @@
 .subckt lna_stage2 c1 e2 c2 vb2 pdg vss
 
 * interstage coupling
-xcc    c1  b2a cap_cmim w=9.95u l=9.95u   ; 0.15 pF, with the 0.34 nH Lc1 sets the interstage for NF and the matches
-xrst   b2a b2  vss  rsil w=2u l=2.43u       ; 10.7 ohm series base resistor, damps Cbc feedback
+xcc    c1  b2a cap_cmim w=9.04u l=9.04u   ; 0.124 pF, with the 0.23 nH Lc1 and the off branch centres the interstage for both gain states
+xrst   b2a b2  vss  rsil w=2u l=0.59u       ; 4.3 ohm series base resistor, damps Cbc feedback; more costs low-gain NF
 
 * base feed
 xrb2   vb2 b2a vss  rppd w=0.5u l=6.50u     ; 3.5 kohm, base-current drop matches the reference's for 5.3 mA

@@ -16,7 +16,7 @@ high-gain figures.
         [--today CORE] --out runs/gainstep_sizing.txt [--workers 4] CANDIDATE ...
 
 A candidate is NAME=VALUE pairs joined by commas: a coil (lb, le, lc1,
-le2, lc2) as I:J (a coil front point), cin, cc and cout (F), w (switch
+le2, lc2) as I:J (a coil front point), cin, cc and cout (F), rst (ohm), w (switch
 width, m), r (branch resistor, ohm), cdc (F);
 "today" is the IP without the branch, on the core given by --today
 (default --extracted, which must then be one without the branch).
@@ -63,7 +63,7 @@ def parse(text):
         if key in coils.NAMES:
             i, j = value.split(":")
             out[key] = (int(i), int(j))
-        elif key in ("cin", "cc", "cout", "w", "r", "cdc"):
+        elif key in ("cin", "cc", "cout", "rst", "w", "r", "cdc"):
             out[key] = float(value)
         else:
             raise SystemExit(f"gainstep: unknown setting {key!r} in {text!r}")
@@ -106,6 +106,14 @@ def case_ip(folder, settings, extracted):
                           core.read_text())
         if n != 1:
             raise RuntimeError(f"{name} not found once in the extracted core")
+        core.write_text(text)
+    if "rst" in settings:
+        # Rst, stage 2's series base resistor, inside the extracted core
+        length = candidate.rsil_length(settings["rst"], 2e-6)
+        text, n = re.subn(r"(?mi)^(x\S+\s+x2_b2a\s+x2_b2\s+vss\s+rsil\s+)l=\S+\s+w=2u",
+                          rf"\g<1>l={length * 1e6:.3f}u w=2u", core.read_text())
+        if n != 1:
+            raise RuntimeError("Rst not found once in the extracted core")
         core.write_text(text)
     if settings.get("today") or as_drawn:
         return target / "jonvel.sp"
@@ -153,6 +161,9 @@ def _job(args):
         figs["phase_28"], ntw = phase_28(folder / "run")
         band = (ntw.f >= BAND[0]) & (ntw.f <= BAND[1])
         figs["s21_band"] = 20 * np.log10(abs(ntw.s[band, 1, 0]))
+        if corner == IP3_CORNER and lg == 0:
+            # the search's coarse two-tone estimate of the whole IP, high gain
+            figs["iip3_est_dbm"] = search.two_tone(folder / "run", search.CORNERS[corner], timeout=600)
         return label, corner, lg, figs, None
     except Exception as exc:
         return label, corner, lg, None, str(exc)[:200]
@@ -177,6 +188,8 @@ def table(results, labels):
             flat = float(max(abs(steps - step)))
             dphase = (lo["phase_28"] - hi["phase_28"] + 180) % 360 - 180
             nf = (f"{hi['nf_max_db']:.2f}/{lo['nf_max_db']:.2f}" if "nf_max_db" in hi else "-")
+            if "iip3_est_dbm" in hi:
+                nf += f"  IIP3 est. {hi['iip3_est_dbm']:.2f} dBm"
             out.append(f"{corner:8s} {hi['s21_min_db']:9.2f} {hi['s21_28g_db']:9.2f} {lo['s21_28g_db']:6.2f} "
                        f"{step:6.2f} {flat:5.2f} {dphase:7.1f}  {hi['s11_max_db']:6.2f}/{lo['s11_max_db']:6.2f}  "
                        f"{hi['s22_max_db']:6.2f}/{lo['s22_max_db']:6.2f}  {hi['k_min']:5.2f}/{lo['k_min']:5.2f}  "
@@ -201,13 +214,19 @@ def run_batch(settings_list, extracted, workers, base, today=None):
     return results
 
 
+# the high-gain intercept is held by the search's two-tone estimate at the
+# corner where the locked IIP3 row has least margin: the estimate read
+# -6.70 dBm there on the core before the branch
+IP3_CORNER = "ff_cold"
+IP3_EST_MIN = -8.0
+
 # the sizing cases, each a figure and its bound: (name, sense, bound, scale);
 # high-gain S21 is held to today's at each corner less HI_S21_LOSS
 HI_S21_LOSS = 0.3
 CASES = [("hi_s11", 1, -10.0, 1.0), ("hi_s22", 1, -10.0, 1.0), ("hi_k", -1, 1.3, 0.1),
          ("lo_s11", 1, -10.0, 1.0), ("lo_s22", 1, -10.0, 1.0), ("lo_k", -1, 1.3, 0.1),
          ("step_lo", -1, 8.5, 0.5), ("step_hi", 1, 11.5, 0.5), ("flat", 1, 1.5, 0.5),
-         ("phase", 1, 30.0, 10.0), ("lo_nf", 1, 6.0, 0.5)]
+         ("phase", 1, 30.0, 10.0), ("lo_nf", 1, 6.0, 0.5), ("hi_ip3", -1, IP3_EST_MIN, 0.3)]
 
 
 def case_figures(results, label, today):
@@ -227,6 +246,8 @@ def case_figures(results, label, today):
                     ("phase", corner): abs((lo["phase_28"] - hi["phase_28"] + 180) % 360 - 180)})
         if "nf_max_db" in lo:
             out[("lo_nf", corner)] = lo["nf_max_db"]
+        if "iip3_est_dbm" in hi:
+            out[("hi_ip3", corner)] = hi["iip3_est_dbm"]
     return out
 
 
@@ -247,9 +268,9 @@ def cost(figs):
 
 # the search's moves: coils by one group, the rest by a factor
 COIL_MOVES = ("lb", "le", "lc1", "lc2")
-FACTORS = {"cin": 1.1, "cc": 1.1, "cout": 1.1, "w": 1.15, "r": 1.1}
+FACTORS = {"cin": 1.1, "cc": 1.1, "cout": 1.1, "rst": 1.2, "w": 1.15, "r": 1.1, "cdc": 1.25}
 LIMITS = {"cin": (0.8e-12, 1.5e-12), "cc": (0.08e-12, 0.3e-12), "cout": (0.08e-12, 0.16e-12),
-          "w": (30e-6, 120e-6), "r": (10.0, 60.0)}
+          "rst": (3.0, 20.0), "w": (30e-6, 120e-6), "r": (8.0, 60.0), "cdc": (0.2e-12, 1.5e-12)}
 
 
 def neighbours(point):
@@ -260,6 +281,8 @@ def neighbours(point):
         out += [dict(point, **{name: (i + d, j if j in groups.get(i + d, ()) else 0)})
                 for d in (-1, 1) if i + d in groups]
     for name, f in FACTORS.items():
+        if name not in point:
+            continue
         lo, hi = LIMITS[name]
         out += [dict(point, **{name: v}) for v in (point[name] / f, point[name] * f) if lo <= v <= hi]
     return out

@@ -394,9 +394,11 @@ def _supply_ramp(workers, ip, digest, extracted=None):
 # ---------------------------------------------------------------------
 # input ratings, on and powered down, and the blocker recovery
 # ---------------------------------------------------------------------
-# cases: (label, tone, pd); 5 GHz stands for the out-of-band tones
-INPUT_CASES = (("28 GHz on", 28e9, 0), ("28 GHz pd high", 28e9, 1),
-               ("5 GHz on", 5e9, 0), ("5 GHz pd high", 5e9, 1))
+# cases: (label, tone, pd, lg); 5 GHz stands for the out-of-band tones;
+# lg high is the low-gain mode
+INPUT_CASES = (("28 GHz on", 28e9, 0, 0), ("28 GHz pd high", 28e9, 1, 0),
+               ("5 GHz on", 5e9, 0, 0), ("5 GHz pd high", 5e9, 1, 0),
+               ("28 GHz low gain", 28e9, 0, 1))
 INPUT_LEVELS = tuple(float(p) for p in np.arange(-32.0, 32.5, 8.0))
 INPUT_BISECTIONS = 5                    # 8 dB / 2^5 = 0.25 dB
 RESOLUTION = 0.25                       # dB
@@ -530,8 +532,8 @@ def array_peaks(figs):
 
 
 def input_job(case, corner, pin, setting, ip=None, names=None):
-    _, f, pd = case
-    params = {"pin": pin, "freq": f, "pd": pd} | INPUT_SETTINGS[setting]
+    _, f, pd, lg = case
+    params = {"pin": pin, "freq": f, "pd": pd, "lg": lg} | INPUT_SETTINGS[setting]
     return (case[0], corner, pin, setting), deck("input_rating", corner, params, ip=ip, names=names), INPUT_FIGS
 
 
@@ -592,8 +594,8 @@ def _input_ratings(workers, ip, digest, extracted, argv):
         print(f"the extracted core holds {len(names)} units, the benches measure {len(UNITS)}: not run")
         return 1
     first, retry = INPUT_SETTINGS["first"], INPUT_SETTINGS["retry"]
-    print(f"# ratings: one tone from 0.5 ns on the operating point of the pd state (pd through 200 ohm from "
-          f"0 or vdd), 20 ns; cases {', '.join(c[0] for c in INPUT_CASES)}, each at every corner "
+    print(f"# ratings: one tone from 0.5 ns on the operating point of the pd and lg states (each through 200 ohm "
+          f"from 0 or vdd; lg low but in the low-gain case), 20 ns; cases {', '.join(c[0] for c in INPUT_CASES)}, each at every corner "
           f"({' '.join(CORNER_ORDER)})")
     print(f"# levels: dBm available from 50 ohm; a ladder {INPUT_LEVELS[0]:+g} to {INPUT_LEVELS[-1]:+g} dBm in "
           f"{INPUT_LEVELS[1] - INPUT_LEVELS[0]:g} dB steps, each case and corner upwards until every limit set has "
@@ -759,6 +761,18 @@ def _input_ratings(workers, ip, digest, extracted, argv):
             level, corners = pick
             binding = "; ".join(sorted({stress_name(k) for c in corners for k in found[(name, case[0], c)].binding}))
             print(f"{case[0]:15s} {name:12s} {','.join(corners):16s} {level:11.2f}  {binding}")
+    worst = {}
+    for label in ("28 GHz on", "28 GHz low gain"):
+        levels = {c: found[("plan", label, c)].level if found[("plan", label, c)].found else None
+                  for c in CORNER_ORDER}
+        worst[label] = worst_corner(levels)
+    if None in worst.values():
+        print("low gain against high gain (plan): not rated at some corner")
+    else:
+        print(f"low gain against high gain (plan): the largest 28 GHz input rises by "
+              f"{worst['28 GHz low gain'][0] - worst['28 GHz on'][0]:.2f} dB, from {worst['28 GHz on'][0]:.2f} dBm "
+              f"({', '.join(worst['28 GHz on'][1])}) to {worst['28 GHz low gain'][0]:.2f} dBm "
+              f"({', '.join(worst['28 GHz low gain'][1])})")
     for name in LIMIT_SETS:
         levels = {c: found[(name, "28 GHz pd high", c)].level if found[(name, "28 GHz pd high", c)].found else None
                   for c in CORNER_ORDER}
