@@ -6,6 +6,7 @@ python3 -m jonvel.plots corners [--runs DIR] [--out FOLDER]
 python3 -m jonvel.plots sparams [--runs DIR] [--out PNG]
 python3 -m jonvel.plots stability [--runs DIR] [--out PNG]
 python3 -m jonvel.plots budget [--runs DIR] [--out PNG]
+python3 -m jonvel.plots step RUNS [--out PNG]
 
 tt reads the sp and noise runs that `make tt` leaves under build/signoff
 and writes doc/s21_nf_tt.png unless OUT.png is given.
@@ -21,6 +22,11 @@ budget draws the model's noise budget at 28 GHz (each block's share of
 F - 1 at the four corners) from the model bench's printed table; without
 --runs it first runs signoff sim of bench model into build/model_sim.
 Default: doc/noise_budget.png.
+
+step reads the step bench's two files at each locked corner from RUNS (a
+signoff sim --out folder of bench step), prints each state's S21 peak and
+slope and the step and its phase over the band, and draws S21 in both
+states and the step over 20-36 GHz. Default: doc/gain_step_corners.png.
 
 A missing or garbled run, or a failed simulation, stops it with exit
 status 1.
@@ -55,6 +61,7 @@ ABOUT = {"tt": "tt 1.20 V 27 C", "ss_hot": "ss_hot 1.15 V 70 C",
          "ss_cold": "ss_cold 1.15 V 0 C", "ff_cold": "ff_cold 1.25 V 0 C"}
 SPAN = (20e9, 36e9)
 PNG = {"sparams": "sparams_nf_corners.png", "stability": "k_mu_corners.png"}
+STEP_AT = (26.5e9, 28e9, 29.5e9)
 
 
 def tt(out):
@@ -211,6 +218,42 @@ def budget(runs: Path, made: str, out: Path) -> None:
     _save(fig, out, "Noise budget at 28 GHz, 290 K source (cascade model, extracted core)", made)
 
 
+def step(runs, out):
+    """The gain step at the locked corners: a table on stdout and a plot."""
+    corners = list(COLOURS)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), sharex=True)
+    print(f"{'corner':8s} {'state':5s} {'peak_ghz':>8s} {'slope_db':>8s} {'s21_min':>8s}   "
+          + "  ".join(f"step@{f / 1e9:g}" for f in STEP_AT) + "  phase@28_deg")
+    for c in corners:
+        folder = corner_runs.run_folder(runs, "step", c)
+        hi = read_s2p(folder / "hi.s2p", amplifier=True)
+        lo = read_s2p(folder / "lo.s2p", amplifier=True)
+        span = (hi.f >= SPAN[0]) & (hi.f <= SPAN[1])
+        steps = [sparam.s21_db_at(hi, f) - sparam.s21_db_at(lo, f) for f in STEP_AT]
+        for name, ntw in (("high", hi), ("low", lo)):
+            line = (f"{c:8s} {name:5s} {sparam.s21_peak_ghz(ntw):8.2f} {sparam.s21_slope_db(ntw):8.2f} "
+                    f"{sparam.s21_min_db(ntw):8.2f}")
+            if name == "high":
+                line += "   " + "  ".join(f"{v:9.2f}" for v in steps)
+                line += f"  {sparam.step_phase_deg(hi, lo):11.1f}"
+            print(line)
+            top.plot(ntw.f[span] / 1e9, sparam.db20(ntw.s[span, 1, 0]), color=COLOURS[c],
+                     ls="-" if name == "high" else "--", label=f"{ABOUT[c]}, {name} gain")
+        bottom.plot(hi.f[span] / 1e9, sparam.db20(hi.s[span, 1, 0]) - sparam.db20(lo.s[span, 1, 0]),
+                    color=COLOURS[c], label=ABOUT[c])
+    for axis in (top, bottom):
+        axis.axvspan(26.5, 29.5, color="0.9")
+        axis.grid(True, lw=0.3)
+    top.set_ylabel("S21 (dB)")
+    top.legend(fontsize=6, ncol=2)
+    bottom.axhspan(8.5, 11.5, color="C2", alpha=0.1)
+    bottom.set_ylabel("step, S21 high - low (dB)")
+    bottom.set_xlabel("frequency (GHz)")
+    bottom.legend(fontsize=7)
+    _save(fig, out, "Gain step: S21 with lg low (solid) and high (dashed), and the step (extracted core)",
+          f"signoff sim signoff/jonvel.toml step, {runs}")
+
+
 def _save(fig, out, title, made):
     fig.suptitle(f"{title}\nrun: {made}", fontsize=8)
     fig.tight_layout()
@@ -226,6 +269,9 @@ def main(argv=None):
     sub = ap.add_subparsers(dest="plot", required=True)
     one = sub.add_parser("tt", help="S-parameters and NF at tt, from make tt's runs")
     one.add_argument("out", nargs="?", type=Path, default=ROOT / "doc/s21_nf_tt.png")
+    stp = sub.add_parser("step", help="the gain step at the four corners, from a step bench's runs")
+    stp.add_argument("runs", type=Path)
+    stp.add_argument("--out", type=Path, default=ROOT / "doc/gain_step_corners.png")
     cost = sub.add_parser("budget", help="the model's noise budget at the four corners")
     cost.add_argument("--runs", type=Path, default=None)
     cost.add_argument("--out", type=Path, default=ROOT / "doc/noise_budget.png")
@@ -241,6 +287,8 @@ def main(argv=None):
     try:
         if args.plot == "tt":
             tt(args.out)
+        elif args.plot == "step":
+            step(args.runs, args.out)
         elif args.plot == "budget":
             runs = args.runs
             if runs is None:

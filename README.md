@@ -173,7 +173,9 @@ settings (jonvel/twotone.py). It prints iip3_dbm, s21_db, s21_err_db and nf_db, 
 table. `signoff sim signoff/jonvel.toml model --corner ff_cold` runs one corner. The bench
 runs four ngspice at once and costs about 7 CPU-minutes a corner (run E of the datasheet: four
 corners in 7.4 minutes with `-j 3` on two workers each); in CI it runs at the four corners and
-again at each corner for its planted fault, which also lowers its levels. CITIME
+again at each corner for its planted fault, which also lowers its levels. The whole of
+`.ci/run` took 4123 s on a clean clone of commit bcdfbeb while other runs shared its 8 cores,
+2487 s of it in the planted faults of signoff/jonvel.toml; its aim is 30 minutes.
 
 ## Setting up and running
 
