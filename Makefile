@@ -24,7 +24,7 @@
 #                        blocker recovery; SCHEMATIC=1 runs the schematic core into build/
 #   make iref-pin        the iref pin's voltage at 1 mA, each locked corner
 #   make ip3-sweep       two-tone IIP3 and P1dB at tt and ff_cold, beside the model
-#   make em              DC current density of the drawn core's wiring, each locked corner, pd low and high
+#   make em              DC current density of the drawn core's wiring, each locked corner, pd and lg low and high
 #   make pad-sweep       largest shunt capacitance at rfin and rfout, each locked corner
 #   make iref-source     iref from a PMOS mirror against the ideal source, each locked corner
 #   make wiring          the drawn wiring's resistance at typical and high-end values, each locked corner

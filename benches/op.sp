@@ -34,7 +34,8 @@ let v_vcc = v(vcc)
 let icc_ma = -1e3 * vsup#branch
 let ic1_ma = 1e3 * l.xdut.xlc1.l_s#branch
 let ic2_ma = 1e3 * l.xdut.xlc2.l_s#branch
-print v_iref iref_headroom v_vcc icc_ma ic1_ma ic2_ma
+let ilg_ma = -1e3 * vlg#branch
+print v_iref iref_headroom v_vcc icc_ma ic1_ma ic2_ma ilg_ma
 * first unit of each array, terminal currents into the device (the units
 * of an array share their nodes, so each carries the same)
 let ic_q1_ma = 1e3 * @q.xdut.xcore.x1.xq1_1.qnpn13g2[ic]

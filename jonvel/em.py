@@ -9,13 +9,14 @@ and 2 on an EmError: a missing layer, pad label, current or ngspice run,
 or a device terminal on no drawn conductor.
 
 Currents come from benches/op.sp on the IP with the core extracted, one run
-a corner, with pd low and again with pd high: each drawn unit of an array
+a corner, with pd and lg low, with pd high and with lg high: each drawn unit of an array
 carries its array's first unit's terminal currents (the units share their
 nodes), each drawn NMOS the drain currents of the extracted fingers between
 its two nets, read through a 0 V source in series with each finger's drain
 in the run's copy of the core (the kit's PSP reports its currents in its own
 orientation, whichever side is higher), and resistor currents follow by KCL
-on the drawn nets. Each net is then solved as a resistance network: every
+on the drawn nets (at a pad only where op.sp gives the pin's current, as for
+lg and its pull-down). Each net is then solved as a resistance network: every
 merged polygon on a tensor grid with no cell wider than STEP, every cut a
 resistor, the pad under its label as the return, or for a net without a pad
 its largest terminal. A bus's figure is its largest axis-aligned
@@ -99,8 +100,10 @@ TERMINAL = 1e-3                 # of a net's largest terminal current: a termina
 ARRAYS = {prefix[1:]: collector for (_, prefix), collector in ratings.ARRAYS.items()}
 # op.sp's coil and strap currents, each a pad's current into the core with its sign
 PAD_FIGURES = {"c1": ("ic1_ma", 1.0), "c2": ("ic2_ma", 1.0), "e1": ("ie1_ma", -1.0), "e2": ("ie2_ma", -1.0)}
-# the states recorded, each op.sp's .param off
-STATES = {"on": 0, "pd high": 1}
+# op.sp's pin currents into the core, for KCL on a pad's net
+PIN_FIGURES = {"lg": "ilg_ma"}
+# the states recorded, each op.sp's .param off and lg
+STATES = {"on": {"off": 0, "lg": 0}, "pd high": {"off": 1, "lg": 0}, "lg high": {"off": 0, "lg": 1}}
 
 
 class EmError(RuntimeError):
@@ -406,9 +409,11 @@ def name_nets(drawing, units, resistors):
         for k, pin in enumerate("CBE"):
             offer(unit.pins[pin].net, {node[k] for node in nodes})
     for resistor in drawing.resistors:
+        pads = {drawing.labels[end.net] for end in resistor.ends if end.net in drawing.labels}
         nodes = set()
         for model, width, length, first, second in resistors:
-            if model == resistor.model and abs(width - resistor.width) < 0.006 and abs(length - resistor.length) < 0.006:
+            if model == resistor.model and abs(width - resistor.width) < 0.006 and abs(length - resistor.length) < 0.006 \
+                    and pads <= {first, second}:
                 nodes |= {first, second}
         for end in resistor.ends:
             offer(end.net, nodes)
@@ -423,6 +428,17 @@ def assign_switches(drawing, fingers):
     that no drawn NMOS takes is an error"""
     taken = {}
     for switch in drawing.switches:
+        # a side whose net no resistor or unit names (a drain on a MIM plate
+        # only) takes the one other node of the fingers on the named side
+        for side, other in ((switch.drains, switch.sources), (switch.sources, switch.drains)):
+            net, known = side[0].net, other[0].net
+            if net in drawing.labels or net in drawing.names or not (known in drawing.labels or known in drawing.names):
+                continue
+            known = drawing.name(known)
+            found = {finger[1] if finger[3] == known else finger[3] for finger in fingers
+                     if known in (finger[1], finger[3]) and abs(finger[5] - switch.length) < 0.006}
+            if len(found) == 1:
+                drawing.names[net] = found.pop()
         drain, source = drawing.name(switch.drains[0].net), drawing.name(switch.sources[0].net)
         found = [finger for finger in fingers if {finger[1], finger[3]} == {drain, source}
                  and abs(finger[5] - switch.length) < 0.006]
@@ -467,7 +483,7 @@ def locked_corners(path=LIMITS):
 def figure_names(fingers=()):
     names = [f"i{terminal}_{array}_ma" for array in ARRAYS for terminal in "cbe"]
     names += [f"id_{finger[0]}_ma" for finger in fingers]
-    return names + [figure for figure, _ in PAD_FIGURES.values()]
+    return names + [figure for figure, _ in PAD_FIGURES.values()] + list(PIN_FIGURES.values())
 
 
 def sense(core, fingers):
@@ -498,15 +514,17 @@ def finger_probes(deck, fingers):
     return head
 
 
-def operating_points(extracted, corners, workers, fingers=(), off=0):
-    """{corner: {figure: value}} from benches/op.sp with .param off, and the run's ip/ digest"""
-    state = " with pd high" if off else ""
+def operating_points(extracted, corners, workers, fingers=(), params=None):
+    """{corner: {figure: value}} from benches/op.sp with its .param off and lg
+    as in params (default both 0), and the run's ip/ digest"""
+    params = params or {}
+    state = "".join(f" with {pin} high" for pin, key in (("pd", "off"), ("lg", "lg")) if params.get(key))
     ip, digest = ratings.snapshot(extracted)
     try:
         sense(ip.parent / "jonvel_core.sp", fingers)
         names = ratings.probe_names(extracted)
         try:
-            jobs = [(corner, finger_probes(ratings.deck("op", corner, {"off": off}, ip=ip, names=names), fingers),
+            jobs = [(corner, finger_probes(ratings.deck("op", corner, params, ip=ip, names=names), fingers),
                      figure_names(fingers)) for corner in corners]
         except RuntimeError as error:
             raise EmError(f"benches/op.sp on {extracted}: {error}") from None
@@ -555,13 +573,22 @@ def dc_currents(drawing, figures, corners):
                     raise EmError(f"no current {figure} at {corner} for array {unit.array}")
                 values.append(-value)
             injected.append((unit.pins[pin], np.array(values)))
+    # A switch with a side on a net that nothing else reaches (the gain
+    # step's drain on Cdc's plate) carries no DC. What its drain currents
+    # leave there is gate leakage, which the drain reading puts on the wrong
+    # side of a reversed finger.
+    reached = ({end.net for resistor in drawing.resistors for end in resistor.ends} | set(drawing.labels)
+               | {pin.net for unit in drawing.units for pin in unit.pins.values()})
     for switch in drawing.switches:
+        blocked = any(side[0].net not in reached for side in (switch.drains, switch.sources))
         for side, values in zip((switch.drains, switch.sources), switch_currents(switch, figures, corners)):
             for terminal in side:
-                injected.append((terminal, -values / len(side)))
+                injected.append((terminal, 0.0 * values if blocked else -values / len(side)))
 
-    # KCL on each net without a pad: the resistors carry what the devices leave
-    nets = sorted({end.net for resistor in drawing.resistors for end in resistor.ends} - set(drawing.labels))
+    # KCL on each net without a pad, and on each whose pin current the op
+    # gives: the resistors carry what the devices and that pin leave
+    pins = {net: PIN_FIGURES[label] for net, label in drawing.labels.items() if label in PIN_FIGURES}
+    nets = sorted({end.net for resistor in drawing.resistors for end in resistor.ends} - set(drawing.labels) | set(pins))
     row = {net: k for k, net in enumerate(nets)}
     kcl = np.zeros((len(nets), len(drawing.resistors)))
     for j, resistor in enumerate(drawing.resistors):
@@ -572,8 +599,13 @@ def dc_currents(drawing, figures, corners):
     for terminal, values in injected:
         if terminal.net in row:
             devices[row[terminal.net]] += values
+    for net, figure in pins.items():
+        values = np.array([figures.get(corner, {}).get(figure, np.nan) for corner in corners])
+        if not np.all(np.isfinite(values)):
+            raise EmError(f"no current {figure} for pad {drawing.labels[net]}")
+        devices[row[net]] += values
     for resistor in drawing.resistors:
-        if all(end.net in drawing.labels for end in resistor.ends):
+        if all(end.net in drawing.labels and end.net not in pins for end in resistor.ends):
             raise EmError(f"{resistor.model} at ({resistor.at.x:.2f}, {resistor.at.y:.2f}): both ends on pads, "
                           "so KCL leaves its current open")
     if drawing.resistors and np.linalg.matrix_rank(kcl) < len(drawing.resistors):
@@ -1113,8 +1145,8 @@ def report(gds, extracted, workers, step=STEP):
     name_nets(drawing, extracted_units, extracted_resistors)
     assign_switches(drawing, fingers)
     states = {}
-    for state, off in STATES.items():
-        figures, ip_digest = operating_points(extracted, corners, workers, fingers, off)
+    for state, params in STATES.items():
+        figures, ip_digest = operating_points(extracted, corners, workers, fingers, params)
         injected, flow, checks, records = analyse(drawing, figures, corners, ports, extracted_units, step)
         for record in records:
             record.name = drawing.name(record.net)
@@ -1132,8 +1164,8 @@ def report(gds, extracted, workers, step=STEP):
         f"{now}, {provenance()}")
     put(f"# drawn core {gds} sha256 {digest(gds)}; extracted core {extracted} sha256 {digest(extracted)}")
     put(f"# currents: benches/op.sp on ip/jonvel.sp with the extracted core (the run's ip/ sha256 {ip_digest}), "
-        f"one ngspice thread a run, {workers} runs at once, at the locked corners {plan}; pd low (off=0), "
-        "and pd high (off=1) in the last part")
+        f"one ngspice thread a run, {workers} runs at once, at the locked corners {plan}; pd and lg low (off=0, lg=0), "
+        "and in the last parts pd high (off=1) and lg high (lg=1)")
     put("# each drawn unit of an array carries its first unit's terminal currents (the units share their nodes in the "
         "extracted core); each drawn NMOS the drain currents of its extracted fingers, through a 0 V source in series with "
         "each in the run's copy of the core; resistor currents by KCL on the drawn nets")
@@ -1217,10 +1249,31 @@ def report(gds, extracted, workers, step=STEP):
     put("")
     put("## nets with no DC current, pd high: " + quiet_nets(drawing, off_records))
 
+    # low gain: the step's switch on, lg's pull-down carrying the pin's current
+    low_figures, low_flow, _, low_records = states["lg high"]
     put("")
-    high = max(record.worst_high for record in records + off_records)
-    over += off_over
-    worst = max(worst, off_worst)
+    put("## lg high: switch currents, mA into the device at its drawn D strips (the S strips carry the opposite)")
+    put(f"{'switch':36s} {'nets':24s} " + " ".join(f"{c:>9s}" for c in corners))
+    for switch in drawing.switches:
+        drains, _ = switch_currents(switch, low_figures, corners)
+        nets = f"{drawing.name(switch.drains[0].net)} to {drawing.name(switch.sources[0].net)}"
+        text = f"{switch.where}, w {switch.width:g} l {switch.length:g}"
+        put(f"{text:36s} {nets:24s} " + " ".join(f"{value:9.4f}" for value in drains))
+    put("")
+    put("## lg high: resistor currents by KCL, mA from the first net to the second")
+    for j, resistor in enumerate(drawing.resistors):
+        if np.max(np.abs(low_flow[j])) > QUIET:
+            text = (f"{resistor.model} w {resistor.width:g} l {resistor.length:g} at ({resistor.at.x:.2f}, "
+                    f"{resistor.at.y:.2f}), {drawing.name(resistor.ends[0].net)} to {drawing.name(resistor.ends[1].net)}")
+            put(f"{text:66s} " + " ".join(f"{value:9.5f}" for value in low_flow[j]))
+    low_worst, low_over = put_nets(put, low_records, corners, ", lg high")
+    put("")
+    put("## nets with no DC current, lg high: " + quiet_nets(drawing, low_records))
+
+    put("")
+    high = max(record.worst_high for record in records + off_records + low_records)
+    over += off_over + low_over
+    worst = max(worst, off_worst, low_worst)
     put(f"worst ratio {worst[0]:.3f} at {worst[2]}: {worst[1]}; {over} items over their limit at some corner"
         + ("" if over else ", every bus and cluster within the kit's average current density at every locked corner")
         + f"; worst ratio with the high-end resistances {high:.3f}")

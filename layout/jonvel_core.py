@@ -67,6 +67,12 @@ IREF_STRAP = 1.2  # xmr's drain strap, Metal2: the whole 1 mA with pd high, at 0
 GATE_BAR = 0.6    # pdg bar joining the switches' gates, Metal4
 SWITCH_GAP = 0.5  # a switch's source strip from the next drawing in Metal1
 PAD_GAP = 2.5     # iref pad to the pd pad beside it
+STEP_RISE = 1.0   # the step switch's drain strips above its channel, to their bar
+STEP_BAR = 3.0    # its drain bar beside the channel, Metal1-Metal5: 60 cuts a level
+STEP_OVERLAP = 0.5  # that bar's Metal5 over Cdc's bottom plate
+STEP_SOURCE = 1.5 # its source bar, Metal1, up to Rsh's end
+STEP_COLUMN = 2.0 # vss column beside Rsh, Metal1 and Metal2: the switch's ptap and Clg's bottom plate
+STEP_CLEAR = 2.0  # the gain step's lowest Metal1 above the e1 pad, which it would couple to gd
 
 
 #---------------------------------------------------------------------
@@ -616,6 +622,121 @@ def lna_decap(devices):
     return cell, {"vcc_x": (top[0] + top[2]) / 2, "top": top[3], "east": near[2] + 8.0}
 
 
+def step_switch(device):
+    """the gain step's kit NMOS in a cell of its own, fingers upright: the
+    gates joined above the channel to a contact left of it, the drains (odd
+    strips) up to a bar stacked Metal1-Metal5 beside the channel, the sources
+    (even strips) down to a Metal1 bar. The strips stay as the PCell draws
+    them: no drain metal over or widened beside a source strip, each of which
+    added to the switch's off capacitance. Ports in cell coordinates."""
+    w, l = size(device)
+    fingers = int(device[2].get("ng", "1"))
+    if fingers % 2:
+        raise ValueError(f"xmsw: the step switch is drawn with an even finger count, not {fingers}")
+    cell = LY.create_cell("switch_xmsw")
+    mos = LY.create_cell("nmos", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(fingers)})
+    trans = place(cell, mos, 0.0, 0.0)
+    strips = sorted(boxes(mos, "M1", trans), key=lambda b: b[0])
+    gates = sorted(boxes(mos, "GatPoly", trans), key=lambda b: b[0])
+    height = strips[0][3]
+    drains, sources = strips[1::2], strips[0::2]
+
+    # drains: each strip up to the bar
+    for strip in drains:
+        rect(cell, "M1", strip[0], 0.0, strip[2], height + STEP_RISE)
+    bar = (drains[0][0], height + STEP_RISE, strips[-1][2] + 0.5, height + STEP_RISE + STEP_BAR)
+    stack(cell, *bar, "M1", "M5")
+
+    # sources: each strip down to the bar
+    for strip in sources:
+        rect(cell, "M1", strip[0], -1.0, strip[2], height)
+    source = (sources[0][0], -1.0 - STEP_SOURCE, sources[-1][2], -1.0)
+    rect(cell, "M1", *source)
+
+    # gates: a poly bar above the channel, its contact left of the device
+    top = gates[0][3]
+    rect(cell, "GatPoly", -1.0, top, gates[-1][2], top + 0.3)
+    rect(cell, "GatPoly", -1.0, top, -0.6, top + 1.42)
+    rect(cell, "Cont", -0.88, top + 1.12, -0.72, top + 1.28)
+    gate = (-1.1, top + 0.72, -0.5, top + 1.42)
+    rect(cell, "M1", *gate)
+    return cell, {"bar": bar, "source": source, "gate": gate, "drains": drains,
+                  "sources": sources, "height": height, "width": strips[-1][2] + 0.07}
+
+
+def transposed(box, trans):
+    """a cell box placed by a transposing transformation"""
+    found = db.DBox(*box).transformed(trans)
+    return (found.left, found.bottom, found.right, found.top)
+
+
+def lna_gainstep(devices):
+    """Cdc with its bottom plate at the origin, the switch against its left
+    edge, Rsh up from the switch's sources, the gate feed left of them and
+    Rpl across the top. Ports in cell coordinates; the core draws the c1
+    link, the vss straps and the lg pad's label."""
+    cell = LY.create_cell("lna_gainstep")
+
+    # DC block: the core lands its top plate on the c1 bus
+    cdc = mim(devices["xcdc"])
+    cdc_top, cdc_bottom = plate(cdc, place(cell, cdc, 0.6, 0.6))
+
+    # switch on its side (drains to the right, sources to the left, the gate
+    # contact below), its drain bar's Metal5 over Cdc's bottom plate
+    switch_cell, sw = step_switch(devices["xmsw"])
+    reach = sw["bar"][3]
+    sx, sy = cdc_bottom[0] + STEP_OVERLAP - reach, cdc_bottom[1] + 0.6
+    trans = db.DCplxTrans(1, 90, True, snap(sx), snap(sy))
+    cell.insert(db.DCellInstArray(switch_cell.cell_index(), trans))
+    source_bar = transposed(sw["source"], trans)
+    gate = transposed(sw["gate"], trans)
+    top = sy + sw["width"]
+
+    # Rsh upright over the switch, its near end on the source bar
+    rsh = resistor(devices["xrsh"])
+    rx = source_bar[0] - 0.5
+    near, far = ends(rsh, place(cell, rsh, rx, top + 1.0))
+    rect(cell, "M1", source_bar[0] - 0.5, source_bar[1], source_bar[2], near[3])
+
+    # vss column left of Rsh, the switch's ptap at its foot
+    column = (rx - 0.6 - STEP_COLUMN, sy + 0.8, rx - 0.6, far[3])
+    stack(cell, *column, "M1", "M2")
+    place(cell, PTAP, column[0] + STEP_COLUMN / 2 - 0.39, sy + 1.0)
+
+    # Clg left of the column, its bottom plate on it, its top plate down to the gate line
+    clg = mim(devices["xclg"])
+    clg_top, clg_bottom = plate(clg, place(cell, clg, column[0] - 0.6 - 0.6 - size(devices["xclg"])[0], sy + 1.6))
+    tie = (clg_bottom[2] - 1.0, clg_bottom[1] + 2.0, column[2], clg_bottom[1] + 5.0)
+    rect(cell, "M5", *tie)
+    stack(cell, column[0], tie[1], column[2], tie[3], "M2", "M5")
+    middle = (clg_top[0] + clg_top[2]) / 2
+    landing = (middle - 1.1, gate[1] - 1.2, middle + 1.1, gate[3] + 0.2)
+    stack(cell, *landing, "M1", "TM1")
+    rect(cell, "TM1", middle - 1.1, landing[1], middle + 1.1, clg_top[1] + 1.0)
+
+    # Rlg upright left of Clg, its gate end on a Metal1 line under Clg to the
+    # switch's gate contact, the lg pad left of its other end
+    rlg = resistor(devices["xrlg"])
+    gate_end, pin_end = ends(rlg, place(cell, rlg, clg_bottom[0] - 1.3, gate[3] + 0.2))
+    rect(cell, "M1", gate_end[0], gate[1], gate[2], gate[3])
+    rect(cell, "M1", gate_end[0], gate[1], gate_end[2], gate_end[3])
+    lg = (gate_end[0] - 1.0 - PAD, pin_end[3] + 0.5 - PAD, gate_end[0] - 1.0, pin_end[3] + 0.5)
+    stack(cell, *lg, "M1", "TM2")
+    rect(cell, "M1", lg[2] - 1.0, pin_end[1], pin_end[2], pin_end[3])
+
+    # Rpl across the top, from over the pad to its vss end
+    rpl = resistor(devices["xrpl"])
+    row = max(cdc_bottom[3], far[3], lg[3]) + 1.2
+    pull, drop = ends(rpl, place(cell, rpl, lg[2] - 1.5, row + 0.5, 270))
+    rect(cell, "M1", pull[0], lg[3] - 1.0, pull[2], pull[3])
+
+    return cell, {"c1": cdc_top, "gd": cdc_bottom, "source_bar": source_bar,
+                  "sources": [transposed(box, trans) for box in sw["sources"]], "switch": (switch_cell, sw),
+                  "height": sw["height"], "rsh": (near, far), "join": (source_bar[0] - 0.5, near[3]),
+                  "column": column, "rpl": drop, "lg": lg,
+                  "top": max(row + 0.5 + 0.61, far[3]), "floor": gate[1]}
+
+
 #---------------------------------------------------------------------
 # wiring: series resistance of the drawn paths, emitter straps' inductance
 #---------------------------------------------------------------------
@@ -742,9 +863,9 @@ def write_wiring(paths, straps, record):
              "* path   typical    high   drawn"]
     for path in [*paths.values(), *record]:
         lines.append(f"* {path.name:<6} {path.ohm('typical'):7.3f} {path.ohm('high'):7.3f}   {path.what}")
-    for path in record:
-        lines.append(f"* {path.name} is in series with a resistor of the core, where no port reaches it,")
-        lines.append(f"* so it stands here for the record and is not in the netlist.")
+    names = [path.name for path in record]
+    lines.append(f"* {', '.join(names[:-1])} and {names[-1]} are in series with devices of the core, where no port")
+    lines.append(f"* reaches them, so they stand here for the record and are not in the netlist.")
     for name, path in paths.items():
         typical, high = path.ohm("typical"), path.ohm("high")
         lines += ["", f".subckt wire_{name} a b high=0"]
@@ -761,12 +882,14 @@ def write_wiring(paths, straps, record):
 # core
 #---------------------------------------------------------------------
 def jonvel_core():
-    blocks = {name: read_block(name) for name in ("lna_stage1", "lna_stage2", "lna_bias", "lna_outmatch", "lna_decap")}
+    blocks = {name: read_block(name) for name in ("lna_stage1", "lna_stage2", "lna_bias", "lna_outmatch", "lna_decap",
+                                                  "lna_gainstep")}
     stage1, s1 = lna_stage1(blocks["lna_stage1"])
     stage2, s2 = lna_stage2(blocks["lna_stage2"])
     bias, bi = lna_bias(blocks["lna_bias"])
     outmatch, om = lna_outmatch(blocks["lna_outmatch"])
     decap, dc = lna_decap(blocks["lna_decap"])
+    step, gs = lna_gainstep(blocks["lna_gainstep"])
     core = LY.create_cell("jonvel_core")
 
     # stages side by side on one axis
@@ -845,8 +968,22 @@ def jonvel_core():
     ground_plate = moved(bi["ground_plate"], bx, by)
     rect(core, "M5", shunt_vss[0], ground_plate[3] - 0.3, shunt_vss[0] + 1.0, shunt_vss[1] + 0.1)
 
+    # gain step above stage 1, left of the c1 pad: Cdc's top plate down onto
+    # the collector strap in TopMetal1, the lg pad at its west end
+    # and its top plate joined to the pad's side; clear of the e1 pad below
+    gx = c1_pad[0] - 0.5 - gs["c1"][2]
+    gy = max(REACH + STRAP_TM1 + 0.6, e1_pad[3] + STEP_CLEAR - gs["floor"])
+    place(core, step, gx, gy)
+    cdc_top = moved(gs["c1"], gx, gy)
+    c1_link = (max(cdc_top[0], s1["row"][0] - 1.5), REACH, min(cdc_top[2], q1_last + 1.5), cdc_top[1] + 1.0)
+    rect(core, "TM1", *c1_link)
+    rect(core, "TM1", cdc_top[2] - 1.0, c1_pad[1], c1_pad[0] + 1.0, min(cdc_top[3], c1_pad[3]))
+    lg_pad = moved(gs["lg"], gx, gy)
+    core.shapes(LY.layer(*LABEL)).insert(db.DText("lg", db.DTrans(snap((lg_pad[0] + lg_pad[2]) / 2),
+                                                                  snap((lg_pad[1] + lg_pad[3]) / 2)), 4.0, -1))
+
     # decoupling above the stages, vcc pad above its middle
-    dy = max(c1_pad[3], c2_pad[3], c2_plate[3], c1_plate[3], out_pad[3]) + 3.0
+    dy = max(c1_pad[3], c2_pad[3], c2_plate[3], c1_plate[3], out_pad[3], gy + gs["top"]) + 3.0
     dx = in_pad[0]
     place(core, decap, dx, dy)
     vcc_pad = pad(core, dx + dc["vcc_x"], dy + dc["top"] + 2.0 + PAD / 2, "TM1", "vcc")
@@ -861,6 +998,16 @@ def jonvel_core():
     metal(core, dx + dc["east"] - 1.0, dy, east, dy + BAND, "M1", "M2")
     place(core, PTAP, bx + bi["ptap"][0] - 0.39, by + bi["ptap"][1] - 0.39)
     pad(core, east - BAND / 2 - 2.0, e2_pad[1] - 3.0 - PAD / 2, "M1", "vss")
+
+    # the gain step's vss: Rsh's far end and the column beside it up to the
+    # decoupling's bus, across Rpl, and Rpl's own far end
+    rsh_far = moved(gs["rsh"][1], gx, gy)
+    sh_strap = (rsh_far[0], rsh_far[1], rsh_far[2], dy + 1.0)
+    stack(core, *sh_strap, "M1", "M2")
+    column = moved(gs["column"], gx, gy)
+    stack(core, column[0], column[3] - 1.0, column[2], dy + 1.0, "M1", "M2")
+    rpl_far = moved(gs["rpl"], gx, gy)
+    rect(core, "M1", rpl_far[0], rpl_far[1], rpl_far[2], dy + 1.0)
 
     # the drawn paths, counted once the cuts are filled
     def wiring():
@@ -899,9 +1046,33 @@ def jonvel_core():
         out = Path("out", f"{to_pad:.1f} um of Metal5 from Cout to the out pad ({describe(out_cuts)})")
         out.add("out", lambda v: cuts_ohm(out_cuts, v) + bar_ohm(to_pad, 4.0, ["M5"], v))
 
+        # the gain step's branch: c1 to Cdc's top plate, its bottom plate to the
+        # switch's drains, the sources to Rsh, Rsh's far end to the vss bus
+        rise = (c1_link[2] - c1_link[0], cdc_top[1] - (REACH + STRAP_TM1 / 2))
+        cdc = Path("cdc", f"{rise[1]:.1f} um of TopMetal1 {rise[0]:.1f} um wide from the collector strap to Cdc's top plate")
+        cdc.add("link", lambda v: bar_ohm(rise[1], rise[0], ["TM1"], v))
+        switch_cell, sw = gs["switch"]
+        bar = stack_cuts(switch_cell, sw["bar"], "M1", "M5")
+        height, drains, sources = gs["height"], len(sw["drains"]), len(sw["sources"])
+        strip = lambda v: bar_ohm(STEP_RISE + height / 3, sw["drains"][0][2] - sw["drains"][0][0], ["M1"], v)
+        gd = Path("gd", f"Cdc's bottom plate onto Msw's drain bar ({describe(bar)}), {drains} Metal1 drain strips")
+        gd.add("bar", lambda v: cuts_ohm(bar, v))
+        gd.add("strips", lambda v: strip(v) / drains)
+        join_x, join_y = gs["join"]
+        taps = [(box[1] + box[3]) / 2 for box in gs["sources"]]
+        width = gs["source_bar"][2] - join_x
+        gs_path = Path("gs", f"{sources} Metal1 source strips, a Metal1 source bar {width:.1f} um wide fed at its end "
+                             f"to Rsh's near end")
+        gs_path.add("bar", lambda v: ladder_ohm(join_y, taps, v["M1"] / width, [strip(v)] * len(taps)))
+        far = moved(gs["rsh"][1], gx, gy)
+        run_up = dy + BAND / 2 - (far[1] + far[3]) / 2
+        sh = Path("sh", f"Rsh's far end up {run_up:.1f} um of Metal1 and Metal2 {far[2] - far[0]:.2f} um wide to the "
+                        f"decoupling's vss bus")
+        sh.add("strap", lambda v: bar_ohm(run_up, far[2] - far[0], ["M1", "M2"], v))
+
         straps = {"e1": strap_inductance(run, x1s[-1] - x1s[0]), "e2": strap_inductance(run, x2s[-1] - x2s[0])}
         paths = {"in": b1, "e1": e1, "c1": c1, "e2": e2, "c2": c2, "out": out}
-        write_wiring(paths, straps, [b2])
+        write_wiring(paths, straps, [b2, cdc, gd, gs_path, sh])
 
     return core, wiring
 

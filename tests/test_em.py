@@ -296,7 +296,7 @@ SWITCH_FINGERS = [("x3", "iref", "pdg", "vss", 5.0, 0.13), ("x18", "vss", "pdg",
 SWITCH_FIGURES = {"tt": {"id_x3_ma": 0.5, "id_x18_ma": -0.5}}
 
 
-def switch_drawing(tmp_path):
+def switch_drawing(tmp_path, drain_pad="iref"):
     sketch = Sketch()
     sketch.anchor()
     nmos = sketch.layout.create_cell("nmos")
@@ -309,7 +309,10 @@ def switch_drawing(tmp_path):
 
     # the middle strip up 0.5 um of Metal1, each outer one down 0.5 um
     sketch.box("Metal1", 0.41, 5, 0.91, 20)
-    sketch.pad("iref", 0.66, 25, "Metal1")
+    if drain_pad:
+        sketch.pad(drain_pad, 0.66, 25, "Metal1")
+    else:
+        sketch.box("Metal1", -4.34, 20, 5.66, 30)
     sketch.box("Metal1", -0.27, -10, 0.23, 0)
     sketch.box("Metal1", 1.09, -10, 1.59, 0)
     sketch.box("Metal1", -0.27, -11, 1.59, -10)
@@ -369,3 +372,56 @@ def test_sense_sources_in_series_with_each_drain(tmp_path):
 def test_failed_run_is_an_error():
     with pytest.raises(em.EmError, match="benches/op.sp at tt"):
         em.operating_points(CASES / "em_broken_core.spice", ["tt"], 1)
+
+
+def test_switch_drain_on_a_plate_only_is_named_by_its_fingers(tmp_path):
+    # the gain step's drain reaches only Cdc's bottom plate, which no
+    # resistor or unit names; the fingers on the named source side do
+    drawing = switch_drawing(tmp_path, drain_pad=None)
+    switch, = drawing.switches
+    assert drawing.name(switch.drains[0].net).startswith("net at ")
+    fingers = [("x2", "x6_gd", "x6_lgg", "vss", 5.0, 0.13), ("x4", "vss", "x6_lgg", "x6_gd", 5.0, 0.13)]
+    em.assign_switches(drawing, fingers)
+    assert drawing.name(switch.drains[0].net) == "x6_gd"
+    assert sorted(switch.fingers) == [("x2", True), ("x4", False)]
+
+
+# ---------------------------------------------------------------------
+# a pull-down between two pads, and a resistor named by its pad
+# ---------------------------------------------------------------------
+def pull_down_drawing(tmp_path):
+    """rppd from an lg pad to a vss pad, and a second one from the lg pad to an unlabelled net"""
+    sketch = Sketch()
+    sketch.anchor()
+    rppd = sketch.layout.create_cell("rppd")
+    sketch.box("Metal1", -0.23, -0.43, 0.23, -0.13, rppd)
+    sketch.box("Metal1", -0.23, 10.08, 0.23, 10.38, rppd)
+    sketch.box(em.RESISTOR_BODY, -0.25, 0, 0.25, 10, rppd)
+    for x in (0, 20):
+        sketch.top.insert(db.DCellInstArray(rppd.cell_index(), db.DTrans(db.DVector(x, 0))))
+    sketch.box("Metal1", -0.23, -20, 20.23, -0.13)
+    sketch.pad("lg", 10, -25, "Metal1")
+    sketch.box("Metal1", -0.5, 10.08, 0.5, 20)
+    sketch.pad("vss", 0, 25, "Metal1")
+    sketch.box("Metal1", 19.5, 10.08, 20.5, 15)
+    return em.read_drawing(sketch.write(tmp_path / "pull.gds"))
+
+
+def test_pull_down_carries_the_pin_current(tmp_path):
+    drawing = pull_down_drawing(tmp_path)
+    with pytest.raises(em.EmError, match="no current ilg_ma for pad lg"):
+        em.dc_currents(drawing, {"tt": {}}, CORNERS)
+    _, flow = em.dc_currents(drawing, {"tt": {"ilg_ma": 0.023}}, CORNERS)
+    currents = {tuple(drawing.name(end.net) for end in resistor.ends): flow[j, 0]
+                for j, resistor in enumerate(drawing.resistors)}
+    assert currents[("lg", "vss")] == pytest.approx(0.023)
+    assert [value for ends, value in currents.items() if ends != ("lg", "vss")] == [0.0]
+
+
+def test_resistor_on_a_pad_takes_that_pad_s_extracted_twin(tmp_path):
+    # Rlg and Rpd are of one size: the drawn one on the lg pad is Rlg
+    drawing = pull_down_drawing(tmp_path)
+    extracted = [("rppd", 0.5, 10.0, "lg", "x6_lgg"), ("rppd", 0.5, 10.0, "pd", "pdg"), ("rppd", 0.5, 10.0, "lg", "vss")]
+    em.name_nets(drawing, {}, extracted)
+    gate, = [end.net for resistor in drawing.resistors for end in resistor.ends if end.net not in drawing.labels]
+    assert drawing.name(gate) == "x6_lgg"

@@ -143,10 +143,11 @@ the power-down switches; on the drawing before them it gave no settled IIP3
 (runs/ip3_sweep.txt, design notes, note 51), each of its levels reading 1.3-3.4 dB above that
 drawing's model figure.
 
-The drawn core (signoff/jonvel_core.toml) has zero DRC errors, an LVS match of its 46 devices
-and 10 ports, and 59,880 um^2 of area (282 um x 212 um); the coils' footprints add 16,999 um^2.
-Every DC path of the drawing stays within the kit's current density at every corner, with pd
-low and high (`make em`), and the resistance of each array's paths to its pads, which
+The drawn core (signoff/jonvel_core.toml) has zero DRC errors, an LVS match of its 52 devices
+and 11 ports, and 65,671 um^2 of area (282 um x 233 um, the gain step's branch drawn above stage
+1); the coils' footprints add 16,999 um^2. Every DC path of the drawing stays within the kit's
+current density at every corner, with pd and lg low and high (`make em`), and the resistance of
+each array's paths to its pads, which
 extraction leaves out, is counted by the layout script into ip/straps.sp, so every row above
 runs with it (`make wiring` gives the rows with none, typical and the kit's high-end values).
 S21 peaks below the band (22.7-24.3 GHz) and falls by about 2.1 dB across it: the re-tune kept
@@ -154,8 +155,9 @@ both matches at -10 dB or better at every corner and the noise figure at 2.8 dB 
 of the plan's in-band peak (doc/design-notes.md, note 49). What is not met is in
 `signoff/pending`: three planted faults that no row catches (listed misses), among them the
 model's own, a starving slip in Rb2 for which the model gives no settled figure (note 42), and
-the specification's gain step. Its branch is in the core with lg low, but the interstage is not
-yet re-tuned for it (note 61), so the figures above are of the core before the branch. The
+the specification's gain step. Its branch is drawn in the core and held off with lg low, but the
+interstage is not yet re-tuned for it (note 61), so the figures above are of the core before the
+branch. The
 datasheet is doc/datasheet.md; its curves are doc/sparams_nf_corners.png, doc/k_mu_corners.png
 and doc/noise_budget.png (`make plots`), the layout doc/layout_core.png.
 

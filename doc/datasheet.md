@@ -415,7 +415,8 @@ collector bus is fed from its pad over the row's middle through a TopMetal1 stra
 the bus at every unit, and each emitter leaves its unit through a 3 um stack. `make em`
 (jonvel/em.py, runs/em.txt) solves each net of the drawing as a resistance network of its
 shapes and cuts, with the device currents of an operating point of the extracted IP at each
-corner, with pd low and with pd high, and holds every bus and via cluster to its limit. The
+corner, with pd and lg low, with pd high and with lg high, and holds every bus and via cluster
+to its limit. The
 items nearest their limits are given below.
 
 | item | corner | current (mA) | ratio to the limit |
@@ -448,6 +449,19 @@ note 48). `make wiring` (runs/wiring.txt) runs the locked rows with the typical 
 high-end values and none. The high-end values move S11 at ff_cold from -18.60 to -18.59 dB,
 S21 at ss_hot from 15.04 to 14.85 dB and NF at tt from 2.09 to 2.17 dB, and every locked row
 still holds at every corner.
+
+The gain step's branch adds four drawn paths in series with its devices inside the core. No
+port reaches them, so ip/straps.sp counts them for the record only, and the extracted core runs
+without them. They add 1.53 ohm at the typical values and 2.47 ohm at the high-end values to
+the branch's 55 ohm, and their effect on the step has not been run yet. The table below gives
+each path.
+
+| path | typical (ohm) | kit's high-end values (ohm) | drawn |
+|---|---|---|---|
+| cdc: the collector strap to Cdc's top plate | 0.005 | 0.006 | 5.3 um of TopMetal1, 19.4 um wide |
+| gd: Cdc's bottom plate to Msw's drains | 0.967 | 1.783 | a Metal1-Metal5 bar of 60 cuts a level, 5 Metal1 drain strips |
+| gs: Msw's sources to Rsh | 0.451 | 0.553 | 6 Metal1 source strips, a 2 um Metal1 bar |
+| sh: Rsh's far end to the vss bus | 0.104 | 0.125 | 8.4 um of Metal1 and Metal2, 4 um wide |
 
 ## 11. RF port loading
 
@@ -507,10 +521,12 @@ misses a row. The worst figure of each is given below.
 
 ## 13. Area
 
-The drawn core measures 282.0 um x 212.4 um, 59,880 um^2. The area is signoff's figure from
+The drawn core measures 282.0 um x 232.9 um, 65,671 um^2. The area is signoff's figure from
 the last `signoff run signoff/jonvel_core.toml` (build/signoff/jonvel_core/report.json), and the
 sides are the bounding box of build/layout/jonvel_core.gds as `make layout` draws it. That run finds no DRC error and
-matches the 46 devices and 10 ports of the schematic in LVS. The layout is shown below.
+matches the 52 devices and 11 ports of the schematic in LVS. The gain step's branch sits above
+stage 1, left of the c1 pad, with the lg pad at its west end, and adds 20.5 um to the core's
+height. The layout is shown below.
 
 ![Layout of the drawn core](layout_core.png)
 

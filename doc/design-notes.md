@@ -589,3 +589,23 @@ drawn switches is from the extracted core (signoff sim, the datasheet's runs F a
    (about 35 fF) in series with Cdc (0.94 pF) is a shunt capacitor on c1, which Lc1 resonates.
    Fix: stage 1's tank is re-tuned with the branch in place and off (jonvel/gainstep.py, the
    architecture's sizing case); until then the locked rows are judged on a detuned interstage.
+
+62. **The first drawing of the step switch loaded its own drain.** The first layout of
+   lna_gainstep covered Msw's fingers with a Metal2-Metal5 drain plate (the source strips under
+   it, the drain strips widened and cut up along their length) and set the switch just above
+   the e1 pad's corner. The extracted core gave 7.20 fF between x6_gd and x6_gs and 0.70 fF
+   between x6_gd and e1, on top of the switch's own off capacitance. Cause: drain metal over
+   and beside every source strip, and Cdc's bottom plate 0.25 um from the e1 pad. Fix
+   (layout/jonvel_core.py): the strips stay as the kit's PCell draws them, the drain strips
+   rise to a Metal1-Metal5 bar beside the channel, and the block sits 2 um above the e1 pad,
+   which gave 5.35 fF and 0.08 fF. A bar of 110 cuts a level instead of 60 took 0.24 ohm off
+   the drain path and put 1.0 fF more on x6_gd, so the 60-cut bar stays.
+
+63. **make em stopped on the drawn step switch with lg high.** The record refused the drawing
+   with "x6_gd: its DC current has no way out": with the gate high, the fingers' drain readings
+   summed to 0.14-3.8 nA into x6_gd, a net that only Cdc's plate and the switch reach. Cause:
+   make em takes each finger's source current as its drain current reversed, and with the gate
+   on the gate's leakage splits between both, so a reversed finger's reading lands on the wrong
+   net. Fix (jonvel/em.py): a switch with a side on a net that nothing else reaches carries no
+   DC. The same record gets lg's pin current from benches/op.sp (ilg_ma), since Rpl runs
+   between two pads, where KCL alone leaves its current open.
