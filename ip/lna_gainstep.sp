@@ -9,8 +9,8 @@
 .subckt lna_gainstep c1 lg vss
 
 xcdc   c1  gd  cap_cmim w=25u l=25u         ; 0.94 pF, 6 ohm at 28 GHz, small beside the branch's 30 ohm
-xmsw   gd  lgg gs  vss sg13_lv_nmos w=80u l=0.13u ng=16   ; 12 ohm on, 54 fF off, under half the branch: the step spans 8.6-11.4 dB over the corners
-xrsh   gs  vss vss rsil w=4u l=9.64u        ; 18 ohm, with the switch a 10 dB step at tt; less raises the low-gain NF
+xmsw   gd  lgg gs  vss sg13_lv_nmos w=80u l=0.13u ng=16   ; 12 ohm on, 54 fF off, under half the branch: the step spans 8.5-11.4 dB over the corners
+xrsh   gs  vss vss rsil w=4u l=7.70u        ; 14.6 ohm, centres the step (8.5-11.4 dB) over the corners; less raises the low-gain NF
 
 * gate feed, as pd's: an edge on the pin reaches the gate as a slow one
 xrlg   lg  lgg vss rppd w=0.5u l=20u        ; 10 kohm, with clg and the gate 4 ns

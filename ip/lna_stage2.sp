@@ -4,7 +4,7 @@
 .subckt lna_stage2 c1 e2 c2 vb2 pdg vss
 
 * interstage coupling
-xcc    c1  b2a cap_cmim w=9.04u l=9.04u   ; 0.124 pF, with the 0.23 nH Lc1 and the off branch centres the interstage for both gain states
+xcc    c1  b2a cap_cmim w=8.21u l=9.95u   ; 0.124 pF, with the 0.23 nH Lc1 and the off branch centres the interstage for both gain states
 xrst   b2a b2  vss  rsil w=2u l=0.59u       ; 4.3 ohm series base resistor, damps Cbc feedback; more costs low-gain NF
 
 * base feed

@@ -609,3 +609,29 @@ drawn switches is from the extracted core (signoff sim, the datasheet's runs F a
    net. Fix (jonvel/em.py): a switch with a side on a net that nothing else reaches carries no
    DC. The same record gets lg's pin current from benches/op.sp (ilg_ma), since Rpl runs
    between two pads, where KCL alone leaves its current open.
+
+64. **The step against the low-gain NF.** The branch's sizing case (runs/gainstep_sizing.txt,
+   runs A-G, the extracted core before the branch with the branch added) put the off switch's
+   capacitance back in band with Lc1 at (50, 0), 0.23 nH, and then searched the coils, the
+   series capacitors, Rst and the branch by a pattern search against every sizing case. The
+   step follows the node impedance at c1 over the corners and spans 2.8-3.0 dB of the 3 dB
+   window, and NF with lg high grows as the branch's resistance falls: with a noiseless branch
+   NF at tt fell from 6.51 to 5.60 dB (a run by hand with `noisy=0` on the branch, run B's c1),
+   so the branch's own noise gives about 0.9 dB and stage 2 behind a stage-1 gain cut by the
+   step gives the rest. Attempts: C (the search from 80 um, 25 ohm) 6.20 dB at ss_hot with a
+   step of 7.59 dB; D (Le free) 6.23 dB at 8.04 dB; E (the high-gain intercept estimate held at
+   ff_cold) 6.23 dB at 8.02 dB; F (Rst and Cdc free) 6.23 dB at 8.43 dB; G, the chosen point at
+   18 ohm, 6.31 dB at 8.56 dB. Drawn and extracted, the drain's 16 fF of wiring lowered the
+   step to 7.89-10.71 dB at 18 ohm; 15, 13.5, 14.3 and 14.6 ohm gave 8.79-11.70 dB at 13.5 ohm
+   and 8.54-11.44 dB at 14.6 ohm (signoff sim of step on the extracted core), which is kept, with
+   NF 6.74 dB at ss_hot and 6.11 dB at ss_cold. The step row is met; the NF row stays in
+   signoff/pending with its best figures.
+65. **S11 in low gain at ff_cold.** S11 rests at ff_cold on Q1's Cbc times stage 1's gain into
+   c1, which the step cuts (the review's G2). Centred between the states, high gain reads
+   -12.55 dB and low gain -8.97 dB at ff_cold on the extracted core; the sizing attempts C-G
+   reached -9.1 to -9.5 dB there in low gain, trading against the high-gain S11 and the NF. The
+   row stays in signoff/pending.
+66. **The smaller interstage capacitor broke a TopMetal1 space to MIM.** Cc at 0.124 pF drawn
+   square (9.04 um) moved its top plate 0.9 um down, under the c1 strap that lands on it, and
+   DRC found the strap 0.36 um from the MIM (MIM.e, 0.60 um). Fix: Cc is drawn 8.21 um by
+   9.95 um, the same capacitance with its top edge where the strap lands.
