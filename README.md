@@ -68,6 +68,13 @@ the architecture (Jonvel architecture: blocks, ports and budgets).
 
 ## Results
 
+The table below is of the drawing before the gain step (commit 93d1f72). On this drawing, with
+the gain step drawn and the interstage and matches re-tuned for it, the high-gain S21 lowest in
+band reads 17.54 / 15.43 / 16.53 / 19.38 dB at tt / ss_hot / ss_cold / ff_cold, S11 -13.63 to
+-12.54 dB, S22 -23.55 to -21.58 dB, K 1.61 or more (run H), and the model's IIP3 -6.65 dBm at
+tt and -7.37 dBm at ff_cold (`signoff sim signoff/jonvel.toml model --corner ff_cold,tt`); the
+gain step's own figures, its runs and its misses are in the datasheet, section 16.
+
 Every row of the specification, on the extracted core with the drawn wiring's resistance, 20 pH
 between the two grounds and the platform's 1 nH, 0.5 ohm supply, with pd low. tt is 1.20 V,
 27 C; ss_hot and ss_cold are slow at 1.15 V, 70 and 0 C; ff_cold is fast at 1.25 V, 0 C. Runs:

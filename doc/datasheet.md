@@ -665,3 +665,62 @@ is the larger of the forward and the reverse voltage over both arrays.
 Each figure of this section is a row of signoff/jonvel.toml, held at every corner by every sign-off
 run, and a planted slip of Mr's width (tests/faults/pd_switch_width_slip.patch) must fail the
 iref row.
+## 16. Gain step
+
+A receiver that meets a strong signal needs less gain ahead of its mixer and more intercept.
+Driving lg high takes about 10 dB out of S21 at the interstage. lg is a static CMOS-level input
+on the IP's own 1.2 V supply, low for high gain and high for low gain. A 52 kohm rppd pull-down
+holds it low when the platform leaves it open, so the pin draws 23 uA when driven high. The
+step is a shunt branch at c1: a DC block, then the drain of a kit NMOS switch, then a kit
+resistor from its source to vss. No DC flows in the branch, so both arrays keep their bias in
+both states and the power rows hold in both. The switch's drain sits behind the DC block, so
+that off its junction and overlap capacitance go straight to vss as a nearly lossless shunt,
+which Lc1 tunes out. The interstage and both matches were re-tuned with the branch drawn and
+off, and the matches were centred between the states (runs/gainstep_sizing.txt, design notes
+61-66). pd high overrides lg, since the branch carries no DC. The table below gives the devices.
+
+| device | block | size | value | function |
+|---|---|---|---|---|
+| Cdc | lna_gainstep | cap_cmim 25 um x 25 um | 0.94 pF, 6 ohm at 28 GHz | DC block from c1 |
+| Msw | lna_gainstep | sg13_lv_nmos 80 um / 0.13 um, 16 fingers | about 12 ohm on, 54 fF off | the switch |
+| Rsh | lna_gainstep | rsil 4 um x 7.70 um | 14.6 ohm | with Msw, the step's shunt at c1 |
+| Rlg | lna_gainstep | rppd 0.5 um x 20 um | 10 kohm | with Clg, the gate's RC |
+| Clg | lna_gainstep | cap_cmim 14 um x 14 um | 0.30 pF | the gate's RC, about 4 ns |
+| Rpl | lna_gainstep | rppd 0.5 um x 100 um | 52 kohm | pull-down: lg open reads low |
+
+The figures below come from runs on the extracted core with the branch drawn (commit c60adcc's
+drawing), with the benches' supply and ground impedances. The high-gain rows of section 6 were
+taken before the re-tune; run H gives the high-gain S-parameters on this drawing.
+
+| run | command |
+|---|---|
+| H | `signoff sim signoff/jonvel.toml sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_hi -j 2` |
+| I | `signoff sim signoff/jonvel.toml step noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_r14.6 -j 8`, and the same with `--at lg=1` for the noise |
+| J | `signoff sim signoff/jonvel.toml tran pd_off pd_edges lg_edges --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_t -j 6` |
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|
+| high gain: S21, lowest in band (dB) | >= 12 | 17.54 | 15.43 | 16.53 | 19.38 | H |
+| high gain: S11 / S22, highest in band (dB) | <= -8 | -13.63 / -23.36 | -14.70 / -23.05 | -14.29 / -23.55 | -12.54 / -21.58 | H |
+| high gain: K, lowest 1-60 GHz | > 1 | 1.68 | 1.85 | 1.68 | 1.61 | H |
+| high gain: S21 peak (GHz) / slope over the band (dB) | stated | 22.8 / 2.46 | 22.2 / 2.51 | 22.3 / 2.44 | 23.4 / 2.38 | H |
+| step at 28 GHz (dB) | 10 +- 1.5 | 10.06 | 8.54 | 9.49 | 11.44 | I |
+| step over the band, from its 28 GHz value (dB) | <= 1.5 | 0.66 | 0.62 | 0.63 | 0.68 | I |
+| phase of S21 at 28 GHz, low minus high (deg) | aim within 30 | 4.1 | 6.0 | 5.7 | 0.6 | I |
+| low gain: S11, highest in band (dB) | <= -10 | -10.65 | -12.63 | -11.40 | **-8.97** | I |
+| low gain: S22, highest in band (dB) | <= -10 | -11.09 | -11.86 | -11.33 | -10.09 | I |
+| low gain: K, lowest 1-60 GHz / abs(Delta) highest | > 1 / < 1 | 6.88 / 0.972 | 10.16 / 0.963 | 7.77 / 0.969 | 5.08 / 0.976 | I |
+| low gain: NF, highest in band (dB) | <= 6 | 5.93 | **6.74** | **6.11** | 5.27 | I |
+| lg rises: tone within 0.5 dB of its low-gain value (ns) | <= 100 | 8.5 | 10.5 | 11.0 | 7.0 | J |
+| lg falls: tone within 0.5 dB of its high-gain value (ns) | <= 100 | 5.0 | 5.5 | 5.0 | 5.0 | J |
+| pd high: vcc pin's largest 1 ns mean through lg's edges (uA) | <= 1 | **20.3** | **15.5** | **18.2** | **21.0** | J |
+| pd falls, lg low / high: wake-up (ns) | <= 100 | 50.0 / 51.0 | 46.0 / 46.5 | 53.5 / 54.0 | 49.0 / 50.5 | J |
+
+Figures in bold miss their limit and stand in signoff/pending: the low-gain NF and S11 after
+the attempts of design notes 64 and 65, and the edge charge with pd high, which is a charge of
+about 20 fC through Lc1 at each lg edge and no DC (the DC current with pd high stays under
+6 nA in both states, run J). Q2's Vce and both arrays' Vbe through lg's edges, pd low and high,
+stay within 1.392 V and 0.907 V (run J). The S21 peak stays below the band in high gain (the
+review's R17): the re-tune did not move it into the band, and the tilt is stated. The model in
+low gain, the transistor two-tone sweep in both states, the low-gain input rating, the pad sweep
+in both states and the 300-sample record on this drawing were not run here.
