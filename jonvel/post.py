@@ -51,20 +51,7 @@ TONE = 28e9
 
 def pd_high(log: Path) -> bool:
     """The pd state that the run printed, once, into its log."""
-    try:
-        text = log.read_text(errors="replace")
-    except FileNotFoundError:
-        raise ResultError(f"{log}: no such file") from None
-    found = re.findall(r"(?m)^pd_high\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise ResultError(f"{log}: {len(found)} 'pd_high = ' lines, not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ResultError(f"{log}: pd_high = {found[0]!r} is not a number") from None
-    if value not in (0.0, 1.0):
-        raise ResultError(f"{log}: pd_high = {found[0]}, not 0 or 1")
-    return value == 1.0
+    return printed(log, "pd_high") == 1.0
 
 
 def printed(log: Path, name: str) -> float:
