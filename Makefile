@@ -23,7 +23,8 @@
 #   make input-ratings   largest input at 28 and 5 GHz, on and with pd high, and the
 #                        blocker recovery; SCHEMATIC=1 runs the schematic core into build/
 #   make iref-pin        the iref pin's voltage at 1 mA, each locked corner
-#   make ip3-sweep       two-tone IIP3 and P1dB at tt and ff_cold, beside the model
+#   make ip3-sweep       two-tone IIP3 and P1dB at the locked corners, beside the model;
+#                        LG=1 runs the low-gain state into runs/ip3_sweep_lg.txt
 #   make em              DC current density of the drawn core's wiring, each locked corner, pd low and high
 #   make pad-sweep       largest shunt capacitance at rfin and rfout, each locked corner
 #   make iref-source     iref from a PMOS mirror against the ideal source, each locked corner
@@ -154,11 +155,14 @@ iref-pin: coils $(EXTRACTED) | $(VENV)/.ok
 deliverables: coils $(EXTRACTED) | $(VENV)/.ok
 	$(PY) -m jonvel.deliver
 
-# Two-tone IIP3 and P1dB of the whole IP at tt and ff_cold, beside the model.
+# Two-tone IIP3 and P1dB of the whole IP at the locked corners, beside the
+# model, in the gain state LG drives (0: lg low, high gain).
 .PHONY: ip3-sweep
 IP3_WORKERS ?= 3
+LG ?= 0
+IP3_RECORD := runs/ip3_sweep$(if $(filter 1,$(LG)),_lg).txt
 ip3-sweep: coils $(EXTRACTED) | $(VENV)/.ok
-	$(PY) -m jonvel.ip3sweep --workers $(IP3_WORKERS) --extracted $(EXTRACTED) > runs/ip3_sweep.txt 2>&1; status=$$?; cat runs/ip3_sweep.txt; exit $$status
+	$(PY) -m jonvel.ip3sweep --workers $(IP3_WORKERS) --extracted $(EXTRACTED) --lg $(LG) > $(IP3_RECORD) 2>&1; status=$$?; cat $(IP3_RECORD); exit $$status
 
 # Every bus and via cluster of the drawn core against the kit's average
 # current density, and the series resistance of each array's paths.

@@ -4,9 +4,11 @@ Jonvel: two tones at 27.5 and 28.5 GHz from 50 ohm at rfin, read at rfout and c1
 *---------------------------------------------------------------------
 * The tones repeat every 2 ns, so a 2 ns window of the linearized run
 * holds whole cycles of both tones and of IM3 at 26.5 and 29.5 GHz.
-* IM3 sits 60-90 dB under the tones, so the step must stay at its
+* IM3 sits 40-90 dB under the tones, so the step must stay at its
 * maximum: where the truncation-error control cuts steps, the irregular
-* steps leave an error of their own on the IM3 bins.
+* steps leave an error of their own on the IM3 bins. trtol=1000 takes
+* that control out of the way, so the step stays held at every level;
+* a run at half the step is then the check of its accuracy.
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
@@ -16,7 +18,8 @@ Jonvel: two tones at 27.5 and 28.5 GHz from 50 ohm at rfin, read at rfout and c1
 .param step=0.125p
 .param stop=6n
 .param reltol=1e-7
-.options method=gear reltol={reltol}
+.param trtol=7           ; ngspice's own; 1000 holds the step
+.options method=gear reltol={reltol} trtol={trtol}
 
 * supply through the platform's impedance, iref from the supply
 vsup   vsup 0    dc {vdd}

@@ -7,10 +7,13 @@
     cascade, IM3 in phase:    1 / A^2 = 1 / A_1^2 + g_1^2 / A_2^2 + (g_1 g_2)^2 / A_3^2 + ...
     tone levels:              straight-line fits, accepted only on the small-signal
                               slopes (1 +- 0.1 and 3 +- 0.3 dB/dB)
+    small-signal limit:       q(P) = q0 + q1 P through three or more levels, q0 at P -> 0
+                              (a cubic's IM3 per drive^3 with the fifth order fitted out)
 """
 
 from __future__ import annotations
 
+from dataclasses import dataclass
 from typing import Sequence
 
 import numpy as np
@@ -113,3 +116,56 @@ def cascade_iip3_amplitude(gains: Sequence[float], amplitudes: Sequence[float]) 
         inv2 += ahead ** 2 / ai ** 2
         ahead *= gi
     return float(1 / np.sqrt(inv2))
+
+
+# ---------------------------------------------------------------------
+# small-signal limit
+# ---------------------------------------------------------------------
+@dataclass(frozen=True)
+class Limit:
+    """A straight line q0 + q1 P through complex values at three or more
+    powers: q0, q1 and the largest residual as a share of |q0|."""
+    zero: complex
+    slope: complex
+    residual: float
+
+    def bend_db(self, power: float) -> float:
+        """How far the line has moved from q0 at this power (dB)."""
+        return float(20 * np.log10(abs(1 + self.slope * power / self.zero)))
+
+
+def limit(powers: Sequence[float], values: Sequence[complex]) -> Limit:
+    """The straight line of complex values against power by least squares.
+
+    A two-tone product normalized by its drive (IM3 per drive^3, gain per
+    drive) changes with the tone power as the next odd order grows, to
+    first order in power; its value at zero power is the small-signal one.
+    """
+    try:
+        p = np.asarray(powers, dtype=float)
+        q = np.asarray(values, dtype=complex)
+    except (TypeError, ValueError):
+        raise ResultError("powers and values must be numbers") from None
+    if p.ndim != 1 or p.shape != q.shape:
+        raise ResultError("one value per power, 1-D")
+    if p.size < 3:
+        raise ResultError(f"{p.size} levels, need three or more for a line and its residual")
+    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(q))):
+        raise ResultError("powers and values must be finite")
+    if np.any(p <= 0) or np.unique(p).size != p.size:
+        raise ResultError("powers must be positive and distinct")
+    a = np.vstack([np.ones_like(p), p]).T
+    (zero, slope), *_ = np.linalg.lstsq(a.astype(complex), q, rcond=None)
+    if zero == 0:
+        raise ResultError("the line passes through zero at zero power")
+    residual = float(np.max(np.abs(q - (zero + slope * p))) / abs(zero))
+    return Limit(complex(zero), complex(slope), residual)
+
+
+def intercept_amplitude(gain: float, im3: float) -> float:
+    """Input intercept amplitude of a stage whose output is gain x at each
+    tone and im3 x^3 at IM3 (magnitudes): where the two meet."""
+    gain, im3 = _real("gain", gain), _real("IM3 coefficient", im3)
+    if gain <= 0 or im3 <= 0:
+        raise ResultError("gain and IM3 coefficient must be positive for an intercept")
+    return float(np.sqrt(gain / im3))

@@ -1,18 +1,21 @@
 # ---------------------------------------------------------------------
 # ip3sweep.py    two-tone IIP3 and P1dB of the whole extracted IP
 # ---------------------------------------------------------------------
-"""python3 -m jonvel.ip3sweep [--workers 3] [--extracted CORE]
+"""python3 -m jonvel.ip3sweep [--workers 3] [--extracted CORE] [--lg 0|1]
 
 The whole IP (rfin to rfout) with the extracted core, between 50 ohm,
-on the supply, reference and 20 pH ground of benches/sp.sp, at tt and at
-the model's worst corner. Levels are dBm available from 50 ohm (a tone
-each for two tones). Prints the record for runs/ip3_sweep.txt; runs and
-logs stay in build/ip3_sweep. The exit status is 1 when a figure could
-not be found or did not settle; the record is printed whole either way.
+on the supply, reference and 20 pH ground of benches/sp.sp, at every
+locked corner, in the gain state that --lg drives (0: high gain, the
+decks' own). Levels are dBm available from 50 ohm (a tone each for two
+tones). Prints the record for runs/ip3_sweep.txt (runs/ip3_sweep_lg.txt
+with lg high); runs and logs stay in build/ip3_sweep (build/ip3_sweep_lg).
+The exit status is 1 when a figure could not be found or did not settle;
+the record is printed whole either way.
 """
 
 from __future__ import annotations
 
+import argparse
 import hashlib
 import os
 import re
@@ -27,39 +30,36 @@ from typing import Sequence
 
 import numpy as np
 
-from jonvel import ip3, ratings, search, spice, stability, twotone
+from jonvel import ip3, search, spice, stability, twotone
 from jonvel.rawio import ResultError, read_wrdata
 
 ROOT = search.ROOT
 WORK = ROOT / "build" / "ip3_sweep"
-CORNERS = ("tt", "ff_cold")          # typical and the model's worst
+CORNERS = tuple(spice.CORNERS)        # every locked corner
 
 # two tones: one ladder of levels for every corner, each level at two
-# settings. The fit takes the lowest FIT_LEVELS neighbouring levels that
-# pass every check: further down the solver's error reaches IM3, further
-# up the fifth and higher orders bend it (at ff_cold the IM3 slope from
-# -33 to -29 dBm was 3.11 at every setting tried). Both settings keep
-# their maximum step: at 0.125 ps and reltol 1e-7 the truncation-error
-# control cut 12-52 % of the steps, and IM3 read 1.5 dB high at 82 dB
-# under the tones (a spline of the raw points read the same), so a
-# run with cut steps is not used.
-TONE_DBM = tuple(float(p) for p in np.arange(-51.0, -26.0, 3.0))
-FIT_LEVELS = 4
-# The start leaves IM3 0.1-0.3 dB off at -51 dBm in the 2-4 ns window;
-# from 4 ns on it held within 0.015 dB of its value at 18-20 ns.
+# settings. The fit takes the levels where IM3 sits DBC_WINDOW under the
+# tones: further down the settings drift apart (0.09-0.25 dB at tt 76-95
+# dB under the tones), further up the seventh and higher orders bend IM3.
+# In the window the fifth order still bends it (local slopes 3.02-3.17),
+# so a straight-line fit of the levels would read low; each product per
+# drive^3 is instead put on a line against the tone power and taken at
+# zero power (ip3.limit), which the model does too. Every run holds its
+# step (trtol 1000): where ngspice's truncation-error control cut steps,
+# the uneven steps read IM3 up to 1.5 dB high at 82 dB under the tones.
+TONE_DBM = tuple(float(p) for p in np.arange(-42.0, -20.0, 3.0))
+DBC_WINDOW = (40.0, 70.0)            # IM3 under the tones at a fitted level
+FIT_LEVELS = 4                       # fitted levels, at least
 TONE_SETTLE = 4e-9                   # s before the first window
 TONE_STARTS = (TONE_SETTLE, TONE_SETTLE + twotone.PERIOD)
 TONE_STOP = TONE_SETTLE + 2 * twotone.PERIOD
-TONE_SETTINGS = {"coarse": (0.0625e-12, 1e-7), "fine": (0.03125e-12, 1e-8)}
-FINER = (0.015625e-12, 1e-8)         # s, reltol; at the fit's lowest level
-SLOPE_FUND = (1.0, 0.05)             # dB/dB, tolerance
-SLOPE_IM3 = (3.0, 0.05)
+TONE_SETTINGS = {"coarse": (0.125e-12, 1e-7, 1000.0), "fine": (0.0625e-12, 1e-8, 1000.0)}
+FINER = (0.03125e-12, 1e-8, 1000.0)  # s, reltol, trtol; at the fit's lowest level
 CUT_SHARE = 1e-3                     # cut steps a run may hold, share of its grid
 FLOOR_DB = 20.0                      # IM3 over the empty bins, at least
-LEVEL_DB = 0.05                      # a level's iip3_lvl, fine against coarse
-TIME_SETTLED_DB = 0.1
-STEP_SETTLED_DB = 0.1
-FINER_SETTLED_DB = 0.1
+LEVEL_DB = 0.05                      # a fitted level's iip3_lvl, fine against coarse
+RESIDUAL_MAX = 0.02                  # a level off the line, share of its zero-power value
+SETTLED_DB = 0.1                     # the figure's stated tolerance, at most
 
 # one tone: gain from whole-cycle windows after the bias has settled.
 # A strong tone shifts the bias for several ns (at -12 dBm, tt, the gain
@@ -70,6 +70,7 @@ P1_DBM = np.arange(-30.0, -4.5, 1.0)
 P1_SETTLE = 10e-9                    # s
 P1_WINDOW = 1e-9                     # s, 28 periods of F0
 P1_STOP = P1_SETTLE + 2 * P1_WINDOW
+P1_SETTINGS = {"coarse": (0.125e-12, 3e-7), "fine": (0.0625e-12, 1e-7)}
 P1_SETTING = "coarse"                # fine reruns the bracket
 COMPRESSION_DB = 1.0
 GAIN_SETTLED_DB = 0.02               # gain, second window against the first
@@ -141,25 +142,46 @@ def level_faults(pin: float, runs: dict) -> list[str]:
 
 
 def choose(levels: Sequence[float], runs: dict) -> tuple[list[float] | None, list[str]]:
-    """(the lowest FIT_LEVELS neighbouring levels whose every level passes
-    level_faults and whose fine fit, second window, has slopes within
-    SLOPE_FUND and SLOPE_IM3, or None; a line for each set passed over)."""
+    """(the levels whose fine run, second window, holds IM3 DBC_WINDOW under
+    the tones, when there are FIT_LEVELS or more and every one of them
+    passes level_faults, else None; a line for each reason). A fine run
+    that did not simulate inside the window's span is a fault of it."""
     levels = sorted(float(p) for p in levels)
-    faults = {p: level_faults(p, runs) for p in levels}
-    passed = []
-    for k in range(len(levels) - FIT_LEVELS + 1):
-        window = levels[k:k + FIT_LEVELS]
-        reasons = [f"{p:g} dBm {f}" for p in window for f in faults[p]]
-        if not reasons:
-            got = fit(window, [runs[("fine", p)].windows[1] for p in window])
-            for name, slope, (nominal, tolerance) in (("fundamental", got.slope_fund, SLOPE_FUND),
-                                                      ("IM3", got.slope_im3, SLOPE_IM3)):
-                if not abs(slope - nominal) <= tolerance:
-                    reasons.append(f"{name} slope {slope:.3f}")
-        if not reasons:
-            return window, passed
-        passed.append(f"{window[0]:g} to {window[-1]:g} dBm passed over: {'; '.join(reasons)}")
-    return None, passed
+    inside = [p for p in levels if runs.get(("fine", p)) is not None
+              and DBC_WINDOW[0] <= runs[("fine", p)].windows[1].dbc <= DBC_WINDOW[1]]
+    if not inside:
+        return None, [f"no level holds IM3 {DBC_WINDOW[0]:g}-{DBC_WINDOW[1]:g} dB under the tones"]
+    window = [p for p in levels if inside[0] <= p <= inside[-1]]
+    reasons = [f"{p:g} dBm {f}" for p in window for f in level_faults(p, runs)]
+    if len(window) < FIT_LEVELS:
+        reasons.append(f"{len(window)} levels {DBC_WINDOW[0]:g}-{DBC_WINDOW[1]:g} dB under the tones, "
+                       f"need {FIT_LEVELS}")
+    return (None if reasons else window), reasons
+
+
+@dataclass
+class Limit:
+    """The zero-power IIP3 of a level set (dBm), its lines' largest
+    residual and IM3's bend at the highest level (dB)."""
+    iip3_dbm: float
+    residual: float
+    bend_db: float
+
+
+def small_signal(levels_dbm: Sequence[float], tones: Sequence[twotone.Tones]) -> Limit:
+    """IIP3 of one setting and window: each tone's gain and each IM3 side
+    per EMF^3 on a line against the tone power (ip3.limit), at zero power;
+    the smaller gain and the worse side."""
+    emfs = [2 * ip3.dbm_to_amplitude(p) for p in levels_dbm]
+    coefs = [twotone.coefficients(twotone.source_tones(e), t) for e, t in zip(emfs, tones)]
+    powers = [e * e for e in emfs]
+    lines = {"gain": [ip3.limit(powers, [c.gain[k] for c in coefs]) for k in (0, 1)],
+             "im3": [ip3.limit(powers, [c.im3[k] for c in coefs]) for k in (0, 1)]}
+    gain = min(abs(line.zero) for line in lines["gain"])
+    im3 = max(abs(line.zero) for line in lines["im3"])
+    residual = max(line.residual for group in lines.values() for line in group)
+    bend = max(abs(line.bend_db(max(powers))) for line in lines["im3"])
+    return Limit(ip3.amplitude_to_dbm(ip3.intercept_amplitude(gain, im3) / 2), residual, bend)
 
 
 def p1db(levels_dbm: Sequence[float], gains_db: Sequence[float | None]) -> tuple[float, int]:
@@ -244,10 +266,11 @@ class Run:
     grid: int
 
 
-def two_tone(folder: Path, header: str, ip: Path, setting: str, pin: float) -> Run:
+def two_tone(folder: Path, header: str, ip: Path, setting: str, pin: float, params: dict) -> Run:
     """One two-tone run; setting is a key of TONE_SETTINGS or "finer"."""
-    step, reltol = FINER if setting == "finer" else TONE_SETTINGS[setting]
-    text = twotone.deck(header, str(ip), (step, reltol), 2 * ip3.dbm_to_amplitude(pin), stop=TONE_STOP)
+    step, reltol, trtol = FINER if setting == "finer" else TONE_SETTINGS[setting]
+    text = twotone.deck(header, str(ip), (step, reltol, trtol), 2 * ip3.dbm_to_amplitude(pin), stop=TONE_STOP,
+                        **params)
     ngspice(folder, "tones.sp", text)
     try:
         cut = twotone.extra_points((folder / "tones.log").read_text(), step, TONE_STOP)
@@ -256,11 +279,11 @@ def two_tone(folder: Path, header: str, ip: Path, setting: str, pin: float) -> R
         raise SimError(str(exc)) from None
 
 
-def one_tone(folder: Path, header: str, ip: Path, setting: str, pin: float) -> tuple[float, float]:
+def one_tone(folder: Path, header: str, ip: Path, setting: str, pin: float, params: dict) -> tuple[float, float]:
     """Transducer gain (dB) at F0 in the two windows after P1_SETTLE."""
-    step, reltol = twotone.SETTINGS[setting]
+    step, reltol = P1_SETTINGS[setting]
     text = spice.bench("onetone", header, str(ip), vemf=2 * ip3.dbm_to_amplitude(pin), f0=F0, step=step,
-                       stop=P1_STOP, reltol=f"{reltol:.3g}")
+                       stop=P1_STOP, reltol=f"{reltol:.3g}", **params)
     ngspice(folder, "tone.sp", text)
     try:
         data = read_wrdata(folder / "tone.txt", [("v(rfout)", "real")], scale="time")
@@ -351,20 +374,23 @@ def two_tone_record(corner, levels, runs, finer, out) -> float | None:
     window, passed = choose(levels, ran)
     out.extend(f"{corner}: {line}" for line in passed)
     if window is None:
-        out.append(f"{corner}: no IIP3, no {FIT_LEVELS} neighbouring levels pass the checks")
+        out.append(f"{corner}: no IIP3, the levels {DBC_WINDOW[0]:g}-{DBC_WINDOW[1]:g} dB under the tones "
+                   "do not pass the checks")
         return None
 
-    fits = {(s, w): fit(window, [ran[(s, p)].windows[w] for p in window]) for s in TONE_SETTINGS for w in (0, 1)}
-    for (setting, w), f in fits.items():
+    limits = {(s, w): small_signal(window, [ran[(s, p)].windows[w] for p in window])
+              for s in TONE_SETTINGS for w in (0, 1)}
+    for (setting, w), got in limits.items():
         if setting == "coarse" and w == 0:
             continue
         where = f"{corner} {setting}, {'first' if w == 0 else 'second'} window:"
-        result = f"IIP3 {f.iip3_dbm:+.2f} dBm" if f.iip3_dbm is not None else f"no IIP3 ({f.reason})"
-        out.append(f"{where:32s} slopes {f.slope_fund:.3f} and {f.slope_im3:.3f} dB/dB, {result}")
-    figure, first, coarse = fits[("fine", 1)], fits[("fine", 0)], fits[("coarse", 1)]
-    if None in (figure.iip3_dbm, first.iip3_dbm, coarse.iip3_dbm):
-        out.append(f"{corner}: no IIP3, a fit is not in the small-signal region")
-        return None
+        out.append(f"{where:32s} IIP3 {got.iip3_dbm:+.3f} dBm at zero power; lines' residual {got.residual:.4f}, "
+                   f"IM3 bent {got.bend_db:.2f} dB at {window[-1]:g} dBm")
+    straight = fit(window, [ran[("fine", p)].windows[1] for p in window])
+    if straight.iip3_dbm is not None:
+        out.append(f"{corner}: for comparison, straight lines through the same levels: slopes "
+                   f"{straight.slope_fund:.3f} and {straight.slope_im3:.3f} dB/dB, IIP3 {straight.iip3_dbm:+.2f} dBm")
+    figure, first, coarse = limits[("fine", 1)], limits[("fine", 0)], limits[("coarse", 1)]
     lowest = window[0]
     if finer is None or finer[0] != lowest or finer[1][0] is None:
         out.append(f"{corner}: no IIP3, no finer run at {lowest:g} dBm")
@@ -372,18 +398,23 @@ def two_tone_record(corner, levels, runs, finer, out) -> float | None:
     held = finer[1][0]
     in_finer = level_iip3(lowest, held.windows[1]) - level_iip3(lowest, ran[("fine", lowest)].windows[1])
     in_time, in_step = figure.iip3_dbm - first.iip3_dbm, figure.iip3_dbm - coarse.iip3_dbm
+    tolerance = max(abs(in_time), abs(in_step), abs(in_finer))
     each = [level_iip3(p, ran[("fine", p)].windows[1]) for p in window]
-    dbcs = [dbm(t.fund) - dbm(t.im3) for t in (ran[("fine", p)].windows[1] for p in window)]
-    out.append(f"{corner}: IIP3 {figure.iip3_dbm:+.2f} dBm (fine, second window, {window[0]:g} to {window[-1]:g} "
-               f"dBm); {in_time:+.3f} dB against the first window (limit {TIME_SETTLED_DB:g}), {in_step:+.3f} dB "
-               f"against coarse (limit {STEP_SETTLED_DB:g}); at {lowest:g} dBm finer against fine {in_finer:+.3f} dB "
-               f"(limit {FINER_SETTLED_DB:g}, {held.cut} steps cut)")
-    out.append(f"{corner}: IM3 {min(dbcs):.1f} to {max(dbcs):.1f} dB under the tones; iip3_lvl (fine) "
-               f"{max(each):+.2f} to {min(each):+.2f} dBm")
-    failed = [name for name, value, limit in (("time", in_time, TIME_SETTLED_DB),
-                                               ("step and tolerance", in_step, STEP_SETTLED_DB),
-                                               ("finer step", in_finer, FINER_SETTLED_DB))
-              if abs(value) > limit]
+    dbcs = [ran[("fine", p)].windows[1].dbc for p in window]
+    apart = [level_iip3(p, ran[("fine", p)].windows[1]) - level_iip3(p, ran[("coarse", p)].windows[1])
+             for p in window]
+    out.append(f"{corner}: IIP3 {figure.iip3_dbm:+.2f} dBm +- {tolerance:.2f} dB (fine, second window, "
+               f"{window[0]:g} to {window[-1]:g} dBm, IM3 {min(dbcs):.1f} to {max(dbcs):.1f} dB under the tones); "
+               f"{in_time:+.3f} dB against the first window, {in_step:+.3f} dB against coarse, at {lowest:g} dBm "
+               f"finer against fine {in_finer:+.3f} dB ({held.cut} steps cut); the tolerance is the largest of "
+               f"the three (limit {SETTLED_DB:g})")
+    out.append(f"{corner}: iip3_lvl (fine) {max(each):+.2f} to {min(each):+.2f} dBm; fine against coarse at "
+               f"the fitted levels {min(apart):+.3f} to {max(apart):+.3f} dB (limit {LEVEL_DB:g})")
+    failed = []
+    if tolerance > SETTLED_DB:
+        failed.append(f"tolerance {tolerance:.3f} dB")
+    if figure.residual > RESIDUAL_MAX:
+        failed.append(f"levels off their line by {figure.residual:.3f} (limit {RESIDUAL_MAX:g})")
     if held.cut > CUT_SHARE * held.grid:
         failed.append("finer run's steps cut")
     if failed:
@@ -443,9 +474,9 @@ def p1db_record(corner, ladder, check, out) -> float | None:
     return point
 
 
-def model_run(corner, extracted, workers):
+def model_run(work, corner, extracted, workers):
     """(figures, exit status, its output) of the model at one corner."""
-    folder = WORK / f"model_{corner}"
+    folder = work / f"model_{corner}"
     shutil.rmtree(folder, ignore_errors=True)
     command = [sys.executable, "-m", "jonvel.modelbench", "--corner", corner, "--netlist", shown(extracted),
                "--out", str(folder.relative_to(ROOT)), "--workers", str(workers)]
@@ -454,31 +485,34 @@ def model_run(corner, extracted, workers):
     except subprocess.TimeoutExpired:
         return {}, None, "no result in 3600 s"
     text = done.stdout + done.stderr
-    WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / f"model_{corner}.log").write_text(text)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"model_{corner}.log").write_text(text)
     return figures(done.stdout), done.returncode, text
 
 
-def sweep(argv, workers, extracted) -> int:
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    ip = stability.copy_ip(WORK, 0.0, extracted)
+def sweep(argv, workers, extracted, lg: int = 0) -> int:
+    work = WORK.with_name(WORK.name + ("_lg" if lg else ""))
+    params = {"lg": lg} if lg else {}
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    ip = stability.copy_ip(work, 0.0, extracted)
     ip_digest = digest_of(ip.parent)
     twotone.check_ip(ip.read_text())
     print("\n".join(provenance(argv, workers, extracted, ip_digest)), flush=True)
+    print(f"# gain state: lg {'high, low gain' if lg else 'low, high gain'}", flush=True)
     headers = {c: search.header(search.CORNERS[c]) for c in CORNERS}
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         # two tones: both settings at every level of the ladder
         def tones_job(c, setting, pin):
-            return pool.submit(attempt, two_tone, WORK / c / f"tones_{setting}_{pin:g}", headers[c], ip,
-                               setting, pin)
+            return pool.submit(attempt, two_tone, work / c / f"tones_{setting}_{pin:g}", headers[c], ip,
+                               setting, pin, params)
         tones = {(c, s, p): tones_job(c, s, p) for c in CORNERS for s in TONE_SETTINGS for p in TONE_DBM}
 
         # one tone: rising ladders, both corners in step, each stopped once it holds the point
         def tone_job(c, setting, pin):
-            return pool.submit(attempt, one_tone, WORK / c / f"tone_{setting}_{pin:g}", headers[c], ip,
-                               setting, float(pin))
+            return pool.submit(attempt, one_tone, work / c / f"tone_{setting}_{pin:g}", headers[c], ip,
+                               setting, float(pin), params)
         ladder = {(c, float(p)): tone_job(c, P1_SETTING, p) for p in P1_DBM for c in CORNERS}
         check = {(c, float(P1_DBM[0])): tone_job(c, "fine", P1_DBM[0]) for c in CORNERS}
         open_corners = set(CORNERS)
@@ -525,12 +559,14 @@ def sweep(argv, workers, extracted) -> int:
                f"{TONE_STARTS[0] * 1e9:g} ns for the time check); floor_dbm: the largest of the empty bins "
                f"({', '.join(f'{f / 1e9:g}' for f in twotone.EMPTY)} GHz); cut: time steps ngspice cut below the "
                f"maximum (a run may hold {CUT_SHARE:.1%} of its grid)")
-    out.append("# settings: " + ", ".join(f"{s} {v[0] * 1e12:g} ps reltol {v[1]:g}" for s, v in TONE_SETTINGS.items())
+    out.append("# settings, each with its step held (trtol 1000): "
+               + ", ".join(f"{s} {v[0] * 1e12:g} ps reltol {v[1]:g}" for s, v in TONE_SETTINGS.items())
                + f", finer {FINER[0] * 1e12:g} ps reltol {FINER[1]:g} at the fit's lowest level; the fit takes "
-               f"the lowest {FIT_LEVELS} neighbouring levels where each level's IM3 is {FLOOR_DB:g} dB over the "
-               f"empty bins and its iip3_lvl holds within {LEVEL_DB:g} dB between the settings, and the fitted "
-               f"slopes of the smaller tone and the worse IM3 side are {SLOPE_FUND[0]:g} +- {SLOPE_FUND[1]:g} and "
-               f"{SLOPE_IM3[0]:g} +- {SLOPE_IM3[1]:g}; iip3_lvl is Pin + dBc / 2")
+               f"the levels where IM3 sits {DBC_WINDOW[0]:g}-{DBC_WINDOW[1]:g} dB under the tones (fine, second "
+               f"window), {FIT_LEVELS} or more, each with IM3 {FLOOR_DB:g} dB over the empty bins and its iip3_lvl "
+               f"within {LEVEL_DB:g} dB between the settings; each tone's gain and each IM3 side per EMF^3 go on a "
+               f"line against the tone power, and the IIP3 is theirs at zero power (smaller tone, worse side); "
+               f"iip3_lvl is Pin + dBc / 2")
     out.append(f"{'corner':8s} {'setting':7s} {'pin_dbm':>8s} {'p27.5':>9s} {'p28.5':>9s} {'p26.5':>9s} "
                f"{'p29.5':>9s} {'floor_dbm':>9s} {'im3_dbc':>8s} {'iip3_lvl':>8s} {'cut':>5s}")
     for c in CORNERS:
@@ -538,21 +574,24 @@ def sweep(argv, workers, extracted) -> int:
         found[(c, "sweep")] = two_tone_record(c, TONE_DBM, runs, finer.get(c), out)
 
     out.append("")
+    suffix = "_lo" if lg else ""
     out.append(f"# the model: python3 -m jonvel.modelbench --corner C --netlist {shown(extracted)} "
-               f"--out {(WORK / 'model_C').relative_to(ROOT)} --workers {workers}, after the runs above")
+               f"--out {(work / 'model_C').relative_to(ROOT)} --workers {workers}, after the runs above; "
+               f"its figures of this state (iip3{suffix}_dbm and beside it)")
     models = {}
     for c in CORNERS:
-        figs, status, text = model_run(c, extracted, workers)
+        figs, status, text = model_run(work, c, extracted, workers)
         models[c] = figs
         quoted = ", ".join(f"{name} {figs[name]:+.2f}" for name in
-                           ("iip3_dbm", "iip3_ip_dbm", "iip3_stage1_dbm", "iip3_stage2_dbv", "g1_db")
+                           (f"iip3{suffix}_dbm", f"iip3{suffix}_inphase_dbm", f"iip3{suffix}_ip_dbm",
+                            f"iip3{suffix}_stage1_dbm", "iip3_stage2_dbv", f"g1{suffix}_db")
                            if name in figs)
         out.append(f"{c}: exit {status}; {quoted or 'no figures'}")
         lines = text.splitlines()
-        out.extend(f"  {ln.strip()}" for ln in lines if "slopes" in ln)
+        out.extend(f"  {ln.strip()}" for ln in lines if model_line(ln, bool(lg)))
         if status != 0:
             out.extend(f"  {ln}" for ln in lines if ln.startswith("model:"))
-        found[(c, "model")] = figs.get("iip3_dbm") if status == 0 else None
+        found[(c, "model")] = figs.get(f"iip3{suffix}_dbm") if status == 0 else None
 
     out.append("")
     out.append(f"# one tone at {F0 / 1e9:g} GHz, pin_dbm available; gain_db: the {F0 / 1e9:g} GHz bin at rfout "
@@ -569,7 +608,7 @@ def sweep(argv, workers, extracted) -> int:
     out.append("")
     for c in CORNERS:
         sweep_, model_, point = found[(c, "sweep")], found[(c, "model")], found[(c, "p1db")]
-        ip_ = models[c].get("iip3_ip_dbm")
+        ip_ = models[c].get(f"iip3{suffix}_ip_dbm")
         line = f"{c + ':':9s}" + (f"IIP3 sweep {sweep_:+.2f} dBm" if sweep_ is not None else "IIP3 sweep not found")
         line += f", IIP3 model {model_:+.2f} dBm" if model_ is not None else ", IIP3 model not found"
         notes = []
@@ -584,9 +623,26 @@ def sweep(argv, workers, extracted) -> int:
     return 1 if any(v is None for v in found.values()) else 0
 
 
+def model_line(line: str, low: bool) -> bool:
+    """Whether a line of the model's output belongs in the record: its
+    level sets, fits and IIP3 terms of the state."""
+    if "dB under the tones" in line or "intercept" in line:
+        return ("low gain" in line) == low or "stage 2" in line
+    return False
+
+
 def main(argv=None) -> int:
-    argv, workers, extracted = ratings.record_args("python3 -m jonvel.ip3sweep", argv, 3)
-    return sweep(argv, workers, extracted)
+    argv = sys.argv[1:] if argv is None else argv
+    ap = argparse.ArgumentParser(prog="python3 -m jonvel.ip3sweep")
+    ap.add_argument("--workers", type=int, default=3)
+    ap.add_argument("--extracted", default="build/extracted/jonvel_core.spice",
+                    help="extracted core netlist in place of ip/jonvel_core.sp")
+    ap.add_argument("--lg", type=int, choices=(0, 1), default=0, help="gain-step pin: 0 high gain, 1 low gain")
+    args = ap.parse_args(argv)
+    extracted = Path(args.extracted).resolve()
+    if not extracted.is_file():
+        raise SystemExit(f"{args.extracted}: no extracted core")
+    return sweep(argv, max(1, args.workers), extracted, args.lg)
 
 
 if __name__ == "__main__":

@@ -12,9 +12,15 @@ its noise parameters referred to 290 K:
     gain    GA_k = |S21|^2 (1 - |G_k|^2) / (|1 - S11 G_k|^2 (1 - |Gout_k|^2))
     Friis   F = F_1 + (F_2 - 1) / GA_1 + (F_3 - 1) / (GA_1 GA_2) + ...
 
-    IIP3    1 / A^2 = 1 / A_1^2 + |g_1|^2 / A_2^2, in node voltages, IM3 in phase
-            A_1: stage 1's intercept as the source's EMF, g_1 = v(c1) / EMF
-            A_2: stage 2's intercept at c1;  P = (A / 2)^2 / (2 Z0), available
+    IIP3    tones e1, e2 (EMF phasors at F1, F2); lower side shown, the upper one mirrors it
+            stage 1 in place:  c1(F) = G1(F) e,  c1(F2 - F1) = D1 e2 e1*,  c1(2 F1) = H1 e1^2,
+                               c1(2 F1 - F2) = K1 e1^2 e2*
+            stage 2 from c1:   out(F) = G2(F) v(F),  out(2 F1 - F2) = T2 v(2 F1 - F2)
+                               + K2 v1^2 v2* + M_D v1 vd* + M_H v(2 F1) v2*
+            cascade:  K = T2 K1 + K2 G1(F1)^2 G1(F2)* + M_D G1(F1) D1* + M_H H1 G1(F2)*
+            A^2 = |G1 G2| / |K|, smaller tone and worse side;  P = (A / 2)^2 / (2 Z0), available
+            T2 = v(out) / v(c1) of stage 2 and the output match at 2 F1 - F2 (S21 / (1 + S11)).
+            The last two terms are stage 1's second-order products on c1 mixed by stage 2.
 
 A shunt element's optimum source is a short, where the Fmin form divides
 by zero, so passive blocks take the second noise line. Every block's
@@ -158,16 +164,69 @@ def s21_db(ntw: skrf.Network, f0: float = F0) -> float:
     return float(20 * np.log10(abs(ntw.s[grid_index(ntw.f, f0, ntw.name or "network"), 1, 0])))
 
 
-def iip3_dbm(a_1: float, a_2: float, g_1: float) -> float:
-    """Input IP3 (dBm available from Z0) of stage 1 (intercept a_1 as EMF, V)
-    ahead of stage 2 (intercept a_2 at c1, V), g_1 = |v(c1) / EMF|."""
-    emf = ip3.cascade_iip3_amplitude([g_1, 1.0], [a_1, a_2])
-    return ip3.amplitude_to_dbm(emf / 2, Z0)
+# ---------------------------------------------------------------------
+# input IP3 of the two stages
+# ---------------------------------------------------------------------
+SIDES = ("lower", "upper")
+TERMS = ("stage 1", "stage 2", "difference", "harmonic")
 
 
-def intercept_v(levels_v, fund_v, im3_v) -> float:
-    """Input intercept amplitude (V) from three or more two-tone levels:
-    input amplitude, smaller fundamental and worse IM3 at the output."""
-    db = [20 * np.log10(np.asarray(x, dtype=float)) for x in (levels_v, fund_v, im3_v)]
-    return float(10 ** (ip3.iip3_dbm_from_tones(*db) / 20))
+@dataclass(frozen=True)
+class Mixing:
+    """Stage 2's output at IM3 from a second-order product on c1 and a
+    tone, per side (lower, upper): per v1 vd* and v2 vd (difference), per
+    v(2 F1) v2* and v(2 F2) v1* (harmonic)."""
+    diff: tuple[complex, complex]
+    harm: tuple[complex, complex]
 
+
+def transfer(ntw: skrf.Network, f: float) -> complex:
+    """v(port 2) / v(port 1) of a two-port loaded by Z0 at f."""
+    s = ntw.s[grid_index(ntw.f, f, ntw.name or "network")]
+    return complex(s[1, 0] / (1 + s[0, 0]))
+
+
+def mixing(held: "twotone.Tones", held_out: "twotone.Tones", diff: "twotone.Tones",
+           diff_out: "twotone.Tones", harm: "twotone.Tones", harm_out: "twotone.Tones") -> Mixing:
+    """Stage 2's mixing coefficients from three runs at one tone level:
+    tones alone, with a small tone at F2 - F1 added on c1, and with small
+    tones at 2 F1 and 2 F2: (c1, rfout) of each. The added output at IM3
+    over the run with the tones alone, per the products on c1."""
+    return Mixing(
+        ((diff_out.lo - held_out.lo) / (diff.f1 * diff.diff.conjugate()),
+         (diff_out.hi - held_out.hi) / (diff.f2 * diff.diff)),
+        ((harm_out.lo - held_out.lo) / (harm.h1 * harm.f2.conjugate()),
+         (harm_out.hi - held_out.hi) / (harm.h2 * harm.f1.conjugate())))
+
+
+def im3_terms(stage1: "twotone.Coefficients", stage2: "twotone.Coefficients", mix: Mixing,
+              t2: tuple[complex, complex]) -> dict[str, dict[str, complex]]:
+    """The cascade's IM3 per e^3 at rfout, term by term, on each side;
+    t2: stage 2's transfer at IM_LO and IM_HI."""
+    g1a, g1b = stage1.gain
+    c = np.conjugate
+    return {
+        "lower": {"stage 1": t2[0] * stage1.im3[0],
+                  "stage 2": stage2.im3[0] * g1a ** 2 * c(g1b),
+                  "difference": mix.diff[0] * g1a * c(stage1.diff),
+                  "harmonic": mix.harm[0] * stage1.harm[0] * c(g1b)},
+        "upper": {"stage 1": t2[1] * stage1.im3[1],
+                  "stage 2": stage2.im3[1] * g1b ** 2 * c(g1a),
+                  "difference": mix.diff[1] * g1b * stage1.diff,
+                  "harmonic": mix.harm[1] * stage1.harm[1] * c(g1a)},
+    }
+
+
+def through_gain(stage1: "twotone.Coefficients", stage2: "twotone.Coefficients") -> float:
+    """|G1 G2| of the smaller tone, EMF to rfout."""
+    return float(min(abs(stage1.gain[0] * stage2.gain[0]), abs(stage1.gain[1] * stage2.gain[1])))
+
+
+def iip3_dbm(gain: float, im3: float) -> float:
+    """Input IP3 (dBm available from Z0) of a gain and an IM3 per EMF^3."""
+    return ip3.amplitude_to_dbm(ip3.intercept_amplitude(gain, im3) / 2, Z0)
+
+
+def own_intercept(c: "twotone.Coefficients") -> float:
+    """A stage's own intercept amplitude at its drive: smaller gain, worse side."""
+    return ip3.intercept_amplitude(min(abs(g) for g in c.gain), max(abs(k) for k in c.im3))

@@ -10,9 +10,17 @@ jonvel.blocks; the IIP3 runs (benches/twotone.sp for stage 1,
 benches/twotone_c1.sp for stage 2) and the whole IP run the extracted core
 in place between the coil models. Supply, reference and ground are those
 of benches/sp.sp, so the model and the whole IP share the bench's 20 pH
-between vssi and vss and its 1 nH + 0.5 ohm supply. Prints `name = value`
-lines for signoff; exit status 1 when any run fails or a figure is not
-settled.
+between vssi and vss and its 1 nH + 0.5 ohm supply.
+
+Stage 1 is driven from the source and read on c1, stage 2 from tones held
+on c1 and read at rfout, each at three levels whose IM3 sits 40-70 dB
+under the tones, and stage 2 again with small tones at F2 - F1 and 2 F
+added on c1 (its mixing of stage 1's second-order products). Each
+product per drive goes on a line against the tone power and is taken at
+zero power; the cascade adds the terms with their phases (jonvel.model).
+Each gain state of STATES runs stage 1 again; stage 2, held on c1, is
+the same in every state. Prints `name = value` lines for signoff; exit
+status 1 when any run fails or a figure is not settled.
 """
 
 from __future__ import annotations
@@ -23,6 +31,7 @@ import re
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -32,13 +41,20 @@ from jonvel.rawio import ResultError
 
 ROOT = search.ROOT
 GRID = (20e9, 36e9, 65)            # block runs, 0.25 GHz steps through 28 GHz
-STAGE1_DBM = (-35.0, -30.0, -25.0, -20.0)  # available power a tone at rfin
-STAGE2_DBV = (-30.0, -25.0, -20.0)  # amplitude a tone held on c1
-LOWER_DB = (0.0, -5.0, -10.0)       # level sets tried, until the slopes fit
-# IM3 falls three times as fast as the level, and reltol sets its floor,
-# so a lower level set runs with reltol lower by three times the step.
-TIME_SETTLED_DB = 0.2               # IIP3, second window against the first
-STEP_SETTLED_DB = 0.5               # IIP3, fine setting against coarse
+STAGE1_DBM = -35.0                  # lowest level first tried, available power a tone at rfin
+STAGE2_DBV = -33.0                  # lowest level first tried, amplitude a tone held on c1
+LEVELS = 3                          # levels a stage, LEVEL_STEP_DB apart
+LEVEL_STEP_DB = 4.0
+DBC_WINDOW = (40.0, 70.0)           # IM3 under the tones at the stage's output, each level
+MOVES = 2                           # steps the level set moves, at most
+MIX_DB = -20.0                      # added tones on c1 against the held ones
+TIME_SETTLED_DB = 0.1               # IIP3, second window against the first
+CHECK_SETTLED_DB = 0.1              # lowest level, check setting against figure
+RESIDUAL_MAX = 0.02                 # a level off its line, share of the zero-power value
+BEND_MAX_DB = 4.0                   # IM3 per drive^3, highest level against zero power
+
+# gain states: the figures' suffix and the decks' parameters
+STATES = {"": {}}
 
 SUPPLY_LINES = ("vsup", "lsup", "rsup", "iref", "lgnd")
 
@@ -208,80 +224,153 @@ def block_run(work: Path, name: str, header: str, temp: float, ip: Path, body: s
 
 
 def tone_run(work: Path, tag: str, header: str, ip: Path, setting: str, level: float,
-             drive: str, tighten: float = 1.0):
-    folder = work / tag
-    text = twotone.deck(header, str(ip), setting, level, drive, tighten)
+             drive: str, **params) -> dict[str, tuple[twotone.Tones, ...]]:
+    text = twotone.deck(header, str(ip), setting, level, drive, **params)
     try:
-        return twotone.read(twotone.run(folder, text))
+        return twotone.read(twotone.run(work / tag, text))
     except (twotone.ToneError, ResultError) as exc:
         raise RunError(str(exc)) from None
 
 
 # ---------------------------------------------------------------------
-# intercepts
+# each stage in place
 # ---------------------------------------------------------------------
-def intercept(levels, runs, node, window):
-    """Input intercept amplitude (V) at `node` from one window of each level."""
-    tones = [r[node][window] for r in runs]
-    return model.intercept_v(levels, [t.fund for t in tones], [t.im3 for t in tones])
+@dataclass
+class Fit:
+    """A stage's products at zero power in each window (twotone.Coefficients
+    at its output node, and at rfout for stage 1), its levels and log."""
+    name: str
+    levels: list[float]
+    windows: list[twotone.Coefficients]
+    rfout: list[twotone.Coefficients] | None = None
+    mix: list[model.Mixing] | None = None
+    log: list[str] = field(default_factory=list)
 
 
-def slopes(levels, runs, node):
-    """Fitted fundamental and IM3 slopes (dB/dB), later window."""
-    x = 20 * np.log10(levels)
-    tones = [r[node][1] for r in runs]
-    return (np.polyfit(x, 20 * np.log10([t.fund for t in tones]), 1)[0],
-            np.polyfit(x, 20 * np.log10([t.im3 for t in tones]), 1)[0])
+def zero_power(powers, coefs, fields) -> tuple[twotone.Coefficients, dict[str, ip3.Limit]]:
+    """The coefficients' small-signal values, each named field on a line
+    through the levels; the others zero."""
+    values = {"gain0": [c.gain[0] for c in coefs], "gain1": [c.gain[1] for c in coefs],
+              "im30": [c.im3[0] for c in coefs], "im31": [c.im3[1] for c in coefs],
+              "diff": [c.diff for c in coefs], "harm0": [c.harm[0] for c in coefs],
+              "harm1": [c.harm[1] for c in coefs]}
+    lines = {name: ip3.limit(powers, values[name]) for name in fields}
+    z = {name: lines[name].zero if name in lines else 0j for name in values}
+    return twotone.Coefficients((z["gain0"], z["gain1"]), (z["im30"], z["im31"]), z["diff"],
+                                (z["harm0"], z["harm1"])), lines
 
 
-def small_signal(name, node, levels, fine, log):
-    """The log line of the fine runs' slopes at these levels, or None
-    (logged) when they do not fit."""
-    m1, m3 = slopes(levels, fine, node)
-    fits = all(abs(m - nominal) <= tol for m, (nominal, tol) in
-               ((m1, ip3.SLOPE_FUND), (m3, ip3.SLOPE_IM3)))
-    line = (f"  {name} at {node}, " + ", ".join(f"{20 * np.log10(v):.0f}" for v in levels)
-            + f" dBV in: slopes {m1:.2f} and {m3:.2f} dB/dB")
-    if not fits:
-        log.append(line + ", not small-signal")
-        return None
-    return line
+GAIN_IM3 = ("gain0", "gain1", "im30", "im31")
+SECOND = ("diff", "harm0", "harm1")
 
 
-def settled(name, node, levels, fine, coarse, line, log):
-    """The fine setting's intercept (V) at `node` after both checks; the
-    line of small_signal, completed, to log."""
-    windows = [intercept(levels, fine, node, w) for w in (0, 1)]
-    drift = 20 * np.log10(windows[1] / windows[0])
-    step = 20 * np.log10(windows[1] / intercept(levels, coarse, node, 1))
-    log.append(line + f", intercept {20 * np.log10(windows[1]):+.2f} dBV, {drift:+.3f} dB against "
-               f"the first window, {step:+.3f} dB against the coarse step")
-    if abs(drift) > TIME_SETTLED_DB:
-        raise RunError(f"{name} at {node}: not settled in time ({drift:+.3f} dB)")
-    if abs(step) > STEP_SETTLED_DB:
-        raise RunError(f"{name} at {node}: not settled against step and tolerance ({step:+.3f} dB)")
-    return windows[1]
+def level_set(pool, work, header, ip, name, node, lowest, drive, params, log, unit):
+    """(levels, runs): the figure setting's runs at LEVELS neighbouring
+    levels of a ladder of LEVEL_STEP_DB steps up from lowest, whose IM3
+    sits inside DBC_WINDOW at node at every level. A set whose highest
+    level falls under the window moves one step down, one whose lowest
+    level lies over it one step up, MOVES times at most; each move runs
+    one level more. unit: how a level is printed."""
+    runs = {}
+    first = 0
+
+    def level(k):
+        return lowest * 10 ** (k * LEVEL_STEP_DB / 20)
+
+    def submit(k):
+        if k not in runs:
+            runs[k] = pool.submit(tone_run, work, f"{drive}{params_tag(params)}_figure_{k:+d}", header, ip,
+                                  "figure", level(k), drive, **params)
+        return runs[k]
+
+    for move in range(MOVES + 1):
+        ks = [first + i for i in range(LEVELS)]
+        got = [job.result() for job in [submit(k) for k in ks]]
+        dbcs = [r[node][1].dbc for r in got]
+        log.append(f"  {name}: {', '.join(unit(level(k)) for k in ks)}, IM3 {', '.join(f'{d:.1f}' for d in dbcs)} "
+                   f"dB under the tones at {node}")
+        if all(DBC_WINDOW[0] <= d <= DBC_WINDOW[1] for d in dbcs):
+            return [level(k) for k in ks], got
+        if min(dbcs) < DBC_WINDOW[0] and max(dbcs) <= DBC_WINDOW[1]:
+            first -= 1
+        elif max(dbcs) > DBC_WINDOW[1] and min(dbcs) >= DBC_WINDOW[0]:
+            first += 1
+        else:
+            break
+    raise RunError(f"{name}: IM3 outside {DBC_WINDOW[0]:g}-{DBC_WINDOW[1]:g} dB under the tones at {node} "
+                   f"after {MOVES} move(s) of the levels")
 
 
-def stage(pool, work, header, ip, name, node, amplitudes, drive, log):
-    """(intercept at node, levels used, fine runs): each level set of
-    LOWER_DB in turn until the slopes fit. The coarse runs, which only
-    check a fit, run once the fine runs' slopes fit."""
-    for shift in LOWER_DB:
-        levels = [a * 10 ** (shift / 20) for a in amplitudes]
-        tighten = 10 ** (-3 * shift / 20)
+def params_tag(params) -> str:
+    return "".join(f"_{k}{v:g}" for k, v in sorted(params.items()) if k == "lg")
 
-        def runs(setting):
-            jobs = [pool.submit(tone_run, work, f"{drive}_{setting}_{k}" + (f"_less{-shift:g}db" if shift else ""),
-                                header, ip, setting, a, "source" if drive == "stage1" else "c1", tighten)
-                    for k, a in enumerate(levels)]
-            return [j.result() for j in jobs]
 
-        fine = runs("fine")
-        line = small_signal(name, node, levels, fine, log)
-        if line is not None:
-            return settled(name, node, levels, fine, runs("coarse"), line, log), levels, fine
-    raise RunError(f"{name} at {node}: no level set in the small-signal region")
+def fit_stage(name, node, levels, runs, drives, check, check_drive, fields, log, unit, rfout=False) -> Fit:
+    """The stage's zero-power coefficients in each window and the checks:
+    the lines' residual and bend, and the lowest level's own intercept at
+    the check setting against the figure setting."""
+    powers = [abs(d[1].f1) ** 2 for d in drives]
+    windows, ip_windows = [], []
+    for w in (0, 1):
+        coefs = [twotone.coefficients(d[w], r[node][w]) for d, r in zip(drives, runs)]
+        zero, lines = zero_power(powers, coefs, fields)
+        windows.append(zero)
+        if rfout:
+            ip_windows.append(zero_power(powers, [twotone.coefficients(d[w], r["rfout"][w])
+                                                  for d, r in zip(drives, runs)], GAIN_IM3)[0])
+    residual = max(lines[f].residual for f in GAIN_IM3)
+    bend = max(abs(lines[f].bend_db(max(powers))) for f in ("im30", "im31"))
+    own = [20 * np.log10(model.own_intercept(w)) for w in windows]
+    own_shown = unit(model.own_intercept(windows[1]))
+    low = 20 * np.log10(model.own_intercept(twotone.coefficients(drives[0][1], runs[0][node][1])))
+    low_check = 20 * np.log10(model.own_intercept(twotone.coefficients(check_drive[1], check[node][1])))
+    log.append(f"  {name}: intercept {own_shown}, {own[1] - own[0]:+.3f} dB against the first "
+               f"window; IM3 line residual {residual:.4f}, bend {bend:.2f} dB at the highest level; lowest level "
+               f"{low_check - low:+.3f} dB at the check setting")
+    if residual > RESIDUAL_MAX:
+        raise RunError(f"{name}: the levels' products leave their line by {residual:.3f} of its value "
+                       f"(limit {RESIDUAL_MAX:g}): more than the fifth order")
+    if bend > BEND_MAX_DB:
+        raise RunError(f"{name}: IM3 bends {bend:.2f} dB over the levels (limit {BEND_MAX_DB:g})")
+    if abs(low_check - low) > CHECK_SETTLED_DB:
+        raise RunError(f"{name}: not settled against step and tolerance ({low_check - low:+.3f} dB)")
+    return Fit(name, levels, windows, ip_windows or None, log=log)
+
+
+def stage_one(pool, work, header, ip, params, log) -> Fit:
+    """Stage 1 driven from the 50 ohm source, read on c1."""
+    name = "stage 1 (EMF to c1)" + (" in low gain" if params.get("lg") else "")
+    unit = lambda a: f"{ip3.amplitude_to_dbm(a / 2):+.1f} dBm"  # EMF as available power
+    levels, runs = level_set(pool, work, header, ip, name, "c1", 2 * ip3.dbm_to_amplitude(STAGE1_DBM), "source",
+                             params, log, unit)
+    check = tone_run(work, f"source{params_tag(params)}_check_0", header, ip, "check", levels[0], "source", **params)
+    drives = [(twotone.source_tones(a),) * 2 for a in levels]
+    return fit_stage(name, "c1", levels, runs, drives, check, drives[0], GAIN_IM3 + SECOND, log, unit, rfout=True)
+
+
+def stage_two(pool, work, header, ip, log) -> Fit:
+    """Stage 2 from tones held on c1, read at rfout, with its mixing runs."""
+    name = "stage 2 (c1 to rfout)"
+    unit = lambda a: f"{20 * np.log10(a):+.1f} dBV"
+    levels, runs = level_set(pool, work, header, ip, name, "rfout", 10 ** (STAGE2_DBV / 20), "c1", {}, log, unit)
+    small = levels[0] * 10 ** (MIX_DB / 20)
+    jobs = [pool.submit(tone_run, work, tag, header, ip, setting, levels[0], "c1", **extra)
+            for tag, setting, extra in (("c1_check_0", "check", {}), ("c1_diff_0", "figure", {"vdiff": small}),
+                                        ("c1_harm_0", "figure", {"vharm": small}))]
+    check, diff, harm = (j.result() for j in jobs)
+    drives = [(r["c1"][0], r["c1"][1]) for r in runs]
+    got = fit_stage(name, "rfout", levels, runs, drives, check, (check["c1"][0], check["c1"][1]), GAIN_IM3, log, unit)
+    got.mix = [model.mixing(runs[0]["c1"][w], runs[0]["rfout"][w], diff["c1"][w], diff["rfout"][w],
+                            harm["c1"][w], harm["rfout"][w]) for w in (0, 1)]
+    return got
+
+
+def cascade_iip3(one: Fit, two: Fit, t2, w: int = 1):
+    """(IIP3 in dBm, the terms per side, the through gain) of window w."""
+    terms = model.im3_terms(one.windows[w], two.windows[w], two.mix[w], t2)
+    gain = model.through_gain(one.windows[w], two.windows[w])
+    worst = max(abs(sum(t.values())) for t in terms.values())
+    return model.iip3_dbm(gain, worst), terms, gain
 
 
 # ---------------------------------------------------------------------
@@ -311,7 +400,7 @@ def main(argv=None) -> int:
     work.mkdir(parents=True, exist_ok=True)
     try:
         figs = run(work, header, temp, netlist, args.workers)
-    except (RunError, ResultError, blocks.SplitError, twotone.ToneError) as exc:
+    except (RunError, ResultError, blocks.SplitError, twotone.ToneError, spice.SpiceError) as exc:
         print(f"model: {exc}", file=sys.stderr)
         return 1
     for name, value in figs.items():
@@ -334,21 +423,21 @@ def run(work: Path, header: str, temp: float, netlist: Path, workers: int) -> di
     print("  IIP3 runs: the extracted core in place between the coil models")
 
     decks = bodies(wiring(ip_text))
-    e1 = [2 * ip3.dbm_to_amplitude(p) for p in STAGE1_DBM]
-    e2 = [10 ** (v / 20) for v in STAGE2_DBV]
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool, ThreadPoolExecutor(2) as stages:
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool, ThreadPoolExecutor(1 + len(STATES)) as stages:
         jobs = {name: pool.submit(block_run, work, name, header, temp, ip, decks[name])
                 for name in (*ORDER, "ip")}
-        logs = ([], [])
-        one = stages.submit(stage, pool, work, header, ip, "stage 1 (EMF to c1)", "c1", e1, "stage1", logs[0])
-        two = stages.submit(stage, pool, work, header, ip, "stage 2 (c1 to rfout)", "rfout", e2, "stage2",
-                            logs[1])
+        logs = {suffix: [] for suffix in (*STATES, "stage 2")}
+        ones = {suffix: stages.submit(stage_one, pool, work, header, ip, params, logs[suffix])
+                for suffix, params in STATES.items()}
+        two = stages.submit(stage_two, pool, work, header, ip, logs["stage 2"])
         got = {name: job.result() for name, job in jobs.items()}
         try:
-            (a_1, levels_1, runs_1), (a_2, _, _) = one.result(), two.result()
+            fits = {suffix: job.result() for suffix, job in ones.items()}
+            fit_2 = two.result()
         finally:
-            print("two tones 27.5 and 28.5 GHz (1 GHz apart), worse IM3 side, smaller tone:")
-            print("\n".join(logs[0] + logs[1]))
+            print("two tones 27.5 and 28.5 GHz (1 GHz apart), worse IM3 side, smaller tone; each product "
+                  "on a line against the tone power, taken at zero power:")
+            print("\n".join(line for log in logs.values() for line in log))
 
     figs = {}
 
@@ -375,20 +464,40 @@ def run(work: Path, header: str, temp: float, netlist: Path, workers: int) -> di
         print(f"  {TITLES[r.name]:<40} {abs(r.source):5.2f} {10 * np.log10(r.gain):7.2f} "
               f"{10 * np.log10(r.factor):7.2f} {share:8.1f} {10 * np.log10(so_far):13.2f}")
 
-    # IIP3: each stage in place, then the cubic cascade in node voltages
-    low = runs_1[0]["c1"][1]
-    g_1 = max(abs(low.f1), abs(low.f2)) / levels_1[0]
-    figs["iip3_dbm"] = model.iip3_dbm(a_1, a_2, g_1)
-    figs["iip3_stage1_dbm"] = ip3.amplitude_to_dbm(a_1 / 2)
-    figs["iip3_stage2_dbv"] = 20 * np.log10(a_2)
-    figs["g1_db"] = 20 * np.log10(g_1)
+    # IIP3: stage 1's and stage 2's IM3 at rfout with their phases, and
+    # stage 1's second-order products on c1 mixed by stage 2
+    behind = model.cascade([got["stage2"].ntw, got["output"].ntw])
+    t2 = (model.transfer(behind, twotone.IM_LO), model.transfer(behind, twotone.IM_HI))
+    figs["iip3_stage2_dbv"] = 20 * np.log10(model.own_intercept(fit_2.windows[1]))
+    for suffix, one in fits.items():
+        figs.update(intercepts(suffix, one, fit_2, t2))
+    return figs
 
-    # the whole IP in the same runs, as a cross-check
-    m1, m3 = slopes(levels_1, runs_1, "rfout")
-    if abs(m3 - 3) <= ip3.SLOPE_IM3[1] and abs(m1 - 1) <= ip3.SLOPE_FUND[1]:
-        figs["iip3_ip_dbm"] = ip3.amplitude_to_dbm(intercept(levels_1, runs_1, "rfout", 1) / 2)
-    else:
-        print(f"  whole IP at rfout: slopes {m1:.2f} and {m3:.2f} dB/dB, no figure")
+
+def intercepts(suffix: str, one: Fit, two: Fit, t2) -> dict[str, float]:
+    """The state's IIP3 figures, with the terms printed; RunError when the
+    cascade's figure moves between the windows."""
+    iip3, terms, gain = cascade_iip3(one, two, t2, 1)
+    first = cascade_iip3(one, two, t2, 0)[0]
+    state = " in low gain" if suffix else ""
+    print(f"IIP3{state}: IM3 at rfout per EMF^3 (V^-2), each term and the sum, through gain "
+          f"{20 * np.log10(gain):.2f} dB:")
+    for side, t in terms.items():
+        parts = [f"{name} {abs(v):8.2f} at {np.degrees(np.angle(v)):+7.1f}" for name, v in t.items()]
+        total = sum(t.values())
+        print(f"  {side}: {'; '.join(parts)}; sum {abs(total):8.2f} at {np.degrees(np.angle(total)):+7.1f}")
+    if abs(iip3 - first) > TIME_SETTLED_DB:
+        raise RunError(f"IIP3{state}: {iip3 - first:+.3f} dB against the first window")
+    in_phase = max(abs(t["stage 1"]) + abs(t["stage 2"]) for t in terms.values())
+    whole = one.rfout[1]
+    figs = {f"iip3{suffix}_dbm": iip3,
+            f"iip3{suffix}_inphase_dbm": model.iip3_dbm(gain, in_phase),
+            f"iip3{suffix}_ip_dbm": model.iip3_dbm(min(abs(g) for g in whole.gain), max(abs(k) for k in whole.im3)),
+            f"iip3{suffix}_stage1_dbm": ip3.amplitude_to_dbm(model.own_intercept(one.windows[1]) / 2),
+            f"g1{suffix}_db": 20 * np.log10(min(abs(g) for g in one.windows[1].gain))}
+    print(f"  {first - iip3:+.3f} dB in the first window; the two stages alone in phase "
+          f"{figs[f'iip3{suffix}_inphase_dbm']:+.2f} dBm; the whole IP in stage 1's runs "
+          f"{figs[f'iip3{suffix}_ip_dbm']:+.2f} dBm")
     return figs
 
 

@@ -3,11 +3,11 @@
 # ---------------------------------------------------------------------
 """Tones at 27.5 and 28.5 GHz, 1 GHz apart about 28 GHz; IM3 at 26.5 and
 29.5 GHz. Their common period is 2 ns, so each window is exactly 2 ns of
-a uniform grid and every tone sits on an FFT bin. A run holds a fixed
-maximum step (SETTINGS) and reads two windows after SETTLE; a figure is
-taken from the later window of the fine setting, and the caller holds it
-against the earlier window (settled in time) and against the coarse
-setting (settled against step and tolerance).
+a uniform grid and every tone sits on an FFT bin. A run holds its step at
+the maximum (SETTINGS) and reads two windows after SETTLE; a figure is
+taken from the later window of the "figure" setting, and the caller
+holds it against the earlier window (settled in time) and against a run
+at half the step and a tenth of the tolerance ("check").
 
 The decks are benches/twotone.sp (both tones from the 50 ohm source at
 rfin, EMF amplitude each) and benches/twotone_c1.sp (rfin terminated, c1
@@ -28,6 +28,7 @@ from jonvel.rawio import read_wrdata
 
 F1, F2 = 27.5e9, 28.5e9
 IM_LO, IM_HI = 2 * F1 - F2, 2 * F2 - F1
+DIFF, HARM1, HARM2 = F2 - F1, 2 * F1, 2 * F2    # second-order products
 PERIOD = 2e-9                 # s, common period of F1 and F2
 # Bins beside the tones that no product below order 56 reaches: what
 # they hold is the solver's error and what is left of the start.
@@ -35,15 +36,14 @@ EMPTY = (26e9, 27e9, 28e9, 29e9, 30e9)
 SETTLE = 2e-9                 # s before the first window
 STOP = SETTLE + 2 * PERIOD
 
-# (maximum step, reltol): the figure comes from "fine". IM3 at c1 sits
-# near 1e-5 V on a 1.2 V node, so reltol sets its floor: at 1e-4 it moved
-# by 3 dB with the step, at 1e-5 by 0.9 dB; 1e-6 and 1e-7 agree within 0.1 dB.
-# At 0.25 ps and 1e-6, 0.125 ps and 1e-7 the truncation-error control cut
-# up to half the steps, and the uneven steps moved stage 1's intercept at
-# ss_cold by 0.87 dB between the settings. The fine step is now held (6 %
-# cut at most) and agreed with 0.03125 ps at 1e-8 within 0.03 dB; the
-# coarse one's reltol stays off the floor of IM3 at stage 1's lowest level.
-SETTINGS = {"coarse": (0.125e-12, 3e-7), "fine": (0.0625e-12, 1e-7)}
+# (maximum step, reltol, trtol). IM3 at c1 sits near 1e-5 V on a 1.2 V
+# node, so reltol sets its floor (at 1e-4 it moved by 3 dB with the step).
+# Where the truncation-error control cut steps (0.125 ps at 1e-7 cut up
+# to half of them), the uneven steps moved stage 1's intercept by up to
+# 0.87 dB, so trtol=1000 holds the step at its maximum. Held, 0.25 ps at
+# 1e-7 read within 0.07 dB of 0.03125 ps at 1e-8 from 40 to 78 dB under
+# the tones at tt.
+SETTINGS = {"figure": (0.25e-12, 1e-7, 1000.0), "check": (0.125e-12, 1e-8, 1000.0)}
 
 # drive: (bench, its level parameter)
 BENCHES = {"source": ("twotone", "vemf"), "c1": ("twotone_c1", "vheld")}
@@ -64,16 +64,18 @@ def check_ip(ip_text: str) -> None:
         raise ToneError("ip/jonvel.sp: the core's c1 is not on its third port")
 
 
-def deck(header: str, ip: str, setting: str | tuple[float, float], level: float,
+def deck(header: str, ip: str, setting: str | tuple, level: float,
          drive: str = "source", tighten: float = 1.0, stop: float = STOP, **params) -> str:
     """The drive's bench at one level: the EMF amplitude of each tone at
     rfin (V), or the amplitude of each tone held on c1 (V). setting: a key
-    of SETTINGS or (maximum step, reltol); tighten: reltol divided by it;
-    params: the bench's other parameters (lgnd)."""
-    step, reltol = SETTINGS[setting] if isinstance(setting, str) else setting
+    of SETTINGS or (maximum step, reltol[, trtol]), ngspice's trtol of 7
+    where none is given; tighten: reltol divided by it; params: the
+    bench's other parameters (lgnd, vdiff, vharm, lg)."""
+    step, reltol, *rest = SETTINGS[setting] if isinstance(setting, str) else setting
+    trtol = rest[0] if rest else 7.0
     name, knob = BENCHES[drive]
     return spice.bench(name, header, ip, **{knob: level}, f1=F1, f2=F2, step=step, stop=stop,
-                       reltol=f"{reltol / tighten:.3g}", **params)
+                       reltol=f"{reltol / tighten:.3g}", trtol=trtol, **params)
 
 
 def run(folder: Path, text: str, timeout: float = 900) -> Path:
@@ -103,13 +105,17 @@ def extra_points(log: str, step: float, stop: float) -> int:
 # ---------------------------------------------------------------------
 @dataclass(frozen=True)
 class Tones:
-    """Complex amplitudes (V) at F1, F2, IM_LO and IM_HI in one window, and
-    the largest amplitude (V) on the EMPTY bins."""
+    """Complex amplitudes (V) at F1, F2, IM_LO and IM_HI in one window, the
+    largest amplitude (V) on the EMPTY bins, and the second-order products
+    at DIFF, HARM1 and HARM2."""
     f1: complex
     f2: complex
     lo: complex
     hi: complex
     floor: float = 0.0
+    diff: complex = 0j
+    h1: complex = 0j
+    h2: complex = 0j
 
     @property
     def fund(self) -> float:
@@ -120,6 +126,37 @@ class Tones:
     def im3(self) -> float:
         """The worse IM3 side."""
         return max(abs(self.lo), abs(self.hi))
+
+    @property
+    def dbc(self) -> float:
+        """The worse IM3 side under the smaller tone (dB)."""
+        return float(20 * np.log10(self.fund / self.im3))
+
+
+def source_tones(emf: float) -> Tones:
+    """Phasors of benches/twotone.sp's two sine sources of EMF amplitude
+    emf (V): sin is cos 90 degrees late."""
+    return Tones(-1j * emf, -1j * emf, 0j, 0j)
+
+
+@dataclass(frozen=True)
+class Coefficients:
+    """A run's products at one node per its drive's phasors e1, e2 (at F1,
+    F2): gain at F1 and F2; IM3 per e1^2 e2* (lower) and e2^2 e1* (upper);
+    the F2 - F1 product per e2 e1*; the 2 F1 and 2 F2 products per e1^2
+    and e2^2."""
+    gain: tuple[complex, complex]
+    im3: tuple[complex, complex]
+    diff: complex
+    harm: tuple[complex, complex]
+
+
+def coefficients(drive: Tones, out: Tones) -> Coefficients:
+    e1, e2 = drive.f1, drive.f2
+    return Coefficients((out.f1 / e1, out.f2 / e2),
+                        (out.lo / (e1 * e1 * e2.conjugate()), out.hi / (e2 * e2 * e1.conjugate())),
+                        out.diff / (e2 * e1.conjugate()),
+                        (out.h1 / (e1 * e1), out.h2 / (e2 * e2)))
 
 
 def amplitude(t: np.ndarray, v: np.ndarray, start: float, length: float, f: float) -> complex:
@@ -142,7 +179,9 @@ def amplitude(t: np.ndarray, v: np.ndarray, start: float, length: float, f: floa
 def phasors(t: np.ndarray, v: np.ndarray, start: float) -> Tones:
     """Tones of v over [start, start + PERIOD) of a uniform grid."""
     floor = max(abs(amplitude(t, v, start, PERIOD, f)) for f in EMPTY)
-    return Tones(*(amplitude(t, v, start, PERIOD, f) for f in (F1, F2, IM_LO, IM_HI)), floor)
+    tones = (amplitude(t, v, start, PERIOD, f) for f in (F1, F2, IM_LO, IM_HI))
+    second = (amplitude(t, v, start, PERIOD, f) for f in (DIFF, HARM1, HARM2))
+    return Tones(*tones, floor, *second)
 
 
 def read(path: Path, starts=(SETTLE, SETTLE + PERIOD)) -> dict[str, tuple[Tones, ...]]:

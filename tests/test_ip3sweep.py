@@ -154,26 +154,40 @@ def ladder(changes=None):
     return runs
 
 
-def test_the_lowest_clean_levels_are_fitted():
-    window, passed = sweep.choose(LADDER, ladder())
-    assert window == list(LADDER[:sweep.FIT_LEVELS]) and passed == []
-    got = sweep.fit(window, [ladder_run(p).windows[1] for p in window])
-    assert got.iip3_dbm == pytest.approx(ip3.iip3_dbm_from_cubic(A1, A3), abs=0.01)
+WINDOW = [-30.0, -27.0, -24.0, -21.0]     # the cubic's IM3 66-48 dB under the tones
 
 
-def test_levels_on_the_floor_or_apart_are_passed_over():
-    low, next_ = LADDER[0], LADDER[1]
-    runs = ladder({("coarse", low): ladder_run(low, im3_db=0.3), ("fine", next_): ladder_run(next_, floor=1e-6)})
-    window, passed = sweep.choose(LADDER, runs)
-    assert window == list(LADDER[2:2 + sweep.FIT_LEVELS])
-    assert "fine +0.150 dB against coarse" in passed[0] and "fine IM3" in passed[1]
+def test_the_levels_in_the_window_are_fitted():
+    window, reasons = sweep.choose(LADDER, ladder())
+    assert window == WINDOW and reasons == []
+    got = sweep.small_signal(window, [ladder_run(p).windows[1] for p in window])
+    assert got.iip3_dbm == pytest.approx(ip3.iip3_dbm_from_cubic(A1, A3), abs=0.005)
+    assert got.residual < 1e-6
 
 
-def test_bent_levels_are_not_fitted():
-    # a fifth-order term that bends IM3 at every level: no window holds slope 3
-    bent = {(s, p): ladder_run(p, a5=2e5) for s in sweep.TONE_SETTINGS for p in LADDER}
-    window, passed = sweep.choose(LADDER, bent)
-    assert window is None and all("IM3 slope" in line for line in passed)
+def test_a_fifth_order_is_taken_out_where_a_straight_line_reads_low():
+    runs = [ladder_run(p, a5=4e3).windows[1] for p in WINDOW]
+    cubic = ip3.iip3_dbm_from_cubic(A1, A3)
+    assert sweep.small_signal(WINDOW, runs).iip3_dbm == pytest.approx(cubic, abs=0.01)
+    assert sweep.fit(WINDOW, runs).iip3_dbm < cubic - 0.3
+    assert sweep.small_signal(WINDOW, runs).bend_db > 1
+
+
+def test_settings_apart_count_inside_the_window_only():
+    below, inside = LADDER[0], WINDOW[1]
+    runs = ladder({("coarse", below): ladder_run(below, im3_db=0.3)})
+    assert sweep.choose(LADDER, runs) == (WINDOW, [])
+    window, reasons = sweep.choose(LADDER, ladder({("coarse", inside): ladder_run(inside, im3_db=0.3)}))
+    assert window is None and reasons == ["-27 dBm fine +0.150 dB against coarse"]
+
+
+def test_a_window_of_too_few_levels_gives_no_figure():
+    # IM3 36 dB higher: three levels sit 40-70 dB under the tones
+    runs = {(s, p): ladder_run(p, im3_db=36.0) for s in sweep.TONE_SETTINGS for p in LADDER}
+    window, reasons = sweep.choose(LADDER, runs)
+    assert window is None and "need 4" in reasons[-1]
+    none = {(s, p): ladder_run(p, im3_db=-60.0) for s in sweep.TONE_SETTINGS for p in LADDER}
+    assert sweep.choose(LADDER, none)[0] is None
 
 
 def test_cut_steps_and_missing_runs_are_faults():

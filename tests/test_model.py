@@ -123,17 +123,70 @@ def test_stage_order_moves_the_iip3():
 
 
 def test_model_iip3_in_dbm_from_the_source_emf():
-    # equal intercepts of 1 V, g1 = 1: A = 1 / sqrt(2) EMF, (A / 2)^2 / 100 W
-    assert model.iip3_dbm(1.0, 1.0, 1.0) == pytest.approx(10 * np.log10(0.125 / 100 / 1e-3), abs=1e-9)
-    assert model.iip3_dbm(1.0, 1.0, 2.0) < model.iip3_dbm(1.0, 1.0, 1.0) - 3
+    # gain 1 and IM3 1 per EMF^3: A = 1 V EMF, (A / 2)^2 / 100 W
+    assert model.iip3_dbm(1.0, 1.0) == pytest.approx(10 * np.log10(0.25 / 100 / 1e-3), abs=1e-9)
+    assert model.iip3_dbm(1.0, 4.0) == pytest.approx(model.iip3_dbm(1.0, 1.0) - 6.0206, abs=1e-4)
+    with pytest.raises(ResultError):
+        model.iip3_dbm(1.0, 0.0)
 
 
-def test_intercept_from_tone_levels_of_a_cubic():
-    a1, a3 = 3.0, -0.8
-    levels = np.array([0.01, 0.02, 0.04])
-    fund = a1 * levels
-    im3 = 0.75 * abs(a3) * levels ** 3
-    assert model.intercept_v(levels, fund, im3) == pytest.approx(np.sqrt(4 / 3 * a1 / 0.8), rel=1e-9)
+def test_a_line_through_the_levels_gives_the_zero_power_value():
+    p = np.array([1e-4, 2e-4, 4e-4])
+    got = ip3.limit(p, (2 - 1j) + (300 + 50j) * p)
+    assert got.zero == pytest.approx(2 - 1j, rel=1e-9) and got.residual < 1e-9
+    assert got.bend_db(4e-4) == pytest.approx(20 * np.log10(abs(1 + (300 + 50j) * 4e-4 / (2 - 1j))), abs=1e-9)
+    bent = ip3.limit(p, 2 + 3e6 * p ** 2)
+    assert bent.residual > 0.02
+    with pytest.raises(ResultError, match="three or more"):
+        ip3.limit(p[:2], [1, 2])
+    with pytest.raises(ResultError, match="distinct"):
+        ip3.limit([1e-4, 1e-4, 2e-4], [1, 1, 2])
+
+
+# Two memoryless stages on a whole-cycle grid: v = a1 x + a2 x^2 + a3 x^3,
+# y = b1 v + b2 v^2 + b3 v^3, so the cascade's cubic term is
+# b1 a3 + b3 a1^3 + 2 a1 a2 b2.
+T = np.arange(0, twotone.PERIOD + 0.5e-12, 0.5e-12)
+W1, W2 = 2 * np.pi * twotone.F1, 2 * np.pi * twotone.F2
+
+
+def stage_out(x, a):
+    return a[0] * x + a[1] * x ** 2 + a[2] * x ** 3
+
+
+def tones(v):
+    return twotone.phasors(T, v, 0.0)
+
+
+@pytest.mark.parametrize("a, b", [((4.0, 0.0, -30.0), (3.0, 0.0, -2.0)),     # IM3 in phase
+                                  ((4.0, 0.0, 30.0), (3.0, 0.0, -2.0)),      # against each other
+                                  ((4.0, 25.0, -30.0), (3.0, -1.5, -2.0))])  # second order mixed
+def test_cascade_terms_of_two_cubic_stages(a, b):
+    emf, held = 1e-4, 1e-3
+    x = emf * (np.sin(W1 * T) + np.sin(W2 * T))
+    one = twotone.coefficients(twotone.source_tones(emf), tones(stage_out(x, a)))
+    v = held * (np.sin(W1 * T) + np.sin(W2 * T))
+    base = tones(v), tones(stage_out(v, b))
+    two = twotone.coefficients(base[0], base[1])
+    small = 0.1 * held
+    vd = v + small * np.sin((W2 - W1) * T)
+    vh = v + small * (np.sin(2 * W1 * T) + np.sin(2 * W2 * T))
+    mix = model.mixing(*base, tones(vd), tones(stage_out(vd, b)), tones(vh), tones(stage_out(vh, b)))
+    terms = model.im3_terms(one, two, mix, (b[0], b[0]))
+    whole = twotone.coefficients(twotone.source_tones(emf), tones(stage_out(stage_out(x, a), b)))
+    for k, side in enumerate(model.SIDES):
+        assert sum(terms[side].values()) == pytest.approx(whole.im3[k], rel=2e-3)
+    # two tones through a cubic of c3: IM3 = (3 / 4) c3 x^3
+    c3 = b[0] * a[2] + b[2] * a[0] ** 3 + 2 * a[0] * a[1] * b[1]
+    assert abs(whole.im3[0]) == pytest.approx(0.75 * abs(c3), rel=2e-3)
+    assert model.through_gain(one, two) == pytest.approx(a[0] * b[0], rel=1e-4)
+    if a[1] == 0:
+        assert abs(terms["lower"]["difference"]) < 1e-6 * abs(whole.im3[0])
+    # the in-phase sum of the two stages is the cascade formula 1/A^2 = 1/A1^2 + g1^2/A2^2
+    a_1, a_2 = model.own_intercept(one), model.own_intercept(two)
+    in_phase = abs(terms["lower"]["stage 1"]) + abs(terms["lower"]["stage 2"])
+    assert ip3.intercept_amplitude(model.through_gain(one, two), in_phase) == pytest.approx(
+        ip3.cascade_iip3_amplitude([a[0], 1.0], [a_1, a_2]), rel=1e-6)
 
 
 # ---------------------------------------------------------------------
@@ -216,14 +269,17 @@ def test_tone_benches_carry_the_sp_supply():
 
 
 def test_two_tone_decks_set_their_parameters():
-    source = twotone.deck("* header\n.param vdd=1.25\n", "/ip/jonvel.sp", "fine", 0.0112468)
+    source = twotone.deck("* header\n.param vdd=1.25\n", "/ip/jonvel.sp", "figure", 0.0112468)
     assert re.search(r"(?m)^\.param vemf=0.0112468\s", source)
-    assert re.search(r"(?m)^\.param reltol=1e-07$", source) and re.search(r"(?m)^\.param step=6.25e-14$", source)
+    assert re.search(r"(?m)^\.param reltol=1e-07$", source) and re.search(r"(?m)^\.param step=2.5e-13$", source)
+    assert re.search(r"(?m)^\.param trtol=1000\s", source)
+    assert re.search(r"(?m)^\.param trtol=7\s", twotone.deck("", "/ip/jonvel.sp", (0.5e-12, 1e-4), 0.01))
     assert ".include /ip/jonvel.sp" in source and "../ip" not in source
     assert re.findall(r"(?m)^\.param vdd=.*$", source) == [".param vdd=1.25"]
-    held = twotone.deck("* header\n", "/ip/jonvel.sp", "coarse", 0.1, "c1", tighten=10.0)
-    assert re.search(r"(?m)^\.param vheld=0.1\s", held) and re.search(r"(?m)^\.param reltol=3e-08$", held)
-    assert re.search(r"(?m)^cf\s+fb\s+xdut\.c1\s+1$", held)
+    held = twotone.deck("* header\n", "/ip/jonvel.sp", "check", 0.1, "c1", tighten=10.0, vdiff=0.01)
+    assert re.search(r"(?m)^\.param vheld=0.1\s", held) and re.search(r"(?m)^\.param reltol=1e-09$", held)
+    assert re.search(r"(?m)^\.param vdiff=0.01\s", held) and re.search(r"(?m)^\.param vharm=0\s", held)
+    assert re.search(r"(?m)^cf\s+fe\s+xdut\.c1\s+1$", held)
     with pytest.raises(spice.SpiceError, match="no single .param vemf"):
         spice.bench("twotone_c1", "", "/ip/jonvel.sp", vemf=0.1)
 
@@ -231,7 +287,7 @@ def test_two_tone_decks_set_their_parameters():
 def test_bench_refuses_a_deck_without_the_ip(tmp_path, monkeypatch):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches/bare.sp").write_text("Title\n.include ip.sp\n.param vemf=1\n.end\n")
-    monkeypatch.setattr(spice.search, "ROOT", tmp_path)
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
     with pytest.raises(spice.SpiceError, match="does not include"):
         spice.bench("bare", "", "/ip/jonvel.sp", vemf=0.5)
 
