@@ -216,3 +216,18 @@ def test_a_printed_fine_grid_is_uniform_and_a_cut_one_is_not():
     cut = np.insert(t, 1000, (t[999] + t[1000]) / 2)
     with pytest.raises(twotone.ToneError, match="not uniform"):
         twotone.amplitude(cut, np.cos(cut), 4e-9, 2e-9, twotone.F1)
+
+
+def test_record_of_a_ladder_states_its_figure_and_tolerance():
+    runs = {key: (run, None) for key, run in ladder().items()}
+    runs[("fine", -42.0)] = (None, "timestep too small")
+    out = []
+    got = sweep.two_tone_record("tt", LADDER, runs, (WINDOW[0], (ladder_run(WINDOW[0]), None)), out)
+    assert got == pytest.approx(ip3.iip3_dbm_from_cubic(A1, A3), abs=0.005)
+    assert any("did not simulate: timestep too small" in line for line in out)
+    assert any(line.startswith("tt: IIP3 +") and "+- 0.00 dB" in line for line in out)
+    # a finer run 0.2 dB apart is the tolerance, and too much of it
+    out = []
+    apart = (WINDOW[0], (ladder_run(WINDOW[0], im3_db=-0.4), None))
+    assert sweep.two_tone_record("tt", LADDER, runs, apart, out) is None
+    assert "+- 0.20 dB" in " ".join(out) and out[-1] == "tt: IIP3 not settled (tolerance 0.200 dB)"
