@@ -10,6 +10,7 @@ Jonvel: stage 2 in place, two tones at 27.5 and 28.5 GHz held on c1, read at rfo
 .include ../ip/jonvel.sp
 .param vdd=1.2
 .param lgnd=20p
+.param lg=0              ; 1 drives lg high: low gain
 .param vheld=31.6228m    ; amplitude a tone on c1, -30 dBV
 .param f1=27.5e9
 .param f2=28.5e9
@@ -42,7 +43,8 @@ vfh1   fd   fc   dc 0 sin(0 {vharm} {2*f1})
 vfh2   fe   fd   dc 0 sin(0 {vharm} {2*f2})
 cf     fe   xdut.c1 1
 vpd    pd   0    dc 0                     ; pd low: amplifier on
-xdut   rfin rfout vcc iref pd gin 0 jonvel
+vlg    lg   0    dc {lg*vdd}              ; lg low (lg=0): high gain
+xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
 .tran {step} {stop} 0 {step}
 

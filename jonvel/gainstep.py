@@ -1,21 +1,25 @@
 # ---------------------------------------------------------------------
 # gainstep.py    sizing the gain step and the interstage re-tune
 # ---------------------------------------------------------------------
-"""The schematic case of the gain step, before it is drawn: the extracted
-core as it is, with ip/lna_gainstep.sp at its c1 port (sizes set per
-candidate) and an estimate of the branch's drawn wiring, Lc1 and Cc set
-per candidate. Each candidate runs the sp bench in both states (lg low:
-high gain; lg high: low gain) at the locked corners and the noise bench at
-tt and ss_hot in both, and prints the step, its flatness and phase, S21,
-S11, S22, K, abs(Delta) and NF beside today's high-gain figures.
+"""The schematic case of the gain step, before it is drawn: a core
+extracted without the branch, with ip/lna_gainstep.sp added at its c1
+port (sizes set per candidate) and an estimate of the branch's drawn
+wiring, Lc1 and Cc set per candidate. On a core extracted with the branch
+drawn (its lg port), the branch is as drawn and only the coils and the
+series capacitors are set. Each candidate runs the sp bench in both
+states (the bench's lg: 0 high gain, 1 low gain) at the locked corners and
+the noise bench at tt and ss_hot in both, and prints the step, its
+flatness and phase, S21, S11, S22, K, abs(Delta) and NF beside today's
+high-gain figures.
 
     python3 -m jonvel.gainstep --extracted build/extracted/jonvel_core.spice \
-        --out runs/gainstep_sizing.txt [--workers 4] CANDIDATE ...
+        [--today CORE] --out runs/gainstep_sizing.txt [--workers 4] CANDIDATE ...
 
 A candidate is NAME=VALUE pairs joined by commas: a coil (lb, le, lc1,
-le2, lc2) as I:J (a coil front point), cin, cc and cout (F), w (switch
+le2, lc2) as I:J (a coil front point), cin, cc and cout (F), rst (ohm), w (switch
 width, m), r (branch resistor, ohm), cdc (F);
-"today" is the IP without the branch.
+"today" is the IP without the branch, on the core given by --today
+(default --extracted, which must then be one without the branch).
 """
 
 from __future__ import annotations
@@ -42,6 +46,9 @@ WIRE_GD = 4e-15
 # the series capacitors by their nets in the extracted core
 CAPS = {"cin": ("x1_b1", "in"), "cc": ("c1", "x2_b2a"), "cout": ("c2", "out")}
 
+# the branch's sizes, set in the block file where the branch is not drawn
+BRANCH_SIZES = ("w", "r", "cdc")
+
 F_CENTER = 28e9
 BAND = (26.5e9, 29.5e9)
 
@@ -56,19 +63,37 @@ def parse(text):
         if key in coils.NAMES:
             i, j = value.split(":")
             out[key] = (int(i), int(j))
-        elif key in ("cin", "cc", "cout", "w", "r", "cdc"):
+        elif key in ("cin", "cc", "cout", "rst", "w", "r", "cdc"):
             out[key] = float(value)
         else:
             raise SystemExit(f"gainstep: unknown setting {key!r} in {text!r}")
     return out
 
 
-def case_ip(folder, settings, extracted, lg):
+def drawn(text):
+    """True when an extracted core holds the drawn branch (its lg port)."""
+    m = re.search(r"(?mi)^\.subckt\s+jonvel_core\s+(.*)$", text)
+    return m is not None and "lg" in m.group(1).lower().split()
+
+
+def case_ip(folder, settings, extracted):
     """ip/ copied into folder/ip with the extracted core and the branch at
-    c1 in state lg (0 or 1); returns the copy's jonvel.sp."""
+    c1; returns the copy's jonvel.sp. The bench's lg sets the state."""
     target = Path(folder) / "ip"
     shutil.copytree(search.ROOT / "ip", target)
-    (target / "jonvel_core.sp").write_text(Path(extracted).read_text())
+    core_text = Path(extracted).read_text()
+    as_drawn = drawn(core_text)
+    if as_drawn:
+        if settings.get("today"):
+            raise RuntimeError(f"{extracted} holds the drawn branch: today needs a core extracted without it")
+        if any(name in settings for name in BRANCH_SIZES):
+            raise RuntimeError(f"{extracted} holds the drawn branch: its sizes are the block file's, redrawn")
+    else:
+        # a core from before the branch: the lg port, to which the branch is added below
+        core_text, n = re.subn(r"(?mi)^(\.subckt\s+jonvel_core\s.*\bpd)(\s+vss\s*)$", r"\1 lg\2", core_text)
+        if n != 1:
+            raise RuntimeError(f"{extracted}: no jonvel_core header ending in pd vss")
+    (target / "jonvel_core.sp").write_text(core_text)
     choices = [(n, *settings.get(n, (i, j))) for n, i, j in coils.read_choice(target / "coil_choice.txt")]
     (target / "coils.sp").write_text(coils.render(choices))
     core = target / "jonvel_core.sp"
@@ -82,7 +107,15 @@ def case_ip(folder, settings, extracted, lg):
         if n != 1:
             raise RuntimeError(f"{name} not found once in the extracted core")
         core.write_text(text)
-    if settings.get("today"):
+    if "rst" in settings:
+        # Rst, stage 2's series base resistor, inside the extracted core
+        length = candidate.rsil_length(settings["rst"], 2e-6)
+        text, n = re.subn(r"(?mi)^(x\S+\s+x2_b2a\s+x2_b2\s+vss\s+rsil\s+)l=\S+\s+w=2u",
+                          rf"\g<1>l={length * 1e6:.3f}u w=2u", core.read_text())
+        if n != 1:
+            raise RuntimeError("Rst not found once in the extracted core")
+        core.write_text(text)
+    if settings.get("today") or as_drawn:
         return target / "jonvel.sp"
     block = target / "lna_gainstep.sp"
     text = block.read_text()
@@ -98,13 +131,16 @@ def case_ip(folder, settings, extracted, lg):
         text = re.sub(r"(xcdc .*cap_cmim) w=\S+ l=\S+", rf"\1 w={side} l={side}", text)
     text = text.replace(".ends lna_gainstep", f"cwgd   gd  vss  {WIRE_GD:.3g}\n.ends lna_gainstep")
     block.write_text(text)
-    ip = target / "jonvel.sp"
-    text = ip.read_text().replace(".include jonvel_core.sp\n", ".include jonvel_core.sp\n.include lna_gainstep.sp\n")
-    lines = (f"xgs    c1   lgx  vss  lna_gainstep\n"
-             f"vlgx   lgx  vss  dc {{{lg}*vdd}}\n"
+    text = core.read_text()
+    lines = (f"x6     c1   lg   vss  lna_gainstep\n"
              f"cwgs   c1   vss  {WIRE_C1:.3g}\n")
-    text = text.replace(".ends jonvel", lines + ".ends jonvel")
-    ip.write_text(text)
+    text, n = re.subn(r"(?mi)^\.ends\s+jonvel_core\b", lambda m: lines + m.group(0), text)
+    if n != 1:
+        raise RuntimeError(f"{extracted}: no single .ends jonvel_core")
+    core.write_text(text)
+    ip = target / "jonvel.sp"
+    ip.write_text(ip.read_text().replace(".include jonvel_core.sp\n",
+                                         ".include jonvel_core.sp\n.include lna_gainstep.sp\n"))
     return ip
 
 
@@ -118,12 +154,16 @@ def _job(args):
     label, settings, extracted, corner, lg, base = args
     folder = Path(base) / f"{label}_{corner}_{lg}"
     try:
-        ip = case_ip(folder, settings, extracted, lg)
+        ip = case_ip(folder, settings, extracted)
         benches = ("sp", "noise") if corner in ("tt", "ss_hot") else ("sp",)
-        figs = search.evaluate_netlist(f".include {ip}\n", folder / "run", search.CORNERS[corner], benches=benches)
+        figs = search.evaluate_netlist(f".include {ip}\n", folder / "run", search.CORNERS[corner],
+                                       benches=benches, lg=lg)
         figs["phase_28"], ntw = phase_28(folder / "run")
         band = (ntw.f >= BAND[0]) & (ntw.f <= BAND[1])
         figs["s21_band"] = 20 * np.log10(abs(ntw.s[band, 1, 0]))
+        if corner == IP3_CORNER and lg == 0:
+            # the search's coarse two-tone estimate of the whole IP, high gain
+            figs["iip3_est_dbm"] = search.two_tone(folder / "run", search.CORNERS[corner], timeout=600)
         return label, corner, lg, figs, None
     except Exception as exc:
         return label, corner, lg, None, str(exc)[:200]
@@ -148,6 +188,8 @@ def table(results, labels):
             flat = float(max(abs(steps - step)))
             dphase = (lo["phase_28"] - hi["phase_28"] + 180) % 360 - 180
             nf = (f"{hi['nf_max_db']:.2f}/{lo['nf_max_db']:.2f}" if "nf_max_db" in hi else "-")
+            if "iip3_est_dbm" in hi:
+                nf += f"  IIP3 est. {hi['iip3_est_dbm']:.2f} dBm"
             out.append(f"{corner:8s} {hi['s21_min_db']:9.2f} {hi['s21_28g_db']:9.2f} {lo['s21_28g_db']:6.2f} "
                        f"{step:6.2f} {flat:5.2f} {dphase:7.1f}  {hi['s11_max_db']:6.2f}/{lo['s11_max_db']:6.2f}  "
                        f"{hi['s22_max_db']:6.2f}/{lo['s22_max_db']:6.2f}  {hi['k_min']:5.2f}/{lo['k_min']:5.2f}  "
@@ -155,9 +197,10 @@ def table(results, labels):
     return out
 
 
-def run_batch(settings_list, extracted, workers, base):
-    """{(label, corner, lg): figures or the error} of candidates c0, c1, ..."""
-    jobs = [(f"c{n}", st, extracted, corner, lg, base)
+def run_batch(settings_list, extracted, workers, base, today=None):
+    """{(label, corner, lg): figures or the error} of candidates c0, c1, ...;
+    today: the core without the branch for "today" (default extracted)."""
+    jobs = [(f"c{n}", st, (today or extracted) if st.get("today") else extracted, corner, lg, base)
             for n, st in enumerate(settings_list)
             for corner in search.CORNERS for lg in ((0,) if st.get("today") else (0, 1))]
     results = {}
@@ -171,13 +214,19 @@ def run_batch(settings_list, extracted, workers, base):
     return results
 
 
+# the high-gain intercept is held by the search's two-tone estimate at the
+# corner where the locked IIP3 row has least margin: the estimate read
+# -6.70 dBm there on the core before the branch
+IP3_CORNER = "ff_cold"
+IP3_EST_MIN = -8.0
+
 # the sizing cases, each a figure and its bound: (name, sense, bound, scale);
 # high-gain S21 is held to today's at each corner less HI_S21_LOSS
 HI_S21_LOSS = 0.3
 CASES = [("hi_s11", 1, -10.0, 1.0), ("hi_s22", 1, -10.0, 1.0), ("hi_k", -1, 1.3, 0.1),
          ("lo_s11", 1, -10.0, 1.0), ("lo_s22", 1, -10.0, 1.0), ("lo_k", -1, 1.3, 0.1),
          ("step_lo", -1, 8.5, 0.5), ("step_hi", 1, 11.5, 0.5), ("flat", 1, 1.5, 0.5),
-         ("phase", 1, 30.0, 10.0), ("lo_nf", 1, 6.0, 0.5)]
+         ("phase", 1, 30.0, 10.0), ("lo_nf", 1, 6.0, 0.5), ("hi_ip3", -1, IP3_EST_MIN, 0.3)]
 
 
 def case_figures(results, label, today):
@@ -197,6 +246,8 @@ def case_figures(results, label, today):
                     ("phase", corner): abs((lo["phase_28"] - hi["phase_28"] + 180) % 360 - 180)})
         if "nf_max_db" in lo:
             out[("lo_nf", corner)] = lo["nf_max_db"]
+        if "iip3_est_dbm" in hi:
+            out[("hi_ip3", corner)] = hi["iip3_est_dbm"]
     return out
 
 
@@ -217,17 +268,21 @@ def cost(figs):
 
 # the search's moves: coils by one group, the rest by a factor
 COIL_MOVES = ("lb", "le", "lc1", "lc2")
-FACTORS = {"cin": 1.1, "cc": 1.1, "cout": 1.1, "w": 1.15, "r": 1.1}
+FACTORS = {"cin": 1.1, "cc": 1.1, "cout": 1.1, "rst": 1.2, "w": 1.15, "r": 1.1, "cdc": 1.25}
 LIMITS = {"cin": (0.8e-12, 1.5e-12), "cc": (0.08e-12, 0.3e-12), "cout": (0.08e-12, 0.16e-12),
-          "w": (30e-6, 120e-6), "r": (10.0, 60.0)}
+          "rst": (3.0, 20.0), "w": (30e-6, 120e-6), "r": (8.0, 60.0), "cdc": (0.2e-12, 1.5e-12)}
 
 
 def neighbours(point):
     out = []
+    groups, _ = search.groups()
     for name in COIL_MOVES:
         i, j = point[name]
-        out += [dict(point, **{name: (i + d, 0)}) for d in (-1, 1)]
+        out += [dict(point, **{name: (i + d, j if j in groups.get(i + d, ()) else 0)})
+                for d in (-1, 1) if i + d in groups]
     for name, f in FACTORS.items():
+        if name not in point:
+            continue
         lo, hi = LIMITS[name]
         out += [dict(point, **{name: v}) for v in (point[name] / f, point[name] * f) if lo <= v <= hi]
     return out
@@ -237,9 +292,9 @@ def shown(point):
     return ",".join(f"{k}={v[0]}:{v[1]}" if isinstance(v, tuple) else f"{k}={v:.4g}" for k, v in point.items())
 
 
-def pattern_search(start, extracted, workers, base, rounds, log):
+def pattern_search(start, extracted, workers, base, rounds, log, today_core=None):
     """Best point after `rounds` of trying every neighbour of the best."""
-    today = run_batch([{"today": True}], extracted, workers, base)
+    today = run_batch([{"today": True}], extracted, workers, base, today_core)
     today = {c: today[("c0", c, 0)]["s21_min_db"] for c in search.CORNERS}
     best = dict(start)
     res = run_batch([best], extracted, workers, base)
@@ -262,6 +317,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m jonvel.gainstep", description=__doc__.split("\n\n")[0])
     ap.add_argument("candidates", nargs="+")
     ap.add_argument("--extracted", required=True)
+    ap.add_argument("--today", help="a core extracted without the branch, for today's figures")
     ap.add_argument("--out", required=True)
     ap.add_argument("--workers", type=int, default=4)
     ap.add_argument("--search", type=int, default=0, metavar="ROUNDS",
@@ -269,6 +325,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if not Path(args.extracted).is_file():
         raise SystemExit(f"{args.extracted}: no extracted core (make build/extracted/jonvel_core.spice)")
+    if args.today and not Path(args.today).is_file():
+        raise SystemExit(f"{args.today}: no extracted core")
     settings = {text: parse(text) for text in args.candidates}
     base = Path(tempfile.mkdtemp(prefix="gainstep-", dir=search.ROOT / "build"))
     notes = []
@@ -276,10 +334,11 @@ def main(argv=None):
         def log(line):
             notes.append(f"# search {line}")
             print(notes[-1], flush=True)
-        best = pattern_search(settings[args.candidates[0]], args.extracted, args.workers, base, args.search, log)
+        best = pattern_search(settings[args.candidates[0]], args.extracted, args.workers, base, args.search, log,
+                              args.today)
         args.candidates.append(shown(best))
         settings[args.candidates[-1]] = best
-    results = run_batch([settings[t] for t in args.candidates], args.extracted, args.workers, base)
+    results = run_batch([settings[t] for t in args.candidates], args.extracted, args.workers, base, args.today)
     shutil.rmtree(base, ignore_errors=True)
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [f"# generated by `python3 -m jonvel.gainstep` (jonvel/gainstep.py), {stamp}",

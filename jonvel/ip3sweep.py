@@ -492,7 +492,7 @@ def model_run(work, corner, extracted, workers):
 
 def sweep(argv, workers, extracted, lg: int = 0) -> int:
     work = WORK.with_name(WORK.name + ("_lg" if lg else ""))
-    params = {"lg": lg} if lg else {}
+    params = {"lg": lg}
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     ip = stability.copy_ip(work, 0.0, extracted)

@@ -10,7 +10,8 @@ jonvel.blocks; the IIP3 runs (benches/twotone.sp for stage 1,
 benches/twotone_c1.sp for stage 2) and the whole IP run the extracted core
 in place between the coil models. Supply, reference and ground are those
 of benches/sp.sp, so the model and the whole IP share the bench's 20 pH
-between vssi and vss and its 1 nH + 0.5 ohm supply.
+between vssi and vss and its 1 nH + 0.5 ohm supply. The gain step's
+branch sits in the interstage run, and every run holds pd low (on).
 
 Stage 1 is driven from the source and read on c1, stage 2 from tones held
 on c1 and read at rfout, each at three levels whose IM3 sits 40-70 dB
@@ -53,8 +54,8 @@ CHECK_SETTLED_DB = 0.1              # lowest level, check setting against figure
 RESIDUAL_MAX = 0.02                 # a level off its line, share of the zero-power value
 BEND_MAX_DB = 4.0                   # IM3 per drive^3, highest level against zero power
 
-# gain states: the figures' suffix and the decks' parameters
-STATES = {"": {}}
+# gain states: the figures' suffix and the decks' parameters (pin lg)
+STATES = {"": {"lg": 0}, "_lo": {"lg": 1}}
 
 SUPPLY_LINES = ("vsup", "lsup", "rsup", "iref", "lgnd")
 
@@ -141,8 +142,10 @@ cb{n}    {node} p{n}  1
 vp{n}    p{n}   0    dc 0 ac {ac} portnum {n} z0 50"""
 
 
-def bodies(c: dict[str, str]) -> dict[str, str]:
-    """Each block bench's circuit, from the IP's wiring (see wiring)."""
+def bodies(c: dict[str, str], lg: int = 0) -> dict[str, str]:
+    """Each block bench's circuit, from the IP's wiring (see wiring), with
+    pin lg at lg (1: high, low gain)."""
+    pin = f"vlg    lg   0    dc {{{lg}*vdd}}"
     env = ENVIRONMENT.format(wire_e1=c["wire_e1"], wire_e2=c["wire_e2"], le=c["le"], le2=c["le2"])
     return {
         "input": "\n".join([
@@ -165,6 +168,8 @@ def bodies(c: dict[str, str]) -> dict[str, str]:
             c["lc1"],
             c["wire_c1"],
             "xdecap vcc  0    lna_decap_x",
+            "xgs    c1   lg   0 lna_gainstep_x",
+            pin,
             FEED.replace("lf{n}    vcc  {node} 1\n", "").format(n=1, node="c1", ac=1),
             FEED.replace("lf{n}    vcc  {node} 1\n", "").format(n=2, node="c1", ac=0)]),
         "stage2": "\n".join([
@@ -191,14 +196,16 @@ def bodies(c: dict[str, str]) -> dict[str, str]:
             "vp1    rfin gin  dc 0 ac 1 portnum 1 z0 50",
             "vp2    rfout 0   dc 0 ac 0 portnum 2 z0 50",
             "vpd    pd   0    dc 0",
-            "xdut   rfin rfout vcc iref pd gin 0 jonvel"]),
+            pin,
+            "xdut   rfin rfout vcc iref pd lg gin 0 jonvel"]),
     }
 
 
 PASSIVE = ("input", "interstage", "output")
 ORDER = ("input", "stage1", "interstage", "stage2", "output")
 TITLES = {"input": "input match (Lb, the in pad)", "stage1": "stage 1 (Cin, Q1, Rb1, emitter path, Le)",
-          "interstage": "interstage (Lc1, collector path)", "stage2": "stage 2 (Cc, Rst, Q2, Rb2, emitter path, Le2)",
+          "interstage": "interstage (Lc1, collector path, gain step)",
+          "stage2": "stage 2 (Cc, Rst, Q2, Rb2, emitter path, Le2)",
           "output": "output match (Lc2, collector path, Cout)", "ip": "whole IP"}
 
 
@@ -212,15 +219,20 @@ def ngspice(folder: Path, deck: str, text: str, timeout: float = 900) -> None:
         raise RunError(str(exc)) from None
 
 
-def block_run(work: Path, name: str, header: str, temp: float, ip: Path, body: str) -> model.Block:
-    folder = work / name
+def block_run(work: Path, name: str, header: str, temp: float, ip: Path, body: str, suffix: str = "") -> model.Block:
+    folder = work / (name + suffix)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "blocks.spice").write_text((work / "blocks.spice").read_text())
-    text = BLOCK_DECK.format(name=TITLES[name], temp=temp, header=header.rstrip(), ip=ip.parent,
+    title = TITLES[name] + (" in low gain" if suffix else "")
+    text = BLOCK_DECK.format(name=title, temp=temp, header=header.rstrip(), ip=ip.parent,
                              supply=supply().rstrip(), body=body.replace("{ip}", str(ip.parent)),
                              n=GRID[2], f1=GRID[0], f2=GRID[1])
     ngspice(folder, "block.sp", text)
     return model.read_block(name, folder / "block.txt", temp, passive=name in PASSIVE)
+
+
+# blocks whose run depends on the gain state
+STATED = ("interstage", "ip")
 
 
 def tone_run(work: Path, tag: str, header: str, ip: Path, setting: str, level: float,
@@ -422,10 +434,11 @@ def run(work: Path, header: str, temp: float, netlist: Path, workers: int) -> di
         print(f"  {line}")
     print("  IIP3 runs: the extracted core in place between the coil models")
 
-    decks = bodies(wiring(ip_text))
+    wired = wiring(ip_text)
+    decks = {suffix: bodies(wired, params["lg"]) for suffix, params in STATES.items()}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool, ThreadPoolExecutor(1 + len(STATES)) as stages:
-        jobs = {name: pool.submit(block_run, work, name, header, temp, ip, decks[name])
-                for name in (*ORDER, "ip")}
+        jobs = {(name, suffix): pool.submit(block_run, work, name, header, temp, ip, decks[suffix][name], suffix)
+                for suffix in STATES for name in (*ORDER, "ip") if suffix == "" or name in STATED}
         logs = {suffix: [] for suffix in (*STATES, "stage 2")}
         ones = {suffix: stages.submit(stage_one, pool, work, header, ip, params, logs[suffix])
                 for suffix, params in STATES.items()}
@@ -440,37 +453,48 @@ def run(work: Path, header: str, temp: float, netlist: Path, workers: int) -> di
             print("\n".join(line for log in logs.values() for line in log))
 
     figs = {}
-
-    # S21: the cascade against the whole IP
-    chain = model.cascade(got[name].ntw for name in ORDER)
-    figs["s21_db"] = model.s21_db(chain)
-    figs["s21_ip_db"] = model.s21_db(got["ip"].ntw)
-    figs["s21_err_db"] = abs(figs["s21_db"] - figs["s21_ip_db"])
-    chain.write_touchstone(str(work / "cascade"))
-    got["ip"].ntw.write_touchstone(str(work / "ip"))
-
-    # noise: Friis with each block's available gain at its real source
-    factor, rows = model.budget([got[name] for name in ORDER])
-    k = np.argmin(abs(got["ip"].ntw.f - model.F0))
-    ip_factor = got["ip"].nf50[k]
-    figs["nf_db"] = 10 * np.log10(factor)
-    figs["nf_ip_db"] = 10 * np.log10(ip_factor)
-    print(f"noise and gain budget at {model.F0 / 1e9:g} GHz, 290 K source, {temp:g} C:")
-    print(f"  {'block':<40} {'|Gs|':>5} {'GA dB':>7} {'NF dB':>7} {'share %':>8} {'NF so far dB':>13}")
-    so_far = 0.0
-    for r in rows:
-        so_far += r.term
-        share = 100 * (r.term - (1 if r is rows[0] else 0)) / (factor - 1)
-        print(f"  {TITLES[r.name]:<40} {abs(r.source):5.2f} {10 * np.log10(r.gain):7.2f} "
-              f"{10 * np.log10(r.factor):7.2f} {share:8.1f} {10 * np.log10(so_far):13.2f}")
+    for suffix in STATES:
+        state = {name: got[(name, suffix if name in STATED else "")] for name in (*ORDER, "ip")}
+        figs.update(small_signal(work, suffix, state, temp))
 
     # IIP3: stage 1's and stage 2's IM3 at rfout with their phases, and
     # stage 1's second-order products on c1 mixed by stage 2
-    behind = model.cascade([got["stage2"].ntw, got["output"].ntw])
+    behind = model.cascade([got[("stage2", "")].ntw, got[("output", "")].ntw])
     t2 = (model.transfer(behind, twotone.IM_LO), model.transfer(behind, twotone.IM_HI))
     figs["iip3_stage2_dbv"] = 20 * np.log10(model.own_intercept(fit_2.windows[1]))
     for suffix, one in fits.items():
         figs.update(intercepts(suffix, one, fit_2, t2))
+    for suffix in STATES:
+        if suffix:
+            figs[f"iip3{suffix}_rise_db"] = figs[f"iip3{suffix}_dbm"] - figs["iip3_dbm"]
+    return figs
+
+
+def small_signal(work: Path, suffix: str, got: dict[str, model.Block], temp: float) -> dict[str, float]:
+    """S21 and NF of the cascade against the whole IP in one gain state,
+    with the budget printed."""
+    figs = {}
+    chain = model.cascade(got[name].ntw for name in ORDER)
+    figs[f"s21{suffix}_db"] = model.s21_db(chain)
+    figs[f"s21{suffix}_ip_db"] = model.s21_db(got["ip"].ntw)
+    figs[f"s21{suffix}_err_db"] = abs(figs[f"s21{suffix}_db"] - figs[f"s21{suffix}_ip_db"])
+    chain.write_touchstone(str(work / f"cascade{suffix}"))
+    got["ip"].ntw.write_touchstone(str(work / f"ip{suffix}"))
+
+    # noise: Friis with each block's available gain at its real source
+    factor, rows = model.budget([got[name] for name in ORDER])
+    k = np.argmin(abs(got["ip"].ntw.f - model.F0))
+    figs[f"nf{suffix}_db"] = 10 * np.log10(factor)
+    figs[f"nf{suffix}_ip_db"] = 10 * np.log10(got["ip"].nf50[k])
+    state = " in low gain" if suffix else ""
+    print(f"noise and gain budget at {model.F0 / 1e9:g} GHz, 290 K source, {temp:g} C{state}:")
+    print(f"  {'block':<46} {'|Gs|':>5} {'GA dB':>7} {'NF dB':>7} {'share %':>8} {'NF so far dB':>13}")
+    so_far = 0.0
+    for r in rows:
+        so_far += r.term
+        share = 100 * (r.term - (1 if r is rows[0] else 0)) / (factor - 1)
+        print(f"  {TITLES[r.name]:<46} {abs(r.source):5.2f} {10 * np.log10(r.gain):7.2f} "
+              f"{10 * np.log10(r.factor):7.2f} {share:8.1f} {10 * np.log10(so_far):13.2f}")
     return figs
 
 

@@ -200,9 +200,11 @@ def test_split_puts_each_element_in_its_block():
     assert names["lna_bias"] == sorted(["X5", "X6", "X7", "X8", "Cw2"])
     assert names["lna_outmatch"] == ["X9"]
     assert names["lna_decap"] == sorted(["X10", "X11"])
+    assert names["lna_gainstep"] == sorted(["X12", "X13", "X14", "X15", "Cw6", "Cw7"])
     assert split.floating == {"net_1": "lna_stage1"}
     assert split.grounded == [("e1", "x2_b2a", 1e-16)]
     assert split.subckt("lna_stage2").splitlines()[0] == ".subckt lna_stage2_x c1 e2 c2 vb2 pdg vss"
+    assert split.subckt("lna_gainstep").splitlines()[0] == ".subckt lna_gainstep_x c1 lg vss"
 
 
 def test_split_refuses_an_unknown_device():
@@ -265,7 +267,7 @@ def test_tone_benches_carry_the_sp_supply():
         lines = [" ".join(ln.split()) for ln in text.splitlines()]
         for line in supply:
             assert " ".join(line.split()) in lines, f"benches/{name}.sp lacks {line!r}"
-        assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+gin\s+0\s+jonvel$", text)
+        assert re.search(r"(?m)^xdut\s+rfin\s+rfout\s+vcc\s+iref\s+pd\s+lg\s+gin\s+0\s+jonvel$", text)
 
 
 def test_two_tone_decks_set_their_parameters():
@@ -299,6 +301,15 @@ def test_block_decks_use_the_bench_supply():
     decks = modelbench.bodies(modelbench.wiring((ROOT / "ip/jonvel.sp").read_text()))
     assert set(decks) == set(modelbench.ORDER) | {"ip"}
     assert "xlb" in decks["input"] and "xlc1" in decks["interstage"] and "xlc2" in decks["output"]
+    # the gain step with the interstage, lg low (high gain) unless set high
+    assert re.search(r"(?m)^xgs\s+c1\s+lg\s+0\s+lna_gainstep_x$", decks["interstage"])
+    assert re.search(r"(?m)^vlg\s+lg\s+0\s+dc \{0\*vdd\}$", decks["interstage"])
+    assert re.search(r"(?m)^vlg\s+lg\s+0\s+dc \{0\*vdd\}$", decks["ip"])
+    low = modelbench.bodies(modelbench.wiring((ROOT / "ip/jonvel.sp").read_text()), 1)
+    assert re.search(r"(?m)^vlg\s+lg\s+0\s+dc \{1\*vdd\}$", low["interstage"])
+    assert re.search(r"(?m)^vlg\s+lg\s+0\s+dc \{1\*vdd\}$", low["ip"])
+    assert low["stage1"] == decks["stage1"] and low["stage2"] == decks["stage2"]
+    assert set(modelbench.STATES) == {"", "_lo"} and modelbench.STATES["_lo"] == {"lg": 1}
 
 
 def test_block_decks_follow_the_ip_wiring():
