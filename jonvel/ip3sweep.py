@@ -47,14 +47,16 @@ CORNERS = tuple(spice.CORNERS)        # every locked corner
 # zero power (ip3.limit), which the model does too. Every run holds its
 # step (trtol 1000): where ngspice's truncation-error control cut steps,
 # the uneven steps read IM3 up to 1.5 dB high at 82 dB under the tones.
+# Held, 0.125 ps at 1e-7 read within 0.03 dB of 0.03125 ps at 1e-8 from
+# 45 to 70 dB under the tones at tt.
 TONE_DBM = tuple(float(p) for p in np.arange(-42.0, -20.0, 3.0))
 DBC_WINDOW = (40.0, 70.0)            # IM3 under the tones at a fitted level
 FIT_LEVELS = 4                       # fitted levels, at least
 TONE_SETTLE = 4e-9                   # s before the first window
 TONE_STARTS = (TONE_SETTLE, TONE_SETTLE + twotone.PERIOD)
 TONE_STOP = TONE_SETTLE + 2 * twotone.PERIOD
-TONE_SETTINGS = {"coarse": (0.125e-12, 1e-7, 1000.0), "fine": (0.0625e-12, 1e-8, 1000.0)}
-FINER = (0.03125e-12, 1e-8, 1000.0)  # s, reltol, trtol; at the fit's lowest level
+TONE_SETTINGS = {"coarse": (0.25e-12, 1e-7, 1000.0), "fine": (0.125e-12, 1e-8, 1000.0)}
+FINER = (0.0625e-12, 1e-8, 1000.0)   # s, reltol, trtol; at the fit's lowest level
 CUT_SHARE = 1e-3                     # cut steps a run may hold, share of its grid
 FLOOR_DB = 20.0                      # IM3 over the empty bins, at least
 LEVEL_DB = 0.05                      # a fitted level's iip3_lvl, fine against coarse

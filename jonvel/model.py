@@ -8,7 +8,7 @@ its noise parameters referred to 290 K:
     source  G_1 = 0 (50 ohm), G_k+1 = Gout of blocks 1..k
     Gout    Gout = S22 + S12 S21 G / (1 - S11 G)
     noise   F_k = Fmin + 4 (Rn / Z0) |G_k - Gopt|^2 / ((1 - |G_k|^2) |1 + Gopt|^2)
-            a passive block at T:  F_k = 1 + (T / 290) (1 / GA_k - 1)
+            a passive block at T:  F_k = 1 + x (T / 290) (1 / GA_k - 1), x from its NF at 50 ohm
     gain    GA_k = |S21|^2 (1 - |G_k|^2) / (|1 - S11 G_k|^2 (1 - |Gout_k|^2))
     Friis   F = F_1 + (F_2 - 1) / GA_1 + (F_3 - 1) / (GA_1 GA_2) + ...
 
@@ -23,8 +23,11 @@ its noise parameters referred to 290 K:
             The last two terms are stage 1's second-order products on c1 mixed by stage 2.
 
 A shunt element's optimum source is a short, where the Fmin form divides
-by zero, so passive blocks take the second noise line. Every block's
-figure at a 50 ohm source must match ngspice's own NF there (NF_CHECK_DB).
+by zero, so passive blocks take the second noise line. A conducting
+switch (the gain step in low gain) makes a little more noise than kT
+(x = 1.0075 at tt), so x is ngspice's NF at 50 ohm against the passive
+form's, within EXCESS_MAX of 1. Every block's figure at a 50 ohm source
+must match ngspice's own NF there (NF_CHECK_DB).
 """
 
 from __future__ import annotations
@@ -43,6 +46,7 @@ F0 = 28e9
 # wrdata columns of a block run (wr_singlescale)
 VECTORS = ("s_1_1", "s_1_2", "s_2_1", "s_2_2", "nf", "nfmin", "rn", "sopt")
 NF_CHECK_DB = 0.01
+EXCESS_MAX = 0.02         # a passive block's noise over kT's, share
 
 
 @dataclass
@@ -58,12 +62,14 @@ class Block:
     nfmin: np.ndarray
     rn: np.ndarray
     gopt: np.ndarray
+    excess: np.ndarray | None = None
 
     def factor(self, k: int, gs: complex) -> float:
         """Noise factor at 290 K at grid point k, source reflection gs."""
         s = self.ntw.s[k]
         if self.passive:
-            return passive_factor(available_gain(s, gs), self.temp_c)
+            x = 1.0 if self.excess is None else float(self.excess[k])
+            return 1 + x * (passive_factor(available_gain(s, gs), self.temp_c) - 1)
         return noise_factor(self.nfmin[k], self.rn[k], self.gopt[k], gs)
 
 
@@ -83,6 +89,14 @@ def read_block(name: str, path, temp_c: float, passive: bool = False) -> Block:
     if not passive and np.any(abs(d["sopt"]) >= 1):
         raise ResultError(f"{path}: optimum source reflection on or outside the unit circle")
     block = Block(name, ntw, float(temp_c), passive, nf50, nfmin, rn, d["sopt"])
+    if passive:
+        thermal = np.array([passive_factor(available_gain(ntw.s[k], 0j), temp_c) for k in range(d.x.size)])
+        block.excess = (nf50 - 1) / (thermal - 1)
+        worst = int(np.argmax(abs(block.excess - 1)))
+        if abs(block.excess[worst] - 1) > EXCESS_MAX:
+            miss = 10 * np.log10(thermal[worst] / nf50[worst])
+            raise ResultError(f"{path}: NF at 50 ohm of a passive block at {temp_c:g} C is {miss:+.3f} dB off "
+                              f"ngspice's at {d.x[worst] / 1e9:g} GHz ({block.excess[worst]:.4f} times kT's noise)")
     for k in range(d.x.size):
         miss = 10 * np.log10(block.factor(k, 0j) / nf50[k])
         if abs(miss) > NF_CHECK_DB:

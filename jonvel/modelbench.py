@@ -42,7 +42,9 @@ from jonvel.rawio import ResultError
 
 ROOT = search.ROOT
 GRID = (20e9, 36e9, 65)            # block runs, 0.25 GHz steps through 28 GHz
-STAGE1_DBM = -35.0                  # lowest level first tried, available power a tone at rfin
+# lowest level first tried a state, available power a tone at rfin: in
+# low gain c1 sits about 8 dB further under the tones
+STAGE1_DBM = {"": -33.0, "_lo": -29.0}
 STAGE2_DBV = -33.0                  # lowest level first tried, amplitude a tone held on c1
 LEVELS = 3                          # levels a stage, LEVEL_STEP_DB apart
 LEVEL_STEP_DB = 4.0
@@ -349,11 +351,11 @@ def fit_stage(name, node, levels, runs, drives, check, check_drive, fields, log,
     return Fit(name, levels, windows, ip_windows or None, log=log)
 
 
-def stage_one(pool, work, header, ip, params, log) -> Fit:
+def stage_one(pool, work, header, ip, params, log, start) -> Fit:
     """Stage 1 driven from the 50 ohm source, read on c1."""
     name = "stage 1 (EMF to c1)" + (" in low gain" if params.get("lg") else "")
     unit = lambda a: f"{ip3.amplitude_to_dbm(a / 2):+.1f} dBm"  # EMF as available power
-    levels, runs = level_set(pool, work, header, ip, name, "c1", 2 * ip3.dbm_to_amplitude(STAGE1_DBM), "source",
+    levels, runs = level_set(pool, work, header, ip, name, "c1", 2 * ip3.dbm_to_amplitude(start), "source",
                              params, log, unit)
     check = tone_run(work, f"source{params_tag(params)}_check_0", header, ip, "check", levels[0], "source", **params)
     drives = [(twotone.source_tones(a),) * 2 for a in levels]
@@ -440,7 +442,7 @@ def run(work: Path, header: str, temp: float, netlist: Path, workers: int) -> di
         jobs = {(name, suffix): pool.submit(block_run, work, name, header, temp, ip, decks[suffix][name], suffix)
                 for suffix in STATES for name in (*ORDER, "ip") if suffix == "" or name in STATED}
         logs = {suffix: [] for suffix in (*STATES, "stage 2")}
-        ones = {suffix: stages.submit(stage_one, pool, work, header, ip, params, logs[suffix])
+        ones = {suffix: stages.submit(stage_one, pool, work, header, ip, params, logs[suffix], STAGE1_DBM[suffix])
                 for suffix, params in STATES.items()}
         two = stages.submit(stage_two, pool, work, header, ip, logs["stage 2"])
         got = {name: job.result() for name, job in jobs.items()}
