@@ -325,3 +325,17 @@ def test_block_decks_follow_the_ip_wiring():
         modelbench.wiring(text.replace("xlc2 ", "xlcx "))
     with pytest.raises(modelbench.RunError, match="no wire_c1"):
         modelbench.wiring(text.replace(" wire_c1", " wire_cx"))
+
+
+def test_a_passive_block_with_a_little_excess_noise_is_scaled_and_a_large_one_refused(tmp_path):
+    # the pad's ngspice NF raised by 0.02 dB: 0.7 % over kT's noise, taken; by 0.3 dB: refused
+    text = (CASES / "pad_block.txt").read_text()
+    path = tmp_path / "block.txt"
+    path.write_text(text.replace("3.00000000e+00", "3.02000000e+00"))
+    pad = model.read_block("pad", path, 70, passive=True)
+    k = 2
+    assert 10 * np.log10(pad.factor(k, 0j)) == pytest.approx(10 * np.log10(pad.nf50[k]), abs=1e-9)
+    assert 1.005 < pad.excess[k] < 1.02
+    path.write_text(text.replace("3.00000000e+00", "3.30000000e+00"))
+    with pytest.raises(ResultError, match="times kT's noise"):
+        model.read_block("pad", path, 70, passive=True)

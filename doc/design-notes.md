@@ -589,3 +589,65 @@ drawn switches is from the extracted core (signoff sim, the datasheet's runs F a
    (about 35 fF) in series with Cdc (0.94 pF) is a shunt capacitor on c1, which Lc1 resonates.
    Fix: stage 1's tank is re-tuned with the branch in place and off (jonvel/gainstep.py, the
    architecture's sizing case); until then the locked rows are judged on a detuned interstage.
+
+## The model's intercept and the transistor sweep
+
+The figures in notes 62-66 come from `python3 -m jonvel.modelbench` and from scratch two-tone
+decks of benches/twotone.sp and benches/twotone_c1.sp, run by hand into build/, unless a note
+names a record. Notes 62-64 ran on the drawing before the gain step was sized (commit a37f91e).
+
+62. **The model's IIP3 read 3.1 dB under the transistors at tt.** Run E gave -6.91 dBm at tt,
+   the sweep's own levels about -3.8 dBm. Cause: the in-place fits took levels up to -20 dBm,
+   where the fifth order steepens IM3 (stage 1's slope 3.13 at tt), so a straight-line fit
+   places the intercept low, and they ran on steps that ngspice cut (note 51). Adding the two
+   stages with their phases was then tried and read -1.83 dBm at tt, 1.9 dB high: stage 1's IM3
+   at rfout (10.4 per EMF^3, at -93 degrees) and stage 2's (20.3, at +43 degrees) partly cancel,
+   and the transistors do not. A deck holding c1 at the waveform of the in-place run found why.
+   With the two tones alone stage 2 gave -84.22 dBV of lower IM3 at -33 dBm, with c1's IM3 added
+   -87.16 dBV, and with c1's products at F2 - F1 and 2 F added as well -83.39 dBV, against
+   -83.64 dBV in place. Stage 1's difference product on c1, 40 dB under the tones at 1 GHz,
+   is mixed by stage 2 into IM3 about as strongly as stage 1's own IM3. Fix (jonvel/model.py,
+   jonvel/modelbench.py, benches/twotone_c1.sp): the cascade adds four terms with their phases,
+   stage 1's IM3 through stage 2 (T2 from the blocks' two-ports), stage 2's own, and stage 2's
+   mixing of stage 1's F2 - F1 and 2 F products, which two more held runs with small tones at
+   F2 - F1 and 2 F on c1 give. Every level sits 40-70 dB under the tones, both settings hold
+   their step, and each product per drive is taken at zero power on a line through three
+   levels 4 dB apart. On that drawing the model read -3.66, -1.46, -2.11 and -6.48 dBm at tt,
+   ss_hot, ss_cold and ff_cold, against -3.67, -1.43, -2.07 and -6.46 dBm for the whole IP in
+   the same runs; the two stages alone in phase read -4.91, -2.51, -3.44 and -7.39 dBm.
+
+63. **The sweep gave no settled figure.** runs/ip3_sweep.txt before this work found no four
+   levels at tt and an unsettled -6.66 dBm at ff_cold (note 51). Cause: it fitted the lowest
+   levels, 76-95 dB under the tones, where the two settings differ by 0.09-0.25 dB, and steps
+   were cut from -30 dBm up. Fix (jonvel/ip3sweep.py): the fit takes the levels where IM3 sits
+   40-70 dB under the tones, four or more, with the settings' agreement (0.05 dB) judged there
+   only, and takes each tone's gain and each IM3 side per EMF^3 at zero power on a line against
+   the tone power, as the model does. In that window IM3 still rises at 3.02-3.17 dB/dB, and
+   straight lines through the same levels read lower, so the record prints both. The
+   tolerance is the largest of the figure's move between the windows, between the settings and
+   at a finer step, and must stay under 0.1 dB. All four locked corners run, in the state that
+   `make ip3-sweep LG=0|1` drives.
+
+64. **The truncation-error control cut the steps at the upper levels.** At 0.0625 ps and reltol
+   1e-7 ngspice cut 807 steps at -27 dBm and 5477 at -21 dBm (tt), and a tighter reltol cut more.
+   Fix (benches/twotone.sp, benches/twotone_c1.sp, jonvel/twotone.py): trtol=1000 takes the
+   control out of the way, so every run holds its maximum step and the step's own check is a run
+   at half of it. Held, 0.125 ps at 1e-7 read within 0.03 dB of 0.03125 ps at 1e-8 from -39 to
+   -21 dBm at rfout and c1 (tt), and 0.25 ps at 1e-7 within 0.07 dB, at a quarter of the time.
+   The model runs its figures at 0.25 ps with a check at 0.125 ps and 1e-8; the sweep at 0.25 and
+   0.125 ps with 0.0625 ps at its lowest fitted level.
+
+65. **The low-gain interstage failed the passive noise check.** The interstage block with lg high
+   read 0.019-0.023 dB under ngspice's own NF at 50 ohm, against a 0.01 dB limit (tt). Cause: the
+   conducting switch's channel makes 0.75 % more noise than kT, so the block is not passive at
+   one temperature. Fix (jonvel/model.py): a passive block's added noise is scaled by ngspice's
+   NF at 50 ohm against the passive form's, which must stay within 2 % of kT's.
+
+66. **The gain step is not drawn, so no extracted core holds it.** The core of main carries x6
+   (lna_gainstep) and its lg port, which the layout script does not draw yet, so `signoff
+   extract` stops on LVS. Until it does, the model and the sweep run on the drawing of the other
+   five blocks extracted alone (the schematic core without x6) with the branch's devices added
+   flat at c1 and the 4 fF on c1 and on the drain that jonvel/gainstep.py estimates for its
+   wiring (build/m/hybrid_core.spice, named in runs/ip3_sweep.txt). On it the model read
+   -5.36 dBm at tt in high gain and +0.22 dBm in low gain, against -5.37 and +0.25 dBm for the
+   whole IP in the same runs, and S21 19.47 and 9.40 dB against 19.38 and 9.38 dB.
