@@ -163,17 +163,25 @@ and doc/noise_budget.png (`make plots`), the layout doc/layout_core.png.
 
 jonvel/model.py holds the model's equations: the scikit-rf cascade of the blocks' two-ports,
 the Friis sum with each block's available gain at the source it really sees and its noise
-referred to 290 K, and the cubic cascade of the two stages' intercepts in node voltages.
+referred to 290 K, and the input IP3 as the sum at rfout, with phases, of stage 1's IM3 through
+stage 2, stage 2's own IM3, and stage 2's mixing of stage 1's second-order products on c1.
 jonvel/modelbench.py runs it as signoff's command bench `model` at each corner: it splits
 signoff's extracted core (`$SIGNOFF_NETLIST`) back into the six blocks (jonvel/blocks.py),
-runs each signal-path block through `.sp` with donoise and the whole IP beside it, and runs
-each stage in place with two tones 1 GHz apart (27.5 and 28.5 GHz) at three or four levels,
-checking the slopes and that the intercept holds between two windows and between two solver
-settings (jonvel/twotone.py). It prints iip3_dbm, s21_db, s21_err_db and nf_db, with the budget
-table. `signoff sim signoff/jonvel.toml model --corner ff_cold` runs one corner. The bench
-runs four ngspice at once and costs about 7 CPU-minutes a corner (run E of the datasheet: four
-corners in 7.4 minutes with `-j 3` on two workers each); in CI it runs at the four corners and
-again at each corner for its planted fault, which also lowers its levels. CITIME
+runs each signal-path block through `.sp` with donoise and the whole IP beside it, in both gain
+states, and runs the two stages in place with two tones 1 GHz apart (27.5 and 28.5 GHz): stage
+1 from the source in each state, stage 2 from tones held on c1, at three levels each where IM3
+sits 40-70 dB under the tones, with the step held (jonvel/twotone.py). Each product is taken at
+zero tone power on a line through its levels, and held between two windows and against a run
+at half the step. It prints iip3_dbm, s21_db, s21_err_db and nf_db, and iip3_lo_dbm,
+s21_lo_db, s21_lo_err_db, nf_lo_db and iip3_lo_rise_db for low gain, with the budget and the
+IIP3 terms. At tt on the core with the gain step added at c1 (design notes, note 66) it read
+-5.36 dBm in high gain and +0.22 dBm in low gain, against -5.37 and +0.25 dBm for the whole IP
+in the same runs, and S21 within 0.10 and 0.02 dB of the whole IP's. `signoff sim
+signoff/jonvel.toml model --corner ff_cold` runs one corner; at one ngspice at a time the tt run
+took 5.7 CPU-minutes for both states (python3 -m jonvel.modelbench --workers 1, 14 two-tone
+runs), and a level set that must move adds one run of about 25 CPU-seconds. `make ip3-sweep`
+(LG=1 for low gain) records the transistor two-tone IIP3 and P1dB of the whole IP at every
+locked corner beside the model (runs/ip3_sweep.txt).
 
 ## Setting up and running
 

@@ -323,12 +323,16 @@ and 28.5 GHz) and take the smaller tone and the worse IM3 side. Levels are per t
 available power from 50 ohm.
 
 The model runs each stage in place. Stage 1 is driven from the 50 ohm source through Lb with
-stage 2 as its load, and its intercept is read on c1. Stage 2 is driven by tones held on c1
-with the output match and 50 ohm as its load. The two intercepts are then cascaded with the
-voltage gain to c1, their IM3 taken in phase. Each stage's fit is held between two 2 ns
-windows and between a 0.125 ps step at reltol 3e-7 and a 0.0625 ps step at 1e-7, the latter
-held (ngspice cuts at most 6 % of its steps). The table below
-gives the model's figures.
+stage 2 as its load, in each gain state, and is read on c1. Stage 2 is driven by tones held on
+c1 with the output match and 50 ohm as its load, and again with small tones at 1 GHz and at
+twice each tone added on c1. The IIP3 is the sum at rfout, with phases, of stage 1's IM3
+through stage 2, stage 2's own IM3 and stage 2's mixing of stage 1's second-order products on
+c1 (design notes, note 62). Every level sits 40-70 dB under the tones, every run holds its
+time step, and each product is taken at zero tone power on a line through three levels. At tt
+on the core with the gain step added at c1 (note 66) the model read -5.36 dBm in high gain and
++0.22 dBm in low gain, against -5.37 and +0.25 dBm for the whole IP in the same runs. The
+table below is of the drawing before the gain step (run E) and is re-made once the step is
+drawn.
 
 | corner | IIP3, model (dBm) | stage 1's own IIP3 (dBm) | stage 2's intercept on c1 (dBV) | gain to c1 (dB) |
 |---|---|---|---|---|

@@ -651,3 +651,10 @@ names a record. Notes 62-64 ran on the drawing before the gain step was sized (c
    wiring (build/m/hybrid_core.spice, named in runs/ip3_sweep.txt). On it the model read
    -5.36 dBm at tt in high gain and +0.22 dBm in low gain, against -5.37 and +0.25 dBm for the
    whole IP in the same runs, and S21 19.47 and 9.40 dB against 19.38 and 9.38 dB.
+
+67. **The model's planted fault is caught.** With the fits of note 62, the Rb2 slip
+   (tests/faults/rb2_decimal_slip.patch, drawn and extracted as in note 66) reads -13.66 dBm at
+   ff_cold in high gain, against -13.69 dBm for the whole IP in the same runs, under the -10 dBm
+   row, where note 42 had no settled figure. The starved stage 2's own intercept falls to
+   -3.66 dBV on c1. The run took 5.5 CPU-minutes. Fix (signoff/pending): the fault is no longer
+   a listed miss.
