@@ -656,5 +656,7 @@ names a record. Notes 62-64 ran on the drawing before the gain step was sized (c
    (tests/faults/rb2_decimal_slip.patch, drawn and extracted as in note 66) reads -13.66 dBm at
    ff_cold in high gain, against -13.69 dBm for the whole IP in the same runs, under the -10 dBm
    row, where note 42 had no settled figure. The starved stage 2's own intercept falls to
-   -3.66 dBV on c1. The run took 5.5 CPU-minutes. Fix (signoff/pending): the fault is no longer
-   a listed miss.
+   -3.66 dBV on c1. The run took 5.5 CPU-minutes. At tt the same run gives no figure: stage 1's
+   products leave their line by 0.049 of their value (limit 0.02), as the starved stage 2's
+   input loads c1. Fix (signoff/pending): the fault is no longer a listed miss, since the
+   ff_cold row catches it; the other corners are not run by hand yet.
