@@ -68,6 +68,13 @@ the architecture (Jonvel architecture: blocks, ports and budgets).
 
 ## Results
 
+The table below is of the drawing before the gain step (commit 93d1f72). On this drawing, with
+the gain step drawn and the interstage and matches re-tuned for it, the high-gain S21 lowest in
+band reads 17.54 / 15.43 / 16.53 / 19.38 dB at tt / ss_hot / ss_cold / ff_cold, S11 -13.63 to
+-12.54 dB, S22 -23.55 to -21.58 dB, K 1.61 or more (run H), and the model's IIP3 -6.65 dBm at
+tt and -7.37 dBm at ff_cold (`signoff sim signoff/jonvel.toml model --corner ff_cold,tt`); the
+gain step's own figures, its runs and its misses are in the datasheet, section 16.
+
 Every row of the specification, on the extracted core with the drawn wiring's resistance, 20 pH
 between the two grounds and the platform's 1 nH, 0.5 ohm supply, with pd low. tt is 1.20 V,
 27 C; ss_hot and ss_cold are slow at 1.15 V, 70 and 0 C; ff_cold is fast at 1.25 V, 0 C. Runs:
@@ -143,10 +150,11 @@ the power-down switches; on the drawing before them it gave no settled IIP3
 (runs/ip3_sweep.txt, design notes, note 51), each of its levels reading 1.3-3.4 dB above that
 drawing's model figure.
 
-The drawn core (signoff/jonvel_core.toml) has zero DRC errors, an LVS match of its 46 devices
-and 10 ports, and 59,880 um^2 of area (282 um x 212 um); the coils' footprints add 16,999 um^2.
-Every DC path of the drawing stays within the kit's current density at every corner, with pd
-low and high (`make em`), and the resistance of each array's paths to its pads, which
+The drawn core (signoff/jonvel_core.toml) has zero DRC errors, an LVS match of its 52 devices
+and 11 ports, and 65,671 um^2 of area (282 um x 233 um, the gain step's branch drawn above stage
+1); the coils' footprints add 16,999 um^2. Every DC path of the drawing stays within the kit's
+current density at every corner, with pd and lg low and high (`make em`), and the resistance of
+each array's paths to its pads, which
 extraction leaves out, is counted by the layout script into ip/straps.sp, so every row above
 runs with it (`make wiring` gives the rows with none, typical and the kit's high-end values).
 S21 peaks below the band (22.7-24.3 GHz) and falls by about 2.1 dB across it: the re-tune kept
@@ -154,8 +162,9 @@ both matches at -10 dB or better at every corner and the noise figure at 2.8 dB 
 of the plan's in-band peak (doc/design-notes.md, note 49). What is not met is in
 `signoff/pending`: three planted faults that no row catches (listed misses), among them the
 model's own, a starving slip in Rb2 for which the model gives no settled figure (note 42), and
-the specification's gain step. Its branch is in the core with lg low, but the interstage is not
-yet re-tuned for it (note 61), so the figures above are of the core before the branch. The
+the specification's gain step. Its branch is drawn in the core and held off with lg low, but the
+interstage is not yet re-tuned for it (note 61), so the figures above are of the core before the
+branch. The
 datasheet is doc/datasheet.md; its curves are doc/sparams_nf_corners.png, doc/k_mu_corners.png
 and doc/noise_budget.png (`make plots`), the layout doc/layout_core.png.
 
@@ -174,7 +183,7 @@ sits 40-70 dB under the tones, with the step held (jonvel/twotone.py). Each prod
 zero tone power on a line through its levels, and held between two windows and against a run
 at half the step. It prints iip3_dbm, s21_db, s21_err_db and nf_db, and iip3_lo_dbm,
 s21_lo_db, s21_lo_err_db, nf_lo_db and iip3_lo_rise_db for low gain, with the budget and the
-IIP3 terms. At tt on the core with the gain step added at c1 (design notes, note 66) it read
+IIP3 terms. At tt on the core with the gain step added at c1 (design notes, note 71) it read
 -5.36 dBm in high gain and +0.22 dBm in low gain, against -5.37 and +0.25 dBm for the whole IP
 in the same runs, and S21 within 0.10 and 0.02 dB of the whole IP's. `signoff sim
 signoff/jonvel.toml model --corner ff_cold` runs one corner; at one ngspice at a time the tt run
@@ -182,6 +191,8 @@ took 5.7 CPU-minutes for both states (python3 -m jonvel.modelbench --workers 1, 
 runs), and a level set that must move adds one run of about 25 CPU-seconds. `make ip3-sweep`
 (LG=1 for low gain) records the transistor two-tone IIP3 and P1dB of the whole IP at every
 locked corner beside the model (runs/ip3_sweep.txt).
+The whole of `.ci/run` took 4123 s on a clean clone of commit bcdfbeb while other runs shared its
+8 cores, 2487 s of it in the planted faults of signoff/jonvel.toml; its aim is 30 minutes.
 
 ## Setting up and running
 

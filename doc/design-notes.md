@@ -590,13 +590,59 @@ drawn switches is from the extracted core (signoff sim, the datasheet's runs F a
    Fix: stage 1's tank is re-tuned with the branch in place and off (jonvel/gainstep.py, the
    architecture's sizing case); until then the locked rows are judged on a detuned interstage.
 
+62. **The first drawing of the step switch loaded its own drain.** The first layout of
+   lna_gainstep covered Msw's fingers with a Metal2-Metal5 drain plate (the source strips under
+   it, the drain strips widened and cut up along their length) and set the switch just above
+   the e1 pad's corner. The extracted core gave 7.20 fF between x6_gd and x6_gs and 0.70 fF
+   between x6_gd and e1, on top of the switch's own off capacitance. Cause: drain metal over
+   and beside every source strip, and Cdc's bottom plate 0.25 um from the e1 pad. Fix
+   (layout/jonvel_core.py): the strips stay as the kit's PCell draws them, the drain strips
+   rise to a Metal1-Metal5 bar beside the channel, and the block sits 2 um above the e1 pad,
+   which gave 5.35 fF and 0.08 fF. A bar of 110 cuts a level instead of 60 took 0.24 ohm off
+   the drain path and put 1.0 fF more on x6_gd, so the 60-cut bar stays.
+
+63. **make em stopped on the drawn step switch with lg high.** The record refused the drawing
+   with "x6_gd: its DC current has no way out": with the gate high, the fingers' drain readings
+   summed to 0.14-3.8 nA into x6_gd, a net that only Cdc's plate and the switch reach. Cause:
+   make em takes each finger's source current as its drain current reversed, and with the gate
+   on the gate's leakage splits between both, so a reversed finger's reading lands on the wrong
+   net. Fix (jonvel/em.py): a switch with a side on a net that nothing else reaches carries no
+   DC. The same record gets lg's pin current from benches/op.sp (ilg_ma), since Rpl runs
+   between two pads, where KCL alone leaves its current open.
+
+64. **The step against the low-gain NF.** The branch's sizing case (runs/gainstep_sizing.txt,
+   runs A-G, the extracted core before the branch with the branch added) put the off switch's
+   capacitance back in band with Lc1 at (50, 0), 0.23 nH, and then searched the coils, the
+   series capacitors, Rst and the branch by a pattern search against every sizing case. The
+   step follows the node impedance at c1 over the corners and spans 2.8-3.0 dB of the 3 dB
+   window, and NF with lg high grows as the branch's resistance falls: with a noiseless branch
+   NF at tt fell from 6.51 to 5.60 dB (a run by hand with `noisy=0` on the branch, run B's c1),
+   so the branch's own noise gives about 0.9 dB and stage 2 behind a stage-1 gain cut by the
+   step gives the rest. Attempts: C (the search from 80 um, 25 ohm) 6.20 dB at ss_hot with a
+   step of 7.59 dB; D (Le free) 6.23 dB at 8.04 dB; E (the high-gain intercept estimate held at
+   ff_cold) 6.23 dB at 8.02 dB; F (Rst and Cdc free) 6.23 dB at 8.43 dB; G, the chosen point at
+   18 ohm, 6.31 dB at 8.56 dB. Drawn and extracted, the drain's 16 fF of wiring lowered the
+   step to 7.89-10.71 dB at 18 ohm; 15, 13.5, 14.3 and 14.6 ohm gave 8.79-11.70 dB at 13.5 ohm
+   and 8.54-11.44 dB at 14.6 ohm (signoff sim of step on the extracted core), which is kept, with
+   NF 6.74 dB at ss_hot and 6.11 dB at ss_cold. The step row is met; the NF row stays in
+   signoff/pending with its best figures.
+65. **S11 in low gain at ff_cold.** S11 rests at ff_cold on Q1's Cbc times stage 1's gain into
+   c1, which the step cuts (the review's G2). Centred between the states, high gain reads
+   -12.55 dB and low gain -8.97 dB at ff_cold on the extracted core; the sizing attempts C-G
+   reached -9.1 to -9.5 dB there in low gain, trading against the high-gain S11 and the NF. The
+   row stays in signoff/pending.
+66. **The smaller interstage capacitor broke a TopMetal1 space to MIM.** Cc at 0.124 pF drawn
+   square (9.04 um) moved its top plate 0.9 um down, under the c1 strap that lands on it, and
+   DRC found the strap 0.36 um from the MIM (MIM.e, 0.60 um). Fix: Cc is drawn 8.21 um by
+   9.95 um, the same capacitance with its top edge where the strap lands.
+
 ## The model's intercept and the transistor sweep
 
-The figures in notes 62-66 come from `python3 -m jonvel.modelbench` and from scratch two-tone
+The figures in notes 67-71 come from `python3 -m jonvel.modelbench` and from scratch two-tone
 decks of benches/twotone.sp and benches/twotone_c1.sp, run by hand into build/, unless a note
-names a record. Notes 62-64 ran on the drawing before the gain step was sized (commit a37f91e).
+names a record. Notes 67-69 ran on the drawing before the gain step was sized (commit a37f91e).
 
-62. **The model's IIP3 read 3.1 dB under the transistors at tt.** Run E gave -6.91 dBm at tt,
+67. **The model's IIP3 read 3.1 dB under the transistors at tt.** Run E gave -6.91 dBm at tt,
    the sweep's own levels about -3.8 dBm. Cause: the in-place fits took levels up to -20 dBm,
    where the fifth order steepens IM3 (stage 1's slope 3.13 at tt), so a straight-line fit
    places the intercept low, and they ran on steps that ngspice cut (note 51). Adding the two
@@ -616,7 +662,7 @@ names a record. Notes 62-64 ran on the drawing before the gain step was sized (c
    ss_hot, ss_cold and ff_cold, against -3.67, -1.43, -2.07 and -6.46 dBm for the whole IP in
    the same runs; the two stages alone in phase read -4.91, -2.51, -3.44 and -7.39 dBm.
 
-63. **The sweep gave no settled figure.** runs/ip3_sweep.txt before this work found no four
+68. **The sweep gave no settled figure.** runs/ip3_sweep.txt before this work found no four
    levels at tt and an unsettled -6.66 dBm at ff_cold (note 51). Cause: it fitted the lowest
    levels, 76-95 dB under the tones, where the two settings differ by 0.09-0.25 dB, and steps
    were cut from -30 dBm up. Fix (jonvel/ip3sweep.py): the fit takes the levels where IM3 sits
@@ -628,7 +674,7 @@ names a record. Notes 62-64 ran on the drawing before the gain step was sized (c
    at a finer step, and must stay under 0.1 dB. All four locked corners run, in the state that
    `make ip3-sweep LG=0|1` drives.
 
-64. **The truncation-error control cut the steps at the upper levels.** At 0.0625 ps and reltol
+69. **The truncation-error control cut the steps at the upper levels.** At 0.0625 ps and reltol
    1e-7 ngspice cut 807 steps at -27 dBm and 5477 at -21 dBm (tt), and a tighter reltol cut more.
    Fix (benches/twotone.sp, benches/twotone_c1.sp, jonvel/twotone.py): trtol=1000 takes the
    control out of the way, so every run holds its maximum step and the step's own check is a run
@@ -637,13 +683,13 @@ names a record. Notes 62-64 ran on the drawing before the gain step was sized (c
    The model runs its figures at 0.25 ps with a check at 0.125 ps and 1e-8; the sweep at 0.25 and
    0.125 ps with 0.0625 ps at its lowest fitted level.
 
-65. **The low-gain interstage failed the passive noise check.** The interstage block with lg high
+70. **The low-gain interstage failed the passive noise check.** The interstage block with lg high
    read 0.019-0.023 dB under ngspice's own NF at 50 ohm, against a 0.01 dB limit (tt). Cause: the
    conducting switch's channel makes 0.75 % more noise than kT, so the block is not passive at
    one temperature. Fix (jonvel/model.py): a passive block's added noise is scaled by ngspice's
    NF at 50 ohm against the passive form's, which must stay within 2 % of kT's.
 
-66. **The gain step is not drawn, so no extracted core holds it.** The core of main carries x6
+71. **The gain step is not drawn, so no extracted core holds it.** The core of main carries x6
    (lna_gainstep) and its lg port, which the layout script does not draw yet, so `signoff
    extract` stops on LVS. Until it does, the model and the sweep run on the drawing of the other
    five blocks extracted alone (the schematic core without x6) with the branch's devices added
@@ -652,8 +698,8 @@ names a record. Notes 62-64 ran on the drawing before the gain step was sized (c
    -5.36 dBm at tt in high gain and +0.22 dBm in low gain, against -5.37 and +0.25 dBm for the
    whole IP in the same runs, and S21 19.47 and 9.40 dB against 19.38 and 9.38 dB.
 
-67. **The model's planted fault is caught.** With the fits of note 62, the Rb2 slip
-   (tests/faults/rb2_decimal_slip.patch, drawn and extracted as in note 66) reads -13.66 dBm at
+72. **The model's planted fault is caught.** With the fits of note 67, the Rb2 slip
+   (tests/faults/rb2_decimal_slip.patch, drawn and extracted as in note 71) reads -13.66 dBm at
    ff_cold in high gain, against -13.69 dBm for the whole IP in the same runs, under the -10 dBm
    row, where note 42 had no settled figure. The starved stage 2's own intercept falls to
    -3.66 dBV on c1. The run took 5.5 CPU-minutes. At tt the same run gives no figure: stage 1's
