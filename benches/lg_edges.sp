@@ -15,6 +15,7 @@ Jonvel: lg edges under a -30 dBm 28 GHz tone: the step's settling and device vol
 .param trise=2n
 .param tfall=42n
 .param stop=82n
+.param hold=2p            ; the held step through both edges, pd low
 .options method=gear reltol=1e-4
 
 * supply through the platform's impedance, iref from the supply
@@ -37,9 +38,10 @@ rs     emf  rfin 50
 rl     rfout 0   50
 xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
-* Breakpoints every 1 ps from 1 ns before the first edge hold the step
-* through both, where the tone is read.
-vtick  tick 0    dc 0 pwl(0 0 1p 1 2p 0) td={trise-1n} r=0
+* Breakpoints every hold from 1 ns before the first edge hold the step
+* through both, where the tone is read. With pd high no tone is read, and
+* the solver takes its own steps (the first breakpoint falls after stop).
+vtick  tick 0    dc 0 pwl(0 0 {hold} 1 {2*hold} 0) td={trise-1n+off*stop} r=0
 rtick  tick 0    1k
 
 .tran 1p {stop} 0 20p

@@ -13,6 +13,7 @@ Jonvel: pd edges under a -30 dBm 28 GHz tone: turn-off, wake-up and device volta
 .param trise=2n
 .param tfall=112n
 .param stop=242n
+.param hold=2p            ; the held step through the wake-up
 .options method=gear reltol=1e-4
 
 * supply through the platform's impedance, iref from the supply
@@ -35,9 +36,9 @@ rs     emf  rfin 50
 rl     rfout 0   50
 xdut   rfin rfout vcc iref pd lg gin 0 jonvel
 
-* Breakpoints every 1 ps from 1 ns before the falling edge hold the step
+* Breakpoints every hold from 1 ns before the falling edge hold the step
 * through the wake-up, where the tone is read.
-vtick  tick 0    dc 0 pwl(0 0 1p 1 2p 0) td={tfall-1n} r=0
+vtick  tick 0    dc 0 pwl(0 0 {hold} 1 {2*hold} 0) td={tfall-1n} r=0
 rtick  tick 0    1k
 
 .tran 1p {stop} 0 20p

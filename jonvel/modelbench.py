@@ -47,9 +47,10 @@ GRID = (20e9, 36e9, 65)            # block runs, 0.25 GHz steps through 28 GHz
 STAGE1_DBM = {"": -33.0, "_lo": -29.0}
 STAGE2_DBV = -33.0                  # lowest level first tried, amplitude a tone held on c1
 LEVELS = 3                          # levels a stage, LEVEL_STEP_DB apart
-LEVEL_STEP_DB = 4.0
+LEVEL_STEP_DB = 3.0
 DBC_WINDOW = (40.0, 70.0)           # IM3 under the tones at the stage's output, each level
-MOVES = 2                           # steps the level set moves, at most
+EDGE_DB = 1.0                       # a moved set's end level, inside the window's edge
+MOVES = 2                           # moves of the level set, at most
 MIX_DB = -20.0                      # added tones on c1 against the held ones
 TIME_SETTLED_DB = 0.1               # IIP3, second window against the first
 CHECK_SETTLED_DB = 0.1              # lowest level, check setting against figure
@@ -278,39 +279,44 @@ GAIN_IM3 = ("gain0", "gain1", "im30", "im31")
 SECOND = ("diff", "harm0", "harm1")
 
 
+def move_db(dbcs) -> float | None:
+    """How far (dB of tone level) to move a level set whose IM3 sits dbcs
+    dB under the tones, lowest level first, so that it lies inside
+    DBC_WINDOW with its nearer end EDGE_DB inside the edge; 0 inside,
+    None when the set spans more than the window. IM3 falls two dB under
+    the tones for each dB of level (slopes 3 and 1)."""
+    low, high = DBC_WINDOW
+    if all(low <= d <= high for d in dbcs):
+        return 0.0
+    if max(dbcs) - min(dbcs) > high - low - 2 * EDGE_DB:
+        return None
+    if max(dbcs) > high:
+        return (max(dbcs) - (high - EDGE_DB)) / 2
+    return -((low + EDGE_DB) - min(dbcs)) / 2
+
+
 def level_set(pool, work, header, ip, name, node, lowest, drive, params, log, unit):
-    """(levels, runs): the figure setting's runs at LEVELS neighbouring
-    levels of a ladder of LEVEL_STEP_DB steps up from lowest, whose IM3
-    sits inside DBC_WINDOW at node at every level. A set whose highest
-    level falls under the window moves one step down, one whose lowest
-    level lies over it one step up, MOVES times at most; each move runs
-    one level more. unit: how a level is printed."""
-    runs = {}
-    first = 0
-
-    def level(k):
-        return lowest * 10 ** (k * LEVEL_STEP_DB / 20)
-
-    def submit(k):
-        if k not in runs:
-            runs[k] = pool.submit(tone_run, work, f"{drive}{params_tag(params)}_figure_{k:+d}", header, ip,
-                                  "figure", level(k), drive, **params)
-        return runs[k]
-
+    """(levels, runs): the figure setting's runs at LEVELS levels
+    LEVEL_STEP_DB apart up from lowest, whose IM3 sits inside DBC_WINDOW
+    at node at every level. A set outside the window moves by move_db,
+    MOVES times at most; each move runs LEVELS new levels. unit: how a
+    level is printed."""
+    shift = 0.0
     for move in range(MOVES + 1):
-        ks = [first + i for i in range(LEVELS)]
-        got = [job.result() for job in [submit(k) for k in ks]]
+        steps = [shift + i * LEVEL_STEP_DB for i in range(LEVELS)]
+        levels = [lowest * 10 ** (s / 20) for s in steps]
+        jobs = [pool.submit(tone_run, work, f"{drive}{params_tag(params)}_figure_{s:+.2f}db", header, ip,
+                            "figure", a, drive, **params) for s, a in zip(steps, levels)]
+        got = [job.result() for job in jobs]
         dbcs = [r[node][1].dbc for r in got]
-        log.append(f"  {name}: {', '.join(unit(level(k)) for k in ks)}, IM3 {', '.join(f'{d:.1f}' for d in dbcs)} "
+        log.append(f"  {name}: {', '.join(unit(a) for a in levels)}, IM3 {', '.join(f'{d:.1f}' for d in dbcs)} "
                    f"dB under the tones at {node}")
-        if all(DBC_WINDOW[0] <= d <= DBC_WINDOW[1] for d in dbcs):
-            return [level(k) for k in ks], got
-        if min(dbcs) < DBC_WINDOW[0] and max(dbcs) <= DBC_WINDOW[1]:
-            first -= 1
-        elif max(dbcs) > DBC_WINDOW[1] and min(dbcs) >= DBC_WINDOW[0]:
-            first += 1
-        else:
+        change = move_db(dbcs)
+        if change == 0.0:
+            return levels, got
+        if change is None:
             break
+        shift += round(change, 2)
     raise RunError(f"{name}: IM3 outside {DBC_WINDOW[0]:g}-{DBC_WINDOW[1]:g} dB under the tones at {node} "
                    f"after {MOVES} move(s) of the levels")
 

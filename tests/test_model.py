@@ -339,3 +339,11 @@ def test_a_passive_block_with_a_little_excess_noise_is_scaled_and_a_large_one_re
     path.write_text(text.replace("3.00000000e+00", "3.30000000e+00"))
     with pytest.raises(ResultError, match="times kT's noise"):
         model.read_block("pad", path, 70, passive=True)
+
+
+def test_move_db_brings_a_level_set_inside_the_window():
+    from jonvel.modelbench import move_db
+    assert move_db([68.5, 62.1, 55.8]) == 0.0
+    assert move_db([76.8, 70.4, 64.0]) == pytest.approx((76.8 - 69.0) / 2)
+    assert move_db([45.0, 39.0, 33.0]) == pytest.approx(-(41.0 - 33.0) / 2)
+    assert move_db([90.0, 60.0, 35.0]) is None
