@@ -5,10 +5,11 @@ Jonvel: design review table
 .. sectnum::
    :suffix: .
 
-The amplifier was reviewed four times: the architecture plan by reading, before any circuit
+The amplifier was reviewed five times: the architecture plan by reading, before any circuit
 existed (ids O, B and L), the plan's test cases by the shortest run that would show each
-(cases 1-3), the first circuit with the changed plan (ids R1-R10 and D), and the signed-off IP
-with the plan for its pins and power-down (ids R11-R14 and P). Every finding is listed
+(cases 1-3), the first circuit with the changed plan (ids R1-R10 and D), the signed-off IP
+with the plan for its pins and power-down (ids R11-R14 and P), and the IP with power-down with
+the plan for its gain step (ids R15-R18 and G). Every finding is listed
 below with the case that fails, its severity, the fix or the reason for none, and the test or run
 that covers it. Where two ids name one finding they share a row.
 
@@ -402,3 +403,82 @@ padded view, which is later work and stays open.
        at every corner, benches/pd_off.sp, and pd_turnoff (8.0-9.0 ns to 1 % of the vcc pin's
        on current), benches/pd_edges.sp; datasheet runs F and G. Closed.
 
+
+Review of the gain step's plan
+==============================
+
+The fifth table holds the findings of the review of the IP with power-down and of the plan for
+its gain step (ids R15-R18 and G1-G5). Runs M (the model at the four locked corners,
+build/sim_model4) and H-J (the drawn, extracted core) are those of the datasheet's sections 8
+and 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - The model's IIP3 lay 1.3-3.4 dB under the transistors' at tt and ff_cold, with no
+       transistor figure at the slow corners; its in-place fits ran on unheld steps.
+     - high
+     - In-place fits on held steps, 40-70 dB under the tones; the two stages' IM3 and stage 2's
+       mixing of stage 1's second-order products added with their phases (design notes, notes
+       67-70 and 74).
+     - Run M: the model within 0.04 dB of the whole IP in the same runs at every corner in both
+       states. The transistor sweep in both states on this drawing is not run (signoff/pending,
+       gain_step_model). Open.
+   * - R16
+     - The transistor sweep gave no settled figure on the shipped point.
+     - medium
+     - The fit where IM3 sits 40-70 dB under the tones, with the settings' agreement judged
+       there and the tolerance stated from the runs (note 68).
+     - ``make ip3-sweep`` at every locked corner, LG=0 and 1: not run on this drawing
+       (signoff/pending, gain_step_model). Open.
+   * - R17
+     - The gain tilts across the band, S21 peaking below it.
+     - medium
+     - The gain step's re-tune aimed the interstage at its centre in band.
+     - Runs H-J: the peak stays at 22.2-23.4 GHz and the slope 2.38-2.51 dB; the tilt is
+       stated (datasheet, section 16). ``make band`` in both states not re-run on this drawing.
+       Open, stated.
+   * - R18
+     - The ngspice runner and the search imported each other.
+     - low
+     - The kit header, paths, corners and spiceinit moved into jonvel/spice.py.
+     - tests/test_imports.py: the import graph has no circle. Closed.
+   * - G1
+     - The switch's off capacitance detunes stage 1's tank, and a resistor on its node side
+       makes it lossy.
+     - high
+     - Cdc, then the switch's drain, then Rsh to vss; the tank re-tuned with the branch in a
+       case before drawing (jonvel/gainstep.py, runs/gainstep_sizing.txt; notes 61 and 64).
+     - signoff's high-gain rows on the drawn core with the switch off; S21 lowest in band
+       15.43-19.38 dB against 15.04-18.83 dB before (runs H-J). Closed.
+   * - G2
+     - Both matches move with the mode.
+     - high
+     - Both matches centred between the states, with low-gain S11 and S22 at ff_cold as sizing
+       cases (runs/gainstep_sizing.txt).
+     - Rows gs_s11 and gs_s22 at every corner: S22 met; S11 -8.97 dB at ff_cold against
+       -10 dB after attempts C-G (note 65, signoff/pending). Open.
+   * - G3
+     - A plain shunt on a tank tuned below the band tilts the step and turns its phase.
+     - medium
+     - Aims for flatness (1.5 dB) and phase (30 degrees, printed); the branch at a node
+       resistance near 15 ohm.
+     - Rows gs_flat (0.62-0.68 dB) and gs_phase (0.6-6.0 degrees). Closed.
+   * - G4
+     - The low-gain intercept aim could not follow from the circuit.
+     - medium
+     - An aim of 3.5 dB at every corner, judged by the model in both states.
+     - Row gs_ip3: 4.33-6.52 dB (run M). The sweep's record in both states is not run
+       (signoff/pending). Closed for the row.
+   * - G5
+     - A shunt behind Cc fails the wake-up and loads Q2.
+     - high
+     - The branch sits at c1 only.
+     - Row pd_wake in low gain: 46.5-54.0 ns (run J). Closed.

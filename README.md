@@ -183,16 +183,15 @@ sits 40-70 dB under the tones, with the step held (jonvel/twotone.py). Each prod
 zero tone power on a line through its levels, and held between two windows and against a run
 at half the step. It prints iip3_dbm, s21_db, s21_err_db and nf_db, and iip3_lo_dbm,
 s21_lo_db, s21_lo_err_db, nf_lo_db and iip3_lo_rise_db for low gain, with the budget and the
-IIP3 terms. At tt on the core with the gain step added at c1 (design notes, note 71) it read
--5.36 dBm in high gain and +0.22 dBm in low gain, against -5.37 and +0.25 dBm for the whole IP
-in the same runs, and S21 within 0.10 and 0.02 dB of the whole IP's. `signoff sim
-signoff/jonvel.toml model --corner ff_cold` runs one corner; at one ngspice at a time the tt run
-took 5.7 CPU-minutes for both states (python3 -m jonvel.modelbench --workers 1, 14 two-tone
-runs), and a level set that must move adds one run of about 25 CPU-seconds. `make ip3-sweep`
-(LG=1 for low gain) records the transistor two-tone IIP3 and P1dB of the whole IP at every
-locked corner beside the model (runs/ip3_sweep.txt).
-The whole of `.ci/run` took 4123 s on a clean clone of commit bcdfbeb while other runs shared its
-8 cores, 2487 s of it in the planted faults of signoff/jonvel.toml; its aim is 30 minutes.
+IIP3 terms. On the drawn, extracted core (run M: `signoff sim signoff/jonvel.toml model` at the
+four locked corners, build/sim_model4) it read -7.16 dBm at ff_cold, the worst corner, and
+-4.94 dBm at tt in high gain, +0.38 dBm at tt in low gain, each within 0.04 dB of the whole IP
+in the same runs, with a rise of 4.33-6.52 dB over the corners, and S21 within 0.12 and
+0.011 dB of the whole IP's (doc/datasheet.md, section 8). `signoff sim signoff/jonvel.toml
+model --corner ff_cold` runs one corner; the tt run took 638 CPU-seconds for both states (run
+M's tt, four ngspice at once). `make ip3-sweep` (LG=1 for low gain) records the transistor
+two-tone IIP3 and P1dB of the whole IP at every locked corner beside the model
+(runs/ip3_sweep.txt, last run on the drawing before the power-down switches; signoff/pending).
 
 ## Setting up and running
 

@@ -316,10 +316,12 @@ noise figure above each bar. Run E: `make plots` (python3 -m jonvel.plots budget
 
 ## 8. Linearity
 
-The input IP3 at 28 GHz is given by the cascade model at every corner (run E), which holds the
-locked row, and by a transistor two-tone sweep of the whole IP at tt and at the model's worst
-corner, ff_cold (`make ip3-sweep`, runs/ip3_sweep.txt). Both use two tones 1 GHz apart (27.5
-and 28.5 GHz) and take the smaller tone and the worse IM3 side. Levels are per tone, as
+The input IP3 at 28 GHz is given by the cascade model at every corner in both gain states
+(run M: `signoff sim signoff/jonvel.toml model` at the four locked corners on the drawn,
+extracted core with the gain step, build/sim_model4), which holds the locked row and the gain
+step's rows gs_ip3 and gs_model_s21, and by a transistor two-tone sweep of the whole IP (`make
+ip3-sweep`, runs/ip3_sweep.txt), last run on an earlier drawing. Both use two tones 1 GHz apart
+(27.5 and 28.5 GHz) and take the smaller tone and the worse IM3 side. Levels are per tone, as
 available power from 50 ohm.
 
 The model runs each stage in place. Stage 1 is driven from the 50 ohm source through Lb with
@@ -327,29 +329,28 @@ stage 2 as its load, in each gain state, and is read on c1. Stage 2 is driven by
 c1 with the output match and 50 ohm as its load, and again with small tones at 1 GHz and at
 twice each tone added on c1. The IIP3 is the sum at rfout, with phases, of stage 1's IM3
 through stage 2, stage 2's own IM3 and stage 2's mixing of stage 1's second-order products on
-c1 (design notes, note 67). Every level sits 40-70 dB under the tones, every run holds its
-time step, and each product is taken at zero tone power on a line through three levels. At tt
-on the core with the gain step added at c1 (note 71) the model read -5.36 dBm in high gain and
-+0.22 dBm in low gain, against -5.37 and +0.25 dBm for the whole IP in the same runs. The
-table below is of the drawing before the gain step (run E) and is re-made once the step is
-drawn.
+c1 (design notes, note 67). Every level sits 40-70 dB under the tones, three levels 3 dB apart
+(note 74), every run holds its time step, and each product is taken at zero tone power on a
+line through the levels. The whole IP's column is read at rfout in the same stage-1 runs.
 
-| corner | IIP3, model (dBm) | stage 1's own IIP3 (dBm) | stage 2's intercept on c1 (dBV) | gain to c1 (dB) |
-|---|---|---|---|---|
-| tt | -6.91 | -2.27 | -1.71 | 7.35 |
-| ss_hot | -4.88 | +0.99 | -1.69 | 5.87 |
-| ss_cold | -6.74 | -1.68 | -2.75 | 6.34 |
-| ff_cold | -7.98 | -3.06 | -1.40 | 8.87 |
+| corner | IIP3, model, high gain (dBm) | whole IP, same runs (dBm) | IIP3, model, low gain (dBm) | whole IP, same runs (dBm) | rise (dB) | stage 1's own IIP3 (dBm) | stage 2's intercept on c1 (dBV) | gain to c1 (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -4.94 | -4.92 | +0.38 | +0.42 | 5.33 | +1.42 | -0.08 | 7.07 |
+| ss_hot | -3.05 | -3.05 | +1.28 | +1.31 | 4.33 | +5.44 | +0.14 | 5.59 |
+| ss_cold | -3.65 | -3.63 | +1.17 | +1.21 | 4.83 | +4.51 | -0.09 | 6.14 |
+| ff_cold | -7.16 | -7.18 | -0.65 | -0.62 | 6.52 | -2.19 | -0.56 | 8.46 |
 
-ff_cold, where stage 1 has the most gain, is the worst corner, with 2.02 dB of margin to the
--10 dBm limit.
+ff_cold, where stage 1 has the most gain, is the worst corner, with 2.84 dB of margin to the
+-10 dBm limit; the low-gain state lies 4.33 dB or more above high gain's at every corner (row
+gs_ip3, at least 3.5 dB). The model's S21 at 28 GHz lies within 0.12 dB of the whole IP's in
+high gain and 0.011 dB in low gain (rows model_s21 and gs_model_s21).
 
 The sweep steps the tones from -51 to -27 dBm in 3 dB steps with the time step held (0.0625 ps
 at reltol 1e-7 and 0.03125 ps at 1e-8, and 15.6 fs at the fit's lowest level), and fits the
 lowest four neighbouring levels at which both settings agree within 0.05 dB and IM3 rises at
 3 +- 0.05 dB/dB. It was last run on the drawing before the power-down switches
 (runs/ip3_sweep.txt, commit 6bade40), whose S21 was 0.09-0.11 dB higher; it has not been run on
-this one. There it gave no settled figure, and the table below gives what it read, beside the
+this one in either gain state (signoff/pending, gain_step_model). There it gave no settled figure, and the table below gives what it read, beside the
 model's figure of that drawing at its earlier settings. At tt no four neighbouring levels passed, since the two settings differ by 0.09-0.25 dB
 at -51 to -42 dBm, 76-95 dB under the tones, and the steps are cut from -30 dBm up. At ff_cold
 the fit over -51 to -42 dBm gives -6.66 dBm with slopes of 1.000 and 3.002, but the finest step
@@ -723,8 +724,14 @@ taken before the re-tune; run H gives the high-gain S-parameters on this drawing
 Figures in bold miss their limit and stand in signoff/pending: the low-gain NF and S11 after
 the attempts of design notes 64 and 65, and the edge charge with pd high, which is a charge of
 about 20 fC through Lc1 at each lg edge and no DC (the DC current with pd high stays under
-6 nA in both states, run J). Q2's Vce and both arrays' Vbe through lg's edges, pd low and high,
+6 nA in both states, run J); a gate RC six times slower brought it to 3.72 uA at tt on the
+schematic but left the step unsettled 40 ns after lg falls (design notes, note 77). Q2's Vce and both arrays' Vbe through lg's edges, pd low and high,
 stay within 1.392 V and 0.907 V (run J). The S21 peak stays below the band in high gain (the
-review's R17): the re-tune did not move it into the band, and the tilt is stated. The model in
-low gain, the transistor two-tone sweep in both states, the low-gain input rating, the pad sweep
-in both states and the 300-sample record on this drawing were not run here.
+review's R17): the re-tune did not move it into the band, and the tilt is stated.
+
+The model in low gain (run M, section 8): IIP3 +0.38, +1.28, +1.17 and -0.65 dBm at tt,
+ss_hot, ss_cold and ff_cold, 5.33, 4.33, 4.83 and 6.52 dB above high gain's (at least 3.5 dB),
+within 0.04 dB of the whole IP in the same runs; S21 at 28 GHz 8.71, 8.13, 8.25 and 9.15 dB,
+within 0.011 dB of the whole IP's. The transistor two-tone sweep in both states, the low-gain
+input rating, the pad sweep in both states and the 300-sample record on this drawing were not
+run here.

@@ -706,3 +706,55 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    products leave their line by 0.049 of their value (limit 0.02), as the starved stage 2's
    input loads c1. Fix (signoff/pending): the fault is no longer a listed miss, since the
    ff_cold row catches it; the other corners are not run by hand yet.
+
+73. **CI stopped on two planted faults.** The clean-clone CI of commit fb08c3b ended in SIGNOFF
+   FAIL after 7019 s: the gain step's fault (tests/faults/gs_rsh_decimal_slip.patch) did not
+   apply, its hunk written for Rsh at 9.64 um before the resize to 7.70 um (note 64), and the
+   Rb2 slip's model run passed signoff's hour. Cause: the patch was not re-made with the resize,
+   and the earlier model (note 60) tried lower level sets at a reltol tighter by three times
+   their step on the starved stage 2, with no bound on a run's time. Fix: the hunk on the block
+   file as it is (0.770 um for 7.70 um), caught by the step row at 12.87-15.23 dB (signoff's
+   fault run, build/ft_short); the model of notes 67-72 merged, whose runs are a fixed count
+   (three levels a stage, two moves at most, each run on a held step): the Rb2 slip took about
+   3.5 minutes a corner (note 75).
+
+74. **The model gave no figure at ss_hot and ss_cold on the drawn core.** With the levels 4 dB
+   apart from -33 dBm, stage 1's IM3 sat 76.8 and 74.5 dB under the tones at the lowest level,
+   over the 70 dB edge, so the set moved a whole step to -29, -25 and -21 dBm, where the
+   products left their line by 0.029 and 0.049 of their value (limit 0.02): at -21 dBm the
+   seventh order bends IM3. Cause: a ladder of whole 4 dB steps cannot place three levels
+   between 70 dB under the tones and the bend. Fix (jonvel/modelbench.py, move_db): the levels
+   3 dB apart, and a set outside the window moves by what its IM3 reads (two dB under the
+   tones for each dB of level) to 1 dB inside the edge: ss_hot -29.1 to -23.1 dBm with a
+   residual of 0.0083, ss_cold -30.2 to -24.2 dBm with 0.0068. Over the corners (signoff sim
+   of model, build/sim_model4, the drawn, extracted core) the model reads -4.94, -3.05, -3.65
+   and -7.16 dBm in high gain and +0.38, +1.28, +1.17 and -0.65 dBm in low gain at tt, ss_hot,
+   ss_cold and ff_cold, within 0.03 and 0.04 dB of the whole IP in the same runs; the rise is
+   4.33-6.52 dB and S21 agrees with the whole IP within 0.12 dB and 0.011 dB.
+
+75. **Note 72 does not hold on the drawn core.** The Rb2 slip, drawn and extracted with the
+   gain step (signoff sim of model on the patched copy at every locked corner), gives no figure
+   at any corner: the starved stage 2 loads c1, so stage 1's IM3 bends 5.88, 6.30 and 4.42 dB
+   over its levels at tt, ss_cold and ff_cold (limit 4), and at ss_hot the IIP3 moves 0.28 dB
+   between the windows. signoff counts a run with no figure as no catch. Not fixed: the fault
+   stays a listed miss (signoff/pending).
+
+76. **The edge benches held a 1 ps step.** pd_edges (eight runs) and lg_edges (twelve) took
+   12-13 minutes a run at tt, most of CI's spec time (2956 s). Cause: the step held at 1 ps for
+   130 ns and 81 ns of a 28 GHz tone, and lg_edges with pd high held it too, though no tone is
+   read there. Fix (benches/pd_edges.sp, benches/lg_edges.sp): the held step is a parameter,
+   hold, at 2 ps, and with pd high lg_edges runs on the solver's own steps. At tt the 2 ps runs
+   read as the 1 ps ones: wake-up 50 and 51 ns, turn-off 8.48 and 8.59 ns, lg's settling 8.5
+   and 5.0 ns, the device voltages the same to five digits, the step in the transient 9.977 dB
+   against 10.017 dB; with pd high the edge current read 20.26 uA either way.
+
+77. **lg's edges with pd high move 15-21 uA through the vcc pin (gs_off_icc).** With pd high,
+   the largest 1 ns mean of the vcc pin's current through lg's edges reads 15.5-21.0 uA over the
+   corners against the row's 1 uA (extracted core, gate RC 4 ns). Cause: the switch's gate
+   charge reaches c1 through Cdc and returns through Lc1; the peak mean goes as that charge over
+   the gate's RC. Attempts: the RC at 4 ns; Rlg at 60 kohm for 24 ns (schematic at tt, by hand
+   in a copy), which read 3.72 uA against 17.69 uA at 4 ns on the same schematic, with the tone
+   not settled 40 ns after lg falls. 1 uA would take about 90 ns, where the settling rows
+   (at most 100 ns, about 2.5 RCs) fail. Not fixed: the next attempt is a clamp that holds the
+   gate low while pd is high, so no charge moves, at the cost of lg's pin current through Rlg
+   with lg and pd both high; it is not drawn yet, and the row stays in signoff/pending.
