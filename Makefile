@@ -26,7 +26,8 @@
 #   make ip3-sweep       two-tone IIP3 and P1dB at the locked corners, beside the model;
 #                        LG=1 runs the low-gain state into runs/ip3_sweep_lg.txt
 #   make em              DC current density of the drawn core's wiring, each locked corner, pd and lg low and high
-#   make pad-sweep       largest shunt capacitance at rfin and rfout, each locked corner
+#   make pad-sweep       largest shunt capacitance at rfin and rfout, each locked corner;
+#                        LG=1 runs the low-gain state into runs/pad_sweep_lg.txt
 #   make iref-source     iref from a PMOS mirror against the ideal source, each locked corner
 #   make wiring          the drawn wiring's resistance at typical and high-end values, each locked corner
 # The records run the IP with the core extracted: build/extracted/jonvel_core.spice,
@@ -175,8 +176,9 @@ em: coils $(LAYOUT_GDS) $(EXTRACTED) | $(VENV)/.ok
 # The bare IP against a pad's shunt capacitance at rfin and at rfout.
 .PHONY: pad-sweep
 PAD_WORKERS ?= 2
+PAD_RECORD := runs/pad_sweep$(if $(filter 1,$(LG)),_lg).txt
 pad-sweep: coils $(EXTRACTED) | $(VENV)/.ok
-	$(PY) -m jonvel.padsweep --workers $(PAD_WORKERS) --extracted $(EXTRACTED) > runs/pad_sweep.txt 2>&1; status=$$?; cat runs/pad_sweep.txt; exit $$status
+	$(PY) -m jonvel.padsweep --workers $(PAD_WORKERS) --extracted $(EXTRACTED) --lg $(LG) > $(PAD_RECORD) 2>&1; status=$$?; cat $(PAD_RECORD); exit $$status
 
 # iref from a kit PMOS mirror on the supply, beside the ideal 1 mA.
 .PHONY: iref-source

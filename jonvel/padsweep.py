@@ -1,24 +1,28 @@
 # ---------------------------------------------------------------------
 # padsweep.py    bare IP against shunt capacitance at rfin, rfout
 # ---------------------------------------------------------------------
-"""python3 -m jonvel.padsweep [--workers 2] [--extracted CORE]
+"""python3 -m jonvel.padsweep [--workers 2] [--extracted CORE] [--lg 0|1]
 
 The IP as built (ip/ copied once, its core replaced by the extracted
 netlist) through benches/sp.sp and benches/noise.sp at the locked corners,
 with a shunt capacitor at one RF port: cpad_in from rfin to vssi (the
 benches' gin) or cpad_out from rfout to vss (node 0), over CAPS. The 0 fF
-run serves both ports. Runs and logs stay in build/pad_sweep.
+run serves both ports. Runs and logs stay in build/pad_sweep (build/pad_sweep_lg
+with lg high).
 
 For each port and corner the record states the largest capacitance at
 which, and at every step below which, each locked row is met (LOCKED,
 limits from signoff/jonvel.limits.toml), and the same with S11 and S22 at
-MATCH_DB or better; the rows missed at the next step bind. A run that gave
+MATCH_DB or better; the rows missed at the next step bind. With --lg 1
+the benches run with lg high (low gain) and the rows are the gain step's
+own (LOW, limits from signoff/jonvel.toml), judged on the same figures. A run that gave
 no figures is never a pass: where it decides a pick there is none, and
 the exit status is 1 whenever a run failed.
 """
 
 from __future__ import annotations
 
+import argparse
 import math
 import os
 import shutil
@@ -38,6 +42,7 @@ from jonvel.rawio import ResultError
 ROOT = search.ROOT
 WORK = ROOT / "build" / "pad_sweep"
 LOCK = ROOT / "signoff" / "jonvel.limits.toml"
+OWN = ROOT / "signoff" / "jonvel.toml"
 
 CAPS = np.arange(0, 121, 10) * 1e-15          # F
 PORTS = {"rfin": "cpad_in", "rfout": "cpad_out"}
@@ -49,6 +54,9 @@ LOCKED = ("s21", "nf", "s11", "s22", "k", "delta")
 STRICT = ("k", "delta")
 MATCH_DB = -10.0                              # the re-centred matches' aim
 MATCH_ROWS = ("s11", "s22")
+# low gain (lg high): the gain step's rows, by the sp and noise figures
+# they judge (the step bench's lo_ figures are the sp bench's with lg high)
+LOW = {"s11": "gs_s11", "s22": "gs_s22", "k": "gs_k", "delta": "gs_delta", "nf": "gs_nf"}
 
 
 class SimError(RuntimeError):
@@ -87,6 +95,21 @@ def locked_rows(path=LOCK) -> list[Row]:
         bench, figure = spec["figure"].split(".", 1)
         if bench not in BENCHES:
             raise SystemExit(f"{path}: row {name} is judged on bench {bench}, not sp or noise")
+        sense = "min" if "min" in spec else "max"
+        rows.append(Row(name, figure, float(spec[sense]), sense, name in STRICT))
+    return rows
+
+
+def low_gain_rows(path=OWN) -> list[Row]:
+    """The gain step's rows of LOW as signoff/jonvel.toml gives them."""
+    specs = {spec["name"]: spec for spec in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    rows = []
+    for name, own in LOW.items():
+        spec = specs.get(own)
+        if spec is None or ("min" in spec) == ("max" in spec):
+            raise SystemExit(f"{path}: no row {own} with one bound")
+        figure = spec["figure"].split(".", 1)[1]
+        figure = figure[3:] if figure.startswith("lo_") else figure
         sense = "min" if "min" in spec else "max"
         rows.append(Row(name, figure, float(spec[sense]), sense, name in STRICT))
     return rows
@@ -162,9 +185,9 @@ def largest(table: dict, rows: list[Row]) -> Pick:
 # ---------------------------------------------------------------------
 # runs
 # ---------------------------------------------------------------------
-def case_figures(folder: Path, ip: Path, corner: str, param: str | None, cap: float) -> dict:
+def case_figures(folder: Path, ip: Path, corner: str, param: str | None, cap: float, lg: int = 0) -> dict:
     """Figures of both benches for one case, each run in a folder of its own."""
-    params = {param: cap} if param else {}
+    params = ({param: cap} if param else {}) | {"lg": lg}
     for bench in BENCHES:
         run = folder / bench
         shutil.rmtree(run, ignore_errors=True)
@@ -192,15 +215,15 @@ def attempt(*args):
         return None, str(exc)
 
 
-def run_cases(ip: Path, corners: list[str], workers: int) -> dict:
+def run_cases(ip: Path, corners: list[str], workers: int, lg: int = 0, work: Path = WORK) -> dict:
     """{(corner, port or None, cap): (figures, error)}; port None is the 0 fF run."""
     cases = [(c, None, 0.0) for c in corners]
     cases += [(c, port, float(cap)) for c in corners for port in PORTS for cap in CAPS if cap > 0]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {}
         for corner, port, cap in cases:
-            folder = WORK / corner / f"{port or 'bare'}_{cap * 1e15:g}fF"
-            jobs[(corner, port, cap)] = pool.submit(attempt, folder, ip, corner, PORTS.get(port), cap)
+            folder = work / corner / f"{port or 'bare'}_{cap * 1e15:g}fF"
+            jobs[(corner, port, cap)] = pool.submit(attempt, folder, ip, corner, PORTS.get(port), cap, lg)
         return {key: job.result() for key, job in jobs.items()}
 
 
@@ -234,7 +257,7 @@ def femtofarads(cap: float) -> str:
     return f"{cap * 1e15:.0f} fF"
 
 
-def case_line(corner, port, cap, figs, error, locked, matched) -> str:
+def case_line(corner, port, cap, figs, error, locked, matched, label: str = "locked row") -> str:
     head = f"{corner:8s} {port:6s} {cap * 1e15:5.0f}"
     if figs is None:
         return f"{head}  DID NOT RUN: {error}"
@@ -242,7 +265,7 @@ def case_line(corner, port, cap, figs, error, locked, matched) -> str:
     if missed is None or tight is None:
         return f"{head}  A FIGURE MISSING"
     values = " ".join(form.format(figs[figure]) for _, figure, form in COLUMNS)
-    verdict = "locked rows met" if not missed else "MISSES " + ",".join(missed)
+    verdict = f"{label}s met" if not missed else "MISSES " + ",".join(missed)
     match = f"{MATCH_DB:g} dB match"
     verdict += f"; {match} met" if not tight else f"; {match} misses " + ",".join(tight)
     return f"{head} {values}  {verdict}"
@@ -264,24 +287,28 @@ def pick_text(pick: Pick, table: dict, rows: list[Row]) -> str:
     return text
 
 
-def sweep(argv, workers: int, extracted: Path) -> int:
-    rows = locked_rows()
+def sweep(argv, workers: int, extracted: Path, lg: int = 0) -> int:
+    rows = low_gain_rows() if lg else locked_rows()
     tight = match_rows(rows)
     corners = locked_corners()
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    ip = stability.copy_ip(WORK, 0.0, extracted)
+    work = WORK.with_name(WORK.name + "_lg") if lg else WORK
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    ip = stability.copy_ip(work, 0.0, extracted)
     print("\n".join(provenance("pad-sweep", "jonvel.padsweep", argv, workers, extracted, digest_of(ip.parent),
                                corners)), flush=True)
     print(f"# benches/sp.sp (S21, S11, S22 over 26.5-29.5 GHz, K and |Delta| over 1-60 GHz) and benches/noise.sp "
           f"(NF over the band, 290 K source) with one shunt capacitor: cpad_in from rfin to vssi or cpad_out from "
           f"rfout to vss, {femtofarads(CAPS[0])} to {femtofarads(CAPS[-1])} in {femtofarads(CAPS[1] - CAPS[0])} steps; figures by jonvel.post")
-    print(f"# locked rows: {'; '.join(r.text() for r in rows)}; the -10 dB match: the same with "
+    label = "low-gain row" if lg else "locked row"
+    state = "lg high, low gain: the gain step's rows of signoff/jonvel.toml" if lg else "lg low, high gain: the locked rows"
+    print(f"# gain state: {state}")
+    print(f"# {label}s: {'; '.join(r.text() for r in rows)}; the -10 dB match: the same with "
           f"{' and '.join(r.text() for r in tight if r.name in MATCH_ROWS)}")
-    return report(run_cases(ip, corners, workers), corners, rows, tight)
+    return report(run_cases(ip, corners, workers, lg, work), corners, rows, tight, label)
 
 
-def report(results: dict, corners: list[str], rows: list[Row], tight: list[Row]) -> int:
+def report(results: dict, corners: list[str], rows: list[Row], tight: list[Row], label: str = "locked row") -> int:
     """The record's case lines, picks and closing line; 1 when a run failed."""
     print(f"{'corner':8s} {'port':6s} {'c_ff':>5s} {'s21_db':>8s} {'nf_db':>7s} {'s11_db':>8s} {'s22_db':>8s} "
           f"{'k':>7s} {'delta':>7s}  result")
@@ -289,7 +316,7 @@ def report(results: dict, corners: list[str], rows: list[Row], tight: list[Row])
         for port in PORTS:
             for cap in sorted(port_table(results, corner, port)):
                 figs, error = results[(corner, None if cap == 0 else port, cap)]
-                print(case_line(corner, port, cap, figs, error, rows, tight))
+                print(case_line(corner, port, cap, figs, error, rows, tight, label))
 
     print()
     picks = {}
@@ -297,9 +324,9 @@ def report(results: dict, corners: list[str], rows: list[Row], tight: list[Row])
         for corner in corners:
             table = port_table(results, corner, port)
             locked, matched = largest(table, rows), largest(table, tight)
-            picks.setdefault((port, "every locked row"), []).append((corner, locked))
+            picks.setdefault((port, f"every {label}"), []).append((corner, locked))
             picks.setdefault((port, f"S11 and S22 at {MATCH_DB:g} dB"), []).append((corner, matched))
-            print(f"{corner} {port}: every locked row {pick_text(locked, table, rows)}; "
+            print(f"{corner} {port}: every {label} {pick_text(locked, table, rows)}; "
                   f"S11 and S22 at {MATCH_DB:g} dB or better {pick_text(matched, table, tight)}")
 
     failed = sum(figs is None for figs, _ in results.values())
@@ -323,8 +350,12 @@ def least_text(port: str, label: str, found: list) -> str:
 
 
 def main(argv=None) -> int:
-    argv, workers, extracted = ratings.record_args("python3 -m jonvel.padsweep", argv, 2)
-    return sweep(argv, workers, extracted)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    ap = argparse.ArgumentParser(prog="python3 -m jonvel.padsweep", add_help=False)
+    ap.add_argument("--lg", type=int, choices=(0, 1), default=0)
+    known, rest = ap.parse_known_args(argv)
+    _, workers, extracted = ratings.record_args("python3 -m jonvel.padsweep", rest, 2)
+    return sweep(argv, workers, extracted, known.lg)
 
 
 if __name__ == "__main__":

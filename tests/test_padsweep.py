@@ -226,3 +226,11 @@ def test_case_line_with_a_figure_missing():
     figures = {k: v for k, v in TABLE[0.0].items() if k != "k_min"}
     line = padsweep.case_line("tt", "rfin", 0.0, figures, None, ROWS, TIGHT)
     assert line.endswith("A FIGURE MISSING")
+
+
+def test_low_gain_rows_are_the_gain_steps_own_on_the_sp_and_noise_figures():
+    rows = {r.name: r for r in padsweep.low_gain_rows()}
+    assert set(rows) == {"s11", "s22", "k", "delta", "nf"}
+    assert (rows["s11"].figure, rows["s11"].bound, rows["s11"].sense) == ("s11_max_db", -10.0, "max")
+    assert (rows["nf"].figure, rows["nf"].bound) == ("nf_max_db", 6.0)
+    assert rows["k"].strict and rows["k"].figure == "k_min"
