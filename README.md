@@ -210,7 +210,11 @@ ip/coils.sp), `make layout` (build/layout/jonvel_core.gds and ip/straps.sp), `ma
 `make overdrive`, `make supply-ramp`, `make mismatch300`, `make search`, `make iref-pin`,
 `make ip3-sweep`, `make em`, `make wiring`, `make pad-sweep`, `make iref-source`,
 `make input-ratings`. `make plots` redraws the datasheet's curves and `make deliverables` writes the
-IP's netlists and a Touchstone file at each corner into build/deliverables/. CI is `.ci/run`.
+IP's netlists and a Touchstone file at each corner into build/deliverables/. `make pad-sweep`
+and `make ip3-sweep` take LG=1 for the low-gain state, and `make band` runs both states. CI
+is `.ci/run`; on a clean clone of commit 32dd3de with the machine's 8 cores to itself it passed
+in 2529 s, 1455 s of it in signoff's spec rows and 699 s in the planted faults, over its
+30-minute aim (signoff/pending, ci_time).
 
 ## Documents
 

@@ -721,6 +721,11 @@ taken before the re-tune; run H gives the high-gain S-parameters on this drawing
 | pd high: vcc pin's largest 1 ns mean through lg's edges (uA) | <= 1 | **20.3** | **15.5** | **18.2** | **21.0** | J |
 | pd falls, lg low / high: wake-up (ns) | <= 100 | 50.0 / 51.0 | 46.0 / 46.5 | 53.5 / 54.0 | 49.0 / 50.5 | J |
 
+S21 in both states and the step over 20-36 GHz at every corner, from `make band` (runs/band.txt,
+the step bench's runs in build/band_step, with figures equal to run I's):
+
+![S21 in both states and the step, every corner](gain_step_corners.png)
+
 Figures in bold miss their limit and stand in signoff/pending: the low-gain NF and S11 after
 the attempts of design notes 64 and 65, and the edge charge with pd high, which is a charge of
 about 20 fC through Lc1 at each lg edge and no DC (the DC current with pd high stays under

@@ -746,7 +746,9 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    hold, at 2 ps, and with pd high lg_edges runs on the solver's own steps. At tt the 2 ps runs
    read as the 1 ps ones: wake-up 50 and 51 ns, turn-off 8.48 and 8.59 ns, lg's settling 8.5
    and 5.0 ns, the device voltages the same to five digits, the step in the transient 9.977 dB
-   against 10.017 dB; with pd high the edge current read 20.26 uA either way.
+   against 10.017 dB; with pd high the edge current read 20.26 uA either way. The clean-clone
+   CI of commit 32dd3de then passed in 2529 s with spec at 1455 s (pd_edges 535-671 s a run),
+   still over the 30-minute aim (signoff/pending, ci_time).
 
 77. **lg's edges with pd high move 15-21 uA through the vcc pin (gs_off_icc).** With pd high,
    the largest 1 ns mean of the vcc pin's current through lg's edges reads 15.5-21.0 uA over the
