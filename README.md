@@ -140,8 +140,9 @@ Margins recorded in runs/ (extracted core, 20 pH between the grounds unless swep
 above 1 at every corner for ground inductances up to 149.4 pH (runs/ground_sweep.txt); with
 1 fF added across each array K is at least 1.24 on the schematic and 1.58 extracted
 (runs/k_margin.txt); the plan's twelve corners and the crossings miss no row
-(runs/front_corners.txt, runs/crossings.txt); rfin holds 70 fF and rfout 40 fF of shunt
-capacitance with every locked row met at every corner (runs/pad_sweep.txt); a kit PMOS mirror
+(runs/front_corners.txt, runs/crossings.txt); rfin holds 80 fF and rfout 90 fF of shunt
+capacitance with every locked row met at every corner on this drawing (runs/pad_sweep.txt; in
+low gain runs/pad_sweep_lg.txt); a kit PMOS mirror
 as the iref source costs at most 15.3 % of the current and 0.33 dB of S21 (ss_hot,
 runs/iref_source.txt); supply ramps of 1 ns and slower keep Q2 within vbe_max and ikf
 (runs/supply_ramp.txt); over 300 mismatch samples at tt the supply current spreads by 3.4 % and

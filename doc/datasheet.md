@@ -474,19 +474,26 @@ rfin and rfout are bare ports and carry no ESD protection. A platform that puts 
 diodes or a switch ahead of them adds shunt capacitance, which detunes both matches.
 `make pad-sweep` (runs/pad_sweep.txt, benches/sp.sp and noise.sp with cpad_in or cpad_out,
 extracted core, 10 fF steps) adds a capacitor at one port, from rfin to vssi or from rfout to
-vss, and gives the largest that each port holds at each corner. The table below gives it.
+vss, and gives the largest that each port holds at each corner; LG=1 runs the same with lg
+high and judges the gain step's own rows (runs/pad_sweep_lg.txt). The table below gives both,
+from runs on this drawing, the gain step drawn (2026-12-23 17:30 UTC, commit c2689c5).
 
-| port | rows held | tt | ss_hot | ss_cold | ff_cold | row that binds |
-|---|---|---|---|---|---|---|
-| rfin | every locked row | 70 fF | 80 fF | 70 fF | 70 fF | S11 |
-| rfin | S11 and S22 at -10 dB or better too | 50 fF | 60 fF | 50 fF | 50 fF | S11 |
-| rfout | every locked row | 50 fF | 60 fF | 60 fF | 40 fF | S22 |
-| rfout | S11 and S22 at -10 dB or better too | 30 fF | 40 fF | 30 fF | 20 fF | S22 |
+| port | state | rows held | tt | ss_hot | ss_cold | ff_cold | row that binds |
+|---|---|---|---|---|---|---|---|
+| rfin | high gain | every locked row | 90 fF | 100 fF | 90 fF | 80 fF | S11 |
+| rfin | high gain | S11 and S22 at -10 dB or better too | 70 fF | 80 fF | 70 fF | 60 fF | S11 |
+| rfout | high gain | every locked row | 90 fF | 100 fF | 100 fF | 90 fF | S22 |
+| rfout | high gain | S11 and S22 at -10 dB or better too | 70 fF | 80 fF | 70 fF | 60 fF | S22 |
+| rfin | low gain | every low-gain row | 0 fF | none | none | none | S11 at tt (-9.84 dB at 10 fF) |
+| rfout | low gain | every low-gain row | 110 fF | none | none | none | S22 at tt (-9.98 dB at 120 fF) |
 
-rfin therefore holds 70 fF and rfout 40 fF over every corner with the locked rows met. S21, NF,
-K and |Delta| do not bind anywhere up to 120 fF. A pad with the kit's 2 kV diode pair (about
-86 fF at each port) exceeds both, so a platform that needs ESD at these ports must resonate
-its pad's capacitance out, for example with a shunt coil to the port's ground.
+In high gain rfin therefore holds 80 fF and rfout 90 fF over every corner with the locked rows
+met; S21, NF, K and |Delta| do not bind up to 120 fF. In low gain the bare IP already misses
+its NF row at ss_hot and ss_cold and its S11 row at ff_cold (section 16), so no capacitance
+holds every low-gain row there, and at tt rfin's S11 crosses -10 dB at 10 fF. A pad with the
+kit's 2 kV diode pair (about 86 fF at each port) exceeds rfin's figure in high gain, so a
+platform that needs ESD at these ports must resonate its pad's capacitance out, for example
+with a shunt coil to the port's ground.
 
 ## 12. Mismatch, plan corners and crossings
 
