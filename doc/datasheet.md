@@ -148,6 +148,22 @@ and reverse. Peaks are taken over the whole tone, first cycles included, and the
 bisected to 0.25 dB. The table below gives the largest input (dBm available at rfin) that holds
 every limit.
 
+On this drawing, with the gain step drawn, the record (runs/input_ratings.txt, make
+input-ratings with five workers, 2026-12-23) rates the input at the worst corner as follows; the
+per-corner table and the text after it are of the drawing before the gain step.
+
+| input | rating (dBm) | corner | limit that sets it |
+|---|---|---|---|
+| 28 GHz, on (high gain) | -23.00 | ff_cold | Q2's Vce |
+| 28 GHz, low gain (lg high) | -12.00 | ff_cold | Q2's Vce |
+| 28 GHz, pd high | +1.50 | ff_cold | Q1's Vce (Q1's reverse Vbe alone: +4.00) |
+| 5 GHz, on | -11.25 | ff_cold | Q2's Vce |
+| 5 GHz, pd high | +3.50 | ff_cold | Q1's Vce (Q1's reverse Vbe alone: +6.50, ss_hot) |
+
+Low gain raises the largest 28 GHz input by 11.00 dB at the worst corner (at least 8 dB is the
+gain step's aim); at tt, ss_hot and ss_cold it is -10.00, -8.00 and -8.00 dBm. Every level ran
+(2 at the retry setting), and the blocker's gain came back within 0.5 dB in 3.00 ns or less.
+
 | input | ff_cold | tt | ss_hot | ss_cold | rating | limit that sets it |
 |---|---|---|---|---|---|---|
 | 28 GHz, on | -23.75 | -20.50 | -16.75 | -18.00 | -23.75 | Q2's Vce |
@@ -744,6 +760,6 @@ review's R17): the re-tune did not move it into the band, and the tilt is stated
 The model in low gain (run M, section 8): IIP3 +0.38, +1.28, +1.17 and -0.65 dBm at tt,
 ss_hot, ss_cold and ff_cold, 5.33, 4.33, 4.83 and 6.52 dB above high gain's (at least 3.5 dB),
 within 0.04 dB of the whole IP in the same runs; S21 at 28 GHz 8.71, 8.13, 8.25 and 9.15 dB,
-within 0.011 dB of the whole IP's. The transistor two-tone sweep in both states, the low-gain
-input rating, the pad sweep in both states and the 300-sample record on this drawing were not
-run here.
+within 0.011 dB of the whole IP's. The largest safe 28 GHz input in low gain is -12.00 dBm at ff_cold, 11.00 dB above high gain's
+-23.00 dBm (section 5, runs/input_ratings.txt). The transistor two-tone sweep in both states
+and the 300-sample record on this drawing were not run here.
