@@ -16,5 +16,5 @@ x2     c1   e2   c2   vb2  pdg  vss  lna_stage2
 x3     iref vb1  vb2  pd   pdg  vss  lna_bias
 x4     c2   out  vss  lna_outmatch
 x5     vcc  vss  lna_decap
-x6     c1   lg   vss  lna_gainstep
+x6     c1   lg   pdg  vss  lna_gainstep
 .ends jonvel_core

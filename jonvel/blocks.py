@@ -28,7 +28,7 @@ PORTS = {
     "lna_bias": ("iref", "vb1", "vb2", "pd", "pdg", "vss"),
     "lna_outmatch": ("c2", "out", "vss"),
     "lna_decap": ("vcc", "vss"),
-    "lna_gainstep": ("c1", "lg", "vss"),
+    "lna_gainstep": ("c1", "lg", "pdg", "vss"),
 }
 PREFER = ("lna_bias", "lna_stage1", "lna_stage2", "lna_outmatch", "lna_decap", "lna_gainstep")
 GROUNDS = {"vss", "0"}

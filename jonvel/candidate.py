@@ -190,7 +190,7 @@ def netlist(point, cbc=0.0, wiring=None):
               "x3 iref vb1 vb2 pd pdg vss lna_bias",
               "x4 c2 out vss lna_outmatch",
               "x5 vcc vss lna_decap",
-              "x6 c1 lg vss lna_gainstep",
+              "x6 c1 lg pdg vss lna_gainstep",
               *_wiring_lines(wiring, "jonvel_core"),
               ".ends jonvel_core"]
 

@@ -132,7 +132,7 @@ def case_ip(folder, settings, extracted):
     text = text.replace(".ends lna_gainstep", f"cwgd   gd  vss  {WIRE_GD:.3g}\n.ends lna_gainstep")
     block.write_text(text)
     text = core.read_text()
-    lines = (f"x6     c1   lg   vss  lna_gainstep\n"
+    lines = (f"x6     c1   lg   pdg  vss  lna_gainstep\n"
              f"cwgs   c1   vss  {WIRE_C1:.3g}\n")
     text, n = re.subn(r"(?mi)^\.ends\s+jonvel_core\b", lambda m: lines + m.group(0), text)
     if n != 1:

@@ -73,6 +73,8 @@ STEP_OVERLAP = 0.5  # that bar's Metal5 over Cdc's bottom plate
 STEP_SOURCE = 1.5 # its source bar, Metal1, up to Rsh's end
 STEP_COLUMN = 2.0 # vss column beside Rsh, Metal1 and Metal2: the switch's ptap and Clg's bottom plate
 STEP_CLEAR = 2.0  # the gain step's lowest Metal1 above the e1 pad, which it would couple to gd
+CLAMP_DROP = 1.95 # pd's clamp above the gate line: its sources' bar under its gate pad
+CLAMP_REACH = 3.2 # the clamp's gate pad down in Metal4 to pdg's run over stage 1
 
 
 #---------------------------------------------------------------------
@@ -730,7 +732,34 @@ def lna_gainstep(devices):
     pull, drop = ends(rpl, place(cell, rpl, lg[2] - 1.5, row + 0.5, 270))
     rect(cell, "M1", pull[0], lg[3] - 1.0, pull[2], pull[3])
 
+    # pd's clamp on lgg, upright left of Rlg and under the lg pad: its drain
+    # over to the gate line in Metal2, its sources down to a Metal1 bar under
+    # its gate pad and west to the vss strap that the core draws up the edge;
+    # pdg's Metal4 reaches its gate pad from under the cell
+    clamp_cell, cl = switch("xmcl", devices["xmcl"])
+    cx = gate_end[0] - 2.0 - cl["sources"][1][2]
+    cy = gate[1] + CLAMP_DROP
+    place(cell, clamp_cell, cx, cy)
+    sources = [moved(box, cx, cy) for box in cl["sources"]]
+    drain, middle = moved(cl["drain"][0], cx, cy), cl["middle"] + cx
+    for box in sources:
+        rect(cell, "M1", box[0], gate[1], box[2], box[1])
+    rect(cell, "M1", lg[0] - 3.0, gate[1], sources[1][2], gate[1] + 0.5)
+    rect(cell, "M1", middle - 0.105, drain[3] - 0.9, middle + 0.105, drain[3])
+    for y in (drain[3] - 0.3, drain[3] - 0.71):
+        cut(cell, "V1", middle, y)
+    xe = gate_end[0] - 0.5
+    rect(cell, "M2", middle - 0.15, drain[3] - 0.95, xe, drain[3])
+    rect(cell, "M2", xe - 0.6, gate[1], xe, drain[3])
+    cut(cell, "V1", xe - 0.3, (gate[1] + gate[3]) / 2)
+    rect(cell, "M1", xe - 0.6, gate[1], gate_end[2], gate[3])
+    clamp_gate = moved(cl["gate"], cx, cy)
+    bottom = cell.dbbox().bottom
+    rect(cell, "M4", middle - 0.3, gate[1] - CLAMP_REACH, middle + 0.3, clamp_gate[1] + 0.2)
+
     return cell, {"c1": cdc_top, "gd": cdc_bottom, "source_bar": source_bar,
+                  "bottom": bottom, "clamp_vss": (lg[0] - 3.0, gate[1], lg[0] - 1.0, gate[1] + 0.5),
+                  "pdg": (middle - 0.3, gate[1] - CLAMP_REACH, middle + 0.3, gate[1]),
                   "sources": [transposed(box, trans) for box in sw["sources"]], "switch": (switch_cell, sw),
                   "height": sw["height"], "rsh": (near, far), "join": (source_bar[0] - 0.5, near[3]),
                   "column": column, "rpl": drop, "lg": lg,
@@ -982,6 +1011,21 @@ def jonvel_core():
     core.shapes(LY.layer(*LABEL)).insert(db.DText("lg", db.DTrans(snap((lg_pad[0] + lg_pad[2]) / 2),
                                                                   snap((lg_pad[1] + lg_pad[3]) / 2)), 4.0, -1))
 
+    # pdg on to the gain step's clamp in Metal4: from the bias's column west
+    # under stage 2, up between the stages, west over stage 1's row (under
+    # its collector strap's TopMetal1) to the clamp's gate
+    s1_box, s2_box = stage1.dbbox(), stage2.dbbox()
+    leg = (s1_box.right + x2 + s2_box.left) / 2
+    under = s2_box.bottom - 0.5
+    over = max(s1_box.top, s2_box.top) + 0.3
+    if under - GATE_BAR < by + bias.dbbox().top + 0.5 or over + GATE_BAR > gy + gs["bottom"] - 0.3:
+        raise ValueError("pdg's run to the clamp does not fit between the blocks")
+    clamp_gate = moved(gs["pdg"], gx, gy)
+    rect(core, "M4", leg - 0.3, under - GATE_BAR, column[2], under)
+    rect(core, "M4", leg - 0.3, under - GATE_BAR, leg + 0.3, over + GATE_BAR)
+    rect(core, "M4", clamp_gate[0], over, leg + 0.3, over + GATE_BAR)
+    rect(core, "M4", clamp_gate[0], over, clamp_gate[2], clamp_gate[3])
+
     # decoupling above the stages, vcc pad above its middle
     dy = max(c1_pad[3], c2_pad[3], c2_plate[3], c1_plate[3], out_pad[3], gy + gs["top"]) + 3.0
     dx = in_pad[0]
@@ -1008,6 +1052,8 @@ def jonvel_core():
     stack(core, column[0], column[3] - 1.0, column[2], dy + 1.0, "M1", "M2")
     rpl_far = moved(gs["rpl"], gx, gy)
     rect(core, "M1", rpl_far[0], rpl_far[1], rpl_far[2], dy + 1.0)
+    clamp_vss = moved(gs["clamp_vss"], gx, gy)
+    stack(core, clamp_vss[0], clamp_vss[1], clamp_vss[2], dy + 1.0, "M1", "M2")
 
     # the drawn paths, counted once the cuts are filled
     def wiring():

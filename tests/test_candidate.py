@@ -73,7 +73,7 @@ def test_netlist_ports_and_ground_returns():
     assert not re.search(r"(?m)^\.subckt lna_decap", text)
     # the gain step, a fixed block, last in the core
     core = text[text.index(".subckt jonvel_core"):text.index(".ends jonvel_core")]
-    assert re.findall(r"(?m)^x\d+ .*$", core)[-1] == "x6 c1 lg vss lna_gainstep"
+    assert re.findall(r"(?m)^x\d+ .*$", core)[-1] == "x6 c1 lg pdg vss lna_gainstep"
     assert not re.search(r"(?m)^\.subckt lna_gainstep", text)
     sub = {m[0]: m[1:] for m in re.findall(r"(?m)^x(lb|le|lc1|le2|lc2) (\S+) (\S+) (\S+) coil", text)}
     assert sub["lb"] == ("rfin", "pin", "vssi")

@@ -28,7 +28,7 @@ def test_a_core_before_the_branch_gets_the_port_and_the_branch(tmp_path):
     ip = gainstep.case_ip(tmp_path / "case", gainstep.parse("w=60e-6,r=40,cc=0.2e-12"), core(tmp_path, BEFORE))
     text = (ip.parent / "jonvel_core.sp").read_text()
     assert re.search(r"(?m)^\.subckt jonvel_core in e1 c1 e2 c2 out vcc iref pd lg vss$", text)
-    assert re.search(r"(?m)^x6\s+c1\s+lg\s+vss\s+lna_gainstep\n.*\n\.ends jonvel_core", text)
+    assert re.search(r"(?m)^x6\s+c1\s+lg\s+pdg\s+vss\s+lna_gainstep\n.*\n\.ends jonvel_core", text)
     assert re.search(r"(?m)^X2 c1 x2_b2a cap_cmim l=\S+ w=\S+$", text) and "l=11.39u" not in text
     assert ".include lna_gainstep.sp" in ip.read_text()
     block = (ip.parent / "lna_gainstep.sp").read_text()

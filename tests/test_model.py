@@ -200,11 +200,11 @@ def test_split_puts_each_element_in_its_block():
     assert names["lna_bias"] == sorted(["X5", "X6", "X7", "X8", "Cw2"])
     assert names["lna_outmatch"] == ["X9"]
     assert names["lna_decap"] == sorted(["X10", "X11"])
-    assert names["lna_gainstep"] == sorted(["X12", "X13", "X14", "X15", "Cw6", "Cw7"])
+    assert names["lna_gainstep"] == sorted(["X12", "X13", "X14", "X15", "X16", "Cw6", "Cw7"])
     assert split.floating == {"net_1": "lna_stage1"}
     assert split.grounded == [("e1", "x2_b2a", 1e-16)]
     assert split.subckt("lna_stage2").splitlines()[0] == ".subckt lna_stage2_x c1 e2 c2 vb2 pdg vss"
-    assert split.subckt("lna_gainstep").splitlines()[0] == ".subckt lna_gainstep_x c1 lg vss"
+    assert split.subckt("lna_gainstep").splitlines()[0] == ".subckt lna_gainstep_x c1 lg pdg vss"
 
 
 def test_split_refuses_an_unknown_device():
@@ -302,7 +302,7 @@ def test_block_decks_use_the_bench_supply():
     assert set(decks) == set(modelbench.ORDER) | {"ip"}
     assert "xlb" in decks["input"] and "xlc1" in decks["interstage"] and "xlc2" in decks["output"]
     # the gain step with the interstage, lg low (high gain) unless set high
-    assert re.search(r"(?m)^xgs\s+c1\s+lg\s+0\s+lna_gainstep_x$", decks["interstage"])
+    assert re.search(r"(?m)^xgs\s+c1\s+lg\s+pdg\s+0\s+lna_gainstep_x$", decks["interstage"])
     assert re.search(r"(?m)^vlg\s+lg\s+0\s+dc \{0\*vdd\}$", decks["interstage"])
     assert re.search(r"(?m)^vlg\s+lg\s+0\s+dc \{0\*vdd\}$", decks["ip"])
     low = modelbench.bodies(modelbench.wiring((ROOT / "ip/jonvel.sp").read_text()), 1)

@@ -16,6 +16,7 @@ X12 c1 x6_gd cap_cmim l=25u w=25u
 X13 x6_gd x6_lgg x6_gs vss sg13_lv_nmos w=5u l=0.13u ng=1
 X14 x6_gs vss vss rsil l=20u w=4u b=0
 X15 lg x6_lgg vss rppd l=20u w=0.5u b=0
+X16 x6_lgg pdg vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 Cw0 c1 vss 1e-14
 Cw1 c2 vss 2e-14
 Cw2 vb1 vss 3e-15

@@ -67,7 +67,7 @@ ports are listed below.
 | vcc | supply | 1.15-1.25 V |
 | iref | in | reference current, 1 mA from a current source on the supply |
 | pd | in | power-down, static CMOS level on the supply: low on, high off (section 15) |
-| lg | in | gain step, static CMOS level on the supply: low high gain, high low gain; its branch at c1 is Cdc, Msw and Rsh, and a pull-down holds lg low when open |
+| lg | in | gain step, static CMOS level on the supply: low high gain, high low gain; its branch at c1 is Cdc, Msw and Rsh, a pull-down holds lg low when open, and with pd high a clamp holds the switch off |
 | vssi | ground | input ground, beside rfin |
 | vss | ground | main ground, beside rfout |
 
@@ -698,14 +698,18 @@ iref row.
 A receiver that meets a strong signal needs less gain ahead of its mixer and more intercept.
 Driving lg high takes about 10 dB out of S21 at the interstage. lg is a static CMOS-level input
 on the IP's own 1.2 V supply, low for high gain and high for low gain. A 52 kohm rppd pull-down
-holds it low when the platform leaves it open, so the pin draws 23 uA when driven high. The
+holds it low when the platform leaves it open, so the pin draws 23 uA when driven high, and
+0.12 mA with pd high as well, through Rlg into the clamp Mcl that then holds the switch's gate at
+vss (the vcc pin does not see that current). The
 step is a shunt branch at c1: a DC block, then the drain of a kit NMOS switch, then a kit
 resistor from its source to vss. No DC flows in the branch, so both arrays keep their bias in
 both states and the power rows hold in both. The switch's drain sits behind the DC block, so
 that off its junction and overlap capacitance go straight to vss as a nearly lossless shunt,
 which Lc1 tunes out. The interstage and both matches were re-tuned with the branch drawn and
 off, and the matches were centred between the states (runs/gainstep_sizing.txt, design notes
-61-66). pd high overrides lg, since the branch carries no DC. The table below gives the devices.
+61-66). pd high overrides lg: the bias is off, and Mcl keeps the switch off, so that lg's edges
+move no charge through the vcc pin (design notes, notes 77 and 78). The table below gives the
+devices.
 
 | device | block | size | value | function |
 |---|---|---|---|---|
@@ -715,6 +719,7 @@ off, and the matches were centred between the states (runs/gainstep_sizing.txt, 
 | Rlg | lna_gainstep | rppd 0.5 um x 20 um | 10 kohm | with Clg, the gate's RC |
 | Clg | lna_gainstep | cap_cmim 14 um x 14 um | 0.30 pF | the gate's RC, about 4 ns |
 | Rpl | lna_gainstep | rppd 0.5 um x 100 um | 52 kohm | pull-down: lg open reads low |
+| Mcl | lna_gainstep | sg13_lv_nmos 16 um / 0.13 um, 2 fingers | about 55 ohm on at ss_hot | pd high: the switch's gate to vss |
 
 The figures below come from runs on the extracted core with the branch drawn (commit c60adcc's
 drawing), with the benches' supply and ground impedances. The high-gain rows of section 6 were
@@ -725,6 +730,7 @@ taken before the re-tune; run H gives the high-gain S-parameters on this drawing
 | H | `signoff sim signoff/jonvel.toml sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_hi -j 2` |
 | I | `signoff sim signoff/jonvel.toml step noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_r14.6 -j 8`, and the same with `--at lg=1` for the noise |
 | J | `signoff sim signoff/jonvel.toml tran pd_off pd_edges lg_edges --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_t -j 6` |
+| N | `signoff sim signoff/jonvel.toml lg_edges --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at off=1 --out build/clamp_x -j 2`, and `--at off=0` into build/clamp_x0, on the drawing with Mcl |
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
@@ -741,7 +747,7 @@ taken before the re-tune; run H gives the high-gain S-parameters on this drawing
 | low gain: NF, highest in band (dB) | <= 6 | 5.93 | **6.74** | **6.11** | 5.27 | I |
 | lg rises: tone within 0.5 dB of its low-gain value (ns) | <= 100 | 8.5 | 10.5 | 11.0 | 7.0 | J |
 | lg falls: tone within 0.5 dB of its high-gain value (ns) | <= 100 | 5.0 | 5.5 | 5.0 | 5.0 | J |
-| pd high: vcc pin's largest 1 ns mean through lg's edges (uA) | <= 1 | **20.3** | **15.5** | **18.2** | **21.0** | J |
+| pd high: vcc pin's largest 1 ns mean through lg's edges (uA) | <= 1 | 0.46 | 0.44 | 0.40 | 0.53 | N |
 | pd falls, lg low / high: wake-up (ns) | <= 100 | 50.0 / 51.0 | 46.0 / 46.5 | 53.5 / 54.0 | 49.0 / 50.5 | J |
 
 S21 in both states and the step over 20-36 GHz at every corner, from `make band` (runs/band.txt,
@@ -750,10 +756,9 @@ the step bench's runs in build/band_step, with figures equal to run I's):
 ![S21 in both states and the step, every corner](gain_step_corners.png)
 
 Figures in bold miss their limit and stand in signoff/pending: the low-gain NF and S11 after
-the attempts of design notes 64 and 65, and the edge charge with pd high, which is a charge of
-about 20 fC through Lc1 at each lg edge and no DC (the DC current with pd high stays under
-6 nA in both states, run J); a gate RC six times slower brought it to 3.72 uA at tt on the
-schematic but left the step unsettled 40 ns after lg falls (design notes, note 77). Q2's Vce and both arrays' Vbe through lg's edges, pd low and high,
+the attempts of design notes 64 and 65. The edge charge with pd high, about 20 fC through Lc1 at
+each lg edge before the clamp (15.5-21.0 uA, run J), is held off by Mcl: 0.40-0.53 uA (run N;
+the DC current with pd high stays under 6 nA in both states, run J; design notes 77 and 78). Q2's Vce and both arrays' Vbe through lg's edges, pd low and high,
 stay within 1.392 V and 0.907 V (run J). The S21 peak stays below the band in high gain (the
 review's R17): the re-tune did not move it into the band, and the tilt is stated.
 

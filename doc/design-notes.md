@@ -760,3 +760,16 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    (at most 100 ns, about 2.5 RCs) fail. Not fixed: the next attempt is a clamp that holds the
    gate low while pd is high, so no charge moves, at the cost of lg's pin current through Rlg
    with lg and pd both high; it is not drawn yet, and the row stays in signoff/pending.
+
+78. **The clamp on the switch's gate meets gs_off_icc.** Attempt three of note 77: xmcl, a kit
+   NMOS 16 um / 0.13 um from lgg to vss with its gate on pdg, holds the switch's gate at vss
+   while pd is high, so lg's edges move no charge through Cdc and Lc1. pdg reaches it in Metal4
+   from the bias's column, under stage 2, up between the stages and west over stage 1's row;
+   the clamp sits left of Rlg under the lg pad, its sources on a vss strap up the core's west
+   edge to the decoupling's bus. What is left is the 7 mV that lg's 0.12 mA through Rlg lifts
+   lgg across the clamp's on resistance, 0.4 fC on the switch at each edge: a first clamp of
+   10 um read 0.64 uA at tt on the schematic (by hand, in build/), 16 um reads 0.34-0.46 uA over
+   the corners on the schematic and 0.40-0.53 uA on the extracted core (`signoff sim
+   signoff/jonvel.toml lg_edges --at off=1`, build/clamp_x), against 1 uA. The cost: with lg and
+   pd both high the lg pin draws 0.12 mA through Rlg and the clamp, besides the pull-down's
+   23 uA; the vcc pin does not see it. jonvel_core stays at SIGNOFF PASS with the clamp drawn.
