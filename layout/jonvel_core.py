@@ -74,7 +74,7 @@ STEP_SOURCE = 1.5 # its source bar, Metal1, up to Rsh's end
 STEP_COLUMN = 2.0 # vss column beside Rsh, Metal1 and Metal2: the switch's ptap and Clg's bottom plate
 STEP_CLEAR = 2.0  # the gain step's lowest Metal1 above the e1 pad, which it would couple to gd
 CLAMP_DROP = 1.95 # pd's clamp above the gate line: its sources' bar under its gate pad
-CLAMP_REACH = 3.2 # the clamp's gate pad down in Metal4 to pdg's run over stage 1
+CLAMP_REACH = 1.0 # the clamp's gate pad down in Metal4 to pdg's run under the cell
 
 
 #---------------------------------------------------------------------
@@ -754,11 +754,10 @@ def lna_gainstep(devices):
     cut(cell, "V1", xe - 0.3, (gate[1] + gate[3]) / 2)
     rect(cell, "M1", xe - 0.6, gate[1], gate_end[2], gate[3])
     clamp_gate = moved(cl["gate"], cx, cy)
-    bottom = cell.dbbox().bottom
     rect(cell, "M4", middle - 0.3, gate[1] - CLAMP_REACH, middle + 0.3, clamp_gate[1] + 0.2)
 
     return cell, {"c1": cdc_top, "gd": cdc_bottom, "source_bar": source_bar,
-                  "bottom": bottom, "clamp_vss": (lg[0] - 3.0, gate[1], lg[0] - 1.0, gate[1] + 0.5),
+                  "clamp_vss": (lg[0] - 3.0, gate[1], lg[0] - 1.0, gate[1] + 0.5),
                   "pdg": (middle - 0.3, gate[1] - CLAMP_REACH, middle + 0.3, gate[1]),
                   "sources": [transposed(box, trans) for box in sw["sources"]], "switch": (switch_cell, sw),
                   "height": sw["height"], "rsh": (near, far), "join": (source_bar[0] - 0.5, near[3]),
@@ -1011,21 +1010,6 @@ def jonvel_core():
     core.shapes(LY.layer(*LABEL)).insert(db.DText("lg", db.DTrans(snap((lg_pad[0] + lg_pad[2]) / 2),
                                                                   snap((lg_pad[1] + lg_pad[3]) / 2)), 4.0, -1))
 
-    # pdg on to the gain step's clamp in Metal4: from the bias's column west
-    # under stage 2, up between the stages, west over stage 1's row (under
-    # its collector strap's TopMetal1) to the clamp's gate
-    s1_box, s2_box = stage1.dbbox(), stage2.dbbox()
-    leg = (s1_box.right + x2 + s2_box.left) / 2
-    under = s2_box.bottom - 0.5
-    over = max(s1_box.top, s2_box.top) + 0.3
-    if under - GATE_BAR < by + bias.dbbox().top + 0.5 or over + GATE_BAR > gy + gs["bottom"] - 0.3:
-        raise ValueError("pdg's run to the clamp does not fit between the blocks")
-    clamp_gate = moved(gs["pdg"], gx, gy)
-    rect(core, "M4", leg - 0.3, under - GATE_BAR, column[2], under)
-    rect(core, "M4", leg - 0.3, under - GATE_BAR, leg + 0.3, over + GATE_BAR)
-    rect(core, "M4", clamp_gate[0], over, leg + 0.3, over + GATE_BAR)
-    rect(core, "M4", clamp_gate[0], over, clamp_gate[2], clamp_gate[3])
-
     # decoupling above the stages, vcc pad above its middle
     dy = max(c1_pad[3], c2_pad[3], c2_plate[3], c1_plate[3], out_pad[3], gy + gs["top"]) + 3.0
     dx = in_pad[0]
@@ -1054,6 +1038,25 @@ def jonvel_core():
     rect(core, "M1", rpl_far[0], rpl_far[1], rpl_far[2], dy + 1.0)
     clamp_vss = moved(gs["clamp_vss"], gx, gy)
     stack(core, clamp_vss[0], clamp_vss[1], clamp_vss[2], dy + 1.0, "M1", "M2")
+
+    # pdg on to the clamp in Metal4, clear of c1: from the bias's column west
+    # under stage 2, up between the stages, west above the gain step (under
+    # the decoupling), down over the clamp's vss strap and east to its gate.
+    # Run over stage 1's row, under c1's strap, it put 9 fF from c1 to pdg.
+    s1_box, s2_box = stage1.dbbox(), stage2.dbbox()
+    leg = (s1_box.right + x2 + s2_box.left) / 2
+    under = s2_box.bottom - 0.5
+    top = dy - 1.5
+    west = (clamp_vss[0] + clamp_vss[2]) / 2
+    gate_leg = moved(gs["pdg"], gx, gy)
+    if under - GATE_BAR < by + bias.dbbox().top + 0.5 or top - GATE_BAR < gy + step.dbbox().top + 0.3:
+        raise ValueError("pdg's run to the clamp does not fit between the blocks")
+    pdg_column = moved(bi["pdg"], bx, by)
+    rect(core, "M4", leg - 0.3, under - GATE_BAR, pdg_column[2], under)
+    rect(core, "M4", leg - 0.3, under - GATE_BAR, leg + 0.3, top)
+    rect(core, "M4", west - 0.3, top - GATE_BAR, leg + 0.3, top)
+    rect(core, "M4", west - 0.3, gate_leg[1], west + 0.3, top)
+    rect(core, "M4", west - 0.3, gate_leg[1], gate_leg[2], gate_leg[1] + GATE_BAR)
 
     # the drawn paths, counted once the cuts are filled
     def wiring():

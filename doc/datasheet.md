@@ -747,7 +747,7 @@ taken before the re-tune; run H gives the high-gain S-parameters on this drawing
 | low gain: NF, highest in band (dB) | <= 6 | 5.93 | **6.74** | **6.11** | 5.27 | I |
 | lg rises: tone within 0.5 dB of its low-gain value (ns) | <= 100 | 8.5 | 10.5 | 11.0 | 7.0 | J |
 | lg falls: tone within 0.5 dB of its high-gain value (ns) | <= 100 | 5.0 | 5.5 | 5.0 | 5.0 | J |
-| pd high: vcc pin's largest 1 ns mean through lg's edges (uA) | <= 1 | 0.46 | 0.44 | 0.40 | 0.53 | N |
+| pd high: vcc pin's largest 1 ns mean through lg's edges (uA) | <= 1 | 0.45 | 0.43 | 0.39 | 0.52 | N |
 | pd falls, lg low / high: wake-up (ns) | <= 100 | 50.0 / 51.0 | 46.0 / 46.5 | 53.5 / 54.0 | 49.0 / 50.5 | J |
 
 S21 in both states and the step over 20-36 GHz at every corner, from `make band` (runs/band.txt,
@@ -757,7 +757,7 @@ the step bench's runs in build/band_step, with figures equal to run I's):
 
 Figures in bold miss their limit and stand in signoff/pending: the low-gain NF and S11 after
 the attempts of design notes 64 and 65. The edge charge with pd high, about 20 fC through Lc1 at
-each lg edge before the clamp (15.5-21.0 uA, run J), is held off by Mcl: 0.40-0.53 uA (run N;
+each lg edge before the clamp (15.5-21.0 uA, run J), is held off by Mcl: 0.39-0.52 uA (run N;
 the DC current with pd high stays under 6 nA in both states, run J; design notes 77 and 78). Q2's Vce and both arrays' Vbe through lg's edges, pd low and high,
 stay within 1.392 V and 0.907 V (run J). The S21 peak stays below the band in high gain (the
 review's R17): the re-tune did not move it into the band, and the tilt is stated.

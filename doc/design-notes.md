@@ -763,13 +763,20 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
 
 78. **The clamp on the switch's gate meets gs_off_icc.** Attempt three of note 77: xmcl, a kit
    NMOS 16 um / 0.13 um from lgg to vss with its gate on pdg, holds the switch's gate at vss
-   while pd is high, so lg's edges move no charge through Cdc and Lc1. pdg reaches it in Metal4
-   from the bias's column, under stage 2, up between the stages and west over stage 1's row;
-   the clamp sits left of Rlg under the lg pad, its sources on a vss strap up the core's west
-   edge to the decoupling's bus. What is left is the 7 mV that lg's 0.12 mA through Rlg lifts
-   lgg across the clamp's on resistance, 0.4 fC on the switch at each edge: a first clamp of
-   10 um read 0.64 uA at tt on the schematic (by hand, in build/), 16 um reads 0.34-0.46 uA over
-   the corners on the schematic and 0.40-0.53 uA on the extracted core (`signoff sim
-   signoff/jonvel.toml lg_edges --at off=1`, build/clamp_x), against 1 uA. The cost: with lg and
-   pd both high the lg pin draws 0.12 mA through Rlg and the clamp, besides the pull-down's
-   23 uA; the vcc pin does not see it. jonvel_core stays at SIGNOFF PASS with the clamp drawn.
+   while pd is high, so lg's edges move no charge through Cdc and Lc1. The clamp sits left of
+   Rlg under the lg pad, its sources on a vss strap up the core's west edge to the decoupling's
+   bus. What is left is the 7 mV that lg's 0.12 mA through Rlg lifts lgg across the clamp's on
+   resistance, 0.4 fC on the switch at each edge: a first clamp of 10 um read 0.64 uA at tt on
+   the schematic (by hand, in build/); 16 um reads 0.34-0.46 uA over the corners on the
+   schematic, against 1 uA. The cost: with lg and pd both high the lg pin draws 0.12 mA through
+   Rlg and the clamp, besides the pull-down's 23 uA; the vcc pin does not see it.
+   The first drawing ran pdg in Metal4 west over stage 1's row, under c1's collector strap: the
+   extraction put 8.95 fF from c1 to pdg, which moved the step at tt from 10.06 to 9.82 dB and
+   its phase from 4.1 to 6.7 degrees (`signoff sim signoff/jonvel.toml step --corner tt`). Fix
+   (layout/jonvel_core.py): pdg climbs between the stages, runs west above the gain step under
+   the decoupling, and comes down over the clamp's vss strap; c1 to pdg is 0.30 fF, and at tt
+   the step reads 10.05 dB, its phase 4.2 degrees and S21 17.52 dB, against 17.54 dB on the
+   drawing before the clamp. On that drawing, extracted, gs_off_icc reads 0.45, 0.43, 0.39 and
+   0.52 uA at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/jonvel.toml lg_edges --at
+   off=1`, build/clamp_x), and the settling rows 7.0-11.5 ns and 5.0-5.5 ns (lg_edges with pd
+   low on the first drawing, build/clamp_x0). jonvel_core stays at SIGNOFF PASS.
