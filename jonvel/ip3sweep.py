@@ -38,9 +38,11 @@ WORK = ROOT / "build" / "ip3_sweep"
 CORNERS = tuple(spice.CORNERS)        # every locked corner
 
 # two tones: one ladder of levels for every corner, each level at two
-# settings. The fit takes the levels where IM3 sits DBC_WINDOW under the
-# tones: further down the settings drift apart (0.09-0.25 dB at tt 76-95
-# dB under the tones), further up the seventh and higher orders bend IM3.
+# settings. The fit takes the longest run of neighbouring levels, each
+# passing its checks, where IM3 sits DBC_WINDOW under the tones: further
+# down the settings drift apart (0.09-0.25 dB at tt 76-95 dB under the
+# tones), further up the seventh and higher orders bend IM3; a level whose
+# steps were cut is left out.
 # In the window the fifth order still bends it (local slopes 3.02-3.17),
 # so a straight-line fit of the levels would read low; each product per
 # drive^3 is instead put on a line against the tone power and taken at
@@ -144,21 +146,30 @@ def level_faults(pin: float, runs: dict) -> list[str]:
 
 
 def choose(levels: Sequence[float], runs: dict) -> tuple[list[float] | None, list[str]]:
-    """(the levels whose fine run, second window, holds IM3 DBC_WINDOW under
-    the tones, when there are FIT_LEVELS or more and every one of them
-    passes level_faults, else None; a line for each reason). A fine run
-    that did not simulate inside the window's span is a fault of it."""
+    """(the longest run of neighbouring levels, FIT_LEVELS or more, among
+    those whose fine run, second window, holds IM3 DBC_WINDOW under the
+    tones, each passing level_faults, else None; a line for each level
+    left out and for each reason there is none). A fine run that did not
+    simulate inside the window's span is a fault of that level. Of two
+    runs as long, the lower one is taken: less of the higher orders."""
     levels = sorted(float(p) for p in levels)
     inside = [p for p in levels if runs.get(("fine", p)) is not None
               and DBC_WINDOW[0] <= runs[("fine", p)].windows[1].dbc <= DBC_WINDOW[1]]
     if not inside:
         return None, [f"no level holds IM3 {DBC_WINDOW[0]:g}-{DBC_WINDOW[1]:g} dB under the tones"]
-    window = [p for p in levels if inside[0] <= p <= inside[-1]]
-    reasons = [f"{p:g} dBm {f}" for p in window for f in level_faults(p, runs)]
-    if len(window) < FIT_LEVELS:
-        reasons.append(f"{len(window)} levels {DBC_WINDOW[0]:g}-{DBC_WINDOW[1]:g} dB under the tones, "
-                       f"need {FIT_LEVELS}")
-    return (None if reasons else window), reasons
+    span = [p for p in levels if inside[0] <= p <= inside[-1]]
+    faults = {p: level_faults(p, runs) for p in span}
+    reasons = [f"{p:g} dBm {f}" for p in span for f in faults[p]]
+    best, run = [], []
+    for p in span:
+        run = [] if faults[p] else run + [p]
+        if len(run) > len(best):
+            best = run
+    if len(best) < FIT_LEVELS:
+        reasons.append(f"{len(best)} neighbouring levels {DBC_WINDOW[0]:g}-{DBC_WINDOW[1]:g} dB under the tones "
+                       f"pass the checks, need {FIT_LEVELS}")
+        return None, reasons
+    return best, [f"{line}; left out of the fit" for line in reasons]
 
 
 @dataclass
@@ -564,8 +575,8 @@ def sweep(argv, workers, extracted, lg: int = 0) -> int:
     out.append("# settings, each with its step held (trtol 1000): "
                + ", ".join(f"{s} {v[0] * 1e12:g} ps reltol {v[1]:g}" for s, v in TONE_SETTINGS.items())
                + f", finer {FINER[0] * 1e12:g} ps reltol {FINER[1]:g} at the fit's lowest level; the fit takes "
-               f"the levels where IM3 sits {DBC_WINDOW[0]:g}-{DBC_WINDOW[1]:g} dB under the tones (fine, second "
-               f"window), {FIT_LEVELS} or more, each with IM3 {FLOOR_DB:g} dB over the empty bins and its iip3_lvl "
+               f"the longest run of neighbouring levels where IM3 sits {DBC_WINDOW[0]:g}-{DBC_WINDOW[1]:g} dB "
+               f"under the tones (fine, second window), {FIT_LEVELS} or more, each with IM3 {FLOOR_DB:g} dB over the empty bins and its iip3_lvl "
                f"within {LEVEL_DB:g} dB between the settings; each tone's gain and each IM3 side per EMF^3 go on a "
                f"line against the tone power, and the IIP3 is theirs at zero power (smaller tone, worse side); "
                f"iip3_lvl is Pin + dBc / 2")

@@ -178,7 +178,19 @@ def test_settings_apart_count_inside_the_window_only():
     runs = ladder({("coarse", below): ladder_run(below, im3_db=0.3)})
     assert sweep.choose(LADDER, runs) == (WINDOW, [])
     window, reasons = sweep.choose(LADDER, ladder({("coarse", inside): ladder_run(inside, im3_db=0.3)}))
-    assert window is None and reasons == ["-27 dBm fine +0.150 dB against coarse"]
+    assert window is None and reasons[0] == "-27 dBm fine +0.150 dB against coarse" and "need 4" in reasons[1]
+
+
+def test_a_failed_level_at_the_windows_edge_is_left_out():
+    # IM3 3 dB higher: five levels, -33 to -21 dBm, sit 40-70 dB under the tones
+    runs = {(s, p): ladder_run(p, im3_db=3.0) for s in sweep.TONE_SETTINGS for p in LADDER}
+    assert sweep.choose(LADDER, runs) == ([-33.0, -30.0, -27.0, -24.0, -21.0], [])
+    runs[("fine", -21.0)] = ladder_run(-21.0, im3_db=3.0, cut=500)
+    window, reasons = sweep.choose(LADDER, runs)
+    assert window == [-33.0, -30.0, -27.0, -24.0]
+    assert reasons == ["-21 dBm fine had 500 steps cut; left out of the fit"]
+    runs[("fine", -27.0)] = ladder_run(-27.0, im3_db=3.0, cut=500)
+    assert sweep.choose(LADDER, runs)[0] is None
 
 
 def test_a_window_of_too_few_levels_gives_no_figure():
