@@ -52,6 +52,15 @@ def nf_at_db(f, inoise, rs: float = 50.0, f0: float = F_CENTER) -> float:
     return float(nf_db(np.asarray(inoise)[i], rs))
 
 
+def nf_delta_db(f, inoise, f_ref, inoise_ref, rs: float = 50.0, band=BAND) -> float:
+    """Largest |NF - NF of the reference| in dB over the band; one grid."""
+    f, f_ref = np.asarray(f, dtype=float), np.asarray(f_ref, dtype=float)
+    if f.shape != f_ref.shape or not np.allclose(f, f_ref):
+        raise ResultError("the two noise results have different frequency grids")
+    sl = band_slice(f, *band, where="noise result")
+    delta = nf_db(np.asarray(inoise)[sl], rs) - nf_db(np.asarray(inoise_ref)[sl], rs)
+    return float(np.abs(delta).max())
+
 def read_noise(path, band=BAND) -> tuple[np.ndarray, np.ndarray]:
     """Frequency and inoise_spectrum from the deck's wrdata file."""
     d = read_wrdata(path, [("inoise_spectrum", "real")], x_range=band)

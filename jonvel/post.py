@@ -6,6 +6,8 @@ python3 -m jonvel.post noise [--rs R]  reads $SIGNOFF_DIR/noise.txt
 python3 -m jonvel.post pd_edges       reads $SIGNOFF_DIR/edges.txt
 python3 -m jonvel.post step           reads $SIGNOFF_DIR/hi.s2p and lo.s2p
 python3 -m jonvel.post lg_edges       reads $SIGNOFF_DIR/edges.txt and run.log
+python3 -m jonvel.post pad_sp         reads $SIGNOFF_DIR/pad_sp.txt and run.log
+python3 -m jonvel.post pad_noise      reads $SIGNOFF_DIR/noise_bare.txt and noise_pad.txt
 
 Prints one `name = value` line a figure, all or none: an error goes to
 stderr with exit status 1. The sp bench writes jonvel.s2p by wrs2p over a
@@ -25,6 +27,14 @@ S21 low against S21 high, and the low-gain figures carry the prefix lo_.
 The lg_edges bench writes the vcc pin's current, lg and v(rfout) on a 1 ps
 grid and prints pd_high: with pd low the tone's settling after each lg
 edge, with pd high the vcc pin's largest 1 ns mean through them.
+
+The pad benches run the bare IP and the padded view side by side. pad_sp
+writes the 4-port's S_i_j by wrdata (bare on ports 1-2, padded on 3-4),
+which must show no coupling between the two, and prints pd_high as the sp
+bench does; the padded view's figures carry the prefix pad_, the bare
+IP's bare_, and pad_s21_delta_db is the largest |S21 padded - S21 bare|
+over the band. pad_noise writes each circuit's inoise_spectrum as the
+noise bench does; pad_nf_delta_db is the largest |NF padded - NF bare|.
 """
 
 from __future__ import annotations
@@ -37,7 +47,7 @@ import sys
 from pathlib import Path
 
 from jonvel import noise, sparam, wake
-from jonvel.rawio import ResultError, read_s2p, read_wrdata
+from jonvel.rawio import ResultError, check_port_order, read_s2p, read_sparam_wrdata, read_wrdata
 
 S2P_FILE = "jonvel.s2p"
 AC_FILE = "ac.txt"
@@ -46,6 +56,10 @@ EDGES_FILE = "edges.txt"
 STEP_FILES = ("hi.s2p", "lo.s2p")
 LG_WINDOW = 1e-9             # s, the window of the vcc pin's mean through lg's edges
 LOG_FILE = "run.log"
+PAD_SP_FILE = "pad_sp.txt"
+PAD_NOISE_FILES = ("noise_bare.txt", "noise_pad.txt")
+BARE_PORTS = (0, 1)          # 0-based: ports 1-2 of the pad_sp deck
+PAD_PORTS = (2, 3)           # ports 3-4
 TONE = 28e9
 
 
@@ -144,6 +158,37 @@ def lg_edge_figures(run: Path, log: str = LOG_FILE) -> dict[str, float]:
             "lg_step_tran_db": 20 * math.log10(high / low)}
 
 
+def pad_sp_figures(run: Path, log: str = LOG_FILE) -> dict[str, float]:
+    """The padded view's S-parameter figures beside the bare IP's, from one
+    4-port run; pd high gives the band's S21, S11 and S22 only."""
+    ntw = read_sparam_wrdata(run / PAD_SP_FILE, 4, x_range=sparam.STAB_BAND)
+    sparam.isolated(ntw, BARE_PORTS, PAD_PORTS)
+    bare = sparam.pair(ntw, BARE_PORTS, f"{PAD_SP_FILE} bare")
+    padded = sparam.pair(ntw, PAD_PORTS, f"{PAD_SP_FILE} padded")
+    if pd_high(run / log):
+        return {"pad_s21_max_db": sparam.s21_max_db(padded),
+                "pad_s11_max_db": sparam.s11_max_db(padded),
+                "pad_s22_max_db": sparam.s22_max_db(padded),
+                "bare_s21_max_db": sparam.s21_max_db(bare)}
+    for ntw2 in (bare, padded):
+        check_port_order(ntw2, where=ntw2.name)
+    shown = ("s21_min_db", "s11_max_db", "s22_max_db", "k_min", "delta_max")
+    figs = {f"pad_{k}": v for k, v in sparam.band_figures(padded).items() if k in shown + ("s21_28g_db",)}
+    figs["pad_s21_delta_db"] = sparam.s21_delta_db(padded, bare)
+    figs.update({f"bare_{k}": v for k, v in sparam.band_figures(bare).items() if k in shown})
+    return figs
+
+
+def pad_noise_figures(run: Path, rs: float = 50.0) -> dict[str, float]:
+    """The padded view's noise figures beside the bare IP's."""
+    f_bare, vn_bare = noise.read_noise(run / PAD_NOISE_FILES[0])
+    f_pad, vn_pad = noise.read_noise(run / PAD_NOISE_FILES[1])
+    figs = {f"pad_{k}": v for k, v in noise.noise_figures(f_pad, vn_pad, rs).items()}
+    figs["pad_nf_delta_db"] = noise.nf_delta_db(f_pad, vn_pad, f_bare, vn_bare, rs)
+    figs.update({f"bare_{k}": v for k, v in noise.noise_figures(f_bare, vn_bare, rs).items()})
+    return figs
+
+
 def format_figures(figs: dict[str, float]) -> str:
     out = []
     for name, val in figs.items():
@@ -157,7 +202,7 @@ def format_figures(figs: dict[str, float]) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m jonvel.post",
                                  description="Jonvel bench results to figures.")
-    ap.add_argument("bench", choices=("sp", "noise", "pd_edges", "step", "lg_edges"))
+    ap.add_argument("bench", choices=("sp", "noise", "pd_edges", "step", "lg_edges", "pad_sp", "pad_noise"))
     ap.add_argument("--rs", type=float, default=None,
                     help="source resistance of the noise bench, ohm (default 50)")
     args = ap.parse_args(argv)
@@ -178,6 +223,10 @@ def main(argv=None) -> int:
             figs = step_figures(run)
         elif args.bench == "lg_edges":
             figs = lg_edge_figures(run)
+        elif args.bench == "pad_sp":
+            figs = pad_sp_figures(run)
+        elif args.bench == "pad_noise":
+            figs = pad_noise_figures(run)
         else:
             figs = noise_figures(run, 50.0 if args.rs is None else args.rs)
         text = format_figures(figs)

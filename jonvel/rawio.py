@@ -7,6 +7,9 @@ never fills in, skips or guesses.
 Touchstone from ngspice 45 `wrs2p` (the deck must `let Rbase = 50` first):
 the label line must name S11 S21 S12 S22 in that order, and an amplifier
 file must show |S21| > |S12| at 28 GHz, which catches swapped ports.
+wrs2p writes ports 1 and 2 only; a deck with more ports writes its
+S_i_j vectors by wrdata, column by column (S_1_1 S_2_1 ... S_N_N), and
+read_sparam_wrdata reads them as one N-port.
 
 wrdata from ngspice 45: the per-vector layout (scale before every vector)
 and the wr_singlescale layout are both read; with wr_vecnames the header
@@ -233,6 +236,24 @@ def check_port_order(ntw: skrf.Network, f_check: float = F_CENTER,
         raise ResultError(
             f"{where}: |S21| = {s21:.4g} is not above |S12| = {s12:.4g} at "
             f"{f_check:.6g} Hz; ports swapped?")
+
+
+def read_sparam_wrdata(path, nports: int, *, z0: float = 50.0,
+                       x_range: tuple[float, float] | None = None) -> skrf.Network:
+    """An N-port from a wrdata file of the .sp vectors S_i_j, column by
+    column (S_1_1 S_2_1 ... S_N_1 S_1_2 ... S_N_N), every one complex."""
+    p = Path(path)
+    if nports < 1:
+        raise ResultError(f"{p}: {nports} ports asked for")
+    names = [f"S_{i}_{j}" for j in range(1, nports + 1) for i in range(1, nports + 1)]
+    d = read_wrdata(p, [(n, "complex") for n in names], x_range=x_range)
+    if d.x[0] <= 0:
+        raise ResultError(f"{p}: first frequency {d.x[0]:.6g} Hz is not positive")
+    s = np.empty((d.x.size, nports, nports), dtype=complex)
+    for j in range(nports):
+        for i in range(nports):
+            s[:, i, j] = d[f"S_{i + 1}_{j + 1}"]
+    return skrf.Network(frequency=skrf.Frequency.from_f(d.x, unit="hz"), s=s, z0=z0, name=p.name)
 
 
 # ---------------------------------------------------------------------

@@ -7,6 +7,10 @@ over 1-60 GHz; every figure is finite or raises ResultError.
     K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|),  Delta = S11 S22 - S12 S21
     mu = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|), for the datasheet's plot
     s21_ac_err_db: S21 from .sp against 2 v(rfout) of an .ac run (1 V EMF, 50 ohm)
+    s21_delta_db: |S21 of one 2-port - S21 of another| in dB, largest over the band
+
+Two circuits run side by side in one N-port deck are split by pair();
+isolated() first holds that no port of one sees the other.
 """
 
 from __future__ import annotations
@@ -20,6 +24,7 @@ BAND = (26.5e9, 29.5e9)
 F_CENTER = 28e9
 STAB_BAND = (1e9, 60e9)
 PEAK_BAND = (20e9, 36e9)
+ISOLATION_MAX = 1e-9         # |S| between two circuits that share no signal
 
 
 def db20(x) -> np.ndarray:
@@ -149,6 +154,37 @@ def step_phase_deg(hi: skrf.Network, lo: skrf.Network, f0: float = F_CENTER) -> 
         raise ResultError("S21 is zero at the centre, no phase")
     d = _finite("step_phase_deg", np.angle(lo.s[k, 1, 0] / hi.s[k, 1, 0], deg=True))
     return 180.0 if d == -180.0 else d
+
+
+def isolated(ntw: skrf.Network, ports_a, ports_b, limit: float = ISOLATION_MAX) -> float:
+    """Largest |S| between the ports of two circuits run side by side;
+    above limit they are not independent and ResultError is raised."""
+    a, b = list(ports_a), list(ports_b)
+    if set(a) & set(b) or not set(a + b) <= set(range(ntw.nports)):
+        raise ResultError(f"{ntw.name}: port groups {a} and {b} of a {ntw.nports}-port")
+    cross = max(np.abs(ntw.s[:, a][:, :, b]).max(), np.abs(ntw.s[:, b][:, :, a]).max())
+    cross = _finite("cross term", cross)
+    if cross > limit:
+        raise ResultError(f"{ntw.name}: |S| between ports {a} and {b} reaches {cross:.3g}, "
+                          f"above {limit:g}: the circuits are coupled")
+    return cross
+
+
+def pair(ntw: skrf.Network, ports, name: str) -> skrf.Network:
+    """The 2-port of the N-port's ports (input, output), 0-based."""
+    if len(set(ports)) != 2 or len(ports) != 2 or not set(ports) <= set(range(ntw.nports)):
+        raise ResultError(f"{ntw.name}: ports {list(ports)} are not two of {ntw.nports}")
+    sub = ntw.subnetwork(list(ports))
+    sub.name = name
+    return sub
+
+
+def s21_delta_db(ntw: skrf.Network, ref: skrf.Network, band=BAND) -> float:
+    """Largest |S21 of ntw - S21 of ref| in dB over the band; one grid."""
+    if ntw.f.shape != ref.f.shape or not np.allclose(ntw.f, ref.f):
+        raise ResultError(f"{ntw.name} and {ref.name} have different frequency grids")
+    delta = db20(_sij(ntw, 1, 0, band)) - db20(_sij(ref, 1, 0, band))
+    return _finite("s21_delta_db", np.abs(delta).max())
 
 
 def band_figures(ntw: skrf.Network) -> dict[str, float]:

@@ -19,6 +19,7 @@ GENERATED = {
     "gain2p_ac.txt": ("gain2p_ac.sp", "ac.txt", "#"),
     "pad_sp.txt": ("pad_sp.sp", "spnoise.txt", "#"),
     "pad_block.txt": ("pad_block.sp", "block.txt", "#"),
+    "side4p.txt": ("side4p_sp.sp", "pad_sp.txt", "#"),
 }
 INCLUDES = ("gain2p.cir",)
 
