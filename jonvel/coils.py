@@ -15,7 +15,7 @@ from pathlib import Path
 
 from jonvel.spiral import PARAM_NAMES, fmt
 
-NAMES = ("lb", "le", "le2", "lc1", "lc2", "lo")
+NAMES = ("lb", "le", "le2", "lc1", "lc2", "lo", "lp1", "lp2")
 FRONT = Path("runs/coil_front.csv")
 
 
