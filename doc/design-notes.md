@@ -773,3 +773,25 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    signoff/jonvel.toml lg_edges --at off=1`, build/clamp_x), against 1 uA. The cost: with lg and
    pd both high the lg pin draws 0.12 mA through Rlg and the clamp, besides the pull-down's
    23 uA; the vcc pin does not see it. jonvel_core stays at SIGNOFF PASS with the clamp drawn.
+
+79. **The padded view loses 0.61-0.68 dB of S21 against the bare IP (pad_s21_delta).** With
+   Lp1 at (60,1) and Lp2 at (65,1), the padded view's S21 sits 0.607-0.677 dB under the bare
+   IP's in high gain and 0.479-0.553 dB in low gain over the corners, against the row's 0.5 dB
+   (`signoff sim signoff/jonvel.toml pad_sp --at lg=0`, build/pad_sp_lg0, and lg=1,
+   build/pad_sp_lg1). Cause: the shunt coils' own loss. At Q 14-15 each coil is about 1 kohm
+   across 50 ohm, about 0.2 dB a port; with both coils lossless (ideal 0.384 nH and 0.452 nH,
+   by hand in a copy at tt) the difference fell from 0.67 dB to 0.23 dB, the diodes' and the
+   residual mismatch's share. Attempts: Lp1 over nine front points of 0.30-0.47 nH with Lp2 at
+   (60,1) gave 0.64 dB at best at the worst corner, (62,0), and 1.02 dB at (55,1); Lp2 over
+   eight points of 0.31-0.54 nH with Lp1 at (61,1) gave 0.67 dB at best, (65,1). Not fixed: no
+   point of the front, Q at most 15, holds 0.5 dB; the NF difference stays at 0.27-0.40 dB.
+
+80. **Behind the pad the low-gain matches miss where the bare IP holds them.** In low gain the
+   padded view's S11 reads -9.51 dB at tt (bare -10.61 dB) and its S22 -9.72 dB at ff_cold
+   (bare -10.06 dB), against -10 dB (build/pad_sp_lg1); S11 at ff_cold, -8.28 dB, follows the
+   bare IP's own miss there (note 65). Cause: the pad's tank is not quite transparent, and
+   the low-gain matches hold less margin than the high-gain ones (high gain: S11 -13.55 dB
+   and S22 -15.90 dB at worst). A smaller Lp1 helps low gain at the cost of high gain:
+   (55,1), 0.30 nH, gave -10.15 dB at tt in low gain, but -10.12 dB at ff_cold in high gain
+   and 1.02 dB of S21 difference; for Lp2, 0.54 nH (68,1) gave -9.80 dB at ff_cold. Not fixed:
+   the matches' centring between the gain states (note 65) is where the margin must come from.
