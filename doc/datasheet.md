@@ -486,7 +486,8 @@ each path.
 
 ## 11. RF port loading
 
-rfin and rfout are bare ports and carry no ESD protection. A platform that puts a pad, ESD
+rfin and rfout are bare ports and carry no ESD protection; the padded view of section 17 adds a
+pad, the kit's 2 kV diode pair and a shunt coil at each. A platform that puts a pad, ESD
 diodes or a switch ahead of them adds shunt capacitance, which detunes both matches.
 `make pad-sweep` (runs/pad_sweep.txt, benches/sp.sp and noise.sp with cpad_in or cpad_out,
 extracted core, 10 fF steps) adds a capacitor at one port, from rfin to vssi or from rfout to
@@ -508,8 +509,8 @@ met; S21, NF, K and |Delta| do not bind up to 120 fF. In low gain the bare IP al
 its NF row at ss_hot and ss_cold and its S11 row at ff_cold (section 16), so no capacitance
 holds every low-gain row there, and at tt rfin's S11 crosses -10 dB at 10 fF. A pad with the
 kit's 2 kV diode pair (about 86 fF at each port) exceeds rfin's figure in high gain, so a
-platform that needs ESD at these ports must resonate its pad's capacitance out, for example
-with a shunt coil to the port's ground.
+platform that needs ESD at these ports must resonate its pad's capacitance out with a shunt
+coil to the port's ground, as the padded view does (section 17).
 
 ## 12. Mismatch, plan corners and crossings
 
@@ -549,12 +550,14 @@ misses a row. The worst figure of each is given below.
 
 ## 13. Area
 
-The drawn core measures 282.0 um x 232.9 um, 65,671 um^2. The area is signoff's figure from
-the last `signoff run signoff/jonvel_core.toml` (build/signoff/jonvel_core/report.json), and the
+The drawn core measures 282.0 um x 231.8 um, 65,353 um^2. The area is signoff's figure from
+`signoff run signoff/jonvel_core.toml -j 2 --out build/core_run` on the drawing with the clamp
+(2026-12-23, build/core_run/report.json), and the
 sides are the bounding box of build/layout/jonvel_core.gds as `make layout` draws it. That run finds no DRC error and
-matches the 52 devices and 11 ports of the schematic in LVS. The gain step's branch sits above
-stage 1, left of the c1 pad, with the lg pad at its west end, and adds 20.5 um to the core's
-height. The layout is shown below.
+matches the schematic in LVS (11 ports), the clamp Mcl drawn. The gain step's branch sits above
+stage 1, left of the c1 pad, with the lg pad at its west end; Mcl sits under the lg pad, and
+pdg reaches it in Metal4 between the stages and above the branch, clear of c1 (design notes,
+note 78). The layout is shown below.
 
 ![Layout of the drawn core](layout_core.png)
 
@@ -768,3 +771,64 @@ within 0.04 dB of the whole IP in the same runs; S21 at 28 GHz 8.71, 8.13, 8.25 
 within 0.011 dB of the whole IP's. The largest safe 28 GHz input in low gain is -12.00 dBm at ff_cold, 11.00 dB above high gain's
 -23.00 dBm (section 5, runs/input_ratings.txt). The transistor two-tone sweep in both states
 and the 300-sample record on this drawing were not run here.
+
+## 17. Padded view
+
+`jonvel_pad` (ip/jonvel_pad.sp) is the IP behind a pad with ESD at each RF port, for a platform
+that brings rfin or rfout to a chip's pin. It has the same pins as `jonvel` and wraps it. It is
+a schematic view and is not drawn: the kit's bond pad cell holds no geometry, and the platform
+places its pads. rfout stays at 0 V DC, and rfin has no DC path into the base (Lp1 takes it to
+vssi, and Cin blocks it).
+
+| device | at | value | reason |
+|---|---|---|---|
+| Cpadi, Cpado | rfin to vssi, rfout to vss | 30.7 fF | an 80 um x 80 um TopMetal2 pad to substrate: 6400 um^2 x 3.233 aF/um^2 plus 320 um x 31.175 aF/um (the kit's Magic extraction file, topmetal2 to substrate, typical; 28.2-33.2 fF over its minimum and maximum sections) |
+| diodevdd_2kv, diodevss_2kv | each port, to vcc and to the port's ground | the kit's models | the kit's 2 kV diode pair, about 55 fF at a 0 V pad, reverse-biased in operation |
+| Lp1 | rfin to vssi | front point (60,1), 0.377 nH, Q 14.4 | resonates the pad's and the diodes' 86 fF at 27.9 GHz, and takes a strike of either polarity to ground |
+| Lp2 | rfout to vss | front point (65,1), 0.471 nH, Q 14.9 | leaves about 17 fF, which the output match holds, for the least S21 loss of the points tried |
+
+Rows of the project's own (signoff/jonvel.toml) hold the view at every corner in both gain
+states. The benches benches/pad_sp.sp and benches/pad_noise.sp run the bare IP and the view side
+by side, so each figure of the view has the bare IP's beside it from the same operating point.
+The figures below come from run P on the extracted core with the clamp drawn (2026-12-23,
+build/pad_r):
+
+| run | command |
+|---|---|
+| P | `signoff sim signoff/jonvel.toml pad_sp pad_noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at lg=0 --out build/pad_r/lg0 -j 2`, the same with `--at lg=1` into build/pad_r/lg1, and `pad_sp --at off=1 --at lg=0,1` into build/pad_r/off |
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| high gain: S21, lowest in band (dB) | >= 12 | 16.91 | 14.82 | 15.92 | 18.72 |
+| high gain: S21 under the bare IP's, largest in band (dB) | <= 0.5 | **0.656** | **0.621** | **0.644** | **0.697** |
+| high gain: NF, highest in band (dB) | <= 6 | 2.43 | 3.21 | 2.55 | 1.91 |
+| high gain: NF over the bare IP's, largest in band (dB) | <= 0.5 | 0.291 | 0.317 | 0.270 | 0.273 |
+| high gain: S11 / S22, highest in band (dB) | <= -10 | -13.32 / -18.70 | -14.59 / -21.27 | -13.91 / -20.83 | -12.01 / -16.39 |
+| high gain: K lowest / abs(Delta) highest, 1-60 GHz | > 1 / < 1 | 1.74 / 0.957 | 1.94 / 0.957 | 1.75 / 0.957 | 1.66 / 0.957 |
+| low gain: S21, lowest in band (dB) | stated | 7.54 | 6.91 | 7.08 | 8.00 |
+| low gain: S21 under the bare IP's, largest in band (dB) | <= 0.5 | **0.507** | 0.481 | 0.477 | **0.551** |
+| low gain: NF, highest in band (dB) | stated | 6.32 | 7.12 | 6.48 | 5.67 |
+| low gain: NF over the bare IP's, largest in band (dB) | <= 0.5 | 0.388 | 0.374 | 0.363 | 0.396 |
+| low gain: S11 / S22, highest in band (dB) | <= -10 | **-9.56** / -10.99 | -10.99 / -12.30 | -10.10 / -11.41 | **-8.33** / **-9.74** |
+| low gain: K lowest / abs(Delta) highest, 1-60 GHz | > 1 / < 1 | 22.9 / 0.957 | 20.2 / 0.957 | 22.4 / 0.957 | 24.9 / 0.957 |
+| pd high, either gain state: S21, highest in band (dB) | <= -20 | -25.76 | -25.06 | -25.49 | -26.36 |
+| pd high: S11, highest in band (dB) | stated | -2.63 | -2.83 | -2.80 | -2.48 |
+
+Figures in bold miss their limit and stand in signoff/pending. The view's S21 lies 0.62-0.70
+dB under the bare IP's in high gain. The shunt coils at Q 15 or less are about 1 kohm across
+50 ohm, about 0.2 dB a port, and the diodes add 0.07 dB a port. So the pair of ports costs about
+0.55 dB even between ideal 50 ohm ports, and three recorded attempts (design notes, note 79)
+did no better. The low-gain matches behind the pad miss at tt (S11) and at ff_cold (S11 and
+S22); the bare IP already misses low-gain S11 at ff_cold (section 16, note 80). A planted slip
+of Lp1's front index (tests/faults/lp1_index_slip.patch, a 27 pH coil at rfin) must fail the
+view's S21 row.
+
+The bare ports, without the view, hold up to 80 fF at rfin and 90 fF at rfout in high gain
+with every locked row met (section 11). Not built for the view yet (signoff/pending): its
+input rating with the diodes' forward current, the 300-sample mismatch record in both states
+and for the view, and its netlist and Touchstone files in `make deliverables`.
+
+ESD: the bare IP carries no ESD device at any pin. In the view each RF port carries the kit's
+2 kV diode pair to vcc and to the port's ground, with the shunt coil as a low-resistance path
+to ground for a strike of either polarity; vcc, iref, pd and lg carry none in either, and the
+platform's pad ring must protect them.

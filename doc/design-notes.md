@@ -790,8 +790,16 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    by hand in a copy at tt) the difference fell from 0.67 dB to 0.23 dB, the diodes' and the
    residual mismatch's share. Attempts: Lp1 over nine front points of 0.30-0.47 nH with Lp2 at
    (60,1) gave 0.64 dB at best at the worst corner, (62,0), and 1.02 dB at (55,1); Lp2 over
-   eight points of 0.31-0.54 nH with Lp1 at (61,1) gave 0.67 dB at best, (65,1). Not fixed: no
-   point of the front, Q at most 15, holds 0.5 dB; the NF difference stays at 0.27-0.40 dB.
+   eight points of 0.31-0.54 nH with Lp1 at (61,1) gave 0.67 dB at best, (65,1). A third
+   attempt left part of the capacitance to the matches, a larger coil at each port for less
+   loss: Lp1 and Lp2 both at (68,0), 0.54 nH at Q 15, read 0.595-0.711 dB in high gain and
+   0.482-0.694 dB in low gain (`signoff sim signoff/jonvel.toml pad_sp --at lg=0`, then lg=1,
+   in a copy). By hand: a shunt of Q 15 that tunes 86 fF is about 990 ohm, 0.21 dB at a 50 ohm
+   port, and tuning less of it trades that loss for mismatch (0.20 dB at 1.2 times the coil,
+   0.26 dB at twice); with the diodes' 0.07 dB a port the pair of ports costs about 0.55 dB
+   even between ideal 50 ohm ports. Not fixed: no point of the front, Q at most 15, holds
+   0.5 dB; the best is the chosen pair, 0.607-0.677 dB in high gain and 0.479-0.553 dB in low
+   gain; the NF difference stays at 0.27-0.40 dB.
 
 80. **Behind the pad the low-gain matches miss where the bare IP holds them.** In low gain the
    padded view's S11 reads -9.51 dB at tt (bare -10.61 dB) and its S22 -9.72 dB at ff_cold
@@ -800,5 +808,12 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    the low-gain matches hold less margin than the high-gain ones (high gain: S11 -13.55 dB
    and S22 -15.90 dB at worst). A smaller Lp1 helps low gain at the cost of high gain:
    (55,1), 0.30 nH, gave -10.15 dB at tt in low gain, but -10.12 dB at ff_cold in high gain
-   and 1.02 dB of S21 difference; for Lp2, 0.54 nH (68,1) gave -9.80 dB at ff_cold. Not fixed:
-   the matches' centring between the gain states (note 65) is where the margin must come from.
+   and 1.02 dB of S21 difference; for Lp2, 0.54 nH (68,1) gave -9.80 dB at ff_cold; both coils
+   at (68,0), 0.54 nH (note 79's third attempt), gave S11 -7.27 dB and S22 -9.85 dB at ff_cold
+   in low gain. Not fixed: the matches' centring between the gain states (note 65) is where the
+   margin must come from. Notes 79 and 80 ran on the drawing whose pdg route passed over stage
+   1 (note 78). On the drawing with the route above the gain step the chosen coils read within
+   0.02 dB of those figures in S21's difference and 0.05 dB in the low-gain matches: S21
+   0.621-0.697 dB under the bare IP's in high gain and 0.477-0.551 dB in low gain, low-gain S11
+   -9.56 dB at tt and -8.33 dB at ff_cold, S22 -9.74 dB at ff_cold; high-gain S11 at ff_cold
+   moved from -13.55 to -12.00 dB, still met (datasheet run P, build/pad_r).
