@@ -9,6 +9,7 @@ that its core was the extracted netlist. Both raise RunError.
 
 from __future__ import annotations
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -33,13 +34,17 @@ def command_text(benches, out) -> str:
     return " ".join(command(benches, out))
 
 
-def run(benches, out) -> None:
-    """signoff sim of the benches at the four corners into out, emptied first."""
+def run(benches, out, misses_ok: bool = False) -> None:
+    """signoff sim of the benches at the four corners into out, emptied
+    first. With misses_ok, an exit of 1 stands when every row it prints was
+    measured (met or missed): the caller reads the runs, not the rows."""
     out = Path(out)
     if out.exists():
         shutil.rmtree(out)
     proc = subprocess.run(command(benches, out), cwd=ROOT, capture_output=True, text=True)
-    if proc.returncode != 0:
+    rows = [line for line in proc.stdout.splitlines() if line.startswith("row ")]
+    measured = rows and all(re.match(r"row \S+, (met|missed): ", line) for line in rows)
+    if proc.returncode != 0 and not (misses_ok and proc.returncode == 1 and measured):
         tail = "\n".join((proc.stdout + proc.stderr).strip().splitlines()[-5:])
         raise RunError(f"{command_text(benches, out)} exited {proc.returncode}:\n{tail}")
 

@@ -115,16 +115,17 @@ def flatten(text, names):
     return re.sub(r"(?i)q\.xdut\.xcore\.x\d+\.xq\w+\.qnpn13g2", device, text)
 
 
-def deck(bench, corner, params, tran=None, ip=None, names=None):
-    """The bench at a corner: the corner's models ahead of it, the IP by
-    its full path (ip/jonvel.sp or a snapshot), each .param in `params`
-    set, and the probes renamed by `names` (probe_names) if given."""
+def deck(bench, corner, params, tran=None, ip=None, names=None, view="jonvel.sp"):
+    """The bench at a corner: the corner's models ahead of it, the IP's
+    view (ip/jonvel.sp, or ip/jonvel_pad.sp) by its full path or a
+    snapshot's `ip`, each .param in `params` set, and the probes renamed
+    by `names` (probe_names) if given."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, rest = text.split("\n", 1)
-    include = ".include ../ip/jonvel.sp"
+    include = f".include ../ip/{view}"
     if rest.count(include) != 1:
-        raise RuntimeError(f"benches/{bench}.sp does not include ../ip/jonvel.sp once")
-    rest = rest.replace(include, f".include {ip or ROOT / 'ip' / 'jonvel.sp'}")
+        raise RuntimeError(f"benches/{bench}.sp does not include ../ip/{view} once")
+    rest = rest.replace(include, f".include {ip or ROOT / 'ip' / view}")
     rest, count = re.subn(r"(?m)^\.param vdd=.*$", "", rest)
     if count != 1:
         raise RuntimeError(f"benches/{bench}.sp: no single .param vdd line")

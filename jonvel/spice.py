@@ -46,6 +46,7 @@ def header(corner=TT):
              f".lib {models}/cornerRES.lib res_{corner['res']}",
              f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
              f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+             f".lib {models}/cornerDIO.lib dio_{corner['process']}",
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"

@@ -58,3 +58,25 @@ def test_run_folder_needs_the_extracted_core(tmp_path):
         corner_runs.run_folder(tmp_path, "sp", "ss_hot")
     with pytest.raises(corner_runs.RunError, match="no such file"):
         corner_runs.run_folder(tmp_path, "noise", "ss_hot")
+
+
+def test_the_padded_views_touchstone_reads_back(tmp_path):
+    from conftest import CASES
+    from jonvel.rawio import read_s2p
+    ntw = deliver.padded(CASES / "side4p.txt")
+    path = tmp_path / "pad.s2p"
+    path.write_text("! case\n" + deliver.touchstone(ntw))
+    again = read_s2p(path, amplifier=False)
+    assert abs(again.s - ntw.s).max() < 1e-8 and again.f.shape == ntw.f.shape
+
+
+def test_a_coupled_four_port_is_refused(tmp_path):
+    from conftest import CASES
+    lines = (CASES / "side4p.txt").read_text().splitlines()
+    head = next(i for i, line in enumerate(lines) if line.split()[:1] == ["frequency"])
+    row = lines[head + 1].split()
+    row[lines[head].split().index("S_3_1")] = "1e-3"     # S_3_1's real part, first frequency
+    path = tmp_path / "pad_sp.txt"
+    path.write_text("\n".join([*lines[:head + 1], " ".join(row), *lines[head + 2:]]) + "\n")
+    with pytest.raises(deliver.DeliveryError, match="coupled"):
+        deliver.padded(path)

@@ -585,25 +585,30 @@ that it needs, are not drawn, so no area of the whole IP is given.
 ## 14. Deliverables
 
 `make deliverables` (python3 -m jonvel.deliver) writes the IP into build/deliverables/. It runs
-`signoff sim signoff/jonvel.toml sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out
-build/deliver -j 3` and checks that each run simulated the delivered extracted core. It then
-runs benches/sp.sp on the delivered netlists at each corner, and the S-parameters must equal the
-signed-off run's. It stops with a non-zero exit status on any missing file or failed run. The
-files are listed below.
+`signoff sim signoff/jonvel.toml sp pad_sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out
+build/deliver -j 3` and checks that each run simulated the delivered extracted core (a row that
+misses does not stop it; a run that gives no figure does). It then runs benches/sp.sp and, for
+the padded view in both gain states, benches/pad_sp.sp on the delivered netlists at each corner,
+and the S-parameters must equal the signed-off runs' (within 1e-4; the last run, 2026-12-23,
+gave 0 for the bare IP and 7e-9 to 5e-8 for the view). It stops with a non-zero exit status on
+any missing file or failed run. The files are listed below.
 
 | file | contents |
 |---|---|
 | jonvel.sp | the IP, `jonvel rfin rfout vcc iref pd lg vssi vss`: core, drawn wiring and coils (ip/jonvel.sp) |
 | jonvel_core.sp | the core extracted from the layout (build/extracted/jonvel_core.spice), capacitance only |
 | coil.sp | the coil pi model (ip/coil.sp) |
-| coils.sp | the five coils' parameters (ip/coils.sp) |
+| coils.sp | the coils' parameters: the IP's five, and Lp1 and Lp2 of the padded view (ip/coils.sp) |
+| jonvel_pad.sp | the padded view, `jonvel_pad` with the same pins: jonvel behind a pad, the kit's 2 kV diode pair and a shunt coil at each RF port (ip/jonvel_pad.sp, section 17) |
 | straps.sp | the drawn paths' series resistance and the emitter straps' L, from the drawing (ip/straps.sp) |
 | jonvel_tt.s2p, jonvel_ss_hot.s2p, jonvel_ss_cold.s2p, jonvel_ff_cold.s2p | S-parameters 1-60 GHz in 0.1 GHz steps, 50 ohm, port 1 rfin and port 2 rfout |
+| jonvel_pad_CORNER_lg0.s2p, jonvel_pad_CORNER_lg1.s2p | the padded view's S-parameters at each locked corner, lg low (high gain) and high (low gain), as above |
 | schematic/ | the schematic core for reference: jonvel_core.sp and the six block files lna_stage1.sp, lna_stage2.sp, lna_bias.sp, lna_outmatch.sp, lna_decap.sp, lna_gainstep.sp |
 | MANIFEST.txt | each file with its sha256 |
 
 jonvel.sp includes the other four netlists from its own folder, and the kit's ngspice models
-(npn13G2, cap_cmim, rppd, rsil and sg13_lv_nmos) must be loaded at the wanted corner ahead of it. The first line
+(npn13G2, cap_cmim, rppd, rsil and sg13_lv_nmos) must be loaded at the wanted corner ahead of it;
+jonvel_pad.sp includes jonvel.sp and needs the kit's ESD diodes as well (cornerDIO.lib). The first line
 of each Touchstone file names the corner, the supply, the temperature and the bench's
 impedances (1 nH + 0.5 ohm in the supply, 20 pH between vssi and vss, iref 1 mA). The files
 hold the IP together with the bench's 20 pH between the grounds, with port 1 returned at vssi
@@ -825,8 +830,8 @@ view's S21 row.
 
 The bare ports, without the view, hold up to 80 fF at rfin and 90 fF at rfout in high gain
 with every locked row met (section 11). Not built for the view yet (signoff/pending): its
-input rating with the diodes' forward current, the 300-sample mismatch record in both states
-and for the view, and its netlist and Touchstone files in `make deliverables`.
+input rating with the diodes' forward current. Its netlist and Touchstone files in both gain
+states are in `make deliverables` (section 14).
 
 ESD: the bare IP carries no ESD device at any pin. In the view each RF port carries the kit's
 2 kV diode pair to vcc and to the port's ground, with the shunt coil as a low-resistance path
