@@ -31,7 +31,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from jonvel import corner_runs, ratings, search
+from jonvel import corner_runs, post, ratings, search, sparam
 from jonvel.rawio import S2P_LABEL, ResultError, read_s2p, read_sparam_wrdata
 
 ROOT = corner_runs.ROOT
@@ -136,9 +136,8 @@ def rerun(ip: Path, corner: str, work: Path, bench: str = "sp", params=None) -> 
 def padded(path: Path) -> skrf.Network:
     """The padded view's two-port, ports 3-4 of pad_sp's four."""
     four = read_sparam_wrdata(path, 4)
-    if np.abs(four.s[:, :2, 2:]).max() > 0 or np.abs(four.s[:, 2:, :2]).max() > 0:
-        raise DeliveryError(f"{path}: the bare IP and the padded view are coupled")
-    return skrf.Network(frequency=four.frequency, s=four.s[:, 2:, 2:], z0=50)
+    sparam.isolated(four, post.BARE_PORTS, post.PAD_PORTS)
+    return sparam.pair(four, post.PAD_PORTS, "jonvel_pad")
 
 
 def touchstone(ntw: skrf.Network) -> str:

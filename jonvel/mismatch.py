@@ -4,8 +4,8 @@
 """python3 -m jonvel.mismatch OUT [OUT ...]
 
 For each run that signoff sim left in OUT/spec/BENCH/ with its samples
-beside it (NAME and NAME_sample_N), prints every figure of the post's
-output: the nominal run's value, the samples' mean and sigma, and the
+beside it (NAME and NAME_sample_N), prints every figure that the deck
+prints and the post gives: the nominal run's value, the samples' mean and sigma, and the
 lowest and highest sample with their numbers, so that a row's worst
 sample can be found and re-run. A sample with no post output, or with a
 figure missing that the nominal run has, or fewer than two samples, stops
@@ -27,17 +27,22 @@ SAMPLE = re.compile(r"^(?P<run>.+)_sample_(?P<n>\d+)$")
 
 
 def figures(folder: Path) -> dict[str, float]:
-    """{name: value} of one run's post output (post.log)."""
-    log = folder / "post.log"
-    if not log.is_file():
-        raise ResultError(f"{log}: no post output")
+    """{name: value} of one run: the deck's own prints (run.log, such as
+    the stages' currents), then the post's figures (post.log)."""
     found = {}
-    for line in log.read_text().splitlines():
-        m = FIGURE.match(line.strip())
-        if m:
-            found[m.group(1)] = float(m.group(2))
+    for name in ("run.log", "post.log"):
+        log = folder / name
+        if not log.is_file():
+            raise ResultError(f"{log}: no such file")
+        for line in log.read_text().splitlines():
+            m = FIGURE.match(line.strip())
+            if m:
+                try:
+                    found[m.group(1)] = float(m.group(2))
+                except ValueError:
+                    continue
     if not found:
-        raise ResultError(f"{log}: no figure")
+        raise ResultError(f"{folder}: no figure")
     return found
 
 

@@ -4,6 +4,7 @@
 import pytest
 
 from jonvel import corner_runs, deliver
+from jonvel.rawio import ResultError
 
 RUN_SP = """* run at ss, 1.15 V, 70 C, res wcs, cap wcs, hbt wcs
 .lib /kit/models/cornerMOSlv.lib mos_ss
@@ -78,5 +79,5 @@ def test_a_coupled_four_port_is_refused(tmp_path):
     row[lines[head].split().index("S_3_1")] = "1e-3"     # S_3_1's real part, first frequency
     path = tmp_path / "pad_sp.txt"
     path.write_text("\n".join([*lines[:head + 1], " ".join(row), *lines[head + 2:]]) + "\n")
-    with pytest.raises(deliver.DeliveryError, match="coupled"):
+    with pytest.raises(ResultError, match="coupled"):
         deliver.padded(path)

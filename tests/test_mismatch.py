@@ -9,6 +9,7 @@ from jonvel.rawio import ResultError
 
 def run(folder, **values):
     folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Circuit: case\nic2 = 5.0\n")
     (folder / "post.log").write_text("".join(f"{k} = {v}\n" for k, v in values.items()))
 
 
@@ -21,8 +22,9 @@ def test_each_figure_names_its_lowest_and_highest_sample(tmp_path):
     assert list(found) == [bench / "tt"] and [n for n, _ in found[bench / "tt"]] == [1, 2, 3]
     lines = mismatch.spread(bench / "tt", found[bench / "tt"])
     assert lines[0] == "sp tt: 3 samples"
-    assert "lowest       16.8 (sample 1)" in lines[1] and "highest       17.3 (sample 2)" in lines[1]
-    assert "lowest        3.5 (sample 2)" in lines[2] and "highest        3.9 (sample 1)" in lines[2]
+    assert lines[1].split()[:6] == ["ic2", "nominal", "5", "mean", "5", "sigma"]
+    assert "lowest       16.8 (sample 1)" in lines[2] and "highest       17.3 (sample 2)" in lines[2]
+    assert "lowest        3.5 (sample 2)" in lines[3] and "highest        3.9 (sample 1)" in lines[3]
 
 
 def test_a_sample_without_a_figure_fails(tmp_path):
