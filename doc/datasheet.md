@@ -531,6 +531,49 @@ core extracted by signoff from build/layout/jonvel_core.gds) gives the spread be
 The idle supply current spreads by 3.4 % (sigma/mean) over the 300 samples. Every sample
 meets the specification's limit on each figure above.
 
+That record is of the drawing before the gain step. On this drawing, with the gain step and its
+clamp drawn, `make mismatch-states` (runs/mismatch_states.txt, 2026-12-23) runs the same 300
+samples at tt in both gain states: the step bench (both states from one operating point), and
+the bare IP beside the padded view (section 17) in pad_sp and pad_noise, with lg low and with
+lg high. signoff draws each instance's mismatch by the sample's fixed seed, so a sample number
+is the same draw of the bare IP in every bench and state, and the padded view, a second
+instance in its deck, draws its own. The table gives each figure's nominal value, mean, sigma
+and worst sample (`python3 -m jonvel.mismatch` names the lowest and highest of each).
+
+| figure | nominal | mean | sigma | worst sample |
+|---|---|---|---|---|
+| bare, high gain: S21, lowest in band (dB) | 17.519 | 17.522 | 0.165 | 17.039 (sample 179) |
+| bare, high gain: S11, highest in band (dB) | -13.705 | -13.767 | 0.659 | -12.043 (sample 253) |
+| bare, high gain: S22, highest in band (dB) | -23.210 | -23.011 | 0.857 | -20.426 (sample 282) |
+| bare, high gain: NF, highest in band (dB) | 2.140 | 2.141 | 0.008 | 2.165 (sample 200) |
+| bare: stage 1's current (mA), lowest | 3.735 | 3.731 | 0.127 | 3.450 (sample 80) |
+| bare: stage 1's current (mA), highest | 3.735 | 3.731 | 0.127 | 4.095 (sample 232) |
+| bare: stage 2's current (mA), lowest | 5.333 | 5.331 | 0.208 | 4.862 (sample 80) |
+| bare: stage 2's current (mA), highest | 5.333 | 5.331 | 0.208 | 6.224 (sample 19) |
+| bare: the step at 28 GHz (dB), lowest | 10.053 | 10.057 | 0.114 | 9.723 (sample 208) |
+| bare: the step at 28 GHz (dB), highest | 10.053 | 10.057 | 0.114 | 10.356 (sample 264) |
+| bare, low gain: S21, lowest in band (dB) | 8.044 | 8.044 | 0.109 | 7.763 (sample 193) |
+| bare, low gain: S11, highest in band (dB) | -10.653 | -10.638 | 0.266 | -9.857 (sample 237) |
+| bare, low gain: S22, highest in band (dB) | -11.083 | -11.076 | 0.234 | -10.315 (sample 264) |
+| bare, low gain: NF, highest in band (dB) | 5.934 | 5.935 | 0.053 | 6.075 (sample 53) |
+| padded, high gain: S21, lowest in band (dB) | 16.906 | 16.905 | 0.158 | 16.512 (sample 173) |
+| padded, high gain: S11, highest in band (dB) | -13.315 | -13.329 | 0.549 | -12.052 (sample 38) |
+| padded, high gain: S22, highest in band (dB) | -18.697 | -18.554 | 0.975 | -15.832 (sample 203) |
+| padded, high gain: NF, highest in band (dB) | 2.425 | 2.426 | 0.008 | 2.450 (sample 231) |
+| padded: stage 1's current (mA), lowest | 3.735 | 3.735 | 0.139 | 3.374 (sample 280) |
+| padded: stage 2's current (mA), lowest | 5.333 | 5.332 | 0.227 | 4.736 (sample 231) |
+| padded, low gain: S21, lowest in band (dB) | 7.537 | 7.537 | 0.105 | 7.285 (sample 201) |
+| padded, low gain: S11, highest in band (dB) | -9.557 | -9.555 | 0.164 | -9.104 (sample 74) |
+| padded, low gain: S22, highest in band (dB) | -10.985 | -10.972 | 0.203 | -10.226 (sample 231) |
+| padded, low gain: NF, highest in band (dB) | 6.323 | 6.324 | 0.058 | 6.512 (sample 231) |
+
+In high gain every sample of the bare IP and of the view holds its limits. In low gain the
+nominal bare IP holds S11 and NF at tt with little room, and the worst samples cross them:
+S11 at -9.86 dB (sample 237) and NF at 6.08 dB (sample 53); these are the gain step's rows
+that already miss at other corners (section 16). Behind the pad the low-gain S11 misses at tt
+nominally (section 17), and the view's NF in low gain has no limit of its own. The view's S21
+difference is not given here: its two instances draw different mismatch.
+
 The IP as built was also run at the plan's twelve corners (slow, typical and fast process, at
 1.15 and 1.25 V, at 0 and 70 C) by `make front-corners` (runs/front_corners.txt), and at eight
 crossings of the ranges (slow and cold, fast and hot at low supply, passives against
@@ -831,7 +874,8 @@ view's S21 row.
 The bare ports, without the view, hold up to 80 fF at rfin and 90 fF at rfout in high gain
 with every locked row met (section 11). Not built for the view yet (signoff/pending): its
 input rating with the diodes' forward current. Its netlist and Touchstone files in both gain
-states are in `make deliverables` (section 14).
+states are in `make deliverables` (section 14), and its 300-sample mismatch spread in both gain
+states is in section 12 (runs/mismatch_states.txt).
 
 ESD: the bare IP carries no ESD device at any pin. In the view each RF port carries the kit's
 2 kV diode pair to vcc and to the port's ground, with the shunt coil as a low-resistance path
