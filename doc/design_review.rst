@@ -379,8 +379,12 @@ padded view, which is later work and stays open.
    * - P1
      - A pad with the kit's 2 kV diode pair (about 86 fF at each port) breaks both matches.
      - high
-     - A padded view, ``jonvel_pad``, with a shunt coil at each pad, in the plan.
-     - Open: the padded view is later work.
+     - The padded view, ``jonvel_pad`` (ip/jonvel_pad.sp): at each RF port the kit's diode
+       pair, a 30.7 fF pad and a shunt coil from the front (Lp1 0.38 nH, Lp2 0.47 nH).
+     - Its rows in signoff/jonvel.toml at every corner in both states (datasheet run P, section
+       17): high gain S21 14.82 dB or more, NF 3.21 dB or less, S11 and S22 -12.01 dB or less;
+       S21 0.62-0.70 dB under the bare IP's against 0.5 dB after three attempts (note 79), and
+       the low-gain matches miss at tt and ff_cold (note 80); both in signoff/pending. Open.
    * - P2
      - Capacitance-only extraction leaves the cuts and squares of every emitter, collector and
        base path out of every figure: 1.19 ohm more in each emitter took S11 at ff_cold to
@@ -429,22 +433,24 @@ and 16.
        mixing of stage 1's second-order products added with their phases (design notes, notes
        67-70 and 74).
      - Run M: the model within 0.04 dB of the whole IP in the same runs at every corner in both
-       states. The transistor sweep in both states on this drawing is not run (signoff/pending,
-       gain_step_model). Open.
+       states. ``make ip3-sweep`` and ``make ip3-sweep LG=1`` on the drawing with the clamp
+       (runs/ip3_sweep.txt, runs/ip3_sweep_lg.txt): the model within 0.03 dB of the transistor
+       sweep at every locked corner in both states (note 81). Closed.
    * - R16
      - The transistor sweep gave no settled figure on the shipped point.
      - medium
      - The fit where IM3 sits 40-70 dB under the tones, with the settings' agreement judged
        there and the tolerance stated from the runs (note 68).
-     - ``make ip3-sweep`` at every locked corner, LG=0 and 1: not run on this drawing
-       (signoff/pending, gain_step_model). Open.
+     - ``make ip3-sweep`` at every locked corner, LG=0 and 1: a settled figure, within 0.01 dB,
+       at every corner in both states, a level with cut steps left out of its window (note 81);
+       the low-gain P1dB is not settled (signoff/pending, lg_p1db). Closed for the IIP3.
    * - R17
      - The gain tilts across the band, S21 peaking below it.
      - medium
      - The gain step's re-tune aimed the interstage at its centre in band.
-     - Runs H-J: the peak stays at 22.2-23.4 GHz and the slope 2.38-2.51 dB; the tilt is
-       stated (datasheet, section 16). ``make band`` in both states not re-run on this drawing.
-       Open, stated.
+     - Runs H-J and ``make band`` in both states on the drawing with the clamp (runs/band.txt,
+       doc/gain_step_corners.png): the peak stays at 22.2-23.4 GHz and the slope 2.39-2.52 dB;
+       the tilt is stated (datasheet, section 16). Open, stated.
    * - R18
      - The ngspice runner and the search imported each other.
      - low
@@ -475,8 +481,8 @@ and 16.
      - The low-gain intercept aim could not follow from the circuit.
      - medium
      - An aim of 3.5 dB at every corner, judged by the model in both states.
-     - Row gs_ip3: 4.33-6.52 dB (run M). The sweep's record in both states is not run
-       (signoff/pending). Closed for the row.
+     - Row gs_ip3: 4.33-6.52 dB (run M); the transistor sweep gives 4.35-6.53 dB (runs/ip3_sweep.txt
+       and runs/ip3_sweep_lg.txt). Closed.
    * - G5
      - A shunt behind Cc fails the wake-up and loads Q2.
      - high

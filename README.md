@@ -109,8 +109,8 @@ judges at tt alone.
 | model S21 against the transistors at 28 GHz | <= 1 dB | 0.10 | 0.08 | 0.09 | 0.10 | model |
 | S21 at 28 GHz: model / whole IP | no limit | 18.21 / 18.12 | 16.13 / 16.05 | 17.18 / 17.09 | 20.01 / 19.91 | model / extracted |
 | NF at 28 GHz: model (Friis) / whole IP | no limit | 2.04 / 2.04 | 2.72 / 2.72 | 2.14 / 2.14 | 1.61 / 1.61 | model / extracted |
-| input IP3, transistor two-tone sweep, drawing before pd | no limit | not found | not run | not run | -6.66, not settled | extracted, runs/ip3_sweep.txt |
-| input 1 dB compression point, drawing before pd | no limit | -13.13 | not run | not run | -13.66 | extracted, runs/ip3_sweep.txt |
+| input IP3, transistor two-tone sweep, this drawing, high / low gain | no limit | -4.92 / +0.41 | -3.05 / +1.30 | -3.65 / +1.19 | -7.15 / -0.62 | extracted, runs/ip3_sweep.txt, runs/ip3_sweep_lg.txt |
+| input 1 dB compression point, this drawing, high gain | no limit | -14.79 | -14.20 | -14.68 | -14.20 | extracted, runs/ip3_sweep.txt |
 | stretch: NF at tt | <= 4 dB | 2.09 | - | - | - | extracted |
 | stretch: S21 at tt | >= 15 dB | 17.06 | - | - | - | extracted |
 | S21 peak, 20-36 GHz (plan) | in band | 23.5 GHz | 22.7 GHz | 22.8 GHz | 24.3 GHz | extracted |
@@ -151,10 +151,12 @@ low gain runs/pad_sweep_lg.txt); a kit PMOS mirror
 as the iref source costs at most 15.3 % of the current and 0.33 dB of S21 (ss_hot,
 runs/iref_source.txt); supply ramps of 1 ns and slower keep Q2 within vbe_max and ikf
 (runs/supply_ramp.txt); over 300 mismatch samples at tt the supply current spreads by 3.4 % and
-S21 stays at 16.60 dB or more (runs/mismatch300.txt). The transistor two-tone sweep was not re-run on the drawing with
-the power-down switches; on the drawing before them it gave no settled IIP3
-(runs/ip3_sweep.txt, design notes, note 51), each of its levels reading 1.3-3.4 dB above that
-drawing's model figure.
+S21 stays at 16.60 dB or more (runs/mismatch300.txt, the drawing before the gain step); the same
+300 samples on this drawing in both gain states and behind the pad are in
+runs/mismatch_states.txt (datasheet, section 12). The transistor two-tone sweep settles at every
+corner in both gain states on this drawing: IIP3 -7.15 dBm at worst (ff_cold) in high gain and
+-0.62 dBm in low gain, the model within 0.03 dB of it everywhere (runs/ip3_sweep.txt,
+runs/ip3_sweep_lg.txt; datasheet, section 8).
 
 The drawn core (signoff/jonvel_core.toml) has zero DRC errors, an LVS match of its devices
 and 11 ports, and 65,353 um^2 of area (282 um x 232 um, the gain step's branch and its clamp
@@ -197,7 +199,8 @@ in the same runs, with a rise of 4.33-6.52 dB over the corners, and S21 within 0
 model --corner ff_cold` runs one corner; the tt run took 638 CPU-seconds for both states (run
 M's tt, four ngspice at once). `make ip3-sweep` (LG=1 for low gain) records the transistor
 two-tone IIP3 and P1dB of the whole IP at every locked corner beside the model
-(runs/ip3_sweep.txt, last run on the drawing before the power-down switches; signoff/pending).
+(runs/ip3_sweep.txt and runs/ip3_sweep_lg.txt, this drawing; about an hour a state on three
+workers).
 
 ## Setting up and running
 

@@ -334,9 +334,11 @@ noise figure above each bar. Run E: `make plots` (python3 -m jonvel.plots budget
 
 The input IP3 at 28 GHz is given by the cascade model at every corner in both gain states
 (run M: `signoff sim signoff/jonvel.toml model` at the four locked corners on the drawn,
-extracted core with the gain step, build/sim_model4), which holds the locked row and the gain
+extracted core with the gain step, before its clamp, build/sim_model4; the sweep's records
+below hold the model's run on this drawing, within 0.02 dB of run M), which holds the locked row and the gain
 step's rows gs_ip3 and gs_model_s21, and by a transistor two-tone sweep of the whole IP (`make
-ip3-sweep`, runs/ip3_sweep.txt), last run on an earlier drawing. Both use two tones 1 GHz apart
+ip3-sweep`, runs/ip3_sweep.txt, and `make ip3-sweep LG=1`, runs/ip3_sweep_lg.txt), both run on
+this drawing with the clamp (commit 71d8392, 2026-12-23). Both use two tones 1 GHz apart
 (27.5 and 28.5 GHz) and take the smaller tone and the worse IM3 side. Levels are per tone, as
 available power from 50 ohm.
 
@@ -361,27 +363,35 @@ ff_cold, where stage 1 has the most gain, is the worst corner, with 2.84 dB of m
 gs_ip3, at least 3.5 dB). The model's S21 at 28 GHz lies within 0.12 dB of the whole IP's in
 high gain and 0.011 dB in low gain (rows model_s21 and gs_model_s21).
 
-The sweep steps the tones from -51 to -27 dBm in 3 dB steps with the time step held (0.0625 ps
-at reltol 1e-7 and 0.03125 ps at 1e-8, and 15.6 fs at the fit's lowest level), and fits the
-lowest four neighbouring levels at which both settings agree within 0.05 dB and IM3 rises at
-3 +- 0.05 dB/dB. It was last run on the drawing before the power-down switches
-(runs/ip3_sweep.txt, commit 6bade40), whose S21 was 0.09-0.11 dB higher; it has not been run on
-this one in either gain state (signoff/pending, gain_step_model). There it gave no settled figure, and the table below gives what it read, beside the
-model's figure of that drawing at its earlier settings. At tt no four neighbouring levels passed, since the two settings differ by 0.09-0.25 dB
-at -51 to -42 dBm, 76-95 dB under the tones, and the steps are cut from -30 dBm up. At ff_cold
-the fit over -51 to -42 dBm gives -6.66 dBm with slopes of 1.000 and 3.002, but the finest step
-moves the lowest level by 0.12 dB against a 0.1 dB limit.
+The sweep steps the tones from -42 to -21 dBm in 3 dB steps with the time step held (0.25 ps
+at reltol 1e-7 and 0.125 ps at 1e-8, and 0.0625 ps at the fit's lowest level). It fits the
+longest run of four or more neighbouring levels where IM3 sits 40-70 dB under the tones and
+both settings agree within 0.05 dB, leaving out a level whose steps ngspice cut (design notes,
+notes 68, 69 and 81). Each tone's gain and each IM3 side go on a line against the tone power,
+and the figure is taken at zero power, as in the model. Its tolerance is the largest of its move
+between the two time windows, between the settings and at the finer step, and must stay under
+0.1 dB. The model's column below is the model's own run in the same record.
 
-| corner | IIP3, sweep (dBm) | each level's own figure, -51 to -33 dBm (dBm) | IIP3, model, same drawing (dBm) | input P1dB (dBm) | output at P1dB (dBm) |
-|---|---|---|---|---|---|
-| tt | not found | -3.57 to -3.92 | -7.01 | -13.13 | +4.05 |
-| ff_cold | -6.66, not settled | -6.62 to -6.78 | -8.07 | -13.66 | +5.32 |
+| corner | state | IIP3, sweep (dBm) | tolerance (dB) | levels fitted (dBm) | IIP3, model (dBm) | model less sweep (dB) | input P1dB (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | high gain | -4.92 | 0.01 | -39 to -30 | -4.93 | -0.01 | -14.79 |
+| ss_hot | high gain | -3.05 | 0.01 | -36 to -27 | -3.04 | +0.01 | -14.20 |
+| ss_cold | high gain | -3.65 | 0.01 | -36 to -27 | -3.64 | +0.00 | -14.68 |
+| ff_cold | high gain | -7.15 | 0.01 | -42 to -33 | -7.15 | +0.00 | -14.20 |
+| tt | low gain | +0.41 | 0.00 | -33 to -24 | +0.39 | -0.03 | -9.98, not settled |
+| ss_hot | low gain | +1.30 | 0.01 | -33 to -24 | +1.28 | -0.01 | -10.87, not settled |
+| ss_cold | low gain | +1.19 | 0.01 | -33 to -24 | +1.18 | -0.01 | -10.45, not settled |
+| ff_cold | low gain | -0.62 | 0.01 | -33 to -24 | -0.64 | -0.02 | -7.98, not settled |
 
-Each level's own figure lies 1.3-1.5 dB (ff_cold) and 3.1-3.4 dB (tt) above the model's, so the
-model's figure, which the row holds, errs low. The compression point comes from a single 28 GHz tone
-stepped by 1 dB, with the gain read after a 10 ns settle. It lies above the largest safe input
-of section 5 (-23.75 dBm at ff_cold, -20.50 dBm at tt), so it describes the gain's compression
-only and is not an operating level.
+The model lies within 0.03 dB of the transistors at every corner in both states, and the
+low-gain intercept lies 4.35-6.53 dB above high gain's in the sweep. Straight lines through the
+same levels would read 0.55-1.52 dB lower, since the fifth order still bends IM3 there (slopes
+3.028-3.085). The compression point comes from a single 28 GHz tone stepped by 1 dB, with the gain
+read after a 10 ns settle. In low gain the gain still moves 0.023-0.032 dB between the two
+windows, against the record's 0.02 dB, so the bracket is printed as not settled
+(signoff/pending, lg_p1db). The compression point lies above the largest safe input of section
+5 (-23.00 dBm at ff_cold in high gain, -12.00 dBm in low gain), so it describes the gain's
+compression only and is not an operating level.
 
 ## 9. Stability
 
@@ -817,8 +827,9 @@ The model in low gain (run M, section 8): IIP3 +0.38, +1.28, +1.17 and -0.65 dBm
 ss_hot, ss_cold and ff_cold, 5.33, 4.33, 4.83 and 6.52 dB above high gain's (at least 3.5 dB),
 within 0.04 dB of the whole IP in the same runs; S21 at 28 GHz 8.71, 8.13, 8.25 and 9.15 dB,
 within 0.011 dB of the whole IP's. The largest safe 28 GHz input in low gain is -12.00 dBm at ff_cold, 11.00 dB above high gain's
--23.00 dBm (section 5, runs/input_ratings.txt). The transistor two-tone sweep in both states
-and the 300-sample record on this drawing were not run here.
+-23.00 dBm (section 5, runs/input_ratings.txt). The transistor two-tone sweep gives +0.41,
++1.30, +1.19 and -0.62 dBm in low gain, within 0.03 dB of the model (section 8), and the
+300-sample record in both states is in section 12.
 
 ## 17. Padded view
 

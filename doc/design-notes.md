@@ -817,3 +817,19 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    0.621-0.697 dB under the bare IP's in high gain and 0.477-0.551 dB in low gain, low-gain S11
    -9.56 dB at tt and -8.33 dB at ff_cold, S22 -9.74 dB at ff_cold; high-gain S11 at ff_cold
    moved from -13.55 to -12.00 dB, still met (datasheet run P, build/pad_r).
+
+81. **The sweep refused a whole window for one level's cut steps.** make ip3-sweep in both
+   states on the drawing before the clamp (commit c3f884e) gave a settled IIP3 at ss_cold in high
+   gain only. Cause: at the window's upper end one level had its steps cut by ngspice past the
+   0.1 % of its grid that a level may hold (92 steps at -27 dBm at tt, 137 at -24 dBm at ss_hot,
+   87 at -30 dBm at ff_cold, 159-170 at -21 dBm in low gain), and the fit refused every level of
+   the window for it. Fix (jonvel/ip3sweep.py): the fit takes the longest run of neighbouring
+   levels, four or more, in the window where IM3 sits 40-70 dB under the tones, each passing its
+   checks; a level left out is named in the record, and the checks on the figure (the two
+   windows, the two settings, the finer step at the lowest level, 0.1 dB) are unchanged. On the
+   drawing with the clamp (commit 71d8392, runs/ip3_sweep.txt and runs/ip3_sweep_lg.txt) every
+   corner settles within 0.01 dB in both states: high gain -4.92, -3.05, -3.65 and -7.15 dBm at
+   tt, ss_hot, ss_cold and ff_cold, low gain +0.41, +1.30, +1.19 and -0.62 dBm; the model reads
+   -4.93, -3.04, -3.64, -7.15 and +0.39, +1.28, +1.18, -0.64 dBm in the same records, within
+   0.03 dB. The low-gain P1dB (-9.98, -10.87, -10.45 and -7.98 dBm) is not settled: the gain
+   still moves 0.023-0.032 dB between the two windows after the 10 ns settle, against 0.02 dB.
