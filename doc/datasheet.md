@@ -503,7 +503,8 @@ diodes or a switch ahead of them adds shunt capacitance, which detunes both matc
 extracted core, 10 fF steps) adds a capacitor at one port, from rfin to vssi or from rfout to
 vss, and gives the largest that each port holds at each corner; LG=1 runs the same with lg
 high and judges the gain step's own rows (runs/pad_sweep_lg.txt). The table below gives both,
-from runs on this drawing, the gain step drawn (2026-12-23 17:30 UTC, commit c2689c5).
+from runs on this drawing, the gain step and its clamp drawn (2026-12-23 23:31 UTC, commit
+b42ce96); the figures are those of the drawing before the clamp, 10 fF for 10 fF.
 
 | port | state | rows held | tt | ss_hot | ss_cold | ff_cold | row that binds |
 |---|---|---|---|---|---|---|---|
