@@ -23,6 +23,7 @@
 #   make supply-ramp     fastest supply ramp with Q2 within vbe_max and ikf
 #   make input-ratings   largest input at 28 and 5 GHz, on and with pd high, and the
 #                        blocker recovery; SCHEMATIC=1 runs the schematic core into build/
+#                        PAD=1: the padded view at 28 GHz, with its ESD diodes' currents
 #   make iref-pin        the iref pin's voltage at 1 mA, each locked corner
 #   make ip3-sweep       two-tone IIP3 and P1dB at the locked corners, beside the model;
 #                        LG=1 runs the low-gain state into runs/ip3_sweep_lg.txt
@@ -152,8 +153,11 @@ supply-ramp: coils $(EXTRACTED) | $(VENV)/.ok
 	$(PY) -m jonvel.ratings supply-ramp --workers $(RATING_WORKERS) --extracted $(EXTRACTED) > runs/supply_ramp.txt 2>&1; status=$$?; cat runs/supply_ramp.txt; exit $$status
 
 # The schematic core's record stays in build/: runs/ holds the extracted one.
-INPUT_RECORD := $(if $(SCHEMATIC),build/input_ratings_schematic.txt,runs/input_ratings.txt)
-INPUT_CORE := $(if $(SCHEMATIC),--schematic,--extracted $(EXTRACTED))
+# PAD=1 rates the padded view (runs/input_ratings_pad.txt) at the worst
+# corners of the bare record, runs/input_ratings.txt.
+INPUT_NAME := input_ratings$(if $(PAD),_pad)
+INPUT_RECORD := $(if $(SCHEMATIC),build/$(INPUT_NAME)_schematic.txt,runs/$(INPUT_NAME).txt)
+INPUT_CORE := $(if $(SCHEMATIC),--schematic,--extracted $(EXTRACTED))$(if $(PAD), --pad)
 input-ratings: coils $(if $(SCHEMATIC),,$(EXTRACTED)) | $(VENV)/.ok
 	@mkdir -p $(dir $(INPUT_RECORD))
 	$(PY) -m jonvel.ratings input-ratings --workers $(RATING_WORKERS) $(INPUT_CORE) > $(INPUT_RECORD) 2>&1; status=$$?; cat $(INPUT_RECORD); exit $$status

@@ -15,6 +15,8 @@ Jonvel: Q1 and Q2 under a strong tone at rfin, on or powered down
 .param step=1p
 .param reltol=1e-4
 .param thold=0.4n              ; breakpoints from here
+.param pad=0                   ; 1: jonvel_pad in xdut's place (ratings.py --pad)
+.csparam pad={pad}
 .param vemf={sqrt(8*50*1m*pow(10, pin/10))}
 .options method=gear reltol={reltol}
 
@@ -58,6 +60,12 @@ save v(rfout) v(xdut.xcore.x1.b1) v(xdut.e1) v(xdut.c1) v(xdut.xcore.x2.b2) v(xd
 + @q.xdut.xcore.x2.xq2_5.qnpn13g2[ic] @q.xdut.xcore.x2.xq2_6.qnpn13g2[ic]
 + @q.xdut.xcore.x2.xq2_7.qnpn13g2[ic] @q.xdut.xcore.x2.xq2_8.qnpn13g2[ic]
 + @q.xdut.xcore.x3.xqr_1.qnpn13g2[ic] @q.xdut.xcore.x3.xqr_2.qnpn13g2[ic]
+if pad > 0.5
+  save v(rfin) @d.xdut.xdpi.diodevdd_2kv[id] @d.xdut.xdpi.diodevdd_2kv[capcur]
+  save @d.xdut.xdni.diodevss_2kv[id] @d.xdut.xdni.diodevss_2kv[capcur]
+  save @d.xdut.xdpo.diodevdd_2kv[id] @d.xdut.xdpo.diodevdd_2kv[capcur]
+  save @d.xdut.xdno.diodevss_2kv[id] @d.xdut.xdno.diodevss_2kv[capcur]
+end
 run
 let vce1 = v(xdut.c1) - v(xdut.e1)
 let vce2 = v(xdut.c2) - v(xdut.e2)
@@ -117,5 +125,21 @@ meas tran ic_q2_7  max @q.xdut.xcore.x2.xq2_7.qnpn13g2[ic]
 meas tran ic_q2_8  max @q.xdut.xcore.x2.xq2_8.qnpn13g2[ic]
 meas tran ic_qr_1  max @q.xdut.xcore.x3.xqr_1.qnpn13g2[ic]
 meas tran ic_qr_2  max @q.xdut.xcore.x3.xqr_2.qnpn13g2[ic]
+
+* padded view: each ESD diode's peak forward current, anode to cathode
+* (pad to vcc; port ground to pad): id less its junction's charging
+* current capcur, which id holds; and the input pad's swing
+if pad > 0.5
+  let cond_dpi = @d.xdut.xdpi.diodevdd_2kv[id] - @d.xdut.xdpi.diodevdd_2kv[capcur]
+  let cond_dni = @d.xdut.xdni.diodevss_2kv[id] - @d.xdut.xdni.diodevss_2kv[capcur]
+  let cond_dpo = @d.xdut.xdpo.diodevdd_2kv[id] - @d.xdut.xdpo.diodevdd_2kv[capcur]
+  let cond_dno = @d.xdut.xdno.diodevss_2kv[id] - @d.xdut.xdno.diodevss_2kv[capcur]
+  meas tran id_dpi max cond_dpi from=0.5n to=20.5n
+  meas tran id_dni max cond_dni from=0.5n to=20.5n
+  meas tran id_dpo max cond_dpo from=0.5n to=20.5n
+  meas tran id_dno max cond_dno from=0.5n to=20.5n
+  meas tran vpadi_max max v(rfin) from=0.5n to=20.5n
+  meas tran vpadi_min min v(rfin) from=0.5n to=20.5n
+end
 .endc
 .end
