@@ -472,7 +472,8 @@ PAD_FIGS = tuple(d[0] for d in DIODES) + ("vpadi_max", "vpadi_min")
 ESD_RATING = ("the kit states no current rating for diodevdd_2kv or diodevss_2kv: "
               "libs.tech/ngspice/models/sg13g2_esd.lib holds their models alone (ikf 10 mA of diodevdd_mod and "
               "0.1754 mA of diodevss_mod, high-injection knees of the models, not ratings), and the cells' "
-              "symbols and views in the kit state none; the diodes' peak forward current is reported, unrated")
+              "symbols (libs.tech/xschem/sg13g2_pr, libs.tech/qucs-s/symbols) state none; the diodes' peak "
+              "forward current is reported, unrated")
 
 # blocker: the small tone throughout, the burst from BURST_START
 TONE_DBM = -30.0
@@ -706,7 +707,8 @@ def _input_ratings(workers, ip, digest, extracted, argv, pad=False):
     print("# limit sets: plan = Q2 Vce, Q1 and Q2 Vbe both ways; with Q1 Vce = the plan's and Q1's Vce against "
           "vce_max")
     if pad:
-        print("# ESD diodes: each one's peak forward current over the whole tone, @d[id] anode to cathode (dpi, dpo: "
+        print("# ESD diodes: each one's peak forward current over the whole tone, @d[id] less @d[capcur] (the "
+              "junction's charging current, which id holds), anode to cathode (dpi, dpo: "
               "diodevdd_2kv, pad to vcc; dni, dno: diodevss_2kv, port ground to pad; i at rfin, o at rfout); "
               "vpad: v(rfin)'s peaks")
         print(f"# ESD rating: {ESD_RATING}", flush=True)
