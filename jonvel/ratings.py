@@ -771,7 +771,7 @@ def _input_record(runs, used, errors, blockers, cases, corners, width, pad):
     print()
     print(f"{'case':{width}s} {'corner':8s} {'pin_dbm':>7s} {'setting':7s} {'q2_vce':>7s} {'q1_vce':>7s} "
           f"{'q1_fwd':>7s} {'q1_rev':>7s} {'q2_fwd':>7s} {'q2_rev':>7s} {'pout':>6s}"
-          + ("".join(f" {d[0][3:] + '_ma':>9s}" for d in DIODES) + f" {'vpad_hi':>7s} {'vpad_lo':>7s}" if pad else "")
+          + ("".join(f" {d[0][3:] + '_ua':>9s}" for d in DIODES) + f" {'vpad_hi':>7s} {'vpad_lo':>7s}" if pad else "")
           + "  result (plan; with Q1 Vce)")
     for case in cases:
         for c in corners:
@@ -792,7 +792,7 @@ def _input_record(runs, used, errors, blockers, cases, corners, width, pad):
                       + " ".join(f"{peak[k]:7.4f}" for k in ("q2_vce", "q1_vce", "q1_vbe_fwd", "q1_vbe_rev",
                                                              "q2_vbe_fwd", "q2_vbe_rev"))
                       + f" {figs['pout_dbm']:6.2f}"
-                      + ("".join(f" {figs[d[0]] * 1e3:9.3f}" for d in DIODES)
+                      + ("".join(f" {figs[d[0]] * 1e6:9.4f}" for d in DIODES)
                          + f" {figs['vpadi_max']:7.4f} {figs['vpadi_min']:7.4f}" if pad else "")
                       + f"  {'; '.join(verdicts)}")
     retried = sorted(k for k, v in errors.items() if any(e.startswith("first: timestep") for e in v))
@@ -888,10 +888,10 @@ def _input_record(runs, used, errors, blockers, cases, corners, width, pad):
 def esd_record(runs, found, cases, corners, width):
     """Each ESD diode's peak forward current at each rating level of the
     padded view, unrated (ESD_RATING)."""
-    print(f"# the ESD diodes' peak forward current at each rating level, mA (unrated: the kit states no "
-          "current rating); vpad: v(rfin)'s peaks, V")
+    print(f"# the ESD diodes' peak forward current at each rating level, uA (unrated: the kit states no "
+          "current rating; below 0 none conducts forward, the figure its leakage); vpad: v(rfin)'s peaks, V")
     print(f"{'case':{width}s} {'limits':12s} {'corner':8s} {'pin_dbm':>7s}"
-          + "".join(f" {d[0][3:] + '_ma':>9s}" for d in DIODES) + f" {'vpad_hi':>7s} {'vpad_lo':>7s}  largest")
+          + "".join(f" {d[0][3:] + '_ua':>9s}" for d in DIODES) + f" {'vpad_hi':>7s} {'vpad_lo':>7s}  largest")
     for case in cases:
         for name in LIMIT_SETS:
             for c in corners:
@@ -901,9 +901,10 @@ def esd_record(runs, found, cases, corners, width):
                     continue
                 figs = runs[(case[0], c)][r.level]
                 top = max(DIODES, key=lambda d: figs[d[0]])
+                most = f"{top[2]} at {top[1]}" if figs[top[0]] > 0 else "none forward"
                 print(f"{case[0]:{width}s} {name:12s} {c:8s} {r.level:7.2f}"
-                      + "".join(f" {figs[d[0]] * 1e3:9.3f}" for d in DIODES)
-                      + f" {figs['vpadi_max']:7.4f} {figs['vpadi_min']:7.4f}  {top[2]} at {top[1]}")
+                      + "".join(f" {figs[d[0]] * 1e6:9.4f}" for d in DIODES)
+                      + f" {figs['vpadi_max']:7.4f} {figs['vpadi_min']:7.4f}  {most}")
 
 
 def worst_table(runs, found, cases, corners, width):
