@@ -817,3 +817,15 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    0.621-0.697 dB under the bare IP's in high gain and 0.477-0.551 dB in low gain, low-gain S11
    -9.56 dB at tt and -8.33 dB at ff_cold, S22 -9.74 dB at ff_cold; high-gain S11 at ff_cold
    moved from -13.55 to -12.00 dB, still met (datasheet run P, build/pad_r).
+
+81. **The padded view's ESD diodes read their junctions' charging current.** The first deck
+   of the padded view's input rating (`make input-ratings PAD=1`) read each ESD diode's current
+   as ngspice's `@d[id]`: at 0 dBm with `pd` high at ff_cold, 1.09 mA in diodevdd_2kv and 1.78
+   mA in diodevss_2kv at rfin, with the pad at +0.27/-0.30 V, far from either diode's turn-on.
+   Cause: ngspice's diode `id` holds the junction's capacitance current (`capcur`) beside the
+   conduction; 0.3 V at 28 GHz drives about 1.6 mA through 30 fF. Fix: benches/input_rating.sp
+   measures `id` less `capcur`, the conduction alone (tests/cases/esd_capcur.sp: 1.6 mA of
+   `id`, no conduction). With it the diodes conduct at most 0.0002 uA at any rating level (the
+   pad at +0.42/-0.46 V at the pd-high rating, 3.75 dBm) and 3.87 uA at 8 dBm, the ladder's top
+   run (runs/input_ratings_pad.txt). The kit states no current rating for the cells
+   (sg13g2_esd.lib holds their models alone), so the figure is reported, unrated.
