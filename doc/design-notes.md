@@ -833,3 +833,15 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    -4.93, -3.04, -3.64, -7.15 and +0.39, +1.28, +1.18, -0.64 dBm in the same records, within
    0.03 dB. The low-gain P1dB (-9.98, -10.87, -10.45 and -7.98 dBm) is not settled: the gain
    still moves 0.023-0.032 dB between the two windows after the 10 ns settle, against 0.02 dB.
+
+82. **The padded view's ESD diodes read their junctions' charging current.** The first deck
+   of the padded view's input rating (`make input-ratings PAD=1`) read each ESD diode's current
+   as ngspice's `@d[id]`: at 0 dBm with `pd` high at ff_cold, 1.09 mA in diodevdd_2kv and 1.78
+   mA in diodevss_2kv at rfin, with the pad at +0.27/-0.30 V, far from either diode's turn-on.
+   Cause: ngspice's diode `id` holds the junction's capacitance current (`capcur`) beside the
+   conduction; 0.3 V at 28 GHz drives about 1.6 mA through 30 fF. Fix: benches/input_rating.sp
+   measures `id` less `capcur`, the conduction alone (tests/cases/esd_capcur.sp: 1.6 mA of
+   `id`, no conduction). With it the diodes conduct at most 0.0002 uA at any rating level (the
+   pad at +0.42/-0.46 V at the pd-high rating, 3.75 dBm) and 3.87 uA at 8 dBm, the ladder's top
+   run (runs/input_ratings_pad.txt). The kit states no current rating for the cells
+   (sg13g2_esd.lib holds their models alone), so the figure is reported, unrated.
