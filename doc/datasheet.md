@@ -163,6 +163,11 @@ per-corner table and the text after it are of the drawing before the gain step.
 Low gain raises the largest 28 GHz input by 11.00 dB at the worst corner (at least 8 dB is the
 gain step's aim); at tt, ss_hot and ss_cold it is -10.00, -8.00 and -8.00 dBm. Every level ran
 (2 at the retry setting), and the blocker's gain came back within 0.5 dB in 3.00 ns or less.
+Behind the pad (section 17, runs/input_ratings_pad.txt) the ratings at ff_cold are -23.00 dBm on,
+-11.00 dBm in low gain and +1.25 dBm with pd high (+3.75 dBm on the plan's limits alone), at the
+pad; the ESD diodes conduct no measurable current at any of them. The input rating of
+runs/input_ratings.txt was made on the drawing before the clamp, which changes nothing with pd
+low.
 
 | input | ff_cold | tt | ss_hot | ss_cold | rating | limit that sets it |
 |---|---|---|---|---|---|---|
@@ -884,8 +889,24 @@ of Lp1's front index (tests/faults/lp1_index_slip.patch, a 27 pH coil at rfin) m
 view's S21 row.
 
 The bare ports, without the view, hold up to 80 fF at rfin and 90 fF at rfout in high gain
-with every locked row met (section 11). Not built for the view yet (signoff/pending): its
-input rating with the diodes' forward current. Its netlist and Touchstone files in both gain
+with every locked row met (section 11).
+
+The view's input is rated by `make input-ratings PAD=1` (runs/input_ratings_pad.txt, ff_cold,
+the bare record's worst corner in every case; dBm available at the pad):
+
+| case | largest input, plan's limits (dBm) | mechanism | with Q1's Vce held too (dBm) | mechanism |
+|---|---|---|---|---|
+| 28 GHz on, high gain | -23.00 | Q2's Vce against vce_max | -23.00 | Q2's Vce |
+| 28 GHz on, low gain | -11.00 | Q2's Vce against vce_max | -11.00 | Q2's Vce |
+| 28 GHz pd high, either gain state | +3.75 | Q1's reverse Vbe against vbe_max | +1.25 | Q1's Vce against vce_max |
+
+Low gain raises the largest input by 12.00 dB behind the pad (11.00 dB bare). The ESD diodes
+never set a rating: at every rating level they conduct at most 0.0002 uA (the pad swings
++0.42/-0.46 V with pd high at +3.75 dBm), and 3.87 uA at +8 dBm, the top of the ladder. The
+kit states no current rating for diodevdd_2kv or diodevss_2kv (sg13g2_esd.lib holds their
+models alone), so their current is reported, not rated (signoff/pending, pad_esd_rating;
+design notes, note 82). A platform's T/R switch must keep the transmit leakage at the pad at or
+below +1.25 dBm with pd high. Its netlist and Touchstone files in both gain
 states are in `make deliverables` (section 14), and its 300-sample mismatch spread in both gain
 states is in section 12 (runs/mismatch_states.txt).
 
