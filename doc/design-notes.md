@@ -845,3 +845,11 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    pad at +0.42/-0.46 V at the pd-high rating, 3.75 dBm) and 3.87 uA at 8 dBm, the ladder's top
    run (runs/input_ratings_pad.txt). The kit states no current rating for the cells
    (sg13g2_esd.lib holds their models alone), so the figure is reported, unrated.
+
+83. **CI stopped on the Lc2 slip's patch.** The clean-clone CI of commit 1f30a59 ended in SIGNOFF
+   FAIL on faults: tests/faults/lc2_index_slip.patch did not apply. Cause: the padded view's Lp1
+   and Lp2 lines, added to ip/coil_choice.txt after Lc2's, changed the hunk's trailing context.
+   Fix: the hunk re-made on the file as it stands; on a patched copy `signoff sim
+   signoff/jonvel.toml sp` reads S21 5.92-9.46 dB over the corners against 12 dB, caught. The
+   same CI took 1087 s in all, spec 578 s and faults 354 s, on an otherwise idle machine.
+
