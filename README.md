@@ -73,73 +73,77 @@ the architecture (Jonvel architecture: blocks, ports and budgets).
 
 ## Results
 
-The table below is of the drawing before the gain step (commit 93d1f72). On this drawing, with
-the gain step drawn and the interstage and matches re-tuned for it, the high-gain S21 lowest in
-band reads 17.54 / 15.43 / 16.53 / 19.38 dB at tt / ss_hot / ss_cold / ff_cold, S11 -13.63 to
--12.54 dB, S22 -23.55 to -21.58 dB, K 1.61 or more (run H), and the model's IIP3 -6.65 dBm at
-tt and -7.37 dBm at ff_cold (`signoff sim signoff/jonvel.toml model --corner ff_cold,tt`); the
-gain step's own figures, its runs and its misses are in the datasheet, section 16.
-
-Every row of the specification, on the extracted core with the drawn wiring's resistance, 20 pH
-between the two grounds and the platform's 1 nH, 0.5 ohm supply, with pd low. tt is 1.20 V,
-27 C; ss_hot and ss_cold are slow at 1.15 V, 70 and 0 C; ff_cold is fast at 1.25 V, 0 C. Runs:
-`signoff sim` of the benches sp, noise, tran and model at the four corners, 20 mismatch samples
-at tt, and `signoff sim signoff/jonvel_core.toml sp` (the datasheet's runs A-E, section 6), on
-the commit that carries this table (2026-12-23). The peak and slope are from `make band`
-(runs/band.txt). "model" rows come from the cascade model (the command bench `model`), fed at
-each corner by block runs on the extracted core; a dash marks a row that the specification
-judges at tt alone.
+Every row of the specification, on the extracted core with the gain step and its clamp drawn,
+the drawn wiring's resistance, 20 pH between the two grounds and the platform's 1 nH, 0.5 ohm
+supply, with pd and lg low. tt is 1.20 V, 27 C; ss_hot and ss_cold are slow at 1.15 V, 70 and
+0 C; ff_cold is fast at 1.25 V, 0 C. The figures are those of the clean-clone CI run of commit
+0e505f0 (`signoff run signoff/jonvel.toml` and `signoff/jonvel_core.toml`, 2026-12-24, 1029 s
+for the whole of .ci/run): the benches sp, noise, tran (with 20 mismatch samples at tt) and
+model at the four corners. The peak and slope are from `make band` (runs/band.txt) and the
+sweep's rows from `make ip3-sweep` (runs/ip3_sweep.txt, runs/ip3_sweep_lg.txt). "model" rows
+come from the cascade model (the command bench `model`), fed at each corner by block runs on
+the extracted core; a dash marks a row that the specification judges at tt alone.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| S21, lowest over 26.5-29.5 GHz | >= 12 dB | 17.06 | 15.04 | 16.06 | 18.83 | extracted |
-| noise figure, highest over the band, 290 K source | <= 6 dB | 2.09 | 2.80 | 2.20 | 1.63 | extracted |
-| S11, highest over the band | <= -8 dB | -21.03 | -25.25 | -21.37 | -18.60 | extracted |
-| S22, highest over the band | <= -8 dB | -15.26 | -16.73 | -16.40 | -13.65 | extracted |
-| Rollet K, lowest over 1-60 GHz | > 1 | 1.78 | 2.11 | 1.82 | 1.61 | extracted |
+| S21, lowest over 26.5-29.5 GHz | >= 12 dB | 17.52 | 15.40 | 16.50 | 19.36 | extracted |
+| noise figure, highest over the band, 290 K source | <= 6 dB | 2.14 | 2.91 | 2.28 | 1.64 | extracted |
+| S11, highest over the band | <= -8 dB | -13.71 | -14.78 | -14.36 | -12.61 | extracted |
+| S22, highest over the band | <= -8 dB | -23.21 | -22.94 | -23.42 | -21.44 | extracted |
+| Rollet K, lowest over 1-60 GHz | > 1 | 1.678 | 1.852 | 1.682 | 1.605 | extracted |
 | \|Delta\|, highest over 1-60 GHz | < 1 | 0.972 | 0.963 | 0.969 | 0.976 | extracted |
-| DC power, iref included | <= 15 mW (tt) | 11.98 | 11.88 | 11.63 | 11.99 | extracted |
-| transient gain of a -30 dBm 28 GHz tone | >= 12 dB | 18.02 | 15.96 | 17.00 | 19.81 | extracted |
+| DC power, iref included | <= 15 mW (tt) | 11.91 | 11.88 | 11.51 | 11.91 | extracted |
+| transient gain of a -30 dBm 28 GHz tone | >= 12 dB | 18.93 | 16.85 | 17.89 | 20.72 | extracted |
 | S21 from .sp against .ac at 28 GHz | <= 0.1 dB | 0.00 | 0.00 | 0.00 | 0.00 | extracted |
-| S21 in 20 mismatch samples at tt | >= 12 dB | worst 16.75 | - | - | - | extracted |
-| idle supply current spread, 20 samples at tt | sigma/mean <= 0.05 | 0.032 | - | - | - | extracted |
-| idle output rms after a kick (project row) | <= 1 uV | 0.067 | 0.057 | 0.069 | 0.079 | extracted |
-| core_s21 (the drawn core's own row) | >= 12 dB | 17.06 | 15.04 | 16.06 | 18.83 | extracted |
-| input IP3 at 28 GHz | >= -10 dBm | -6.91 | -4.88 | -6.74 | -7.98 | model |
-| model S21 against the transistors at 28 GHz | <= 1 dB | 0.10 | 0.08 | 0.09 | 0.10 | model |
-| S21 at 28 GHz: model / whole IP | no limit | 18.21 / 18.12 | 16.13 / 16.05 | 17.18 / 17.09 | 20.01 / 19.91 | model / extracted |
-| NF at 28 GHz: model (Friis) / whole IP | no limit | 2.04 / 2.04 | 2.72 / 2.72 | 2.14 / 2.14 | 1.61 / 1.61 | model / extracted |
-| input IP3, transistor two-tone sweep, this drawing, high / low gain | no limit | -4.92 / +0.41 | -3.05 / +1.30 | -3.65 / +1.19 | -7.15 / -0.62 | extracted, runs/ip3_sweep.txt, runs/ip3_sweep_lg.txt |
-| input 1 dB compression point, this drawing, high gain | no limit | -14.79 | -14.20 | -14.68 | -14.20 | extracted, runs/ip3_sweep.txt |
-| stretch: NF at tt | <= 4 dB | 2.09 | - | - | - | extracted |
-| stretch: S21 at tt | >= 15 dB | 17.06 | - | - | - | extracted |
-| S21 peak, 20-36 GHz (plan) | in band | 23.5 GHz | 22.7 GHz | 22.8 GHz | 24.3 GHz | extracted |
-| S21 slope over the band (plan) | < 1 dB | 2.10 | 2.03 | 2.09 | 2.10 | extracted |
-| S11 and S22 over the band (re-centred matches) | <= -10 dB | met | met | met | met | extracted, runs/band.txt |
-| wiring current density, worst ratio to the kit's limit, pd low / high | <= 1 | 0.34 / 0.40 | 0.37 / 0.39 | 0.36 / 0.40 | 0.31 / 0.40 | drawn, runs/em.txt |
+| S21 in 20 mismatch samples at tt | >= 12 dB | worst 17.23 | - | - | - | extracted |
+| idle supply current spread, 20 samples at tt | sigma/mean <= 0.05 | 0.049 | - | - | - | extracted |
+| idle output rms after a kick (project row) | <= 1 uV | 0.094 | 0.082 | 0.097 | 0.117 | extracted |
+| core_s21 (the drawn core's own row) | >= 12 dB | 17.52 | 15.40 | 16.50 | 19.36 | extracted |
+| input IP3 at 28 GHz | >= -10 dBm | -4.93 | -3.04 | -3.64 | -7.15 | model |
+| model S21 against the transistors at 28 GHz | <= 1 dB | 0.10 | 0.09 | 0.09 | 0.12 | model |
+| S21 at 28 GHz: model / whole IP | no limit | 18.85 / 18.74 | 16.73 / 16.65 | 17.80 / 17.71 | 20.68 / 20.56 | model / extracted |
+| NF at 28 GHz: model (Friis) / whole IP | no limit | 2.02 / 2.02 | 2.73 / 2.73 | 2.15 / 2.15 | 1.56 / 1.56 | model / extracted |
+| input IP3, transistor two-tone sweep, high / low gain | no limit | -4.92 / +0.41 | -3.05 / +1.30 | -3.65 / +1.19 | -7.15 / -0.62 | extracted, runs/ip3_sweep.txt, runs/ip3_sweep_lg.txt |
+| input 1 dB compression point, high gain | no limit | -14.79 | -14.20 | -14.68 | -14.20 | extracted, runs/ip3_sweep.txt |
+| stretch: NF at tt | <= 4 dB | 2.14 | - | - | - | extracted |
+| stretch: S21 at tt | >= 15 dB | 17.52 | - | - | - | extracted |
+| S21 peak, 20-36 GHz (plan) | in band | 22.8 GHz | 22.2 GHz | 22.2 GHz | 23.4 GHz | extracted, runs/band.txt |
+| S21 slope over the band (plan) | < 1 dB | 2.47 | 2.52 | 2.45 | 2.39 | extracted, runs/band.txt |
+| wiring current density, worst ratio to the kit's limit | <= 1 | met at every corner with pd and lg low and high; worst 0.395 (ff_cold, pd high) | | | | drawn, runs/em.txt |
 
-Powered down (pd high), the project's own rows of signoff/jonvel.toml hold at every corner.
-Runs: `signoff sim signoff/jonvel.toml pd_off pd_edges` and `sp --at off=1` at the four corners
-(the datasheet's runs F and G, section 15), extracted core.
+The idle current's spread over the 20 samples (0.049) is close to its limit; over 300 samples
+of the drawing before the gain step it was 0.034 (runs/mismatch300.txt), and the 20 samples are
+other draws since the clamp added a device to the extraction. The gain step's own figures, the
+padded view's and their misses are in the datasheet, sections 16 and 17, and in
+`signoff/pending`.
+
+Powered down (pd high), the project's own rows of signoff/jonvel.toml hold at every corner
+with lg low and with lg high (the same CI run of commit 0e505f0: pd_off, pd_edges and sp with
+pd high; where the two gain states differ both are given, lg low / lg high).
 
 | row (pd high unless stated) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| current into the vcc pin | <= 1 uA | 0.6 nA | 1.6 nA | 1.7 nA | 0.2 nA |
+| current into the vcc pin, lg low / high | <= 1 uA | 4.1 / -33.4 nA | 4.3 / 2.3 nA | 2.6 / 2.7 nA | 5.9 / 1.5 nA |
 | power, iref at 1 mA counted | <= 1.3 mW | 1.20 | 1.15 | 1.15 | 1.25 |
 | iref pin at 1 mA | <= 0.2 V | 0.062 | 0.077 | 0.068 | 0.056 |
-| S21, highest over the band | <= -20 dB | -26.47 | -25.62 | -26.03 | -27.10 |
-| S11, highest over the band (stated) | no limit | -2.77 | -3.06 | -3.02 | -2.50 |
-| wake-up: pd falls to the tone's gain within 0.5 dB | <= 100 ns | 44.0 | 41.0 | 47.5 | 43.0 |
-| turn-off: pd rises to the vcc pin's current under 1 % | <= 100 ns | 8.0 | 8.3 | 8.3 | 9.0 |
-| Q2 Vce through both edges / a supply ramp with pd high | <= 1.6 V | 1.315 / 1.400 | 1.232 / 1.370 | 1.245 / 1.377 | 1.401 / 1.417 |
-| Q1 and Q2 Vbe through both edges / the ramp | <= 1.6 V | 0.870 / 0.649 | 0.853 / 0.678 | 0.907 / 0.682 | 0.878 / 0.609 |
+| S21, highest over the band, either state | <= -20 dB | -25.58 | -24.86 | -25.28 | -26.22 |
+| S11, highest over the band (stated) | no limit | -2.69 | -2.84 | -2.82 | -2.56 |
+| wake-up: pd falls to the tone's gain within 0.5 dB, lg low / high | <= 100 ns | 50.5 / 51.0 | 46.0 / 46.5 | 53.5 / 54.5 | 49.5 / 50.5 |
+| turn-off: pd rises to the vcc pin's current under 1 %, lg low / high | <= 100 ns | 8.14 / 8.15 | 8.72 / 8.83 | 8.62 / 8.65 | 9.12 / 9.14 |
+| Q2 Vce through both edges / a supply ramp with pd high, worst state | <= 1.6 V | 1.308 / 1.411 | 1.230 / 1.380 | 1.241 / 1.387 | 1.391 / 1.429 |
+| Q1 and Q2 Vbe through both edges / the ramp, worst state | <= 1.6 V | 0.870 / 0.599 | 0.852 / 0.628 | 0.907 / 0.632 | 0.878 / 0.560 |
+| vcc pin's largest 1 ns mean through lg's edges | <= 1 uA | 0.45 | 0.43 | 0.39 | 0.52 |
+
+A negative pin current flows out of the vcc pin; at tt with lg high the settled figure is
+-33 nA, within the row's limit either way.
 
 The input is rated by `make input-ratings` (runs/input_ratings.txt, every corner, the worst
-given): on, -23.75 dBm at 28 GHz and -11.75 dBm at 5 GHz, set by Q2's Vce; with pd high,
-+1.00 dBm at 28 GHz and +3.50 dBm at 5 GHz, set by Q1's Vce, since the input turns the off Q1
-on at its peaks. A platform's T/R switch must therefore keep the transmit leakage at rfin at or
-below +1.00 dBm. After a 100 ns -10 dBm blocker the gain of a small tone is back within 0.5 dB
-in 2.5 ns or less.
+given, on the drawing with the gain step): on, -23.00 dBm at 28 GHz and -11.25 dBm at 5 GHz, set
+by Q2's Vce; in low gain -12.00 dBm at 28 GHz, 11.00 dB higher; with pd high, +1.50 dBm at 28
+GHz and +3.50 dBm at 5 GHz, set by Q1's Vce, since the input turns the off Q1 on at its peaks.
+A platform's T/R switch must therefore keep the transmit leakage at rfin at or below +1.50 dBm
+(+1.25 dBm at the padded view's pad, runs/input_ratings_pad.txt). After a 100 ns -10 dBm blocker
+the gain of a small tone is back within 0.5 dB in 3.0 ns or less.
 
 Margins recorded in runs/ (extracted core, 20 pH between the grounds unless swept): K stays
 above 1 at every corner for ground inductances up to 149.4 pH (runs/ground_sweep.txt); with
@@ -171,8 +175,8 @@ of the plan's in-band peak (doc/design-notes.md, note 49). What is not met is in
 `signoff/pending`: three planted faults that no row catches (listed misses), among them the
 model's own, a starving slip in Rb2 for which the model gives no settled figure (note 42); the
 gain step's low-gain NF at the slow corners and S11 at ff_cold (datasheet, section 16); the
-padded view's S21 difference and low-gain matches (section 17); the parts of the padded view
-not built yet; and CI's time. The
+padded view's S21 difference and low-gain matches (section 17); the low-gain P1dB, which the
+sweep does not settle; and the ESD cells' current, which the kit does not rate. The
 datasheet is doc/datasheet.md; its curves are doc/sparams_nf_corners.png, doc/k_mu_corners.png
 and doc/noise_budget.png (`make plots`), the layout doc/layout_core.png.
 
@@ -218,12 +222,13 @@ ip/coils.sp), `make layout` (build/layout/jonvel_core.gds and ip/straps.sp), `ma
 `make band`, `make k-margin`, `make ground-sweep`, `make front-corners`, `make crossings`,
 `make overdrive`, `make supply-ramp`, `make mismatch300`, `make search`, `make iref-pin`,
 `make ip3-sweep`, `make em`, `make wiring`, `make pad-sweep`, `make iref-source`,
-`make input-ratings`. `make plots` redraws the datasheet's curves and `make deliverables` writes the
-IP's netlists and a Touchstone file at each corner into build/deliverables/. `make pad-sweep`
-and `make ip3-sweep` take LG=1 for the low-gain state, and `make band` runs both states. CI
-is `.ci/run`; on a clean clone of commit 32dd3de with the machine's 8 cores to itself it passed
-in 2529 s, 1455 s of it in signoff's spec rows and 699 s in the planted faults, over its
-30-minute aim (signoff/pending, ci_time).
+`make input-ratings`, `make mismatch-states`. `make plots` redraws the datasheet's curves and
+`make deliverables` writes the IP's and the padded view's netlists and their Touchstone files at
+each corner (the view in both gain states) into build/deliverables/. `make pad-sweep` and `make
+ip3-sweep` take LG=1 for the low-gain state, `make input-ratings` takes PAD=1 for the padded
+view, and `make band` runs both states. CI is `.ci/run`; on a clean clone of commit 0e505f0
+with the machine's 8 cores to itself it passed in 1029 s, 568 s of it in signoff's spec rows
+and 315 s in the planted faults, within its 30-minute aim.
 
 ## Documents
 

@@ -851,5 +851,10 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    and Lp2 lines, added to ip/coil_choice.txt after Lc2's, changed the hunk's trailing context.
    Fix: the hunk re-made on the file as it stands; on a patched copy `signoff sim
    signoff/jonvel.toml sp` reads S21 5.92-9.46 dB over the corners against 12 dB, caught. The
-   same CI took 1087 s in all, spec 578 s and faults 354 s, on an otherwise idle machine.
+   same CI took 1087 s in all, spec 578 s and faults 354 s, on an otherwise idle machine; the
+   CI of commit 0e505f0 with the patch re-made passed in 1029 s (spec 568 s, faults 315 s),
+   within the 30-minute aim that the run of commit 32dd3de (2529 s, note 76) had missed; why
+   it ran faster was not traced (pd_edges took about 230 s a run at tt here by hand, against
+   535-671 s in that CI). pd_edges with a 4 ps held step read the same figures as at 2 ps at tt in 189 s
+   against 227 s, too little to take, so the bench keeps 2 ps.
 
