@@ -224,7 +224,10 @@ result at every corner.
 The corners are those locked for sign-off. tt is typical at 1.20 V and 27 C. ss_hot and
 ss_cold are slow (HBT, resistors and capacitors at wcs) at 1.15 V, at 70 C and 0 C. ff_cold is
 fast (bcs) at 1.25 V and 0 C. Every figure is of the extracted core and comes from one of the
-runs below, made on this tree.
+runs below, made on the drawing before the gain step. On this drawing, with the gain step and
+its clamp drawn, the README's results table gives every locked row at every corner from the
+clean-clone CI run of commit 0e505f0 (run C of section 16): S21 15.40 dB or more, NF 2.91 dB or
+less, S11 -12.61 dB or less, S22 -21.44 dB or less, K 1.605 or more, IIP3 -7.15 dBm or more.
 
 | run | command |
 |---|---|
@@ -788,34 +791,38 @@ devices.
 | Rpl | lna_gainstep | rppd 0.5 um x 100 um | 52 kohm | pull-down: lg open reads low |
 | Mcl | lna_gainstep | sg13_lv_nmos 16 um / 0.13 um, 2 fingers | about 55 ohm on at ss_hot | pd high: the switch's gate to vss |
 
-The figures below come from runs on the extracted core with the branch drawn (commit c60adcc's
-drawing), with the benches' supply and ground impedances. The high-gain rows of section 6 were
-taken before the re-tune; run H gives the high-gain S-parameters on this drawing.
+The figures below come from the clean-clone CI run of commit 0e505f0 (run C: `.ci/run`, whose
+`signoff run signoff/jonvel.toml` runs sp, step, noise, lg_edges and pd_edges at every locked
+corner on the extracted core with the branch and its clamp drawn, 2026-12-24), with the benches'
+supply and ground impedances; the peak and slope come from `make band` (runs/band.txt) on the
+same drawing. Runs H-J of the drawing before the clamp read within 0.03 dB and 0.5 ns of them,
+except the edge current with pd high, which the clamp took from 15.5-21.0 uA (run J) to the
+figures below.
 
 | run | command |
 |---|---|
-| H | `signoff sim signoff/jonvel.toml sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_hi -j 2` |
-| I | `signoff sim signoff/jonvel.toml step noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_r14.6 -j 8`, and the same with `--at lg=1` for the noise |
-| J | `signoff sim signoff/jonvel.toml tran pd_off pd_edges lg_edges --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_t -j 6` |
-| N | `signoff sim signoff/jonvel.toml lg_edges --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at off=1 --out build/clamp_x -j 2`, and `--at off=0` into build/clamp_x0, on the drawing with Mcl |
+| C | `bash .ci/run` on a clean clone of commit 0e505f0 (signoff/jonvel.toml, every row at every locked corner) |
+| J | `signoff sim signoff/jonvel.toml tran pd_off pd_edges lg_edges --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sim_t -j 6`, on the drawing before the clamp |
+| N | `signoff sim signoff/jonvel.toml lg_edges --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at off=1 --out build/clamp_x -j 2`, on the drawing with Mcl |
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
-| high gain: S21, lowest in band (dB) | >= 12 | 17.54 | 15.43 | 16.53 | 19.38 | H |
-| high gain: S11 / S22, highest in band (dB) | <= -8 | -13.63 / -23.36 | -14.70 / -23.05 | -14.29 / -23.55 | -12.54 / -21.58 | H |
-| high gain: K, lowest 1-60 GHz | > 1 | 1.68 | 1.85 | 1.68 | 1.61 | H |
-| high gain: S21 peak (GHz) / slope over the band (dB) | stated | 22.8 / 2.46 | 22.2 / 2.51 | 22.3 / 2.44 | 23.4 / 2.38 | H |
-| step at 28 GHz (dB) | 10 +- 1.5 | 10.06 | 8.54 | 9.49 | 11.44 | I |
-| step over the band, from its 28 GHz value (dB) | <= 1.5 | 0.66 | 0.62 | 0.63 | 0.68 | I |
-| phase of S21 at 28 GHz, low minus high (deg) | aim within 30 | 4.1 | 6.0 | 5.7 | 0.6 | I |
-| low gain: S11, highest in band (dB) | <= -10 | -10.65 | -12.63 | -11.40 | **-8.97** | I |
-| low gain: S22, highest in band (dB) | <= -10 | -11.09 | -11.86 | -11.33 | -10.09 | I |
-| low gain: K, lowest 1-60 GHz / abs(Delta) highest | > 1 / < 1 | 6.88 / 0.972 | 10.16 / 0.963 | 7.77 / 0.969 | 5.08 / 0.976 | I |
-| low gain: NF, highest in band (dB) | <= 6 | 5.93 | **6.74** | **6.11** | 5.27 | I |
-| lg rises: tone within 0.5 dB of its low-gain value (ns) | <= 100 | 8.5 | 10.5 | 11.0 | 7.0 | J |
-| lg falls: tone within 0.5 dB of its high-gain value (ns) | <= 100 | 5.0 | 5.5 | 5.0 | 5.0 | J |
-| pd high: vcc pin's largest 1 ns mean through lg's edges (uA) | <= 1 | 0.45 | 0.43 | 0.39 | 0.52 | N |
-| pd falls, lg low / high: wake-up (ns) | <= 100 | 50.0 / 51.0 | 46.0 / 46.5 | 53.5 / 54.0 | 49.0 / 50.5 | J |
+| high gain: S21, lowest in band (dB) | >= 12 | 17.52 | 15.40 | 16.50 | 19.36 | C |
+| high gain: S11 / S22, highest in band (dB) | <= -8 | -13.71 / -23.21 | -14.78 / -22.94 | -14.36 / -23.42 | -12.61 / -21.44 | C |
+| high gain: K, lowest 1-60 GHz | > 1 | 1.68 | 1.85 | 1.68 | 1.61 | C |
+| high gain: S21 peak (GHz) / slope over the band (dB) | stated | 22.8 / 2.47 | 22.2 / 2.52 | 22.2 / 2.45 | 23.4 / 2.39 | band |
+| step at 28 GHz (dB) | 10 +- 1.5 | 10.05 | 8.53 | 9.48 | 11.43 | C |
+| step over the band, from its 28 GHz value (dB) | <= 1.5 | 0.67 | 0.62 | 0.63 | 0.68 | C |
+| phase of S21 at 28 GHz, low minus high (deg) | aim within 30 | 4.2 | 6.1 | 5.7 | 0.8 | C |
+| low gain: S11, highest in band (dB) | <= -10 | -10.65 | -12.63 | -11.40 | **-8.97** | C |
+| low gain: S22, highest in band (dB) | <= -10 | -11.08 | -11.85 | -11.32 | -10.09 | C |
+| low gain: K, lowest 1-60 GHz / abs(Delta) highest | > 1 / < 1 | 6.88 / 0.972 | 10.16 / 0.963 | 7.77 / 0.969 | 5.08 / 0.976 | C |
+| low gain: NF, highest in band (dB) | <= 6 | 5.93 | **6.75** | **6.11** | 5.28 | C |
+| lg rises: tone within 0.5 dB of its low-gain value (ns) | <= 100 | 9.0 | 10.5 | 11.5 | 7.0 | C |
+| lg falls: tone within 0.5 dB of its high-gain value (ns) | <= 100 | 5.5 | 5.5 | 5.0 | 5.0 | C |
+| pd high: vcc pin's largest 1 ns mean through lg's edges (uA) | <= 1 | 0.45 | 0.43 | 0.39 | 0.52 | C, N |
+| pd falls, lg low / high: wake-up (ns) | <= 100 | 50.5 / 51.0 | 46.0 / 46.5 | 53.5 / 54.5 | 49.5 / 50.5 | C |
+| model: IIP3 rise, low gain over high (dB) | >= 3.5 | 5.31 | 4.32 | 4.82 | 6.50 | C |
 
 S21 in both states and the step over 20-36 GHz at every corner, from `make band` (runs/band.txt,
 the step bench's runs in build/band_step, with figures equal to run I's):
@@ -826,7 +833,7 @@ Figures in bold miss their limit and stand in signoff/pending: the low-gain NF a
 the attempts of design notes 64 and 65. The edge charge with pd high, about 20 fC through Lc1 at
 each lg edge before the clamp (15.5-21.0 uA, run J), is held off by Mcl: 0.39-0.52 uA (run N;
 the DC current with pd high stays under 6 nA in both states, run J; design notes 77 and 78). Q2's Vce and both arrays' Vbe through lg's edges, pd low and high,
-stay within 1.392 V and 0.907 V (run J). The S21 peak stays below the band in high gain (the
+stay within 1.391 V and 0.907 V (run C). The S21 peak stays below the band in high gain (the
 review's R17): the re-tune did not move it into the band, and the tilt is stated.
 
 The model in low gain (run M, section 8): IIP3 +0.38, +1.28, +1.17 and -0.65 dBm at tt,
