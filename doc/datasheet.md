@@ -682,14 +682,18 @@ own bench.
 A time-division radio turns its receiver off while it transmits. The IP is powered down by
 driving pd high. pd is a static CMOS-level input on the IP's own 1.2 V supply, low for on and
 high for off. It draws no DC current, since it reaches only a 10 kohm rppd resistor into
-0.15 pF and the gates of four kit NMOS switches (21-33 fF), and it must be driven, because
+0.15 pF and the gates of five kit NMOS switches (the fifth, the gain step's clamp Mcl of
+section 16), and it must be driven, because
 nothing holds it when left open. The RC (1.5 ns) slows a fast edge at the gates, so that the
 switches' overlap does not kick the bias nodes. With pd high the switches take the reference
 current from iref to vss, pull both filtered bias nodes vb1 and vb2 to vss and shunt Q2's
 input node b2a to vss. Both arrays then carry no current, and the shunt cuts the signal that
 the arrays' base-collector capacitance would still pass. The switches are drawn in the core and
 extracted with it, and every figure of the earlier sections is taken with them in place and pd
-low. The table below gives the devices.
+low. The tables of this section come from runs F and G on the drawing before the gain step;
+the README's power-down table gives the same rows in both gain states from the clean-clone CI
+run of commit 0e505f0 on this drawing (run C of section 16), all met. The table below gives the
+devices.
 
 | device | block | size | on-resistance at ss_hot | function |
 |---|---|---|---|---|
