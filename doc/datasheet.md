@@ -858,7 +858,7 @@ vssi, and Cin blocks it).
 
 | device | at | value | reason |
 |---|---|---|---|
-| Cpadi, Cpado | rfin to vssi, rfout to vss | 30.7 fF | an 80 um x 80 um TopMetal2 pad to substrate: 6400 um^2 x 3.233 aF/um^2 plus 320 um x 31.175 aF/um (the kit's Magic extraction file, topmetal2 to substrate, typical; 28.2-33.2 fF over its minimum and maximum sections) |
+| Cpadi, Cpado | rfin to vssi, rfout to vss | 30.7 fF | an 80 um x 80 um TopMetal2 pad to substrate: 6400 um^2 x 3.233 aF/um^2 plus 320 um x 31.175 aF/um (the kit's Magic extraction file, topmetal2 to substrate, typical; 28.2-33.2 fF over its minimum and maximum sections, which the view does not follow: it holds 30.7 fF at every corner) |
 | diodevdd_2kv, diodevss_2kv | each port, to vcc and to the port's ground | the kit's models | the kit's 2 kV diode pair, about 55 fF at a 0 V pad, reverse-biased in operation |
 | Lp1 | rfin to vssi | front point (60,1), 0.377 nH, Q 14.4 | resonates the pad's and the diodes' 86 fF at 27.9 GHz, and takes a strike of either polarity to ground |
 | Lp2 | rfout to vss | front point (65,1), 0.471 nH, Q 14.9 | leaves about 17 fF, which the output match holds, for the least S21 loss of the points tried |

@@ -858,3 +858,17 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    535-671 s in that CI). pd_edges with a 4 ps held step read the same figures as at 2 ps at tt in 189 s
    against 227 s, too little to take, so the bench keeps 2 ps.
 
+84. **make deliverables and the mismatch record stopped or fell short on the padded view.** Three
+   failures met while adding the view's deliverables and the 300-sample record in both states.
+   First, `make deliverables` stopped on signoff sim's exit status 1. Cause: the padded view's
+   rows that miss (pad_s21_delta, the low-gain matches) make signoff sim exit 1, though every
+   run gave its figures. Fix (jonvel/corner_runs.py): with misses_ok, which deliver sets, an exit
+   status of 1 stands when every printed row was measured (met or missed); a run with no figure
+   still stops it. Second, the delivered view did not simulate ('unknown subckt
+   diodevdd_2kv'). Cause: the project's own kit header (jonvel/spice.py) loaded the HBT, resistor,
+   capacitor and MOS sections but not the diodes'. Fix: it loads cornerDIO.lib at the corner's
+   process, as signoff's header does; the bare IP holds no diode, so its figures do not move.
+   Third, the first runs/mismatch_states.txt named no extreme sample for the stages' currents.
+   Cause: jonvel.mismatch read the post's output alone, and the currents are the deck's own
+   prints. Fix: it reads run.log's prints too, and the record was made again.
+
