@@ -146,9 +146,11 @@ A platform's T/R switch must therefore keep the transmit leakage at rfin at or b
 the gain of a small tone is back within 0.5 dB in 3.0 ns or less.
 
 Margins recorded in runs/ (extracted core, 20 pH between the grounds unless swept): K stays
-above 1 at every corner for ground inductances up to 149.4 pH (runs/ground_sweep.txt); with
-1 fF added across each array K is at least 1.24 on the schematic and 1.58 extracted
-(runs/k_margin.txt); the plan's twelve corners and the crossings miss no row
+above 1 at every corner for ground inductances up to 78.7 pH between vssi and vss (ff_cold,
+83.8-96.2 pH at the other corners, runs/ground_sweep.txt on this drawing) and falls below 1
+beyond, so the platform must join the two grounds through less than that; with 1 fF added
+across each array K was at least 1.24 on the schematic and 1.58 extracted on the drawing before
+the gain step (runs/k_margin.txt); the plan's twelve corners and the crossings miss no row
 (runs/front_corners.txt, runs/crossings.txt); rfin holds 80 fF and rfout 90 fF of shunt
 capacitance with every locked row met at every corner on this drawing (runs/pad_sweep.txt; in
 low gain runs/pad_sweep_lg.txt); a kit PMOS mirror

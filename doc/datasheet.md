@@ -67,7 +67,7 @@ ports are listed below.
 | vcc | supply | 1.15-1.25 V |
 | iref | in | reference current, 1 mA from a current source on the supply |
 | pd | in | power-down, static CMOS level on the supply: low on, high off (section 15) |
-| lg | in | gain step, static CMOS level on the supply: low high gain, high low gain; its branch at c1 is Cdc, Msw and Rsh, a pull-down holds lg low when open, and with pd high a clamp holds the switch off |
+| lg | in | gain step, static CMOS level on the supply: low high gain, high low gain; its branch at c1 is Cdc, Msw and Rsh, a pull-down holds lg low when open, and with pd high a clamp holds the switch off. After power-up with lg low the switch's drain keeps the supply ramp's charge until it leaks off, and the figures of this datasheet hold after lg has first been driven high (section 16) |
 | vssi | ground | input ground, beside rfin |
 | vss | ground | main ground, beside rfout |
 
@@ -110,8 +110,9 @@ The IP has two ground pins, and each takes its own return path. vssi takes the i
 emitter coil Le and the substrate of Lb, so that stage 1's input loop closes at the source's
 ground. vss takes the second stage's emitter coil Le2, the decoupling, the core's substrate and
 the substrate of Lc1 and Lc2, where the load and the supply return. The two pins must be joined
-outside the IP. Every figure in this datasheet was taken with 20 pH between them, and K stays
-above 1 at every corner with up to 149 pH there (section 9).
+outside the IP. Every figure in this datasheet was taken with 20 pH between them. K stays above
+1 at every corner with up to 78.7 pH there (ff_cold, the least, section 9) and falls below 1
+beyond it, so the platform must join vssi and vss through less than 78.7 pH.
 
 ## 4. Operating conditions
 
@@ -404,15 +405,19 @@ compression only and is not an operating level.
 ## 9. Stability
 
 The table below gives the least Rollet K and the largest |Delta| over 1-60 GHz at each corner,
-with the frequency of the least K, from run A (extracted core, 20 pH between the grounds, the
-platform's supply impedance).
+with the frequency of the least K, on the extracted core with the gain step and its clamp drawn,
+20 pH between the grounds and the platform's supply impedance. K and |Delta| are those of the
+clean-clone CI run of commit 0e505f0 (run C of section 16). The frequencies and mu come from
+run S, `python3 -m jonvel.plots stability`, which runs `signoff sim signoff/jonvel.toml sp
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/plots -j 3` on the same drawing and
+reads the same K and |Delta| to the printed digit.
 
 | corner | K min | at (GHz) | \|Delta\| max | mu min | at (GHz) |
 |---|---|---|---|---|---|
-| tt | 1.784 | 22.2 | 0.972 | 1.0002 | 1.3 |
-| ss_hot | 2.109 | 21.5 | 0.963 | 1.0003 | 1.2 |
-| ss_cold | 1.822 | 21.5 | 0.969 | 1.0003 | 1.2 |
-| ff_cold | 1.606 | 23.1 | 0.976 | 1.0002 | 1.3 |
+| tt | 1.678 | 21.2 | 0.972 | 1.0004 | 1.3 |
+| ss_hot | 1.852 | 20.8 | 0.963 | 1.0005 | 1.2 |
+| ss_cold | 1.682 | 20.6 | 0.969 | 1.0004 | 1.2 |
+| ff_cold | 1.605 | 21.8 | 0.976 | 1.0003 | 1.3 |
 
 K above 1 with |Delta| below 1 over 1-60 GHz makes the IP unconditionally stable between
 passive terminations at every corner. The load-side stability factor
@@ -423,23 +428,27 @@ chart. The curves are below.
 ![Rollet K and mu at the locked corners](k_mu_corners.png)
 
 *Rollet K (log scale) and the load-side mu over 1-60 GHz at tt, ss_hot, ss_cold and ff_cold,
-extracted core, 20 pH between vssi and vss. Run A: `make plots` (python3 -m jonvel.plots
-corners), from `signoff sim signoff/jonvel.toml sp noise --corner tt,ss_hot,ss_cold,ff_cold
---samples 0 --out build/plots -j 3`.*
+extracted core with the gain step and its clamp drawn, 20 pH between vssi and vss. Run S:
+`python3 -m jonvel.plots stability`.*
 
-Two records give the margins behind these figures. `make k-margin` (runs/k_margin.txt) adds
-1 fF base-collector across each of the Q1 and Q2 arrays, as a drawn overlap would. K stays at
-1.576 or more on the extracted core (1.606 as built, ff_cold) and at 1.238 or more on the
-schematic core. `make ground-sweep` (runs/ground_sweep.txt, extracted core) scans the
-inductance between vssi and vss from 0 to 200 pH in 10 pH steps and bisects the first step at
-which K falls to 1. Its least K at 0, 10 and 20 pH and the largest inductance are given below.
+Two records give the margins behind these figures. `make k-margin` (runs/k_margin.txt), made on
+the drawing before the gain step, adds 1 fF base-collector across each of the Q1 and Q2 arrays,
+as a drawn overlap would. There K stayed at 1.576 or more on the extracted core (1.606 as built,
+ff_cold) and at 1.238 or more on the schematic core. `make ground-sweep` (runs/ground_sweep.txt,
+extracted core, this drawing) scans the inductance between vssi and vss from 0 to 200 pH in
+10 pH steps and bisects the first step at which K falls to 1. Its least K at 0, 10 and 20 pH and
+the largest inductance are given below.
 
 | corner | K at 0 pH | K at 10 pH | K at 20 pH | largest inductance with K > 1 |
 |---|---|---|---|---|
-| tt | 1.794 | 1.789 | 1.784 | 158.8 pH |
-| ss_hot | 2.131 | 2.120 | 2.109 | 179.4 pH |
-| ss_cold | 1.834 | 1.828 | 1.821 | 161.9 pH |
-| ff_cold | 1.609 | 1.607 | 1.606 | 149.4 pH |
+| tt | 1.728 | 1.705 | 1.678 | 83.8 pH |
+| ss_hot | 1.916 | 1.885 | 1.852 | 96.2 pH |
+| ss_cold | 1.735 | 1.710 | 1.682 | 85.6 pH |
+| ff_cold | 1.642 | 1.625 | 1.605 | 78.7 pH |
+
+Its K at 20 pH equals run C's. Beyond the largest inductance K falls below 1, and the IP is no
+longer unconditionally stable, so vssi and vss must be joined through less than 78.7 pH
+(section 3).
 
 The idle output after a 1 mV kick stays below 0.08 uV rms at every corner (section 6), so the
 amplifier shows no oscillation of its own in the transient bench.
@@ -839,6 +848,16 @@ each lg edge before the clamp (15.5-21.0 uA, run J), is held off by Mcl: 0.39-0.
 the DC current with pd high stays under 6 nA in both states, run J; design notes 77 and 78). Q2's Vce and both arrays' Vbe through lg's edges, pd low and high,
 stay within 1.391 V and 0.907 V (run C). The S21 peak stays below the band in high gain (the
 review's R17): the re-tune did not move it into the band, and the tilt is stated.
+
+After power-up with lg low, the switch's drain (the node between Cdc and Msw) has no DC path
+but the off switch's leakage. A supply ramp lifts it through Cdc towards the supply, and it
+keeps that charge until it leaks off, which is slow and slowest cold (no run of this project
+has timed it). The charge reverse-biases the switch's drain junction and lowers its
+capacitance, so S11, S21 and the step then differ from the tables. The benches behind them
+start from the DC operating point, where the node sits at vss, and the supply-ramp record
+(runs/supply_ramp.txt) reads only the devices' peak voltages and currents. Driving lg high
+discharges the node through the switch, so the S-parameters and the step of this datasheet hold
+after lg has first been driven high.
 
 The model in low gain (run M, section 8): IIP3 +0.38, +1.28, +1.17 and -0.65 dBm at tt,
 ss_hot, ss_cold and ff_cold, 5.33, 4.33, 4.83 and 6.52 dB above high gain's (at least 3.5 dB),

@@ -204,8 +204,8 @@ they are quoted for the decision they drove.
    netlist with ideal grounds and 20 pH in series with Lc1 instead: K 0.90. Cause: the pads'
    inductance carries Q1's collector current (Lc1 draws it from the decoupling at vss, Le
    returns it at vssi), so it adds to the collector load in the Miller term -w^2 Cbc gm L
-   of note 1. Fix: the re-tuned point below. make ground-sweep (runs/ground_sweep.txt) holds K
-   above 1 at every corner for every inductance it tries.
+   of note 1. Fix: the re-tuned point below. On that point make ground-sweep held K above 1 at
+   every corner for every inductance it tried; note 85 gives the limit on the present drawing.
 
 26. **The estimated wire loads hid an instability.** The first circuit's core, drawn and
    extracted, without the estimated wire loads: K 0.76 at 6.6 GHz at ff_cold (0.60 on the bare
@@ -872,3 +872,16 @@ names a record. Notes 67-69 ran on the drawing before the gain step was sized (c
    Cause: jonvel.mismatch read the post's output alone, and the currents are the deck's own
    prints. Fix: it reads run.log's prints too, and the record was made again.
 
+85. **The datasheet's ground margin was of an earlier drawing, and the power-up state of the
+   gain step was unstated.** The README and datasheet sections 3 and 9 gave K above 1 with up to
+   149.4 pH between vssi and vss, and section 9's K table gave K 1.784 at tt. Cause:
+   runs/ground_sweep.txt was made before the gain step's re-tune moved Lb, Le, Lc1 and Lc2, and
+   was not made again, and sign-off runs K at the stated 20 pH alone. Fix: `make ground-sweep`
+   on this drawing gives 83.8, 96.2, 85.6 and 78.7 pH at tt, ss_hot, ss_cold and ff_cold, with
+   K at 20 pH equal to the clean-clone CI of commit 0e505f0 (1.678 at tt). Section 9 takes that
+   run's K and |Delta| and `python3 -m jonvel.plots stability` for the frequencies, mu and the
+   plot, and section 3 says that the grounds must be joined through less than 78.7 pH. Second,
+   with lg low the switch's drain has no DC path, so a supply ramp charges it through Cdc and
+   it holds that charge, while the benches behind the datasheet's figures start from the DC
+   operating point with the node at vss. Fix: sections 3 and 16 state it, and that the figures
+   hold after lg has first been driven high.
