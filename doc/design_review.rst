@@ -489,8 +489,8 @@ and 16.
      - The branch sits at c1 only.
      - Row pd_wake in low gain: 46.5-54.0 ns (run J). Closed.
    * - R19
-     - The 149.4 pH ground margin was of the drawing before the re-tune; the switch's
-       power-up charge was unstated.
+     - The 149.4 pH ground margin was of the drawing before the gain step's re-tune; the
+       switch's power-up charge was unstated.
      - medium
      - ``make ground-sweep`` re-made: 78.7 pH; both stated (note 85).
      - Datasheet sections 3, 9 and 16. Closed.

@@ -408,9 +408,10 @@ The table below gives the least Rollet K and the largest |Delta| over 1-60 GHz a
 with the frequency of the least K, on the extracted core with the gain step and its clamp drawn,
 20 pH between the grounds and the platform's supply impedance. K and |Delta| are those of the
 clean-clone CI run of commit 0e505f0 (run C of section 16). The frequencies and mu come from
-run S, `python3 -m jonvel.plots stability`, which runs `signoff sim signoff/jonvel.toml sp
---corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/plots -j 3` on the same drawing and
-reads the same K and |Delta| to the printed digit.
+run S, `python3 -m jonvel.plots stability` on commit 36fc42f, which runs `signoff sim
+signoff/jonvel.toml sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/plots -j 3`.
+The commits since 0e505f0 change no circuit, layout or bench, so run S is on the same drawing,
+and it reads the same K and |Delta| to the printed digit.
 
 | corner | K min | at (GHz) | \|Delta\| max | mu min | at (GHz) |
 |---|---|---|---|---|---|
@@ -435,9 +436,9 @@ Two records give the margins behind these figures. `make k-margin` (runs/k_margi
 the drawing before the gain step, adds 1 fF base-collector across each of the Q1 and Q2 arrays,
 as a drawn overlap would. There K stayed at 1.576 or more on the extracted core (1.606 as built,
 ff_cold) and at 1.238 or more on the schematic core. `make ground-sweep` (runs/ground_sweep.txt,
-extracted core, this drawing) scans the inductance between vssi and vss from 0 to 200 pH in
-10 pH steps and bisects the first step at which K falls to 1. Its least K at 0, 10 and 20 pH and
-the largest inductance are given below.
+extracted core, made on commit 36fc42f) scans the inductance between vssi and vss from 0 to
+200 pH in 10 pH steps and bisects the first step at which K falls to 1. Its least K at 0, 10 and
+20 pH and the largest inductance are given below.
 
 | corner | K at 0 pH | K at 10 pH | K at 20 pH | largest inductance with K > 1 |
 |---|---|---|---|---|
@@ -853,11 +854,11 @@ After power-up with lg low, the switch's drain (the node between Cdc and Msw) ha
 but the off switch's leakage. A supply ramp lifts it through Cdc towards the supply, and it
 keeps that charge until it leaks off, which is slow and slowest cold (no run of this project
 has timed it). The charge reverse-biases the switch's drain junction and lowers its
-capacitance, so S11, S21 and the step then differ from the tables. The benches behind them
-start from the DC operating point, where the node sits at vss, and the supply-ramp record
-(runs/supply_ramp.txt) reads only the devices' peak voltages and currents. Driving lg high
-discharges the node through the switch, so the S-parameters and the step of this datasheet hold
-after lg has first been driven high.
+capacitance, so S11, S21 and the step then differ from the tables. No run of this project
+measures that state: the benches behind the tables start from the DC operating point, where the
+node sits at vss, and the supply-ramp record (runs/supply_ramp.txt) reads only the devices'
+peak voltages and currents. Driving lg high discharges the node through the switch, so the
+S-parameters and the step of this datasheet hold after lg has first been driven high.
 
 The model in low gain (run M, section 8): IIP3 +0.38, +1.28, +1.17 and -0.65 dBm at tt,
 ss_hot, ss_cold and ff_cold, 5.33, 4.33, 4.83 and 6.52 dB above high gain's (at least 3.5 dB),
